@@ -1,0 +1,71 @@
+# enqlatch: `make` builds every cell and its reports; `make test` runs the full check.
+SHELL := /bin/bash
+PY := .venv/bin/python
+VENV_STAMP := .venv/.stamp-$(shell sha1sum requirements.txt | cut -c1-8)
+NPROC := $(shell nproc)
+JOBS ?= $(NPROC)
+BUILD := build
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all test deps cells drc lvs array report clean pytest test-stages
+all: report
+
+# --- environment ------------------------------------------------------------------------
+$(VENV_STAMP): requirements.txt
+	@scripts/check-tools
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+deps: $(VENV_STAMP)
+
+$(BUILD)/cells.mk: $(VENV_STAMP) $(wildcard cells/*/cell.py) enqlatch/cells.py
+	@mkdir -p $(BUILD)
+	$(PY) -m enqlatch.cells > $@.tmp && mv $@.tmp $@
+-include $(BUILD)/cells.mk
+
+LIB_PY := $(wildcard enqlatch/*.py)
+GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
+DRC := $(CELLS:%=$(BUILD)/reports/drc/%.txt)
+LVS := $(CELLS:%=$(BUILD)/reports/lvs/%.txt)
+
+# --- cells --------------------------------------------------------------------------------
+cells: $(GDS)
+$(BUILD)/gds/%.gds: $(VENV_STAMP) $(LIB_PY) $(wildcard cells/*/cell.py)
+	$(PY) -m enqlatch.build $* $@
+
+# Checks run in context (between taps, beside inverters), so they need the neighbours' GDS.
+CONTEXT_GDS := $(BUILD)/gds/enq_tap.gds $(BUILD)/gds/enq_inv_1.gds
+$(BUILD)/reports/drc/%.txt: $(BUILD)/gds/%.gds $(CONTEXT_GDS)
+	$(PY) -m enqlatch.check drc $* > /dev/null || { cat $@ 2>/dev/null; exit 1; }
+$(BUILD)/reports/lvs/%.txt: $(BUILD)/gds/%.gds $(CONTEXT_GDS) $(wildcard cells/*/*.cdl)
+	$(PY) -m enqlatch.check lvs $* > /dev/null || { cat $@ 2>/dev/null; exit 1; }
+$(BUILD)/reports/drc/enq_abutment_array.txt: $(GDS)
+	$(PY) -m enqlatch.check array > /dev/null || { cat $@; exit 1; }
+
+drc: $(DRC)
+lvs: $(LVS)
+array: $(BUILD)/reports/drc/enq_abutment_array.txt
+
+report: $(DRC) $(LVS) $(BUILD)/reports/drc/enq_abutment_array.txt
+	$(PY) -m enqlatch.report $(BUILD)/reports/summary.md
+
+# --- the full check -----------------------------------------------------------------------
+# Stages run one after another, each parallel inside; their times are summed up at the end.
+test: $(VENV_STAMP) $(BUILD)/cells.mk
+	@rm -f $(BUILD)/stage-times.txt
+	@start=$$(date +%s); rc=0; \
+	scripts/timed "layout (GDS)" $(MAKE) --no-print-directory -j$(JOBS) cells || rc=1; \
+	[ $$rc = 0 ] && { scripts/timed "kit DRC per cell" $(MAKE) --no-print-directory -j$(JOBS) -k drc || rc=1; }; \
+	[ $$rc = 0 ] && { scripts/timed "kit LVS per cell" $(MAKE) --no-print-directory -j$(JOBS) -k lvs || rc=1; }; \
+	[ $$rc = 0 ] && { scripts/timed "abutment array DRC" $(MAKE) --no-print-directory array || rc=1; }; \
+	[ $$rc = 0 ] && { scripts/timed "report" $(MAKE) --no-print-directory report || rc=1; }; \
+	[ $$rc = 0 ] && { scripts/timed "pytest" $(PY) -m pytest -q tests || rc=1; }; \
+	echo; echo "== stage times (nproc $(NPROC), make -j$(JOBS)) =="; cat $(BUILD)/stage-times.txt; \
+	echo "total                  $$(( $$(date +%s) - start )) s"; exit $$rc
+
+clean:
+	rm -rf $(BUILD)
+
+include $(wildcard mk/*.mk)
