@@ -9,8 +9,8 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all test deps cells drc lvs array report clean pytest test-stages
-all: report
+.PHONY: all test deps cells drc lvs array views check-views report clean
+all: views report
 
 # --- environment ------------------------------------------------------------------------
 $(VENV_STAMP): requirements.txt
@@ -48,20 +48,33 @@ drc: $(DRC)
 lvs: $(LVS)
 array: $(BUILD)/reports/drc/enq_abutment_array.txt
 
+# LEF written from the layouts; `make` refreshes the committed copy, `make test` checks it.
+views: lib/enqlatch.lef docs/template.md
+docs/template.md: docs/template.md.in enqlatch/template.py enqlatch/template_doc.py $(VENV_STAMP)
+	$(PY) -m enqlatch.template_doc $< $@
+lib/enqlatch.lef: $(GDS)
+	$(PY) -m enqlatch.lef $@ $(BUILD)/gds
+check-views: $(GDS)
+	$(PY) -m enqlatch.lef --check lib/enqlatch.lef $(BUILD)/gds
+	$(PY) -m enqlatch.kitxor $(BUILD)/gds
+	$(PY) -m enqlatch.template_doc docs/template.md.in $(BUILD)/template.md
+	diff -u docs/template.md $(BUILD)/template.md || { echo "docs/template.md is stale: run make"; exit 1; }
+
 report: $(DRC) $(LVS) $(BUILD)/reports/drc/enq_abutment_array.txt
 	$(PY) -m enqlatch.report $(BUILD)/reports/summary.md
 
 # --- the full check -----------------------------------------------------------------------
 # Stages run one after another, each parallel inside; their times are summed up at the end.
 test: $(VENV_STAMP) $(BUILD)/cells.mk
-	@rm -f $(BUILD)/stage-times.txt
-	@start=$$(date +%s); rc=0; \
-	scripts/timed "layout (GDS)" $(MAKE) --no-print-directory -j$(JOBS) cells || rc=1; \
-	[ $$rc = 0 ] && { scripts/timed "kit DRC per cell" $(MAKE) --no-print-directory -j$(JOBS) -k drc || rc=1; }; \
-	[ $$rc = 0 ] && { scripts/timed "kit LVS per cell" $(MAKE) --no-print-directory -j$(JOBS) -k lvs || rc=1; }; \
-	[ $$rc = 0 ] && { scripts/timed "abutment array DRC" $(MAKE) --no-print-directory array || rc=1; }; \
-	[ $$rc = 0 ] && { scripts/timed "report" $(MAKE) --no-print-directory report || rc=1; }; \
-	[ $$rc = 0 ] && { scripts/timed "pytest" $(PY) -m pytest -q tests || rc=1; }; \
+	@rm -f $(BUILD)/stage-times.txt; start=$$(date +%s); rc=0; \
+	stage() { scripts/timed "$$1" $(MAKE) --no-print-directory -j$(JOBS) -k $$2 || rc=1; }; \
+	stage "layout (GDS)" cells; \
+	stage "kit DRC per cell" drc; \
+	stage "kit LVS per cell" lvs; \
+	stage "abutment array DRC" array; \
+	stage "LEF and kit XOR" check-views; \
+	stage "report" report; \
+	scripts/timed "pytest" $(PY) -m pytest -q tests || rc=1; \
 	echo; echo "== stage times (nproc $(NPROC), make -j$(JOBS)) =="; cat $(BUILD)/stage-times.txt; \
 	echo "total                  $$(( $$(date +%s) - start )) s"; exit $$rc
 

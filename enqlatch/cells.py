@@ -18,6 +18,7 @@ class Cell:
     sites: int
     pins: dict                      # pin name -> "input" | "output" | "inout" (supplies included)
     build: Callable                 # build(CellLayout) draws devices, wires and signal pins
+    function: dict = None           # output pin -> Liberty boolean expression (combinational)
     needs_taps: bool = True         # tapless: checked between tap cells, as it is used
     role: str = "logic"             # logic | tap | fill | tie | decap
     doc: str = ""

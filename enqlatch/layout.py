@@ -118,11 +118,15 @@ class CellLayout:
     # --- output ---------------------------------------------------------------------------
     def check_inside(self):
         """Signal geometry must respect the edge keep-out so that any neighbour can abut."""
-        k = self.tpl.edge_keepout
+        k, dbu = self.tpl.edge_keepout, self.layout.dbu
         inner = db.DBox(k, -1, self.width - k, self.tpl.height + 1)
-        for layer in ("Activ", "GatPoly"):
+        rails = db.Region()
+        for _, y in self.tpl.rails():
+            rails.insert(db.DBox(-1, y - self.tpl.rail_width / 2, self.width + 1, y + self.tpl.rail_width / 2).to_itype(dbu))
+        for layer in ("Activ", "GatPoly", "Metal1"):
             region = db.Region(self.top.begin_shapes_rec(self.layers[layer]))
-            bbox = region.bbox().to_dtype(self.layout.dbu)
+            region -= rails
+            bbox = region.bbox().to_dtype(dbu)
             if not region.is_empty() and not (inner.contains(bbox.p1) and inner.contains(bbox.p2)):
                 raise CellError(self.name, "layout", f"{layer} reaches into the {k} um edge keep-out "
                                 f"(bbox {bbox}, cell width {self.width})")

@@ -21,4 +21,4 @@ def build(drive, cl):
 
 
 CELLS = [Cell(f"enq_buf_{d}", "buf", SITES[d], {"A": "input", "X": "output", "VDD": "inout", "VSS": "inout"},
-              partial(build, d), doc=f"Buffer, drive x{d}") for d in SITES]
+              partial(build, d), function={"X": "A"}, doc=f"Buffer, drive x{d}") for d in SITES]

@@ -15,4 +15,4 @@ def build(drive, cl):
 
 
 CELLS = [Cell(f"enq_inv_{d}", "inv", SITES[d], {"A": "input", "Y": "output", "VDD": "inout", "VSS": "inout"},
-              partial(build, d), doc=f"Inverter, drive x{d}") for d in SITES]
+              partial(build, d), function={"Y": "!A"}, doc=f"Inverter, drive x{d}") for d in SITES]

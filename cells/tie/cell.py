@@ -15,5 +15,5 @@ def build_lo(cl):
 
 
 PINS = {"VDD": "inout", "VSS": "inout"}
-CELLS = [Cell("enq_tiehi", "tie", SITES, {"L_HI": "output", **PINS}, build_hi, role="tie", doc="Tie high"),
-         Cell("enq_tielo", "tie", SITES, {"L_LO": "output", **PINS}, build_lo, role="tie", doc="Tie low")]
+CELLS = [Cell("enq_tiehi", "tie", SITES, {"L_HI": "output", **PINS}, build_hi, function={"L_HI": "1"}, role="tie", doc="Tie high"),
+         Cell("enq_tielo", "tie", SITES, {"L_LO": "output", **PINS}, build_lo, function={"L_LO": "0"}, role="tie", doc="Tie low")]

@@ -1,0 +1,43 @@
+# enqlatch
+
+Radiation-hardened standard cells for the IHP SG13G2 130 nm open process, at 1.2 V on the kit's
+low-voltage devices (sg13_lv_nmos, sg13_lv_pmos).
+
+```
+make        # build every cell and view (build/gds/<cell>.gds, lib/, docs/template.md) and the reports
+make test   # the full check; prints a per-stage time summary at the end
+```
+
+Nothing else is needed on a machine of the project's kind (Debian 13 with the EDA tools and
+$PDK_ROOT/ihp-sg13g2): the first `make` creates `.venv` with the pinned packages of
+requirements.txt and stops with a message naming anything missing (scripts/check-tools).
+`.ci/run` runs `make test`. `JOBS=N` sets the parallelism (default: `nproc`).
+
+## Layout of the repository
+
+| where | what |
+|---|---|
+| `enqlatch/template.py` | the cell template: the one source of truth (docs/template.md is written from it) |
+| `enqlatch/` | shared machinery: Magic device generation (`magic_devices.py`), klayout.db assembly (`layout.py`, `blocks.py`), the kit's DRC/LVS (`kit.py`, `check.py`), rows and the abutment array (`assemble.py`), LEF (`lef.py`), kit XOR (`kitxor.py`), summary (`report.py`) |
+| `cells/<family>/` | per family: `cell.py` (the cells and their layout generator), `<cell>.cdl` (hand-written schematic), `<family>.v` (Verilog model) |
+| `lib/` | committed views: `enqlatch.lef` (and the Liberty files) |
+| `tests/` | pytest: checks that must be able to fail (damaged copies), bad input; `tests/cases/` inputs written here |
+| `mk/*.mk` | Makefile fragments of the larger flows |
+
+## How a cell is made and checked
+
+1. Python writes Tcl that drives Magic's `sg13_lv_nmos`/`sg13_lv_pmos` generators (no gate
+   contacts, so each finger is free: a two-finger device with two gate nets is a series stack).
+2. klayout.db strips the devices' wells and implant, places them on the template, draws gate
+   poly, contacts and Metal1, rails, NWell/pSD bands, pins (8/2) and labels (8/25).
+3. The kit's `run_drc.py --no_density` and `run_lvs.py` check it in the row it is used in:
+   `tap | cell | tap` (cells are tapless), device-less cells between two inverters whose rails
+   and wells they must carry. Verdicts come from the reports (lyrdb items; the LVS log's
+   "Congratulations! Netlists match" and Status PASS), never from exit codes.
+4. An abutment array puts every ordered pair of cells side by side in R0 and MX rows sharing
+   rails, once more with every cell mirrored (MY), with taps at the template's interval.
+5. The LEF is written from the GDS and compared with the committed one; an XOR of Activ,
+   GatPoly and Metal1 against every sg13g2_stdcell cell finds no equal cell.
+
+Reports: `build/reports/summary.md` (areas against the kit, DRC/LVS verdicts and times),
+`build/reports/{drc,lvs}/<cell>.txt`.
