@@ -1,0 +1,2 @@
+* An empty netlist: comments only.
+.end
