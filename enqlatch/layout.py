@@ -1,6 +1,7 @@
 """klayout.db cell assembly on the template: boundary, rails, wells, devices, wires and pins."""
 import os
 import tempfile
+from contextlib import contextmanager
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -35,21 +36,38 @@ class CellLayout:
         self.top = self.layout.create_cell(name)
         self.layers = {k: self.layout.layer(*v) for k, v in LAYERS.items()}
         self._devices = {}
+        self.frame = db.DTrans()   # local block coordinates -> cell coordinates
         self._draw_frame()
 
-    # --- drawing primitives ---------------------------------------------------------------
+    # --- drawing primitives (in local block coordinates, see transformed()) --------------------
+    @contextmanager
+    def transformed(self, trans):
+        """Draw a block in its own coordinates: e.g. the lower-half layout of a block mirrored
+        into the upper half, or moved right. Returned geometry stays local; absolute() maps it."""
+        outer = self.frame
+        self.frame = outer * trans
+        try:
+            yield
+        finally:
+            self.frame = outer
+
+    def absolute(self, box):
+        return self.frame * box
+
     def box(self, layer, x1, y1, x2, y2):
         b = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-        self.top.shapes(self.layers[layer]).insert(b)
+        self.top.shapes(self.layers[layer]).insert(self.frame * b)
         return b
 
     def wire(self, layer, points, width):
         """A Manhattan path with square ends, so that segments join without notches."""
         pts = [db.DPoint(snap(x), snap(y)) for x, y in points]
-        self.top.shapes(self.layers[layer]).insert(db.DPath(pts, width, width / 2, width / 2))
+        path = db.DPath(pts, width, width / 2, width / 2)
+        self.top.shapes(self.layers[layer]).insert(path.transformed(self.frame))
 
     def pin(self, net, box, layer="Metal1"):
         """A pin: the shape on the pin purpose and a label at its centre (kit convention)."""
+        box = self.frame * box
         self.top.shapes(self.layers[layer + ".pin"]).insert(box)
         self.top.shapes(self.layers[layer + ".text"]).insert(db.DText(net, box.center().x, box.center().y))
 
@@ -100,7 +118,7 @@ class CellLayout:
             x = column_x - columns[column].center().x
         dx = snap(x)
         dy = snap((y_bottom - activ.bottom) if y_bottom is not None else (y_top - activ.top))
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(dx, dy) * orient))
+        self.top.insert(db.DCellInstArray(cell.cell_index(), self.frame * db.DTrans(dx, dy) * orient))
         fingers = sorted(self._local(cell, "GatPoly", orient), key=lambda b: b.left)
         return PlacedDevice(activ.moved(dx, dy), [b.moved(dx, dy) for b in columns],
                             [b.moved(dx, dy) for b in fingers])

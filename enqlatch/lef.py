@@ -14,7 +14,7 @@ from . import CellError
 from .cells import all_cells
 from .template import LAYERS, TEMPLATE
 
-ROUTING = {"Metal1": "Metal1", "Metal2": "Metal2"}
+ROUTING = ("Metal1", "Metal2", "Metal3")
 MACRO_CLASS = {"tap": "CORE WELLTAP", "fill": "CORE SPACER", "decap": "CORE SPACER"}
 SUPPLY_USE = {"VDD": "POWER", "VSS": "GROUND"}
 
