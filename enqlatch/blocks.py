@@ -10,7 +10,7 @@ import klayout.db as db
 
 from . import CellError
 from .magic_devices import DeviceSpec
-from .layout import PAD_HALF_Y
+from .layout import PAD_HALF_Y, PlacedDevice
 from .template import RULES
 
 WIRE = 0.16            # signal Metal1 wire width (M1.a)
@@ -38,10 +38,11 @@ def strap_sources(cl, nmos, pmos):
         cl.box("Metal1", col.left, col.bottom, col.right, cl.tpl.half)
 
 
-def inverter_stage(cl, col1_x, nf, wn, wp):
+def inverter_stage(cl, col1_x, nf, wn, wp, pad_y=None):
     """An inverter of nf fingers whose first drain column is centred at col1_x.
 
-    Gap between the devices, bottom to top: output bar (joins drain columns), input pad.
+    Gap between the devices, bottom to top: output bar (joins drain columns), input pad (at
+    pad_y when given, to line up with the pad rows of neighbouring blocks).
     """
     tpl = cl.tpl
     _check_width(cl.name, tpl, wn, wp)
@@ -55,8 +56,9 @@ def inverter_stage(cl, col1_x, nf, wn, wp):
     bar_bottom = max(c.top for c in nmos.columns) + space
     if len(drains) > 1:
         cl.box("Metal1", drains[0][0].left, bar_bottom, drains[-1][0].right, bar_bottom + WIRE)
-    pad_y = bar_bottom + WIRE + space + PAD_HALF_Y
-    if pad_y + PAD_HALF_Y + space > min(c.bottom for c in pmos.columns):
+    lowest = bar_bottom + (WIRE + space if len(drains) > 1 else 0) + PAD_HALF_Y
+    pad_y = bar_bottom + WIRE + space + PAD_HALF_Y if pad_y is None else pad_y
+    if pad_y < lowest - 1e-6 or pad_y + PAD_HALF_Y + space > min(c.bottom for c in pmos.columns) + 1e-6:
         raise CellError(cl.name, "layout", f"no room for the input pad between Wn={wn} and Wp={wp}")
     pad_x = col1_x - PAD_PITCH
     for n_f, p_f in zip(nmos.fingers, pmos.fingers):
@@ -105,3 +107,129 @@ def tie_pair(cl, c_n, wn, wp):
     n_col, p_col = nmos.columns[1], pmos.columns[0]
     return TiePairGeometry(db.DBox(n_col.left, n_col.bottom, n_col.right, n_col.top),
                            db.DBox(p_col.left, p_col.bottom, p_col.right, p_col.top))
+
+
+# --- series stacks on both halves (C-elements) -----------------------------------------------
+# A stack is an NMOS and a PMOS of nf fingers, one finger per series transistor, drawn in the
+# lower half and mirrored in the upper half (the two halves are parallel copies). Finger i of
+# every device sits at the same x. Column roles: the rail column is strapped to its rail, the
+# output column drives Y, the columns in between are the stack's internal nodes.
+GATE_PAD_HALF = 0.15       # 0.30 x 0.30 Metal1 gate pad: M1.d, and room for a Via1 landing
+MAX_PAD_OFFSET = 0.115     # pad centre to finger centre: keeps the pad poly 0.18 from the next finger
+VIA1_HALF = 0.095          # Via1 0.19 x 0.19 (V1.a)
+V1_M1_ENCLOSURE = 0.01     # V1.c, on the sides where the Metal1 plate is not an endcap
+M2_ENDCAP = 0.05           # M2.c1
+M2_WIDTH = 0.20            # M2.a
+OUTPUT_WIRE = 0.22         # Metal1 output wire in the gap: wide enough for a Via1 landing
+FINGER_TO_COLUMN = 0.255   # gate finger centre to the next diffusion column (Magic, l = 0.13)
+
+
+@dataclass
+class Stack:
+    """The four devices of a stack: *_low in the lower half, *_up in the upper half."""
+    n_low: PlacedDevice
+    p_low: PlacedDevice
+    p_up: PlacedDevice
+    n_up: PlacedDevice
+
+    @property
+    def devices(self):
+        return (self.n_low, self.p_low, self.p_up, self.n_up)
+
+
+def series_stack(cl, finger0_x, n_gates, p_gates, wn, wp, rail_column):
+    """Stacks whose finger i is gated by n_gates[i] (NMOS) and p_gates[i] (PMOS).
+
+    Fingers with the same net on both sides get one poly line through both gaps; the PMOS
+    fingers of the two halves are always joined across the VDD rail (poly, the only layer that
+    may cross it besides Metal2). rail_column (0 or -1) is strapped to VSS / VDD.
+    """
+    tpl, h = cl.tpl, cl.tpl.height
+    _check_width(cl.name, tpl, wn, wp)
+    if len(n_gates) != len(p_gates):
+        raise CellError(cl.name, "layout", f"stack gates differ in length: {n_gates} / {p_gates}")
+    nf = len(n_gates)
+    n_spec, p_spec = DeviceSpec("nmos", wn, nf=nf), DeviceSpec("pmos", wp, nf=nf)
+    place = lambda spec, **y: cl.place(spec, column_x=finger0_x - FINGER_TO_COLUMN, column=0, **y)
+    stack = Stack(place(n_spec, y_bottom=tpl.nmos_activ_bottom), place(p_spec, y_top=tpl.pmos_activ_top),
+                  place(p_spec, y_bottom=h - tpl.pmos_activ_top), place(n_spec, y_top=h - tpl.nmos_activ_bottom))
+    if abs(finger0_x - stack.n_low.fingers[0].center().x) > 1e-6:
+        raise CellError(cl.name, "layout", f"series_stack: Magic's finger-to-column distance is no "
+                        f"longer {FINGER_TO_COLUMN} um")
+    for dev, rail_y in zip(stack.devices, (0, tpl.half, tpl.half, h)):
+        col = dev.columns[rail_column]
+        cl.box("Metal1", col.left, min(col.bottom, rail_y), col.right, max(col.top, rail_y))
+    for i, (n_net, p_net) in enumerate(zip(n_gates, p_gates)):
+        lo_p, up_p = stack.p_low.fingers[i], stack.p_up.fingers[i]
+        cl.box("GatPoly", lo_p.left, lo_p.top - 0.01, lo_p.right, up_p.bottom + 0.01)
+        if n_net == p_net:
+            for n_f, p_f in ((stack.n_low.fingers[i], lo_p), (up_p, stack.n_up.fingers[i])):
+                lower, upper = sorted((n_f, p_f), key=lambda b: b.bottom)
+                cl.box("GatPoly", n_f.left, lower.top - 0.01, n_f.right, upper.bottom + 0.01)
+    return stack
+
+
+def gate_pad(cl, finger, pad_x, pad_y):
+    """Poly contact at (pad_x, pad_y) joined to a gate finger; returns its 0.30 x 0.30 Metal1 pad."""
+    if abs(pad_x - finger.center().x) > MAX_PAD_OFFSET + 1e-6:
+        raise CellError(cl.name, "layout", f"gate pad at x={pad_x} is too far from its finger at "
+                        f"x={finger.center().x:.3f} (max {MAX_PAD_OFFSET})")
+    h = GATE_PAD_HALF
+    cl.box("GatPoly", min(pad_x - h, finger.left), pad_y - h, max(pad_x + h, finger.right), pad_y + h)
+    lo, hi = sorted((pad_y, finger.center().y))
+    cl.box("GatPoly", finger.left, lo, finger.right, hi)
+    cl.box("Cont", pad_x - 0.08, pad_y - 0.08, pad_x + 0.08, pad_y + 0.08)
+    return cl.box("Metal1", pad_x - h, pad_y - h, pad_x + h, pad_y + h)
+
+
+def gap_row_y(cl, stack):
+    """Centre height of a row of gate pads in the lower gap, as close to the NMOS as M1.b allows."""
+    return max(c.top for c in stack.n_low.columns) + RULES["m1_space"] + GATE_PAD_HALF
+
+
+def via1(cl, x, y):
+    """Via1 with its Metal1 landing (Metal2 is drawn by the caller)."""
+    v, e = VIA1_HALF, VIA1_HALF + V1_M1_ENCLOSURE
+    cl.box("Via1", x - v, y - v, x + v, y + v)
+    cl.box("Metal1", x - e, y - v - M2_ENDCAP, x + e, y + v + M2_ENDCAP)
+
+
+def stack_output(cl, output_columns, track_x):
+    """Join the output columns of every device to Y on the Metal2 track track_x.
+
+    output_columns: for each of the four devices (Stack.devices order) its list of Y columns.
+    Each device gets a Metal1 plate from its Y columns to the track; the lower NMOS and PMOS
+    plates are joined by a Metal1 wire through the lower gap (the Y pin); the upper half is
+    reached by a vertical Metal2 on the same track, from the lower PMOS plate to the upper NMOS
+    plate, so the pin shape in the lower gap stays free for a via from the router.
+    """
+    plates = []
+    for cols in output_columns:
+        plates.append(cl.box("Metal1", min(min(c.left for c in cols), track_x - VIA1_HALF - V1_M1_ENCLOSURE),
+                             min(c.bottom for c in cols),
+                             max(max(c.right for c in cols), track_x + VIA1_HALF + V1_M1_ENCLOSURE),
+                             max(c.top for c in cols)))
+    n_low, p_low, p_up, n_up = plates
+    half = OUTPUT_WIRE / 2
+    pin = cl.box("Metal1", track_x - half, n_low.top, track_x + half, p_low.bottom)
+    via_ys = [p.center().y for p in (p_low, p_up, n_up)]
+    for y in via_ys:
+        via1(cl, track_x, y)
+    cl.box("Metal2", track_x - M2_WIDTH / 2, via_ys[0] - VIA1_HALF - M2_ENDCAP,
+           track_x + M2_WIDTH / 2, via_ys[-1] + VIA1_HALF + M2_ENDCAP)
+    return pin
+
+
+# --- well and substrate ties ------------------------------------------------------------------
+def tap_strips(cl):
+    """Ties under every rail across the cell: ptap (in pSD, full width so that abutted taps merge,
+    pSD.b) under both VSS rails, ntap under the VDD rail; a contact to the rail on every track."""
+    t = cl.tpl
+    x0, x1 = t.edge_keepout, cl.width - t.edge_keepout
+    contacts = [k * t.m2_pitch for k in range(1, round(cl.width / t.m2_pitch))] or [cl.width / 2]
+    for y, ptap in ((0.0, True), (t.half, False), (t.height, True)):
+        cl.box("Activ", x0, y - t.tap_activ_half, x1, y + t.tap_activ_half)
+        for cx in contacts:
+            cl.box("Cont", cx - 0.08, y - 0.08, cx + 0.08, y + 0.08)
+        if ptap:
+            cl.box("pSD", 0, y - t.ptap_psd_half, cl.width, y + t.ptap_psd_half)

@@ -27,13 +27,13 @@ def has_devices(cell):
 
 
 def context_row(cell):
-    """The row a cell is checked in: between taps, and for device-less cells between two
-    inverters whose rails and wells it must carry."""
+    """The row a cell is checked in: tapless cells between taps, device-less cells between two
+    inverters whose rails and wells they must carry, cells with their own ties alone."""
     if cell.role == "tap":
         return [REFERENCE, TAP, REFERENCE]
     if not has_devices(cell):
         return [TAP, REFERENCE, cell.name, REFERENCE, TAP]
-    return [TAP, cell.name, TAP]
+    return [TAP, cell.name, TAP] if cell.needs_taps else [cell.name]
 
 
 def context_schematic(top, row, ports):

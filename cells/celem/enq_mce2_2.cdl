@@ -1,0 +1,22 @@
+* enq_mce2_2: hand-written schematic (kit CDL style). Inverting 2-input Muller C-element,
+* Y = !A when A == B, else Y floats on its own capacitance (dynamic hold, no keeper: paper Fig. 2a).
+* Four parallel stacks (two per half of the cell), each rail-A-B-Y, 0.74/1.12 um per device.
+.SUBCKT enq_mce2_2 A B Y VDD VSS
+*.PININFO A:I B:I Y:O VDD:B VSS:B
+MN0 n0 A VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MN1 Y B n0 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MN2 n1 A VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MN3 Y B n1 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MN4 n2 A VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MN5 Y B n2 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MN6 n3 A VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MN7 Y B n3 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MP0 p0 A VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MP1 Y B p0 VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MP2 p1 A VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MP3 Y B p1 VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MP4 p2 A VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MP5 Y B p2 VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MP6 p3 A VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MP7 Y B p3 VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+.ENDS
