@@ -116,10 +116,10 @@ def tie_pair(cl, c_n, wn, wp):
 # output column drives Y, the columns in between are the stack's internal nodes.
 GATE_PAD_HALF = 0.15       # 0.30 x 0.30 Metal1 gate pad: M1.d, and room for a Via1 landing
 MAX_PAD_OFFSET = 0.115     # pad centre to finger centre: keeps the pad poly 0.18 from the next finger
-VIA1_HALF = 0.095          # Via1 0.19 x 0.19 (V1.a)
-V1_M1_ENCLOSURE = 0.01     # V1.c, on the sides where the Metal1 plate is not an endcap
-M2_ENDCAP = 0.05           # M2.c1
-M2_WIDTH = 0.20            # M2.a
+VIA1_HALF = RULES["via_size"] / 2
+V1_M1_ENCLOSURE = RULES["via_side_enclosure"]   # on the sides where Metal1 is not an endcap
+M2_ENDCAP = RULES["via_endcap"]
+M2_WIDTH = RULES["mn_width"]
 OUTPUT_WIRE = 0.22         # Metal1 output wire in the gap: wide enough for a Via1 landing
 FINGER_TO_COLUMN = 0.255   # gate finger centre to the next diffusion column (Magic, l = 0.13)
 

@@ -12,15 +12,14 @@ import heapq
 from dataclasses import dataclass
 
 from . import CellError
-from .template import snap
+from .template import RULES, snap
 
-VIA = 0.19             # Via1 and Via2 size (V1.a, Vn.a)
-M1_VIA_END = 0.05      # Metal1 endcap enclosure of Via1 (V1.c1); 0.01 on the other sides
-MN_VIA_END = 0.05      # Metal2/3 endcap enclosure of a via (Mn.c1 / Vn.c1)
-MN_WIDTH = 0.20        # Mn.a
-MN_SPACE = 0.21        # Mn.b
-MN_MIN_AREA = 0.144    # Mn.d
-RUN_MIN = snap(MN_MIN_AREA / MN_WIDTH + 0.005)
+VIA = RULES["via_size"]
+M1_VIA_END = RULES["via_endcap"]
+MN_VIA_END = RULES["via_endcap"]
+MN_WIDTH = RULES["mn_width"]
+MN_SPACE = RULES["mn_space"]
+RUN_MIN = snap(RULES["mn_min_area"] / MN_WIDTH + 0.005)
 END = VIA / 2 + MN_VIA_END
 PAD_KEEP = 2 * END + MN_SPACE   # another net's node must be this far from a fixed Via1
 M2, M3 = 0, 1
@@ -51,7 +50,8 @@ def terminal_on(net, box, x):
     and by 0.05 on one pair of opposite sides (V1.c, V1.c1): try the endcaps vertical, then
     horizontal."""
     half = VIA / 2
-    for side, end in ((0.01, M1_VIA_END), (M1_VIA_END, 0.01)):
+    side_min = RULES["via_side_enclosure"]
+    for side, end in ((side_min, M1_VIA_END), (M1_VIA_END, side_min)):
         lo, hi = box.bottom + half + end, box.top - half - end
         if box.left <= x - half - side and box.right >= x + half + side and lo <= hi:
             return Terminal(net, snap(x), snap(lo), snap(hi))

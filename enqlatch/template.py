@@ -43,6 +43,12 @@ RULES = {
     "m1_space": 0.18,           # M1.b
     "m1_cont_end_enclosure": 0.05,  # M1.c1
     "m1_min_area": 0.09,        # M1.d
+    "via_size": 0.19,           # V1.a, Vn.a
+    "via_side_enclosure": 0.01,  # V1.c: Metal1 around Via1 (Metal2..: Mn.c 0.005)
+    "via_endcap": 0.05,         # V1.c1, Mn.c1: on one pair of opposite sides
+    "mn_width": 0.20,           # Mn.a (Metal2, Metal3)
+    "mn_space": 0.21,           # Mn.b
+    "mn_min_area": 0.144,       # Mn.d
     "nwell_pactiv_enclosure": 0.31,  # NW.c
     "nwell_nactiv_space": 0.31,      # NW.d
     "min_w": 0.15,              # smallest drawn channel width of sg13_lv devices
