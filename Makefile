@@ -25,14 +25,16 @@ $(BUILD)/cells.mk: $(VENV_STAMP) $(wildcard cells/*/cell.py) enqlatch/cells.py
 	$(PY) -m enqlatch.cells > $@.tmp && mv $@.tmp $@
 -include $(BUILD)/cells.mk
 
-LIB_PY := $(wildcard enqlatch/*.py)
+# The modules a layout depends on (not the checkers, views or simulation).
+LAYOUT_PY := $(addprefix enqlatch/,__init__.py template.py magic_devices.py layout.py blocks.py \
+               placement.py route.py routed.py cells.py build.py)
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 DRC := $(CELLS:%=$(BUILD)/reports/drc/%.txt)
 LVS := $(CELLS:%=$(BUILD)/reports/lvs/%.txt)
 
 # --- cells --------------------------------------------------------------------------------
 cells: $(GDS)
-$(BUILD)/gds/%.gds: $(VENV_STAMP) $(LIB_PY) $(wildcard cells/*/cell.py)
+$(BUILD)/gds/%.gds: $(VENV_STAMP) $(LAYOUT_PY) $(wildcard cells/*/cell.py)
 	$(PY) -m enqlatch.build $* $@
 
 # Checks run in context (between taps, beside inverters), so they need the neighbours' GDS.
@@ -74,6 +76,8 @@ test: $(VENV_STAMP) $(BUILD)/cells.mk
 	stage "abutment array DRC" array; \
 	stage "LEF and kit XOR" check-views; \
 	stage "report" report; \
+	stage "extraction, sim, Liberty" test-char; \
+	stage "Algorithm 1 on the latch" alg1-latch; \
 	scripts/timed "pytest" $(PY) -m pytest -q tests || rc=1; \
 	echo; echo "== stage times (nproc $(NPROC), make -j$(JOBS)) =="; cat $(BUILD)/stage-times.txt; \
 	echo "total                  $$(( $$(date +%s) - start )) s"; exit $$rc

@@ -1,0 +1,236 @@
+"""Liberty: writer (from the characterization JSON), a small reader and table interpolation.
+
+    python -m enqlatch.char.liberty CORNER OUT.lib JSON...
+"""
+import json
+import os
+import re
+import sys
+
+from ..cells import all_cells
+from . import CORNERS
+from .measure import HI, LO
+
+SITE_W, CELL_H = 0.48, 7.56      # um: site width and the (two-row) cell height
+
+
+def num(x):
+    return f"{x:.5g}"
+
+
+def _table(name, template, slews, loads, rows, ind):
+    out = [f"{ind}{name} ({template}) {{",
+           f'{ind}  index_1 ("{", ".join(num(s) for s in slews)}");',
+           f'{ind}  index_2 ("{", ".join(num(c) for c in loads)}");',
+           f"{ind}  values ( \\"]
+    out += [f'{ind}    "{", ".join(num(v) for v in row)}"' + (", \\" if k < len(rows) - 1 else " \\")
+            for k, row in enumerate(rows)]
+    out.append(f"{ind}  );")
+    out.append(f"{ind}}}")
+    return out
+
+
+def write(corner_name, results, out):
+    corner = CORNERS[corner_name]
+    cells = all_cells()
+    slews = loads = None
+    for r in results:
+        if r["arcs"]:
+            if slews is None:
+                slews, loads = r["slews"], r["loads"]
+            elif (slews, loads) != (r["slews"], r["loads"]):
+                raise ValueError(f"{r['cell']}: table axes differ from the other cells")
+    slews = slews or [0.1]
+    loads = loads or [0.01]
+    n, m = len(slews), len(loads)
+    L = [f"/* {corner.libname}: enqlatch standard cells (IHP SG13G2), characterized by enqlatch.char",
+         f"   with ngspice on Magic-extracted (C) netlists; kit models {corner.model}, "
+         f"{corner.vdd:.2f} V, {corner.temp:g} C.",
+         "   Delay 50%-50%; transition 20%-80%; linear input ramps. Generated file: do not edit. */",
+         f"library ({corner.libname}) {{",
+         "  delay_model : table_lookup;",
+         '  time_unit : "1ns";', '  voltage_unit : "1V";', '  current_unit : "1uA";',
+         '  leakage_power_unit : "1pW";', "  capacitive_load_unit (1, pf);",
+         '  pulling_resistance_unit : "1kohm";',
+         "  input_threshold_pct_rise : 50;", "  input_threshold_pct_fall : 50;",
+         "  output_threshold_pct_rise : 50;", "  output_threshold_pct_fall : 50;",
+         f"  slew_lower_threshold_pct_rise : {LO * 100:g};", f"  slew_lower_threshold_pct_fall : {LO * 100:g};",
+         f"  slew_upper_threshold_pct_rise : {HI * 100:g};", f"  slew_upper_threshold_pct_fall : {HI * 100:g};",
+         "  slew_derate_from_library : 1;",
+         "  nom_process : 1;", f"  nom_temperature : {corner.temp:g};", f"  nom_voltage : {corner.vdd:g};",
+         f"  voltage_map (VDD, {corner.vdd:g});", "  voltage_map (VSS, 0);",
+         f"  operating_conditions ({corner.libname}) {{",
+         "    process : 1;", f"    temperature : {corner.temp:g};", f"    voltage : {corner.vdd:g};", "  }",
+         f"  default_operating_conditions : {corner.libname};",
+         f"  default_max_transition : {num(max(slews))};",
+         "  default_input_pin_cap : 0.004;", "  default_output_pin_cap : 0;",
+         "  default_inout_pin_cap : 0;", "  default_leakage_power_density : 0;",
+         "  default_cell_leakage_power : 0;", "  default_fanout_load : 1;",
+         f"  lu_table_template (delay_{n}x{m}) {{",
+         "    variable_1 : input_net_transition;", "    variable_2 : total_output_net_capacitance;",
+         f'    index_1 ("{", ".join(num(s) for s in slews)}");',
+         f'    index_2 ("{", ".join(num(c) for c in loads)}");', "  }",
+         f"  power_lut_template (energy_{n}x{m}) {{",
+         "    variable_1 : input_transition_time;", "    variable_2 : total_output_net_capacitance;",
+         f'    index_1 ("{", ".join(num(s) for s in slews)}");',
+         f'    index_2 ("{", ".join(num(c) for c in loads)}");', "  }"]
+    for r in sorted(results, key=lambda r: r["cell"]):
+        cell = cells[r["cell"]]
+        L.append(f"  cell ({cell.name}) {{")
+        L.append(f"    area : {num(cell.sites * SITE_W * CELL_H)};")
+        if cell.role in ("fill", "tap", "decap"):
+            L.append("    dont_touch : true;")
+            L.append("    dont_use : true;")
+        leak = r["leakage"]
+        L.append(f"    cell_leakage_power : {num(sum(x['value'] for x in leak) / len(leak))};")
+        if len(leak) > 1:
+            for x in leak:
+                L += ["    leakage_power () {", f'      when : "{x["when"]}";',
+                      f"      value : {num(x['value'])};", "    }"]
+        L += ["    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;", "    }",
+              "    pg_pin (VSS) {", "      voltage_name : VSS;", "      pg_type : primary_ground;", "    }"]
+        for pin, d in cell.pins.items():
+            if pin in ("VDD", "VSS"):
+                continue
+            L.append(f"    pin ({pin}) {{")
+            L.append(f"      direction : {d};")
+            L.append("      related_power_pin : VDD;")
+            L.append("      related_ground_pin : VSS;")
+            if d == "input":
+                p = r["pins"][pin]
+                L.append(f"      capacitance : {num((p['rise_capacitance'] + p['fall_capacitance']) / 2)};")
+                L.append(f"      rise_capacitance : {num(p['rise_capacitance'])};")
+                L.append(f"      fall_capacitance : {num(p['fall_capacitance'])};")
+            else:
+                L.append(f'      function : "{cell.function[pin]}";')
+                arcs = [a for a in r["arcs"] if a["pin"] == pin]
+                if arcs:
+                    L.append(f"      max_capacitance : {num(max(loads))};")
+                for a in arcs:
+                    L += ["      timing () {", f'        related_pin : "{a["related"]}";',
+                          f"        timing_sense : {a['sense']};", f"        timing_type : {a['kind']};"]
+                    for t in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                        L += _table(t, f"delay_{n}x{m}", slews, loads, a[t], "        ")
+                    L.append("      }")
+                for a in arcs:
+                    L += ["      internal_power () {", f'        related_pin : "{a["related"]}";']
+                    for t in ("rise_power", "fall_power"):
+                        L += _table(t, f"energy_{n}x{m}", slews, loads, a[t], "        ")
+                    L.append("      }")
+            L.append("    }")
+        L.append("  }")
+    L.append("}")
+    text = "\n".join(L) + "\n"
+    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
+    with open(out + ".tmp", "w") as f:
+        f.write(text)
+    os.replace(out + ".tmp", out)
+    return out
+
+
+# --- reader -----------------------------------------------------------------------------------
+_TOK = re.compile(r'"(?:[^"\\]|\\.)*"|/\*.*?\*/|\\\n|[{}();:,]|[^\s{}();:,"]+', re.S)
+
+
+def parse(text):
+    """Liberty text -> nested dicts: {"type", "args", "attrs": {name: value}, "groups": [...]}."""
+    toks = [t for t in _TOK.findall(text) if not t.startswith("/*") and t != "\\\n"]
+    pos = 0
+
+    def group(kind, args):
+        nonlocal pos
+        g = {"type": kind, "args": args, "attrs": {}, "groups": []}
+        while pos < len(toks):
+            t = toks[pos]
+            if t == "}":
+                pos += 1
+                return g
+            name = t
+            pos += 1
+            if toks[pos] == ":":
+                g["attrs"][name] = toks[pos + 1].strip('"')
+                pos += 2
+                if pos < len(toks) and toks[pos] == ";":
+                    pos += 1
+            elif toks[pos] == "(":
+                pos += 1
+                args = []
+                while toks[pos] != ")":
+                    if toks[pos] != ",":
+                        args.append(toks[pos].strip('"'))
+                    pos += 1
+                pos += 1
+                if pos < len(toks) and toks[pos] == "{":
+                    pos += 1
+                    g["groups"].append(group(name, args))
+                else:
+                    g["attrs"].setdefault(name, args)
+                    if pos < len(toks) and toks[pos] == ";":
+                        pos += 1
+            else:
+                raise ValueError(f"unexpected {toks[pos]!r} after {name!r}")
+        return g
+
+    top = group("file", [])
+    return top["groups"][0]
+
+
+def floats(s):
+    if isinstance(s, list):
+        s = ",".join(s)
+    return [float(x) for x in s.replace("\\", " ").replace(",", " ").split()]
+
+
+def cell_group(lib, name):
+    for g in lib["groups"]:
+        if g["type"] == "cell" and g["args"] == [name]:
+            return g
+    raise KeyError(name)
+
+
+def timing_tables(lib, cell, pin, related):
+    """{table name: (index_1, index_2, values rows)} of the timing arc related -> pin."""
+    c = cell_group(lib, cell)
+    for p in c["groups"]:
+        if p["type"] == "pin" and p["args"] == [pin]:
+            for t in p["groups"]:
+                if t["type"] == "timing" and t["attrs"].get("related_pin") == related:
+                    out = {}
+                    for tab in t["groups"]:
+                        idx1, idx2 = floats(tab["attrs"]["index_1"]), floats(tab["attrs"]["index_2"])
+                        vals = floats(tab["attrs"]["values"])
+                        out[tab["type"]] = (idx1, idx2, [vals[i * len(idx2):(i + 1) * len(idx2)]
+                                                         for i in range(len(idx1))])
+                    return out
+    raise KeyError(f"{cell} {related}->{pin}")
+
+
+def interpolate(table, x, y):
+    """Bilinear interpolation (extrapolation at the edges), as STA tools do."""
+    i1, i2, v = table
+
+    def seg(axis, z):
+        k = 0
+        while k < len(axis) - 2 and z > axis[k + 1]:
+            k += 1
+        return k, (z - axis[k]) / (axis[k + 1] - axis[k])
+
+    i, fx = seg(i1, x)
+    j, fy = seg(i2, y)
+    a = v[i][j] + (v[i][j + 1] - v[i][j]) * fy
+    b = v[i + 1][j] + (v[i + 1][j + 1] - v[i + 1][j]) * fy
+    return a + (b - a) * fx
+
+
+def main(argv):
+    if len(argv) < 3:
+        print(__doc__, file=sys.stderr)
+        return 2
+    corner, out, files = argv[0], argv[1], argv[2:]
+    write(corner, [json.load(open(f)) for f in files], out)
+    print(out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

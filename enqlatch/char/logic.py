@@ -1,0 +1,139 @@
+"""Liberty boolean expressions and timing arcs described as data.
+
+An Arc names what is simulated and what is written; the measurement code dispatches on
+Arc.kind.  Implemented now: "combinational" (delay/transition/internal power of an input edge
+through to an output).  The later state-holding cells (Muller C-elements, the clock-gated
+C-element with tri-state output, latches) add kinds to KINDS, e.g. "rising_edge"/"falling_edge"
+(enable to output), "setup_falling"/"hold_falling" (constraint tables), "min_pulse_width",
+"three_state_enable"/"three_state_disable", with `side` holding the state-setting sequence:
+arcs_of() and the Liberty writer already take them as data; measure.py raises for a kind it does
+not implement yet, naming the cell.
+"""
+import itertools
+import re
+from dataclasses import dataclass, field
+
+from .. import CellError
+
+KINDS = ("combinational",)
+
+
+def _tokens(expr):
+    return re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[01]|[!&|^*+()']|\S", expr)
+
+
+def evaluate(expr, env):
+    """Value (0/1) of a Liberty function: ! ' (not), & * space (and), | + (or), ^ (xor)."""
+    toks = _tokens(expr)
+    pos = 0
+
+    def peek():
+        return toks[pos] if pos < len(toks) else None
+
+    def take():
+        nonlocal pos
+        pos += 1
+        return toks[pos - 1]
+
+    def primary():
+        t = take()
+        if t == "!":
+            v = 1 - primary()
+        elif t == "(":
+            v = orx()
+            if take() != ")":
+                raise ValueError(f"unbalanced parentheses in {expr!r}")
+        elif t in ("0", "1"):
+            v = int(t)
+        elif re.fullmatch(r"[A-Za-z_]\w*", t):
+            if t not in env:
+                raise ValueError(f"unknown pin {t} in {expr!r}")
+            v = int(env[t])
+        else:
+            raise ValueError(f"bad token {t!r} in {expr!r}")
+        while peek() == "'":
+            take()
+            v = 1 - v
+        return v
+
+    def andx():
+        v = primary()
+        while peek() is not None and peek() not in ("|", "+", "^", ")"):
+            if peek() in ("&", "*"):
+                take()
+            v &= primary()
+        return v
+
+    def xorx():
+        v = andx()
+        while peek() == "^":
+            take()
+            v ^= andx()
+        return v
+
+    def orx():
+        v = xorx()
+        while peek() in ("|", "+"):
+            take()
+            v |= xorx()
+        return v
+
+    v = orx()
+    if pos != len(toks):
+        raise ValueError(f"trailing tokens in {expr!r}")
+    return v
+
+
+@dataclass(frozen=True)
+class Arc:
+    kind: str                 # one of KINDS
+    related: str              # input pin whose edge starts the arc
+    pin: str                  # output (or constrained) pin
+    sense: str = ""           # positive_unate | negative_unate | non_unate
+    side: tuple = field(default_factory=tuple)   # ((pin, value), ...) held on the other inputs
+
+    @property
+    def label(self):
+        s = "".join(f"_{p}{v}" for p, v in self.side)
+        return f"{self.related}_{self.pin}{s}"
+
+
+def inputs_of(cell):
+    return [p for p, d in cell.pins.items() if d == "input"]
+
+
+def outputs_of(cell):
+    return [p for p, d in cell.pins.items() if d == "output"]
+
+
+def states(cell):
+    """All input assignments, as dicts, in binary order of the pin list."""
+    ins = inputs_of(cell)
+    return [dict(zip(ins, bits)) for bits in itertools.product((0, 1), repeat=len(ins))]
+
+
+def arcs_of(cell):
+    """Combinational arcs of a logic cell: for each output and each input that can change it,
+    the first side-input assignment (binary order) that sensitizes it."""
+    if cell.role != "logic" or not cell.function:
+        return []
+    ins = inputs_of(cell)
+    arcs = []
+    for out, expr in cell.function.items():
+        for pin in ins:
+            others = [p for p in ins if p != pin]
+            senses, first = set(), None
+            for bits in itertools.product((0, 1), repeat=len(others)):
+                env = dict(zip(others, bits))
+                try:
+                    lo, hi = evaluate(expr, {**env, pin: 0}), evaluate(expr, {**env, pin: 1})
+                except ValueError as e:
+                    raise CellError(cell.name, "arcs", str(e))
+                if lo != hi:
+                    senses.add("positive_unate" if hi else "negative_unate")
+                    first = first or tuple(sorted(env.items()))
+            if first is None:
+                continue
+            sense = senses.pop() if len(senses) == 1 else "non_unate"
+            arcs.append(Arc("combinational", pin, out, sense, first))
+    return arcs

@@ -1,0 +1,138 @@
+"""ngspice decks and runs.
+
+Concurrency: make -j may start many characterization rules at once; each ngspice (with the
+OSDI PSP models) uses about two CPUs and oversubscription made runs 9x slower.  Every run takes
+one of N slots, N = $ENQ_NGSPICE_SLOTS or max(1, nproc // 2), as an flock()ed file under
+build/.ngspice-slots: a machine-wide cap that works across independent make recipes and
+releases itself when a process dies.
+"""
+import fcntl
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+import time
+from contextlib import contextmanager
+
+from .. import CellError
+from ..extract import parse_subckt
+from . import BUILD
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+SPICEINIT = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
+
+
+def slots():
+    env = os.environ.get("ENQ_NGSPICE_SLOTS")
+    return max(1, int(env)) if env else max(1, (os.cpu_count() or 2) // 2)
+
+
+@contextmanager
+def ngspice_slot():
+    d = os.path.join(BUILD, ".ngspice-slots")
+    os.makedirs(d, exist_ok=True)
+    n = slots()
+    while True:
+        for i in range(n):
+            f = open(os.path.join(d, f"slot{i}"), "w")
+            try:
+                fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except OSError:
+                f.close()
+                continue
+            try:
+                yield i
+            finally:
+                fcntl.flock(f, fcntl.LOCK_UN)
+                f.close()
+            return
+        time.sleep(0.05)
+
+
+# Accuracy: with these, every table entry of enq_inv_1 (typ) and enq_inv_4 (slow) was within 2 %
+# of a run with a 2 ps maximum step, at 1/4 to 1/9 of its time.  chgtol matters: the nodes
+# hold a few fC, far below ngspice's default charge tolerance.
+OPTIONS = ".options reltol=1e-4 chgtol=1e-16"
+TMAX = 0.05   # ns, maximum time step of a characterization transient
+
+
+def header(corner, title):
+    return (f"* {title}\n"
+            f".lib cornerMOSlv.lib {corner.model}\n"
+            f".temp {corner.temp:g}\n"
+            f"{OPTIONS}\n")
+
+
+def cell_netlist(cell, source="pex"):
+    """SPICE text of a cell's subckt: 'pex' = build/pex/<cell>.spice (extracted), 'sch' = the hand
+    CDL schematic with its M lines turned into calls of the kit's model subckts."""
+    if source == "pex":
+        path = os.path.join(BUILD, "pex", f"{cell.name}.spice")
+        if not os.path.exists(path):
+            raise CellError(cell.name, "netlist", f"no extracted netlist {path} (run make pex)")
+        return open(path).read()
+    if source == "sch":
+        ports, body = parse_subckt(open(cell.schematic).read(), cell.name)
+        lines = []
+        for line in body:
+            if line[0].upper() == "M":
+                line = "X" + line[1:]
+            lines.append(line)
+        return f".subckt {cell.name} {' '.join(ports)}\n" + "\n".join(lines) + "\n.ends\n"
+    raise ValueError(source)
+
+
+MEAS_RE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.I)
+FAILED_RE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=?\s*failed", re.I)
+
+
+def run(deck, cell, step, workdir=None, timeout=1800):
+    """Run a deck in batch mode; return {measure name (lower case): value}.
+    Raise CellError when ngspice fails or any .meas fails."""
+    workdir = workdir or tempfile.mkdtemp(prefix="ngspice_", dir=os.path.join(BUILD, "tmp") if _mk(BUILD, "tmp") else None)
+    os.makedirs(workdir, exist_ok=True)
+    shutil.copy(SPICEINIT, os.path.join(workdir, ".spiceinit"))
+    with open(os.path.join(workdir, "deck.cir"), "w") as f:
+        f.write(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS="2")
+    log = os.path.join(workdir, "ngspice.log")
+    with ngspice_slot():
+        try:
+            with open(log, "w") as f:
+                r = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=workdir, stdout=f,
+                                   stderr=subprocess.STDOUT, env=env, timeout=timeout)
+        except FileNotFoundError:
+            raise CellError(cell, step, "ngspice is not on PATH")
+        except subprocess.TimeoutExpired:
+            raise CellError(cell, step, f"ngspice timed out after {timeout} s; see {log}")
+    text = open(log, errors="replace").read()
+    values, failed = {}, []
+    for line in text.splitlines():
+        m = FAILED_RE.match(line)
+        if m:
+            failed.append(m.group(1).lower())
+            continue
+        m = MEAS_RE.match(line)
+        if m:
+            values[m.group(1).lower()] = float(m.group(2))
+    bad = [w for w in ("Error", "error:", "Timestep too small", "singular matrix", "doAnalyses: ")
+           if w in text]
+    if r.returncode != 0 or bad or failed:
+        why = f"rc {r.returncode}" + (f", '{bad[0]}'" if bad else "") + \
+              (f", {len(failed)} measurements failed (first {failed[0]})" if failed else "")
+        raise CellError(cell, step, f"ngspice did not converge or measure ({why}); see {log}")
+    return values
+
+
+def _mk(*p):
+    os.makedirs(os.path.join(*p), exist_ok=True)
+    return True
+
+
+def check_measured(values, names, cell, step):
+    missing = [n for n in names if n.lower() not in values]
+    if missing:
+        raise CellError(cell, step, f"ngspice printed no value for {len(missing)} measurements "
+                                    f"(first {missing[0]})")
+    return [values[n.lower()] for n in names]

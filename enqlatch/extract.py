@@ -1,0 +1,234 @@
+"""Parasitic extraction with Magic (C only: device parameters and every coupling and ground
+capacitance, cthresh 0), to build/pex/<cell>.spice.
+
+    python -m enqlatch.extract CELL [OUT]
+
+The GDS is flattened first with klayout.db: Magic's device rules need Activ, GatPoly, pSD and
+NWell in one cell, and the generator puts devices in subcells while the template draws the wells
+in the top cell (extracted hierarchically, every PMOS came out as sg13_lv_nmos).
+
+The result is one subckt named after the cell with its ports in the registry's pin order.
+Cells are tapless: in a row the NWell is tied to VDD and the substrate to VSS by enq_tap, so
+the extracted NWell node(s) are renamed VDD and Magic's substrate node `sub` VSS.  The device
+list is checked against the hand schematic (count, type, W, L), which catches lost wells
+and merged nets before any simulation is run.
+"""
+import collections
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+
+from . import CellError
+from .cells import get
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+MAGICRC = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc")
+BUILD = os.environ.get("ENQ_BUILD", "build")
+MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def _flatten(cell, gds, out):
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(gds)
+    tops = [c for c in ly.top_cells() if c.name == cell]
+    if not tops:
+        raise CellError(cell, "extract", f"{gds} has no top cell {cell}")
+    tops[0].flatten(-1, True)
+    ly.write(out)
+
+
+def _magic(cell, flat_gds, work):
+    tcl = os.path.join(work, "pex.tcl")
+    with open(tcl, "w") as f:
+        f.write(f"""gds read {flat_gds}
+load {cell}
+extract path {work}
+extract do local
+extract all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice -o {work}/{cell}.spice
+quit -noprompt
+""")
+    log = os.path.join(work, "magic.log")
+    try:
+        with open(log, "w") as f:
+            subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, tcl], cwd=work,
+                           stdout=f, stderr=subprocess.STDOUT, timeout=300, check=False)
+    except FileNotFoundError:
+        raise CellError(cell, "extract", "magic is not on PATH")
+    except subprocess.TimeoutExpired:
+        raise CellError(cell, "extract", f"magic timed out; see {log}")
+    out = os.path.join(work, f"{cell}.spice")
+    if not os.path.exists(out):
+        raise CellError(cell, "extract", f"magic wrote no netlist; see {log}")
+    return open(out).read()
+
+
+def parse_subckt(text, name):
+    """(ports, [lines]) of subckt `name` in a SPICE text, continuation lines joined."""
+    lines, cur = [], None
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.strip())
+    body, ports = [], None
+    for line in lines:
+        low = line.lower()
+        if low.startswith(".subckt"):
+            toks = line.split()
+            cur = toks[1]
+            if cur == name:
+                ports = [t for t in toks[2:] if "=" not in t]
+        elif low.startswith(".ends"):
+            cur = None
+        elif cur == name and line and not line.startswith("*"):
+            body.append(line)
+    if ports is None:
+        raise KeyError(name)
+    return ports, body
+
+
+def _si(v):
+    m = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", v)
+    scale = {"": 1, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "m": 1e-3}
+    return float(m.group(1)) * scale[m.group(2).lower()[:1]]
+
+
+def devices(lines):
+    """[(model, w_um, l_um)] of the MOS devices (M or X lines naming a kit model)."""
+    out = []
+    for line in lines:
+        toks = line.split()
+        if toks[0][0].upper() not in "MX":
+            continue
+        model = next((t for t in toks if t in MODELS), None)
+        if model is None:
+            continue
+        p = dict(t.lower().split("=", 1) for t in toks if "=" in t)
+        m = int(float(p.get("m", "1"))) * int(float(p.get("ng", "1")))
+        for _ in range(m):
+            out.append((model, round(_si(p["w"]) * 1e6 / int(float(p.get("ng", "1"))), 3),
+                        round(_si(p["l"]) * 1e6, 3)))
+    return sorted(out)
+
+
+def normalise(cell, text):
+    """The cell's subckt with its registry pin order, wells -> VDD, substrate -> VSS."""
+    try:
+        ports, body = parse_subckt(text, cell.name)
+    except KeyError:
+        raise CellError(cell.name, "extract", "no subckt of that name in magic's netlist")
+    pins = list(cell.pins)
+    missing = [p for p in pins if p not in ports and p not in ("VDD", "VSS")]
+    if missing:
+        raise CellError(cell.name, "extract", f"pins {missing} not found as ports (labels lost?)")
+    if "VDD" in pins and "VSS" in pins and ("VDD" not in ports or "VSS" not in ports) and ports:
+        # A device-less cell may extract rails only; a missing rail on a cell with devices
+        # means the rails were merged or lost.
+        if devices(body):
+            raise CellError(cell.name, "extract", f"rails missing from ports {ports}")
+    rename = {"sub": "VSS"}
+    for line in body:                       # Magic names NWell nodes w_<x>_<y>#
+        for t in line.split()[1:]:
+            if t.startswith("w_") and t.endswith("#"):
+                rename[t] = "VDD"
+    for line in body:
+        toks = line.split()
+        if toks[0][0].upper() == "X" and "sg13_lv_pmos" in toks:
+            bulk = toks[4]
+            if bulk not in ("VDD",):
+                if not bulk.startswith("w_"):
+                    raise CellError(cell.name, "extract", f"PMOS bulk on {bulk}, not an NWell node")
+                rename[bulk] = "VDD"
+    # Canonical output: Magic's line order varies from run to run (hash order), and a different
+    # order changes ngspice's sums in the last digits; devices sorted, parallel caps merged.
+    devs, caps = [], {}
+    for line in body:
+        toks = line.split()
+        kind = toks[0][0].upper()
+        if kind == "C":
+            a, b = sorted((rename.get(toks[1], toks[1]), rename.get(toks[2], toks[2])))
+            if a != b:
+                caps.setdefault((a, b), []).append(_si(toks[3]))
+        elif kind == "X":
+            n = 5 if any(t in MODELS for t in toks) else len([t for t in toks[1:] if "=" not in t]) - 1
+            devs.append(" ".join([rename.get(t, t) for t in toks[1:n]] + toks[n:]))
+        else:
+            raise CellError(cell.name, "extract", f"unexpected netlist line: {line}")
+    out = [f"X{k} {d}" for k, d in enumerate(sorted(devs))]
+    out += [f"C{k} {a} {b} {c * 1e15:.6g}f" for k, ((a, b), c) in enumerate(sorted((k, sum(sorted(v))) for k, v in caps.items()))]
+    header = (f"* {cell.name}: Magic C extraction (flattened GDS, cthresh 0); NWell->VDD, substrate->VSS\n"
+              f".subckt {cell.name} {' '.join(pins)}\n")
+    return header + "\n".join(out) + ("\n" if out else "") + ".ends\n"
+
+
+def schematic_devices(cell):
+    """Devices of the hand schematic, with instances of subckts defined in the same file expanded."""
+    text = open(cell.schematic).read()
+    names = re.findall(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M)
+
+    def expand(name, depth=0):
+        if depth > 20:
+            raise CellError(cell.name, "extract", f"schematic hierarchy too deep at {name}")
+        _, body = parse_subckt(text, name)
+        out = devices(body)
+        for line in body:
+            toks = line.split()
+            if toks[0][0].upper() != "X" or any(t in MODELS for t in toks):
+                continue
+            plain = [t for t in toks[1:] if "=" not in t]
+            sub = plain[-1]
+            if sub not in names:
+                raise CellError(cell.name, "extract", f"schematic instance {toks[0]} of unknown {sub}")
+            params = dict(t.lower().split("=", 1) for t in toks if "=" in t)
+            out += expand(sub, depth + 1) * int(float(params.get("m", "1")))
+        return out
+
+    return sorted(expand(cell.name))
+
+
+def extract(name, out=None):
+    cell = get(name)
+    gds = os.path.join(BUILD, "gds", f"{name}.gds")
+    if not os.path.exists(gds):
+        raise CellError(name, "extract", f"no layout {gds} (run make cells)")
+    out = out or os.path.join(BUILD, "pex", f"{name}.spice")
+    work = tempfile.mkdtemp(prefix=f"pex_{name}_")
+    try:
+        flat = os.path.join(work, "flat.gds")
+        _flatten(name, gds, flat)
+        text = normalise(cell, _magic(name, flat, work))
+    finally:
+        shutil.rmtree(work, ignore_errors=True)
+    _, body = parse_subckt(text, name)
+    got, want = devices(body), schematic_devices(cell)
+    if got != want:
+        raise CellError(name, "extract", f"extracted devices {collections.Counter(got)} "
+                                         f"differ from schematic {collections.Counter(want)}")
+    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
+    with open(out + ".tmp", "w") as f:
+        f.write(text)
+    os.replace(out + ".tmp", out)
+    return out
+
+
+def main(argv):
+    if len(argv) not in (1, 2):
+        print(__doc__, file=sys.stderr)
+        return 2
+    try:
+        print(extract(*argv))
+    except CellError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,85 @@
+# Extraction, functional simulation vs Verilog, characterization and Liberty (enqlatch/char).
+# Included by the top Makefile (PY, VENV_STAMP, BUILD, CELLS, GDS, JOBS, NPROC defined there).
+# ngspice concurrency is capped inside Python (flock slots, build/.ngspice-slots), so any -j works;
+# ENQ_NGSPICE_SLOTS overrides the default max(1, nproc/2).
+# The Python side reads the build directory from ENQ_BUILD (as enqlatch.check does).
+export ENQ_BUILD := $(BUILD)
+
+.PHONY: pex sim liberty check-liberty resim bench-char char-figures test-char char-pytest
+
+CHAR_CORNERS := typ slow fast
+SIM_CORNERS := typ slow
+LIB_typ := enqlatch_typ_1p20V_25C
+LIB_slow := enqlatch_slow_1p08V_125C
+LIB_fast := enqlatch_fast_1p32V_m40C
+LIBERTY := $(foreach c,$(CHAR_CORNERS),lib/$(LIB_$(c)).lib)
+BENCH_CELL ?= enq_inv_1
+
+# The cells this characterizer handles (state-holding cells are listed as skipped until their
+# arc kinds are implemented); regenerated when the registry changes.
+$(BUILD)/char-cells.mk: $(VENV_STAMP) $(wildcard cells/*/cell.py) enqlatch/cells.py enqlatch/char/logic.py enqlatch/char/__main__.py
+	@mkdir -p $(BUILD)
+	$(PY) -m enqlatch.char cells > $@.tmp && mv $@.tmp $@
+-include $(BUILD)/char-cells.mk
+
+PEX_DEPS := enqlatch/extract.py
+SIM_DEPS := enqlatch/char/__init__.py enqlatch/char/spice.py enqlatch/char/logic.py
+MEAS_DEPS := $(SIM_DEPS) enqlatch/char/measure.py
+
+# --- extraction ---------------------------------------------------------------------------
+pex: $(CELLS:%=$(BUILD)/pex/%.spice)
+$(BUILD)/pex/%.spice: $(BUILD)/gds/%.gds $(PEX_DEPS) $(wildcard cells/*/*.cdl)
+	$(PY) -m enqlatch.extract $* $@ > /dev/null
+
+# --- functional simulation vs Verilog, DC tests (typ and slow) ------------------------------
+SIM_REPORTS := $(foreach c,$(SIM_CORNERS),$(CHAR_CELLS:%=$(BUILD)/sim/$(c)/%.txt))
+define SIM_RULE
+$(BUILD)/sim/$(1)/%.txt: $(BUILD)/pex/%.spice $(SIM_DEPS) enqlatch/char/funcsim.py $(wildcard cells/*/*.v)
+	@$(PY) -m enqlatch.char.funcsim $$* $(1) $$@ || { cat $$@ 2>/dev/null; rm -f $$@; exit 1; }
+endef
+$(foreach c,$(SIM_CORNERS),$(eval $(call SIM_RULE,$(c))))
+sim: $(SIM_REPORTS)
+	@cat $(SIM_REPORTS) | grep -E '^enq_' > $(BUILD)/sim/summary.txt
+	@echo "sim: $$(grep -c PASS $(BUILD)/sim/summary.txt) checks passed ($(words $(CHAR_CELLS)) cells x $(SIM_CORNERS))"
+	@[ -z "$(CHAR_SKIPPED)" ] || echo "sim: NOT simulated (unsupported cell kinds): $(CHAR_SKIPPED)"
+
+# --- characterization and Liberty ---------------------------------------------------------
+define CHAR_RULE
+$(BUILD)/char/$(1)/%.json: $(BUILD)/pex/%.spice $(MEAS_DEPS)
+	@$(PY) -m enqlatch.char.measure $$* $(1) $$@
+$(BUILD)/liberty/$(LIB_$(1)).lib: $(CHAR_CELLS:%=$(BUILD)/char/$(1)/%.json) enqlatch/char/liberty.py
+	@mkdir -p $$(@D)
+	@$(PY) -m enqlatch.char.liberty $(1) $$@ $$(filter %.json,$$^) > /dev/null
+endef
+$(foreach c,$(CHAR_CORNERS),$(eval $(call CHAR_RULE,$(c))))
+REGEN_LIBERTY := $(foreach c,$(CHAR_CORNERS),$(BUILD)/liberty/$(LIB_$(c)).lib)
+
+liberty: $(REGEN_LIBERTY)
+	@mkdir -p lib
+	cp $(REGEN_LIBERTY) lib/
+	@[ -z "$(CHAR_SKIPPED)" ] || echo "liberty: NOT characterized (unsupported cell kinds): $(CHAR_SKIPPED)"
+
+check-liberty: $(REGEN_LIBERTY)
+	@$(PY) -m enqlatch.char check-liberty $(BUILD)/liberty $(BUILD)/reports/char/liberty.txt
+
+# --- off-grid re-simulation against the committed tables -----------------------------------
+RESIM_REPORTS := $(CHAR_LOGIC:%=$(BUILD)/resim/%.txt)
+$(BUILD)/resim/%.txt: $(BUILD)/pex/%.spice $(LIBERTY) $(MEAS_DEPS) enqlatch/char/resim.py enqlatch/char/liberty.py
+	@mkdir -p $(@D)
+	@$(PY) -m enqlatch.char.resim $* $@ > /dev/null || { cat $@ 2>/dev/null; rm -f $@; exit 1; }
+resim: $(RESIM_REPORTS)
+	@cat $(RESIM_REPORTS) | grep -E '^enq_'
+
+# --- figures, pytest, benchmark -----------------------------------------------------------
+$(BUILD)/reports/char/figures.md: $(BUILD)/pex/enq_inv_1.spice $(BUILD)/pex/enq_buf_1.spice $(LIBERTY) $(MEAS_DEPS)
+	@$(PY) -m enqlatch.char figures $@ > /dev/null
+char-figures: $(BUILD)/reports/char/figures.md
+	@cat $<
+
+char-pytest: $(VENV_STAMP) $(CHAR_CELLS:%=$(BUILD)/pex/%.spice)
+	$(PY) -m pytest -q tests/char
+
+bench-char: $(BUILD)/pex/$(BENCH_CELL).spice
+	$(PY) -m enqlatch.char bench $(BENCH_CELL) $(BUILD)/reports/char/bench.txt
+
+test-char: sim check-liberty resim char-figures char-pytest
