@@ -41,3 +41,26 @@ requirements.txt and stops with a message naming anything missing (scripts/check
 
 Reports: `build/reports/summary.md` (areas against the kit, DRC/LVS verdicts and times),
 `build/reports/{drc,lvs}/<cell>.txt`.
+
+## Extraction, simulation and views
+
+- **Extraction: Magic, C only** (`enqlatch/extract.py`): the tool is on every machine of this
+  kind, takes under a second a cell, and in cells whose wires are a few micrometres the wire
+  resistance adds well under a picosecond; C-only is the pessimistic one of Magic's two modes.
+  klayout-pex would need a second Python (3.12). Details and measured pre/post-extraction
+  figures: docs/characterization.md.
+- ngspice 45 with the kit's corner libraries simulates every extracted cell against its Verilog
+  model (Icarus) at typical and slow; our own characterizer writes the Liberty files in `lib/`
+  (typ 1.20 V 25 C, slow 1.08 V 125 C, fast 1.32 V -40 C), which `make test` regenerates and
+  compares with the committed ones.
+- **Packages not served:** the issue names `lctime` for `make bench-char`; PyPI answers 403 for
+  it, so the benchmark uses the nearest served characterizer instead (see docs/characterization.md
+  for which one and what it measured).
+
+## The hardened latch
+
+`enq_ldavpm_1` is the latch of Yan et al. (LDAVPM, TCAD 2023): 22 C-elements in two interlocked
+rings, built from blocks, placed by annealing and routed on Metal2/Metal3 by the project's grid
+router (`enqlatch/routed.py`, `enqlatch/placement.py`, `enqlatch/route.py`). Algorithm 1 of the
+paper (`python -m enqlatch.alg1`) runs on its hand schematic and on its extracted netlist in
+`make test`. docs/alg1.md reconstructs the paper's matrix.
