@@ -15,6 +15,13 @@ class Block:
     args: tuple
     width: int          # in tracks
     nets: tuple         # nets with a terminal in this block
+    drains: tuple = ()  # nets on a drain of this block (where an upset strikes)
+
+
+# Vertical distance between the two halves in tracks: drains of blocks in different halves are
+# at least the PMOS-to-PMOS distance across the VDD rail apart (about 1.1 um, 2.25 tracks).
+HALF_SEPARATION = 2.25
+APART_WEIGHT = 100      # cost per track of separation short of the goal: as one track of density
 
 
 def _spans(halves):
@@ -41,21 +48,51 @@ def density(halves, ignore=()):
     return best
 
 
-def cost(halves, ignore):
+def separation(halves, groups):
+    """Smallest distance, in tracks, between two blocks with drains on different node groups
+    (groups: sets of nets): the gap between the blocks' extents along the row, combined with
+    HALF_SEPARATION when they sit in different halves."""
+    placed = []
+    for k, half in enumerate(halves):
+        x = 0
+        for b in half:
+            for g, nets in enumerate(groups):
+                if nets.intersection(b.drains):
+                    placed.append((g, k, x, x + b.width))
+            x += b.width
+    best = math.inf
+    for i, (g1, k1, lo1, hi1) in enumerate(placed):
+        for g2, k2, lo2, hi2 in placed[i + 1:]:
+            if g1 != g2:
+                gap = max(0, lo2 - hi1, lo1 - hi2)
+                best = min(best, math.hypot(gap, HALF_SEPARATION if k1 != k2 else 0))
+    return best
+
+
+def cost(halves, ignore, apart=(), apart_goal=0):
     widths = [sum(b.width for b in h) for h in halves]
     spans = _spans(halves)
     wire = sum(hi - lo for n, (lo, hi) in spans.items() if n not in ignore)
-    return 100 * density(halves, ignore) + 20 * max(widths) + 0.1 * wire
+    shortfall = sum(max(0, apart_goal - separation(halves, groups)) for groups in apart)
+    return 100 * density(halves, ignore) + 20 * max(widths) + 0.1 * wire + APART_WEIGHT * shortfall
 
 
-def arrange(halves, fixed_first, ignore=(), iterations=20000, seed=1):
+def arrange(halves, fixed_first, ignore=(), apart=(), apart_goal=0, iterations=20000, seed=1):
     """Reorder blocks across the two halves. fixed_first: blocks that stay first in their half
-    (e.g. the clock inverter at the pin edge). ignore: nets left out of the density (supplies)."""
+    (e.g. the clock inverter at the pin edge). ignore: nets left out of the density (supplies).
+    apart: sets of node groups, e.g. [[{"X1"}, {"X3"}]], upset-sensitive nodes whose joint upset
+    flips a cell: each set whose drains of different groups are less than apart_goal tracks
+    apart (separation()) costs APART_WEIGHT per track short."""
+    apart = [[frozenset(g) for g in groups] for groups in apart]
+    drained = {n for h in halves for b in h for n in b.drains}
+    for groups in apart:
+        if any(not g & drained for g in groups):
+            raise ValueError(f"apart: a group of {groups} is on no block's drain")
     rng = random.Random(seed)
     head = [[b for b in h if b in fixed_first] for h in halves]
     body = [[b for b in h if b not in fixed_first] for h in halves]
     full = lambda bd: [head[0] + bd[0], head[1] + bd[1]]
-    current = cost(full(body), ignore)
+    current = cost(full(body), ignore, apart, apart_goal)
     best, best_body = current, [list(h) for h in body]
     for i in range(iterations):
         temp = 50 * (1 - i / iterations) + 0.1
@@ -66,7 +103,7 @@ def arrange(halves, fixed_first, ignore=(), iterations=20000, seed=1):
         blk = trial[src].pop(rng.randrange(len(trial[src])))
         dst = src if rng.random() < 0.7 else 1 - src
         trial[dst].insert(rng.randrange(len(trial[dst]) + 1), blk)
-        c = cost(full(trial), ignore)
+        c = cost(full(trial), ignore, apart, apart_goal)
         if c <= current or rng.random() < math.exp((current - c) / temp):
             body, current = trial, c
             if c < best:

@@ -122,15 +122,59 @@ class RoutedBlocks:
         self.terminal(y, stage.output, x0 + TRACK)
         return x0 + 3 * TRACK
 
+    def split(self, x0, p_gate, n_gate, y, wn, wp):
+        """Inverter whose PMOS and NMOS have their own gate nets (a DICE node driver): PMOS pad
+        on track x0 in the upper row, NMOS pad on x0 + 1 in the lower row, y on x0 + 2."""
+        n, p = self._pair(wn, wp, 1, x0 + TRACK, 0)
+        self._rail(n.columns[0], p.columns[0])
+        self.terminal(y, self._join(n.columns[1], p.columns[1], x=x0 + 2 * TRACK), x0 + 2 * TRACK)
+        self.terminal(p_gate, self._gate(p.fingers[0], x0, 1), x0)
+        self.terminal(n_gate, self._gate(n.fingers[0], x0 + TRACK, 0), x0 + TRACK)
+        return x0 + 4 * TRACK
+
+    def clocked_inv(self, x0, a, y, clk, gate_n, wn, wp):
+        """Clocked inverter (latch feedback): drives y = !a only while GATE = 0, the clock
+        devices next to y (PMOS gate GATE, NMOS gate GATE_N); the gated C-element without B."""
+        n, p = self._pair(wn, wp, 2, x0 + 2 * TRACK - 1.5 * COLUMN_PITCH, 0)
+        self._rail(n.columns[0], p.columns[0])
+        out = self._join(n.columns[2], p.columns[2], x=x0 + 3 * TRACK)
+        span = (n.fingers[0].top - 0.01, p.fingers[0].bottom + 0.01)
+        self.terminal(a, self._gate(n.fingers[0], x0, 0, span), x0)
+        self.terminal(clk, self._gate(p.fingers[1], x0 + 4 * TRACK, 1), x0 + 4 * TRACK)
+        self.terminal(gate_n, self._gate(n.fingers[1], x0 + 5 * TRACK, 0), x0 + 5 * TRACK)
+        self.terminal(y, out, x0 + 3 * TRACK)
+        return x0 + 7 * TRACK
+
 
 
 # Width of each block kind in tracks, including the spare track to its right neighbour.
-WIDTH = {"mce": 6, "gated_mce": 8, "tg": 5, "inv": 3}
+WIDTH = {"mce": 6, "gated_mce": 8, "tg": 5, "inv": 3, "split": 4, "clocked_inv": 7}
+# Which arguments of each block kind are nets on a drain (source/drain diffusion of the block's
+# devices outside its own internal stack nodes): the nets an upset can hit in this block.
+DRAINS = {"mce": (2,), "gated_mce": (2,), "tg": (0, 1), "inv": (1,), "split": (2,), "clocked_inv": (1,)}
 FIRST_PAD = TEMPLATE.m2_pitch
 
 
 def as_block(spec):
-    return Block(spec[0], spec[1:], WIDTH[spec[0]], tuple(a for a in spec[1:] if isinstance(a, str)))
+    args = spec[1:]
+    return Block(spec[0], args, WIDTH[spec[0]], tuple(a for a in args if isinstance(a, str)),
+                 tuple(args[i] for i in DRAINS[spec[0]]))
+
+
+# Majority voter sizes (um): C-element stacks as the LDAVPM latch's; the output inverter as the
+# latches' clock and output inverters, for a kit-like output drive.
+VOTER_STACK = (0.50, 0.75)
+VOTER_OUT = (0.60, 0.90)
+
+
+def majority_voter(a, b, c, y):
+    """y = maj(a, b, c) as block specs: three C-elements (A-B, B-C, A-C stacks) on one node
+    y + "N" = !maj(a, b, c), then an inverter. Each pull-down stack conducts when its two inputs
+    are 1, each pull-up stack when both are 0: whenever two inputs agree some stack drives the
+    node, and a pull-up and a pull-down stack are never on together."""
+    node = f"{y}N"
+    return [("mce", a, b, node, 0, *VOTER_STACK), ("mce", b, c, node, 1, *VOTER_STACK),
+            ("mce", a, c, node, 0, *VOTER_STACK), ("inv", node, y, 1, *VOTER_OUT)]
 
 
 def widest_nmos(specs):
@@ -138,11 +182,14 @@ def widest_nmos(specs):
     return max(s[-2] for s in specs)
 
 
-def build_routed(cl, lower, upper, pins, fixed_first=()):
-    """Arrange, draw and route blocks given as specs; label `pins` on a terminal of their net."""
+def build_routed(cl, lower, upper, pins, fixed_first=(), apart=(), apart_goal=0):
+    """Arrange, draw and route blocks given as specs; label `pins` on a terminal of their net.
+    apart, apart_goal: sets of node groups whose drains the arrangement keeps apart_goal tracks
+    apart where it can (enqlatch.placement.arrange)."""
     t = cl.tpl
     lower, upper = [as_block(s) for s in lower], [as_block(s) for s in upper]
-    halves = arrange([lower, upper], fixed_first=[as_block(s) for s in fixed_first])
+    halves = arrange([lower, upper], fixed_first=[as_block(s) for s in fixed_first],
+                     apart=apart, apart_goal=apart_goal)
     blocks = RoutedBlocks(cl, widest_nmos([b.args for b in lower + upper]))
     tap_strips(cl)
     used = 0.0
