@@ -218,6 +218,162 @@ MACRO enq_decap_5
   END
 END enq_decap_5
 
+MACRO enq_dice_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN enq_dice_1 0 0 ;
+  SIZE 11.520 BY 7.560 ;
+  SYMMETRY X Y ;
+  SITE EnqSite ;
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.310 4.390 1.570 7.010 ;
+    END
+  END D
+  PIN GATE
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.310 1.190 0.650 1.460 ;
+    END
+  END GATE
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.110 0.550 6.370 3.170 ;
+    END
+  END Q
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.320 2.560 0.580 3.560 ;
+        RECT 2.270 2.670 2.530 3.560 ;
+        RECT 4.190 2.670 4.450 3.560 ;
+        RECT 5.600 2.410 5.860 3.560 ;
+        RECT 5.120 4.000 5.380 4.890 ;
+        RECT 9.470 4.000 9.730 4.890 ;
+        RECT 0.000 3.560 11.520 4.000 ;
+        RECT 7.550 2.670 7.810 3.560 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.270 0.220 2.530 0.830 ;
+        RECT 4.190 0.220 4.450 0.830 ;
+        RECT 7.550 0.220 7.810 0.830 ;
+        RECT 0.000 -0.220 11.520 0.220 ;
+        RECT 0.320 0.220 0.580 0.910 ;
+        RECT 5.600 0.220 5.860 1.010 ;
+        RECT 5.120 6.730 5.380 7.340 ;
+        RECT 0.000 7.340 11.520 7.780 ;
+        RECT 9.470 6.730 9.730 7.340 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 2.230 1.190 2.570 1.460 ;
+      RECT 4.150 1.190 4.490 1.460 ;
+      RECT 5.590 1.190 5.930 1.460 ;
+      RECT 7.510 1.190 7.850 1.460 ;
+      RECT 9.430 1.190 9.770 1.460 ;
+      RECT 1.750 1.690 2.090 1.960 ;
+      RECT 3.670 1.690 4.010 1.960 ;
+      RECT 7.030 1.690 7.370 1.960 ;
+      RECT 8.950 1.690 9.290 1.960 ;
+      RECT 0.830 0.550 1.090 3.170 ;
+      RECT 2.750 0.550 3.040 3.170 ;
+      RECT 4.670 0.550 4.960 3.170 ;
+      RECT 8.030 0.550 8.320 3.170 ;
+      RECT 9.950 0.550 10.210 3.170 ;
+      RECT 10.430 0.550 10.720 3.170 ;
+      RECT 0.310 5.600 0.650 5.870 ;
+      RECT 2.710 5.600 3.050 5.870 ;
+      RECT 5.110 5.600 5.450 5.870 ;
+      RECT 6.550 5.600 6.890 5.870 ;
+      RECT 8.950 5.600 9.290 5.870 ;
+      RECT 0.790 6.100 1.130 6.370 ;
+      RECT 3.190 6.100 3.530 6.370 ;
+      RECT 7.030 6.100 7.370 6.370 ;
+      RECT 9.430 6.100 9.770 6.370 ;
+      RECT 1.790 4.390 2.080 7.010 ;
+      RECT 3.710 4.390 3.970 7.010 ;
+      RECT 4.190 4.390 4.480 7.010 ;
+      RECT 5.630 4.390 5.890 7.010 ;
+      RECT 7.550 4.390 7.810 7.010 ;
+      RECT 8.030 4.390 8.320 7.010 ;
+      RECT 9.950 4.390 10.240 7.010 ;
+    LAYER Metal2 ;
+      RECT 10.460 0.900 10.660 1.620 ;
+      RECT 2.300 0.915 2.500 1.640 ;
+      RECT 5.660 0.915 5.860 1.640 ;
+      RECT 4.220 1.155 4.420 1.880 ;
+      RECT 3.740 0.695 3.940 1.940 ;
+      RECT 7.100 1.115 7.300 1.940 ;
+      RECT 9.020 1.615 9.220 2.340 ;
+      RECT 9.500 1.210 9.700 2.665 ;
+      RECT 7.580 1.210 7.780 3.085 ;
+      RECT 0.860 0.695 1.060 3.505 ;
+      RECT 9.980 0.695 10.180 3.505 ;
+      RECT 1.820 1.535 2.020 3.925 ;
+      RECT 4.700 2.795 4.900 3.925 ;
+      RECT 0.380 1.115 0.580 4.345 ;
+      RECT 2.780 0.695 2.980 4.765 ;
+      RECT 4.220 3.635 4.420 4.765 ;
+      RECT 5.660 3.215 5.860 4.765 ;
+      RECT 8.540 1.115 8.740 4.765 ;
+      RECT 3.740 4.050 3.940 4.770 ;
+      RECT 1.820 4.260 2.020 4.980 ;
+      RECT 9.980 4.260 10.180 4.980 ;
+      RECT 1.340 4.470 1.540 5.190 ;
+      RECT 7.580 4.470 7.780 5.190 ;
+      RECT 2.300 3.215 2.500 5.605 ;
+      RECT 6.620 1.955 6.820 5.850 ;
+      RECT 9.020 4.895 9.220 5.850 ;
+      RECT 0.380 5.220 0.580 5.945 ;
+      RECT 2.780 5.220 2.980 5.945 ;
+      RECT 0.860 4.055 1.060 6.350 ;
+      RECT 7.100 2.375 7.300 6.350 ;
+      RECT 3.260 5.680 3.460 6.405 ;
+      RECT 8.060 0.695 8.260 6.445 ;
+      RECT 9.500 5.920 9.700 6.645 ;
+      RECT 5.180 4.895 5.380 6.865 ;
+      RECT 7.580 6.360 7.780 7.080 ;
+    LAYER Metal3 ;
+      RECT 3.695 0.740 8.305 0.940 ;
+      RECT 2.255 1.160 10.705 1.360 ;
+      RECT 2.735 1.580 4.465 1.780 ;
+      RECT 6.575 2.000 9.265 2.200 ;
+      RECT 7.055 2.420 9.745 2.620 ;
+      RECT 4.655 2.840 7.825 3.040 ;
+      RECT 0.815 3.260 2.545 3.460 ;
+      RECT 5.615 3.260 10.225 3.460 ;
+      RECT 1.775 3.680 4.945 3.880 ;
+      RECT 0.335 4.100 1.105 4.300 ;
+      RECT 3.695 4.100 5.905 4.300 ;
+      RECT 1.775 4.520 7.825 4.720 ;
+      RECT 8.495 4.520 10.225 4.720 ;
+      RECT 1.295 4.940 5.425 5.140 ;
+      RECT 7.535 4.940 9.265 5.140 ;
+      RECT 0.335 5.360 6.865 5.560 ;
+      RECT 0.815 5.780 7.345 5.980 ;
+      RECT 8.015 6.200 9.745 6.400 ;
+      RECT 5.135 6.620 7.825 6.820 ;
+  END
+END enq_dice_1
+
 MACRO enq_fill_1
   CLASS CORE SPACER ;
   ORIGIN 0 0 ;
@@ -896,6 +1052,104 @@ MACRO enq_ldavpm_1
   END
 END enq_ldavpm_1
 
+MACRO enq_maj3_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN enq_maj3_1 0 0 ;
+  SIZE 6.240 BY 7.560 ;
+  SYMMETRY X Y ;
+  SITE EnqSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.310 1.190 0.650 1.460 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.230 1.190 2.570 1.460 ;
+    END
+  END B
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.230 6.100 2.570 6.370 ;
+    END
+  END C
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.710 0.550 3.970 3.170 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.770 2.560 1.030 3.560 ;
+        RECT 0.770 4.000 1.030 5.000 ;
+        RECT 3.650 4.000 3.910 5.000 ;
+        RECT 0.000 3.560 6.240 4.000 ;
+        RECT 3.200 2.410 3.460 3.560 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.770 0.220 1.030 0.910 ;
+        RECT 3.200 0.220 3.460 1.010 ;
+        RECT 0.000 -0.220 6.240 0.220 ;
+        RECT 0.770 6.650 1.030 7.340 ;
+        RECT 0.000 7.340 6.240 7.780 ;
+        RECT 3.650 6.650 3.910 7.340 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1.280 0.550 1.540 0.910 ;
+      RECT 3.190 1.690 3.530 1.960 ;
+      RECT 1.280 2.560 1.540 3.170 ;
+      RECT 1.790 0.550 2.050 3.170 ;
+      RECT 1.280 4.390 1.540 5.000 ;
+      RECT 4.160 4.390 4.420 5.000 ;
+      RECT 3.190 5.600 3.530 5.870 ;
+      RECT 5.110 5.600 5.450 5.870 ;
+      RECT 0.310 6.100 0.650 6.370 ;
+      RECT 1.280 6.650 1.540 7.010 ;
+      RECT 1.790 4.390 2.050 7.010 ;
+      RECT 4.160 6.650 4.420 7.010 ;
+      RECT 4.670 4.390 4.930 7.010 ;
+    LAYER Metal2 ;
+      RECT 3.260 1.375 3.460 2.100 ;
+      RECT 1.820 0.695 2.020 4.765 ;
+      RECT 4.700 4.260 4.900 4.980 ;
+      RECT 2.300 1.115 2.500 5.605 ;
+      RECT 3.260 5.220 3.460 5.945 ;
+      RECT 0.380 1.115 0.580 6.350 ;
+      RECT 5.180 5.620 5.380 6.445 ;
+      RECT 2.300 5.920 2.500 6.645 ;
+    LAYER Metal3 ;
+      RECT 1.775 1.580 3.505 1.780 ;
+      RECT 1.775 4.520 4.945 4.720 ;
+      RECT 2.255 5.360 3.505 5.560 ;
+      RECT 2.255 6.200 5.425 6.400 ;
+  END
+END enq_maj3_1
+
 MACRO enq_mce2_1
   CLASS CORE ;
   ORIGIN 0 0 ;
@@ -1257,5 +1511,205 @@ MACRO enq_tielo
       RECT 0.875 1.595 1.520 1.755 ;
   END
 END enq_tielo
+
+MACRO enq_tmr_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN enq_tmr_1 0 0 ;
+  SIZE 22.080 BY 7.560 ;
+  SYMMETRY X Y ;
+  SITE EnqSite ;
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 8.990 0.550 9.250 3.170 ;
+    END
+  END D
+  PIN GATE
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.310 1.190 0.650 1.460 ;
+    END
+  END GATE
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.670 4.390 4.930 7.010 ;
+    END
+  END Q
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.320 2.410 0.580 3.560 ;
+        RECT 1.985 2.560 2.245 3.560 ;
+        RECT 5.570 2.560 5.830 3.560 ;
+        RECT 2.720 4.000 2.980 4.890 ;
+        RECT 20.480 4.000 20.740 4.890 ;
+        RECT 0.000 3.560 22.080 4.000 ;
+        RECT 10.400 2.670 10.660 3.560 ;
+        RECT 6.050 4.000 6.310 5.000 ;
+        RECT 8.705 4.000 8.965 5.000 ;
+        RECT 12.290 4.000 12.550 5.000 ;
+        RECT 17.345 4.000 17.605 5.000 ;
+        RECT 4.160 4.000 4.420 5.150 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 10.400 0.220 10.660 0.830 ;
+        RECT 0.000 -0.220 22.080 0.220 ;
+        RECT 1.985 0.220 2.245 0.910 ;
+        RECT 5.570 0.220 5.830 0.910 ;
+        RECT 0.320 0.220 0.580 1.010 ;
+        RECT 2.720 6.730 2.980 7.340 ;
+        RECT 4.160 6.550 4.420 7.340 ;
+        RECT 6.050 6.650 6.310 7.340 ;
+        RECT 8.705 6.650 8.965 7.340 ;
+        RECT 12.290 6.650 12.550 7.340 ;
+        RECT 17.345 6.650 17.605 7.340 ;
+        RECT 0.000 7.340 22.080 7.780 ;
+        RECT 20.480 6.730 20.740 7.340 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 2.495 0.550 2.755 0.910 ;
+      RECT 6.080 0.550 6.340 0.910 ;
+      RECT 1.750 1.190 2.090 1.460 ;
+      RECT 4.150 1.190 4.490 1.460 ;
+      RECT 5.110 1.190 5.450 1.460 ;
+      RECT 7.030 1.190 7.370 1.460 ;
+      RECT 8.470 1.190 8.810 1.460 ;
+      RECT 3.670 1.690 4.010 1.960 ;
+      RECT 7.990 1.690 8.330 1.960 ;
+      RECT 10.390 1.690 10.730 1.960 ;
+      RECT 0.830 0.550 1.090 3.170 ;
+      RECT 2.495 2.560 2.755 3.170 ;
+      RECT 3.005 0.550 3.490 3.170 ;
+      RECT 6.080 2.560 6.340 3.170 ;
+      RECT 6.590 0.550 6.850 3.170 ;
+      RECT 9.470 0.550 9.760 3.170 ;
+      RECT 10.910 0.550 11.170 3.170 ;
+      RECT 6.560 4.390 6.820 5.000 ;
+      RECT 9.215 4.390 9.475 5.000 ;
+      RECT 12.800 4.390 13.060 5.000 ;
+      RECT 17.855 4.390 18.115 5.000 ;
+      RECT 0.310 5.600 0.650 5.870 ;
+      RECT 2.710 5.600 3.050 5.870 ;
+      RECT 4.150 5.600 4.490 5.870 ;
+      RECT 10.390 5.600 10.730 5.870 ;
+      RECT 11.830 5.600 12.170 5.870 ;
+      RECT 13.750 5.600 14.090 5.870 ;
+      RECT 14.710 5.600 15.050 5.870 ;
+      RECT 19.030 5.600 19.370 5.870 ;
+      RECT 20.470 5.600 20.810 5.870 ;
+      RECT 0.790 6.100 1.130 6.370 ;
+      RECT 5.590 6.100 5.930 6.370 ;
+      RECT 7.510 6.100 7.850 6.370 ;
+      RECT 8.470 6.100 8.810 6.370 ;
+      RECT 10.870 6.100 11.210 6.370 ;
+      RECT 15.190 6.100 15.530 6.370 ;
+      RECT 17.110 6.100 17.450 6.370 ;
+      RECT 19.510 6.100 19.850 6.370 ;
+      RECT 1.310 4.390 1.570 7.010 ;
+      RECT 1.790 4.390 2.080 7.010 ;
+      RECT 3.230 4.390 3.490 7.010 ;
+      RECT 6.560 6.650 6.820 7.010 ;
+      RECT 7.070 4.390 7.330 7.010 ;
+      RECT 9.215 6.650 9.475 7.010 ;
+      RECT 9.725 4.390 10.210 7.010 ;
+      RECT 12.800 6.650 13.060 7.010 ;
+      RECT 13.310 4.390 13.570 7.010 ;
+      RECT 15.710 4.390 15.970 7.010 ;
+      RECT 16.190 4.390 16.480 7.010 ;
+      RECT 17.855 6.650 18.115 7.010 ;
+      RECT 18.365 4.390 18.850 7.010 ;
+      RECT 20.990 4.390 21.250 7.010 ;
+    LAYER Metal2 ;
+      RECT 10.940 0.480 11.140 1.200 ;
+      RECT 5.180 0.695 5.380 1.440 ;
+      RECT 4.220 0.915 4.420 1.640 ;
+      RECT 3.740 1.375 3.940 2.100 ;
+      RECT 10.460 1.375 10.660 2.100 ;
+      RECT 1.820 1.115 2.020 2.665 ;
+      RECT 0.860 0.695 1.060 3.505 ;
+      RECT 7.100 1.115 7.300 3.505 ;
+      RECT 3.260 0.695 3.460 3.925 ;
+      RECT 0.380 1.115 0.580 4.345 ;
+      RECT 2.300 2.375 2.500 4.765 ;
+      RECT 9.500 0.695 9.700 4.765 ;
+      RECT 15.740 3.635 15.940 4.765 ;
+      RECT 3.260 4.260 3.460 4.980 ;
+      RECT 16.220 4.260 16.420 4.980 ;
+      RECT 18.620 4.260 18.820 4.980 ;
+      RECT 9.020 0.695 9.220 5.185 ;
+      RECT 9.980 4.470 10.180 5.190 ;
+      RECT 1.340 4.680 1.540 5.400 ;
+      RECT 1.820 3.215 2.020 5.605 ;
+      RECT 6.620 0.695 6.820 5.605 ;
+      RECT 8.540 1.210 8.740 5.605 ;
+      RECT 11.900 3.215 12.100 5.850 ;
+      RECT 13.820 4.895 14.020 5.850 ;
+      RECT 20.540 4.475 20.740 5.850 ;
+      RECT 0.380 5.220 0.580 5.945 ;
+      RECT 4.220 5.220 4.420 5.945 ;
+      RECT 10.460 5.220 10.660 5.945 ;
+      RECT 19.100 5.220 19.300 5.945 ;
+      RECT 8.060 1.115 8.260 6.025 ;
+      RECT 14.780 5.460 14.980 6.185 ;
+      RECT 0.860 4.055 1.060 6.350 ;
+      RECT 7.580 4.475 7.780 6.350 ;
+      RECT 15.260 5.315 15.460 6.350 ;
+      RECT 10.940 5.680 11.140 6.405 ;
+      RECT 19.580 5.680 19.780 6.405 ;
+      RECT 2.780 3.635 2.980 6.445 ;
+      RECT 7.100 5.315 7.300 6.445 ;
+      RECT 5.660 5.920 5.860 6.645 ;
+      RECT 17.180 5.920 17.380 6.645 ;
+      RECT 1.820 5.940 2.020 6.660 ;
+      RECT 13.340 5.940 13.540 6.660 ;
+      RECT 21.020 5.940 21.220 6.660 ;
+      RECT 8.540 6.120 8.740 6.865 ;
+      RECT 11.420 0.695 11.620 6.865 ;
+    LAYER Metal3 ;
+      RECT 3.215 0.740 5.425 0.940 ;
+      RECT 10.895 0.740 11.665 0.940 ;
+      RECT 0.815 1.160 8.305 1.360 ;
+      RECT 0.335 1.580 8.785 1.780 ;
+      RECT 9.455 1.580 10.705 1.780 ;
+      RECT 1.775 2.420 2.545 2.620 ;
+      RECT 0.815 3.260 2.065 3.460 ;
+      RECT 7.055 3.260 12.145 3.460 ;
+      RECT 2.735 3.680 3.505 3.880 ;
+      RECT 8.975 3.680 15.985 3.880 ;
+      RECT 0.335 4.100 1.105 4.300 ;
+      RECT 2.255 4.520 3.505 4.720 ;
+      RECT 7.535 4.520 10.225 4.720 ;
+      RECT 11.855 4.520 20.785 4.720 ;
+      RECT 1.295 4.940 9.265 5.140 ;
+      RECT 9.935 4.940 14.065 5.140 ;
+      RECT 0.335 5.360 2.065 5.560 ;
+      RECT 4.175 5.360 7.345 5.560 ;
+      RECT 8.495 5.360 19.345 5.560 ;
+      RECT 8.015 5.780 19.825 5.980 ;
+      RECT 1.775 6.200 5.905 6.400 ;
+      RECT 7.055 6.200 13.585 6.400 ;
+      RECT 17.135 6.200 21.265 6.400 ;
+      RECT 8.495 6.620 11.665 6.820 ;
+  END
+END enq_tmr_1
 
 END LIBRARY
