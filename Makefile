@@ -51,7 +51,7 @@ lvs: $(LVS)
 array: $(BUILD)/reports/drc/enq_abutment_array.txt
 
 # LEF written from the layouts; `make` refreshes the committed copy, `make test` checks it.
-views: lib/enqlatch.lef docs/template.md
+views: lib/enqlatch.lef docs/template.md liberty
 docs/template.md: docs/template.md.in enqlatch/template.py enqlatch/template_doc.py $(VENV_STAMP)
 	$(PY) -m enqlatch.template_doc $< $@
 lib/enqlatch.lef: $(GDS)
