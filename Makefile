@@ -54,7 +54,7 @@ array: $(BUILD)/reports/drc/enq_abutment_array.txt
 views: lib/enqlatch.lef docs/template.md liberty
 docs/template.md: docs/template.md.in enqlatch/template.py enqlatch/template_doc.py $(VENV_STAMP)
 	$(PY) -m enqlatch.template_doc $< $@
-lib/enqlatch.lef: $(GDS)
+lib/enqlatch.lef: $(GDS) enqlatch/lef.py
 	$(PY) -m enqlatch.lef $@ $(BUILD)/gds
 check-views: $(GDS)
 	$(PY) -m enqlatch.lef --check lib/enqlatch.lef $(BUILD)/gds
@@ -78,6 +78,7 @@ test: $(VENV_STAMP) $(BUILD)/cells.mk
 	stage "report" report; \
 	stage "extraction, sim, Liberty" test-char; \
 	stage "Algorithm 1 on the latch" alg1-latch; \
+	stage "placed and routed block" test-block; \
 	scripts/timed "pytest" $(PY) -m pytest -q tests || rc=1; \
 	echo; echo "== stage times (nproc $(NPROC), make -j$(JOBS)) =="; cat $(BUILD)/stage-times.txt; \
 	echo "total                  $$(( $$(date +%s) - start )) s"; exit $$rc

@@ -57,7 +57,35 @@ def macro_geometry(layout, cell):
         rest = metal - labelled
         if not rest.is_empty():
             obs[layer] = _rects(rest, layout.dbu)
+    _lift_pins(layout, cell, pins, obs)
     return pins, obs
+
+
+def _lift_pins(layout, cell, pins, obs):
+    """A signal's own Metal2 joined by a Via1 to its labelled Metal1 (the router's stub on a
+    routed cell's pin) belongs to the pin: as an obstruction it would cover the pin and leave a
+    block router no access. Only that one hop: the rest of the internal net stays OBS."""
+    dbu = layout.dbu
+    m2 = db.Region(cell.begin_shapes_rec(_layer(layout, "Metal2"))).merged()
+    via1 = db.Region(cell.begin_shapes_rec(_layer(layout, "Via1")))
+    lifted = db.Region()
+    for pin, layers in pins.items():
+        if pin in SUPPLY_USE or "Metal1" not in layers:
+            continue
+        up = m2.interacting(via1.interacting(_region_of(layers["Metal1"], dbu))) - lifted
+        if not up.is_empty():
+            layers.setdefault("Metal2", []).extend(_rects(up, dbu))
+            lifted += up
+    if not lifted.is_empty():
+        rest = m2 - _region_of([b for layers in pins.values() for b in layers.get("Metal2", [])], dbu)
+        if rest.is_empty():
+            obs.pop("Metal2", None)
+        else:
+            obs["Metal2"] = _rects(rest, dbu)
+
+
+def _region_of(rects, dbu):
+    return db.Region([db.Polygon(db.DBox(b.left, b.bottom, b.right, b.top).to_itype(dbu)) for b in rects])
 
 
 def macro_text(cell, layout, gcell):

@@ -231,6 +231,8 @@ MACRO enq_dice_1
     PORT
       LAYER Metal1 ;
         RECT 1.310 4.390 1.570 7.010 ;
+      LAYER Metal2 ;
+        RECT 1.340 4.470 1.540 5.190 ;
     END
   END D
   PIN GATE
@@ -239,6 +241,8 @@ MACRO enq_dice_1
     PORT
       LAYER Metal1 ;
         RECT 0.310 1.190 0.650 1.460 ;
+      LAYER Metal2 ;
+        RECT 0.380 1.115 0.580 4.345 ;
     END
   END GATE
   PIN Q
@@ -329,7 +333,6 @@ MACRO enq_dice_1
       RECT 9.980 0.695 10.180 3.505 ;
       RECT 1.820 1.535 2.020 3.925 ;
       RECT 4.700 2.795 4.900 3.925 ;
-      RECT 0.380 1.115 0.580 4.345 ;
       RECT 2.780 0.695 2.980 4.765 ;
       RECT 4.220 3.635 4.420 4.765 ;
       RECT 5.660 3.215 5.860 4.765 ;
@@ -337,7 +340,6 @@ MACRO enq_dice_1
       RECT 3.740 4.050 3.940 4.770 ;
       RECT 1.820 4.260 2.020 4.980 ;
       RECT 9.980 4.260 10.180 4.980 ;
-      RECT 1.340 4.470 1.540 5.190 ;
       RECT 7.580 4.470 7.780 5.190 ;
       RECT 2.300 3.215 2.500 5.605 ;
       RECT 6.620 1.955 6.820 5.850 ;
@@ -618,6 +620,8 @@ MACRO enq_ldavpm_1
     PORT
       LAYER Metal1 ;
         RECT 39.710 0.550 39.970 3.170 ;
+      LAYER Metal2 ;
+        RECT 39.740 0.695 39.940 4.345 ;
     END
   END D
   PIN GATE
@@ -626,6 +630,8 @@ MACRO enq_ldavpm_1
     PORT
       LAYER Metal1 ;
         RECT 0.310 1.230 0.650 1.500 ;
+      LAYER Metal2 ;
+        RECT 0.380 0.935 0.580 1.660 ;
     END
   END GATE
   PIN Q
@@ -634,6 +640,8 @@ MACRO enq_ldavpm_1
     PORT
       LAYER Metal1 ;
         RECT 15.035 0.550 15.490 3.170 ;
+      LAYER Metal2 ;
+        RECT 15.260 0.695 15.460 3.925 ;
     END
   END Q
   PIN VDD
@@ -893,7 +901,6 @@ MACRO enq_ldavpm_1
       RECT 30.140 1.535 30.340 3.925 ;
       RECT 37.340 1.115 37.540 3.925 ;
       RECT 22.940 1.535 23.140 4.345 ;
-      RECT 39.740 0.695 39.940 4.345 ;
       RECT 28.700 1.115 28.900 4.765 ;
       RECT 35.900 1.535 36.100 4.765 ;
       RECT 41.180 3.635 41.380 4.765 ;
@@ -930,61 +937,59 @@ MACRO enq_ldavpm_1
       RECT 25.820 1.535 26.020 7.285 ;
       RECT 26.780 1.535 26.980 7.285 ;
       RECT 27.740 6.570 27.940 7.290 ;
-      RECT 16.220 0.275 16.420 5.185 ;
-      RECT 20.060 1.530 20.260 2.250 ;
       RECT 9.500 1.115 9.700 5.605 ;
       RECT 14.300 1.535 14.500 5.605 ;
       RECT 15.740 1.115 15.940 5.605 ;
       RECT 3.260 1.535 3.460 3.925 ;
       RECT 0.380 3.635 0.580 5.810 ;
       RECT 10.460 1.115 10.660 3.925 ;
-      RECT 15.260 0.695 15.460 3.925 ;
-      RECT 9.020 0.480 9.220 1.200 ;
-      RECT 2.300 0.695 2.500 1.825 ;
       RECT 18.620 0.695 18.820 1.825 ;
+      RECT 12.380 1.105 12.580 1.830 ;
+      RECT 11.900 1.740 12.100 2.460 ;
       RECT 1.820 1.115 2.020 4.345 ;
+      RECT 0.860 0.265 1.060 0.990 ;
       RECT 1.820 5.100 2.020 5.820 ;
       RECT 11.900 5.100 12.100 5.820 ;
       RECT 13.340 5.200 13.540 5.925 ;
       RECT 3.740 0.695 3.940 6.025 ;
       RECT 13.820 1.955 14.020 6.025 ;
       RECT 21.020 1.535 21.220 6.025 ;
-      RECT 11.900 1.740 12.100 2.460 ;
+      RECT 6.140 0.695 6.340 4.765 ;
       RECT 15.260 5.440 15.460 6.165 ;
       RECT 16.220 5.440 16.420 6.165 ;
       RECT 17.660 5.440 17.860 6.165 ;
-      RECT 12.380 1.105 12.580 1.830 ;
+      RECT 6.620 2.795 6.820 4.765 ;
       RECT 3.260 4.475 3.460 6.310 ;
       RECT 7.580 4.055 7.780 6.310 ;
       RECT 10.460 5.315 10.660 6.310 ;
       RECT 20.540 1.115 20.740 6.310 ;
-      RECT 6.140 0.695 6.340 4.765 ;
-      RECT 6.620 2.795 6.820 4.765 ;
       RECT 9.020 3.635 9.220 4.765 ;
       RECT 14.780 3.215 14.980 4.765 ;
       RECT 16.700 1.535 16.900 4.765 ;
       RECT 19.580 0.275 19.780 4.765 ;
       RECT 21.500 0.695 21.700 4.765 ;
-      RECT 0.860 0.265 1.060 0.990 ;
+      RECT 13.340 0.695 13.540 1.480 ;
+      RECT 19.100 1.250 19.300 2.665 ;
+      RECT 7.580 1.115 7.780 3.085 ;
       RECT 5.180 5.660 5.380 6.385 ;
       RECT 6.140 5.580 6.340 6.445 ;
       RECT 18.140 3.215 18.340 6.445 ;
       RECT 19.580 5.580 19.780 6.445 ;
-      RECT 19.100 1.250 19.300 2.665 ;
-      RECT 7.580 1.115 7.780 3.085 ;
+      RECT 6.620 1.395 6.820 2.120 ;
+      RECT 19.100 4.050 19.300 4.770 ;
       RECT 4.700 5.940 4.900 6.660 ;
       RECT 21.980 5.940 22.180 6.660 ;
-      RECT 13.340 0.695 13.540 1.480 ;
+      RECT 9.020 0.480 9.220 1.200 ;
       RECT 9.500 6.080 9.700 6.865 ;
       RECT 11.420 4.475 11.620 6.865 ;
       RECT 12.380 3.635 12.580 6.865 ;
-      RECT 19.100 4.050 19.300 4.770 ;
-      RECT 6.620 1.395 6.820 2.120 ;
       RECT 17.180 1.115 17.380 3.505 ;
-      RECT 2.300 5.580 2.500 7.285 ;
       RECT 21.980 1.535 22.180 3.505 ;
-      RECT 0.380 0.935 0.580 1.660 ;
       RECT 4.700 1.530 4.900 2.250 ;
+      RECT 2.300 5.580 2.500 7.285 ;
+      RECT 20.060 1.530 20.260 2.250 ;
+      RECT 16.220 0.275 16.420 5.185 ;
+      RECT 2.300 0.695 2.500 1.825 ;
     LAYER Metal3 ;
       RECT 0.815 0.320 16.465 0.520 ;
       RECT 19.535 0.320 31.825 0.520 ;
@@ -1065,6 +1070,8 @@ MACRO enq_maj3_1
     PORT
       LAYER Metal1 ;
         RECT 0.310 1.190 0.650 1.460 ;
+      LAYER Metal2 ;
+        RECT 0.380 1.115 0.580 6.350 ;
     END
   END A
   PIN B
@@ -1073,6 +1080,8 @@ MACRO enq_maj3_1
     PORT
       LAYER Metal1 ;
         RECT 2.230 1.190 2.570 1.460 ;
+      LAYER Metal2 ;
+        RECT 2.300 1.115 2.500 5.605 ;
     END
   END B
   PIN C
@@ -1081,6 +1090,8 @@ MACRO enq_maj3_1
     PORT
       LAYER Metal1 ;
         RECT 2.230 6.100 2.570 6.370 ;
+      LAYER Metal2 ;
+        RECT 2.300 5.920 2.500 6.645 ;
     END
   END C
   PIN Y
@@ -1137,11 +1148,8 @@ MACRO enq_maj3_1
       RECT 3.260 1.375 3.460 2.100 ;
       RECT 1.820 0.695 2.020 4.765 ;
       RECT 4.700 4.260 4.900 4.980 ;
-      RECT 2.300 1.115 2.500 5.605 ;
       RECT 3.260 5.220 3.460 5.945 ;
-      RECT 0.380 1.115 0.580 6.350 ;
       RECT 5.180 5.620 5.380 6.445 ;
-      RECT 2.300 5.920 2.500 6.645 ;
     LAYER Metal3 ;
       RECT 1.775 1.580 3.505 1.780 ;
       RECT 1.775 4.520 4.945 4.720 ;
@@ -1181,6 +1189,8 @@ MACRO enq_mce2_1
         RECT 1.160 2.190 1.545 3.170 ;
         RECT 1.330 1.150 1.550 2.190 ;
         RECT 1.160 0.550 1.545 1.150 ;
+      LAYER Metal2 ;
+        RECT 1.340 2.535 1.540 6.855 ;
     END
   END Y
   PIN VDD
@@ -1214,8 +1224,6 @@ MACRO enq_mce2_1
       RECT 1.160 4.390 1.545 5.370 ;
       RECT 0.650 6.410 0.910 7.010 ;
       RECT 1.160 6.410 1.545 7.010 ;
-    LAYER Metal2 ;
-      RECT 1.340 2.535 1.540 6.855 ;
   END
 END enq_mce2_1
 
@@ -1250,6 +1258,8 @@ MACRO enq_mce2_2
         RECT 1.535 2.190 2.305 3.170 ;
         RECT 1.810 1.150 2.030 2.190 ;
         RECT 1.535 0.550 2.305 1.150 ;
+      LAYER Metal2 ;
+        RECT 1.820 2.535 2.020 6.855 ;
     END
   END Y
   PIN VDD
@@ -1292,8 +1302,6 @@ MACRO enq_mce2_2
       RECT 1.025 6.410 1.285 7.010 ;
       RECT 1.535 6.410 2.305 7.010 ;
       RECT 2.555 6.410 2.815 7.010 ;
-    LAYER Metal2 ;
-      RECT 1.820 2.535 2.020 6.855 ;
   END
 END enq_mce2_2
 
@@ -1344,6 +1352,8 @@ MACRO enq_mce2g_1
         RECT 1.670 2.190 2.025 3.170 ;
         RECT 1.810 1.150 2.030 2.190 ;
         RECT 1.670 0.550 2.025 1.150 ;
+      LAYER Metal2 ;
+        RECT 1.820 2.535 2.020 6.855 ;
     END
   END Y
   PIN VDD
@@ -1381,8 +1391,6 @@ MACRO enq_mce2g_1
       RECT 0.650 6.410 0.910 7.010 ;
       RECT 1.160 6.410 1.420 7.010 ;
       RECT 1.670 6.410 2.025 7.010 ;
-    LAYER Metal2 ;
-      RECT 1.820 2.535 2.020 6.855 ;
   END
 END enq_mce2g_1
 
@@ -1525,6 +1533,8 @@ MACRO enq_tmr_1
     PORT
       LAYER Metal1 ;
         RECT 8.990 0.550 9.250 3.170 ;
+      LAYER Metal2 ;
+        RECT 9.020 0.695 9.220 5.185 ;
     END
   END D
   PIN GATE
@@ -1533,6 +1543,8 @@ MACRO enq_tmr_1
     PORT
       LAYER Metal1 ;
         RECT 0.310 1.190 0.650 1.460 ;
+      LAYER Metal2 ;
+        RECT 0.380 1.115 0.580 4.345 ;
     END
   END GATE
   PIN Q
@@ -1648,14 +1660,12 @@ MACRO enq_tmr_1
       RECT 0.860 0.695 1.060 3.505 ;
       RECT 7.100 1.115 7.300 3.505 ;
       RECT 3.260 0.695 3.460 3.925 ;
-      RECT 0.380 1.115 0.580 4.345 ;
       RECT 2.300 2.375 2.500 4.765 ;
       RECT 9.500 0.695 9.700 4.765 ;
       RECT 15.740 3.635 15.940 4.765 ;
       RECT 3.260 4.260 3.460 4.980 ;
       RECT 16.220 4.260 16.420 4.980 ;
       RECT 18.620 4.260 18.820 4.980 ;
-      RECT 9.020 0.695 9.220 5.185 ;
       RECT 9.980 4.470 10.180 5.190 ;
       RECT 1.340 4.680 1.540 5.400 ;
       RECT 1.820 3.215 2.020 5.605 ;

@@ -1,0 +1,56 @@
+# enq_block: a small block of every row cell, placed and routed by OpenROAD, merged with our cell
+# GDS, checked by the kit's DRC and LVS and timed by OpenSTA (docs/block.md).
+# Included by the top Makefile (PY, VENV_STAMP, BUILD, CELLS, GDS, JOBS, NPROC defined there).
+#   make block        place, route, merge: $(BUILD)/block/enq_block.gds
+#   make test-block   block + every check; fails when any check fails (summary: $(BUILD)/block/summary.md)
+.PHONY: block test-block
+
+BLOCK := $(BUILD)/block
+BLOCK_CASE := tests/cases/block
+BLOCK_TCL := flow/block/block.tcl
+BLOCK_STA_TCL := flow/block/sta.tcl
+BLOCK_PY := enqlatch/blockflow.py enqlatch/lef.py enqlatch/cells.py enqlatch/kit.py enqlatch/template.py
+BLOCK_LIBS := typ lib/enqlatch_typ_1p20V_25C.lib slow lib/enqlatch_slow_1p08V_125C.lib fast lib/enqlatch_fast_1p32V_m40C.lib
+BLOCK_CDL := $(wildcard cells/*/*.cdl)
+export ENQ_BUILD := $(BUILD)
+
+# step NAME CMD...: run CMD, append its wall time to $$TIMES, keep its exit status
+BLOCK_STEP = step() { n=$$1; shift; s=$$(date +%s.%N); "$$@"; rc=$$?; \
+  printf '%-26s %7.1f s%s\n' "$$n" "$$(awk -v a=$$s -v b=$$(date +%s.%N) 'BEGIN{print b-a}')" \
+  "$$([ $$rc = 0 ] || echo "  (exit $$rc)")" >> $$TIMES; return $$rc; }
+
+block: $(BLOCK)/enq_block.gds
+
+$(BLOCK)/config.tcl: $(VENV_STAMP) $(BLOCK_PY) $(wildcard cells/*/cell.py)
+	@mkdir -p $(BLOCK)
+	$(PY) -m enqlatch.blockflow config $@
+
+$(BLOCK)/enq_block.def: lib/enqlatch.lef $(BLOCK)/config.tcl $(BLOCK_TCL) \
+		$(BLOCK_CASE)/enq_block.v lib/enqlatch_typ_1p20V_25C.lib
+	@rm -f $(BLOCK)/*.txt
+	@$(BLOCK_STEP); TIMES=$(BLOCK)/times.txt; step "OpenROAD place and route" env ENQ_BLOCK_CONFIG=$(BLOCK)/config.tcl \
+	  ENQ_BLOCK_OUT=$(BLOCK) ENQ_THREADS=$(JOBS) openroad -no_init -exit $(BLOCK_TCL) \
+	  > $(BLOCK)/openroad.log 2>&1 || { tail -30 $(BLOCK)/openroad.log; exit 1; }
+	@grep '^ENQ:' $(BLOCK)/openroad.log
+
+$(BLOCK)/enq_block.gds: $(BLOCK)/enq_block.def $(GDS) $(BLOCK_PY)
+	@$(BLOCK_STEP); TIMES=$(BLOCK)/times.txt; step "GDS merge" $(PY) -m enqlatch.blockflow merge $(BLOCK)
+
+# Every check runs (DRC, LVS, STA and the damaged copies side by side); the summary fails when
+# any failed. selftest: each check must fail on a damaged copy (a shifted cell, a rewired
+# schematic, no min-area patches, a cell left out, a negative slack).
+test-block: $(BLOCK)/enq_block.gds $(BLOCK_STA_TCL) $(BLOCK_CASE)/enq_block.sdc $(BLOCK_CDL)
+	@$(BLOCK_STEP); TIMES=$(BLOCK)/times-check.txt; \
+	rm -f $(BLOCK)/times-check.txt $(BLOCK)/{route,rails,drc,lvs,coverage,sta,selftest}.txt; \
+	step "route report" $(PY) -m enqlatch.blockflow route $(BLOCK); \
+	step "rail parity" $(PY) -m enqlatch.blockflow rails $(BLOCK); \
+	step "routed netlist -> CDL" $(PY) -m enqlatch.blockflow cdl $(BLOCK); \
+	step "cell coverage" $(PY) -m enqlatch.blockflow coverage $(BLOCK); \
+	step "kit DRC (--no_density)" $(PY) -m enqlatch.blockflow drc $(BLOCK) > /dev/null & \
+	step "kit LVS" $(PY) -m enqlatch.blockflow lvs $(BLOCK) > /dev/null & \
+	step "damaged copies (selftest)" $(PY) -m enqlatch.blockflow selftest $(BLOCK) > /dev/null & \
+	{ step "OpenSTA" env ENQ_BLOCK_OUT=$(BLOCK) ENQ_BLOCK_SDC=$(BLOCK_CASE)/enq_block.sdc \
+	    ENQ_BLOCK_LIBS="$(BLOCK_LIBS)" sta -no_init -exit $(BLOCK_STA_TCL) > $(BLOCK)/sta.rpt 2>&1; \
+	  $(PY) -m enqlatch.blockflow sta $(BLOCK) > /dev/null; } & \
+	wait; \
+	$(PY) -m enqlatch.blockflow summary $(BLOCK)

@@ -1,0 +1,154 @@
+# enq_block: every row cell in a placed, routed and checked block
+
+`make block` places and routes the block and writes its GDS; `make test-block` then runs every
+check and fails when any of them fails. The figures below come from `build/block/summary.md`
+on 2026-12-16, on the 8-core development machine while other jobs were running.
+
+| what | where |
+|---|---|
+| netlist (hand-written, structural, no synthesis) | `tests/cases/block/enq_block.v` |
+| timing constraints | `tests/cases/block/enq_block.sdc` |
+| OpenROAD script (floorplan, taps, pins, PDN, place, fill, route, RCX) | `flow/block/block.tcl` |
+| OpenSTA script | `flow/block/sta.tcl` |
+| configuration, routing LEF, rail parity, GDS merge, CDL, verdicts | `enqlatch/blockflow.py` |
+| make targets `block`, `test-block` | `mk/block.mk` |
+| outputs (never committed) | `build/block/`: `enq_block.{def,odb,v,_pg.v,spef,gds,cdl}`, `sta.rpt`, `<check>.txt`, `summary.md` |
+
+## The block
+
+A 4-bit register. Each bit `d[i]` reaches a C-element over two paths: a buffer, and a pair of
+inverters. A transient on one path is then filtered, because the C-element holds while its
+inputs disagree. The C-element inverts. The hardened latch `enq_ldavpm_1` stores the result
+while `clk` is high and holds it while `clk` is low, and an `enq_inv_4` restores the polarity
+on `q[i]`. `clk` is buffered (`enq_buf_4`) to every latch gate and inverted (`enq_inv_2`) for
+the clock-gated C-element `enq_mce2g_1`. That C-element drives `x[0]` from bits 0 and 1, but
+only during hold. The tie cells drive `x[1]`/`x[2]`, and a buffer gives a copy of bit 2 on
+`x[3]`. Bit 0 is also stored in an `enq_dice_1` latch (`x[4]`) and an `enq_tmr_1` latch (`x[5]`),
+and `enq_maj3_1` votes the three copies (`x[6]`). There are two `enq_decap_5`.
+
+**Adding a cell** takes one instance line at the end of `enq_block.v` on a new bit of `x` (widen
+`x`). The flow reads the cell list, roles, widths and self-tied status from the registry
+(`enqlatch/cells.py`), so nothing else changes. The `coverage` check fails when a library cell is
+missing from the routed block. A cell added to the registry without a line in the block
+therefore fails `make test-block` until someone adds that line. This is deliberate.
+
+Every one of the 20 registered cells is in the routed block: 35 netlist instances, 15
+`enq_tap` and 116 fill cells (`enq_fill_4/2/1`).
+
+## Decisions
+
+- **Direct OpenROAD Tcl, not ORFS.** The netlist is structural and needs no synthesis. Every
+  step is a few lines that can be checked, and nothing is copied from `$FLOW_HOME`. The flow
+  reads the platform's layer map (`sg13g2.map`, for the DEF-to-GDS merge) and RCX rules
+  (`IHP_rcx_patterns.rules`, for the SPEF) where they are.
+- **Hybrid rows only for the PDN.** `initialize_floorplan -site CoreSite -additional_sites
+  EnqSite` makes kit rows (3.78) and our rows (7.56). The core origin and height are whole
+  multiples of 7.56, so each of our rows starts on a kit R0 row (VSS at its bottom).
+  `pdngen` lays Metal1 follow-pins (0.44 wide) on the kit rows: VSS, VDD, VSS, ... every
+  3.78 um. Those are exactly our rails (VSS at 0 and 7.56, VDD at 3.78). The kit rows are then
+  deleted. With both kinds of row, `global_placement` diverged (GPL-0305) at every density we
+  tried, and `filler_placement` tried to fill the 3.78 kit rows with our 7.56 fill
+  (DPL-0002). Placement, fill and routing therefore see only `EnqSite` rows.
+- **Rail parity is checked by a script, not trusted.** `blockflow rails` reads the routed DEF
+  and the LEF. For every placed instance (166) and each of its full-width Metal1 rails (496),
+  the rail must lie on a Metal1 follow-pin of its own net and overlap none of the other net.
+  If an inverter is moved up by one kit row, its rails land on the opposite follow-pins and
+  the check catches it (selftest).
+- **Self-tied cells are pre-placed; taps go in the rest.** Tapless cells need an `enq_tap` at
+  most 36 um away in their row. A 45.6 um latch cannot fit between taps 36 um apart, so
+  `tapcell` cannot be used as is. Cells with their own ties (`needs_taps=False` in the
+  registry: the latches and `enq_maj3_1`) are packed first-fit, widest first, into the middle
+  rows and marked FIRM. Every free row segment then gets taps at both ends and at most 36 um
+  apart (start to start, less one site). The kit DRC's LU.a/LU.b rules confirm this spacing
+  (clean).
+- **Power:** a Metal3/Metal4 core ring (2 um wide, 1 um spacing, 2 um from the core). The
+  Metal1 follow-pins run out to its Metal4 sides and connect there through via stacks, outside
+  every cell, so no strap crosses the latches' internal Metal2/Metal3. The Metal4 ring is the
+  VDD/VSS pins. Signal pins are on the top and bottom edges, on Metal2. Signals are routed on
+  Metal2 to Metal5.
+- **Global placement** uses `-density 0.5 -bin_grid_count 16`. On this short, wide core with
+  most of its area fixed, the default 8 x 4 bin grid diverged (GPL-0305) at densities 0.4,
+  0.6, 0.8 and `uniform`, and so did a 32 x 32 grid. This setting is fragile: a much larger
+  block may need another one, and the run then stops with GPL-0305 rather than going on.
+- **Pin access to routed cells.** A signal's own Metal2 stub directly above its Metal1 pin
+  (the cell router's Via1 on the pin) is part of the pin in `lib/enqlatch.lef`, not an
+  obstruction; as an obstruction it hid `enq_ldavpm_1` D from `detailed_route` (DRT-0073). Only
+  that one hop: tracing the whole internal net made pin access run for over 10 minutes.
+- **Min-area patches (a workaround, reported and checked).** `detailed_route` leaves Via1/Via2
+  and Via2/Via3 stacks whose Metal2/Metal3 is under the tech LEF's AREA 0.144 um². This is a
+  known OpenROAD limitation on ihp-sg13g2 (ORFS issues #1681 and #2574), and the kit DRC
+  reports it as M2.d and M3.d (18 + 3 here). The merge lengthens each routed stub under the
+  area along its longer side, on the 5 nm grid, on its own net. A patch is drawn only if it
+  stays at least the layer's spacing from every other shape. Otherwise the stub is left alone
+  and the DRC reports it. The DRC and LVS run on the patched GDS. A selftest reruns the DRC
+  without the patches and must see M2.d/M3.d.
+- **GDS merge** is done in klayout.db. The routed DEF is read with the kit tech LEF and the
+  routing LEF (platform layer map), every `enq_*` abstract is replaced by `build/gds/<cell>.gds`,
+  and the merge fails on a missing GDS, an empty cell or an orphan cell. The cells' own pin
+  *texts* are left out of the block GDS (98 texts); shapes and pin shapes are kept. The kit
+  LVS runs flat, and the cell texts would name the block's nets "A|d[1]". The comparison
+  itself matched, but the deck's strict port check (`flag_missing_ports`) then failed on
+  every top-level port. The top-level port labels stay.
+- **LVS netlist.** OpenROAD writes the routed Verilog with supplies (`write_verilog
+  -include_pwr_gnd`, after a second `global_connect` so that the fill cells also get
+  VDD/VSS). `blockflow cdl` turns it into a top `.SUBCKT` of `X` instances over the cells'
+  hand schematics (`cells/*/<cell>.cdl`, pin order from their `.SUBCKT` lines). Then comes
+  `enqlatch.kit.run_lvs` (default flat mode). Deep mode was tried too: the tapless cells then
+  extract with floating well/substrate pins and cannot match alone, which is why the cells
+  are checked between taps.
+- **STA**: `sta` reads the three Liberty corners (typ, slow, fast), the routed Verilog and the
+  SPEF from OpenROAD's `extract_parasitics`. It applies `enq_block.sdc` (clk 4 ns, 0.5 ns
+  I/O delays, 5 fF loads) and runs `report_checks` per corner, then `report_worst_slack`,
+  `report_wns`/`report_tns` and slew/cap/fanout violators. Cells with no Liberty cell become
+  OpenSTA black boxes, and the report lists them.
+
+## Figures (this machine)
+
+| item | value |
+|---|---|
+| die | 124.80 x 68.04 um (8491 um²) |
+| core | 100.80 x 37.80 um (3810 um²), 5 rows of 7.56 (3 with pre-placed self-tied cells) |
+| cell area of the netlist | 2209.9 um² (utilization 0.58 of the core; 0.61 with the taps) |
+| instances | 35 from the netlist, 15 taps, 116 fill |
+| detailed route | 0 violations (`drt_drc.rpt`) |
+| min-area patches | Metal2 18, Metal3 3 |
+
+Verdicts (first lines of the check reports):
+
+```
+ROUTE OK: detailed_route violations 0 (run finished)
+RAILS OK: 166 instances, 496 cell rails against 5 VDD / 6 VSS Metal1 follow-pins
+MERGE OK: build/block/enq_block.gds, 20 cell GDS merged (98 cell pin texts left out)
+DRC CLEAN: kit run_drc.py --no_density on enq_block.gds, 0 violations (27 s)
+LVS MATCH: kit run_lvs.py, enq_block.gds against enq_block.cdl (4 s; log build/block/lvs/lvs.log)
+    INFO : Congratulations! Netlists match.   | Status | PASS |
+COVERAGE OK: 20 of 20 library cells in the routed block
+STA OK: corners typ slow fast; worst slack setup INF ns, hold INF ns  (INF: no constrained path)
+    cells without Liberty (black boxes): enq_dice_1 enq_ldavpm_1 enq_mce2_1 enq_mce2_2 enq_mce2g_1 enq_tmr_1
+SELFTEST OK: 5 of 5 damaged copies failed their check
+```
+
+**STA limits, for now.** The Liberty files have no latch or C-element cells yet. Every data path
+in this block starts or ends at one of them, so no path is constrained yet and the worst slack
+is INF. The report shows the clock paths up to the black boxes, for example at typ:
+`clk` -> `u_clk` (`enq_buf_4`) 0.166 ns -> `u_clk_n` (`enq_inv_2`) 0.027 ns -> `u_cg/GATE_N`.
+At slow, `u_clk` takes 0.239 ns. The check fails on any STA error or any negative worst slack.
+Once the latch and C-element Liberty arrives, the same run will report the latch setup/hold
+checks and the data paths, with no change to the flow.
+
+Time for `make test-block` from an empty `build/block` (cells already built; load average
+8 to 12 from other jobs during both runs):
+
+| | 8 cores, `JOBS=8` | 2 cores (`taskset -c 0,1`, `JOBS=2`) |
+|---|---|---|
+| OpenROAD (floorplan to SPEF; routing is nearly all of it) | 10.4 s | 12.6 s |
+| GDS merge with min-area patches | 0.4 s | 0.4 s |
+| kit DRC | 35.0 s | 39.3 s |
+| kit LVS | 5.3 s | 10.2 s |
+| selftest (runs a second DRC) | 33.7 s | 36.9 s |
+| OpenSTA, rails, CDL, coverage | < 0.3 s each | < 0.3 s each |
+| whole target, wall clock | 47 s | 54 s |
+
+The DRC, LVS, STA and selftest run side by side. OpenROAD places with one thread and routes
+with `JOBS` threads. With 8 threads, `global_placement` alone took 23 to 47 s on this loaded
+machine; with one thread it took under a second.
