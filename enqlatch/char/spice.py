@@ -25,7 +25,7 @@ SPICEINIT = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
 
 def slots():
     env = os.environ.get("ENQ_NGSPICE_SLOTS")
-    return max(1, int(env)) if env else max(1, (os.cpu_count() or 2) // 2)
+    return max(1, int(env)) if env else max(1, len(os.sched_getaffinity(0)) // 2)
 
 
 @contextmanager
