@@ -9,8 +9,8 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all test deps cells drc lvs array views check-views report clean
-all: views report
+.PHONY: all test deps cells drc lvs array views check-views report datasheets clean
+all: views report datasheets
 
 # --- environment ------------------------------------------------------------------------
 $(VENV_STAMP): requirements.txt
@@ -64,6 +64,10 @@ check-views: $(GDS)
 
 report: $(DRC) $(LVS) $(BUILD)/reports/drc/enq_abutment_array.txt
 	$(PY) -m enqlatch.report $(BUILD)/reports/summary.md
+
+# Per-cell datasheets (layout picture, pins, delays from lib/, verdicts) in build/datasheets/.
+datasheets: $(GDS) $(DRC) $(LVS) views
+	$(PY) -m enqlatch.datasheet $(BUILD)/datasheets > /dev/null
 
 # --- the full check -----------------------------------------------------------------------
 # Stages run one after another, each parallel inside; their times are summed up at the end.
