@@ -1,0 +1,151 @@
+"""SEU proof: python -m enqlatch.seu {test,full,report} [--out build/seu/results]
+
+test    the make-test sample (fails, exit 1, on any disagreement with Algorithm 1, a write/hold
+        failure, or a mutant that is not caught)
+full    every 1..4-node set at typical, a slow sample, 5-node screening, Qcrit, spacing, MC
+report  docs/seu.md and docs/seu_*.png from whatever results exist
+"""
+import argparse
+import json
+import os
+import random
+import sys
+import time
+
+from .. import CellError
+from ..char import BUILD
+
+OUT = os.path.join(BUILD, "seu", "results")
+
+
+def save(name, data):
+    os.makedirs(OUT, exist_ok=True)
+    with open(os.path.join(OUT, name + ".json"), "w") as f:
+        json.dump(data, f, indent=1, default=float)
+
+
+def agreement_stage(name, items, corner, kept):
+    from . import campaign as C
+    t0 = time.time()
+    res = C.strike_sets(items, corner)
+    dt = time.time() - t0
+    bad = C.agreement(res, kept)
+    save(name, {"corner": corner, "charge_fc": C.STRIKE_FC, "seconds": dt,
+                "sets_per_s": len(res) / dt, "results": res, "disagreements": bad})
+    print(f"{name}: {len(res)} strikes at {corner}, {len(bad)} disagreements, "
+          f"{len(res) / dt:.2f} sets/s ({dt:.0f} s)")
+    return bad
+
+
+def cmd_test(a):
+    from . import campaign as C
+    kept, summary, pol = C.alg1_kept()
+    save("alg1", {"summary": summary, "polarity_error": pol})
+    if any(r["kept"] for r in summary if r["flips"] <= 4):
+        print("Algorithm 1 keeps a set of <= 4 flips on the extracted latch")
+        return 1
+    rng = random.Random(1)
+    sets = C.sample(rng, n4=a.n4)
+    items = [(s, d) for s in sets for d in (1, 0)]
+    bad = agreement_stage("test_typ", items, "typ", kept)
+    slow_items = [(s, d) for s in rng.sample(sets, a.n_slow) for d in (1, 0)]
+    bad += agreement_stage("test_slow", slow_items, "slow", kept)
+    r, wave = C.mutant_check()
+    save("mutant", r)
+    caught = all(not x["recovered"] and x["write_ok"] for x in r["sim"]["mutant"]) and \
+        all(x["recovered"] for x in r["sim"]["good"])
+    print(f"mutant: Algorithm 1 keeps {r['set']}; ngspice: mutant stays upset: {caught}")
+    return 0 if not bad and caught else 1
+
+
+def cmd_full(a):
+    from . import campaign as C
+    from .qcrit import qcrit
+    from .targets import target, STORAGE
+    kept, summary, pol = C.alg1_kept()
+    save("alg1", {"summary": summary, "polarity_error": pol})
+    t0 = time.time()
+    items = [(s, d) for s in C.all_sets() for d in (1, 0)]
+    agreement_stage("full_typ", items, "typ", kept)
+    rng = random.Random(2)
+    slow_sets = [frozenset([n]) for n in C.LDAVPM_NODES] + rng.sample(C.all_sets((4,)), 100)
+    agreement_stage("full_slow", [(s, d) for s in slow_sets for d in (1, 0)], "slow", kept)
+    save("screen5", {"rows": C.screen_kept(kept, n=a.n_screen)})
+    r, wave = C.mutant_check()
+    save("mutant", r)
+    # Qcrit
+    q = {}
+    pairs = {"enq_dice_1": [("x1", "x3"), ("x2", "x4"), ("x1", "x2"), ("x2", "x3"), ("x3", "x4"), ("x1", "x4")],
+             "enq_tmr_1": [(a_, b_) for i, a_ in enumerate(STORAGE["enq_tmr_1"])
+                           for b_ in STORAGE["enq_tmr_1"][i + 1:] if a_[-1] != b_[-1]]}
+    for corner in ("typ", "slow"):
+        for cell in ("sg13g2_dlhq_1", "enq_dice_1", "enq_tmr_1"):
+            t = target(cell, corner=corner)
+            sets = [(n,) for n in STORAGE[cell]] + pairs.get(cell, [])
+            q[f"{cell}/{corner}"] = [vars(x) for x in qcrit(t, corner, sets, "q", hi=150.0)]
+        t = target("enq_ldavpm_1", corner=corner)
+        q[f"enq_ldavpm_1/{corner}/flip"] = [vars(x) for x in qcrit(t, corner, [(n,) for n in C.LDAVPM_NODES], "flip", hi=150.0)]
+    save("qcrit", q)
+    save_spacing(kept)
+    from .mc import run_mc
+    mc = [run_mc("enq_ldavpm_1", c, list(range(1, 1 + a.mc_ldavpm // a.mc_k)), a.mc_k) for c in ("typ_mm", "slow_mm")]
+    mc += [run_mc(cell, c, list(range(1, 1 + a.mc_base // a.mc_k)), a.mc_k)
+           for cell in ("enq_dice_1", "enq_tmr_1") for c in ("typ_mm", "slow_mm")]
+    save("mc", mc)
+    print(f"seu-full: {time.time() - t0:.0f} s")
+    return 0
+
+
+def save_spacing(kept):
+    from .layout import spacing_table, picture
+    from .targets import LDAVPM_NODES, STORAGE
+    out = {}
+    dice = [("X1,X3", ("x1", "x3")), ("X2,X4", ("x2", "x4"))]
+    out["enq_dice_1"], _, _ = spacing_table("enq_dice_1", dice, STORAGE["enq_dice_1"])
+    tmr = [(f"copy{i}+copy{j}", (a, b)) for i, j in ((1, 2), (1, 3), (2, 3))
+           for a in (f"s{i}", f"sb{i}") for b in (f"s{j}", f"sb{j}")]
+    out["enq_tmr_1"], _, _ = spacing_table("enq_tmr_1", tmr, STORAGE["enq_tmr_1"])
+    out["sg13g2_dlhq_1"], _, _ = spacing_table("sg13g2_dlhq_1", [("qint,qint_b", ("qint", "qint_b"))],
+                                               STORAGE["sg13g2_dlhq_1"])
+    fives = [(" ".join(sorted(s)), tuple(sorted(s))) for s in kept if len(s) == 5]
+    rows, regions, dbu = spacing_table("enq_ldavpm_1", fives, LDAVPM_NODES)
+    out["enq_ldavpm_1"] = rows
+    best = sorted(rows, key=lambda r: r["track_um"])[:2]
+    os.makedirs("docs", exist_ok=True)
+    picture("enq_ldavpm_1", regions, [tuple(b["set"]) for b in best], "docs/seu_layout_ldavpm.png")
+    save("spacing", out)
+
+
+def main(argv=None):
+    p = argparse.ArgumentParser(prog="python -m enqlatch.seu")
+    sub = p.add_subparsers(dest="cmd", required=True)
+    t = sub.add_parser("test")
+    t.add_argument("--n4", type=int, default=16)
+    t.add_argument("--n-slow", type=int, default=8)
+    f = sub.add_parser("full")
+    f.add_argument("--n-screen", type=int, default=200)
+    f.add_argument("--mc-ldavpm", type=int, default=200)
+    f.add_argument("--mc-base", type=int, default=100)
+    f.add_argument("--mc-k", type=int, default=10)
+    sub.add_parser("spacing")
+    sub.add_parser("report")
+    a = p.parse_args(argv)
+    try:
+        if a.cmd == "test":
+            return cmd_test(a)
+        if a.cmd == "full":
+            return cmd_full(a)
+        if a.cmd == "spacing":
+            from . import campaign as C
+            save_spacing(C.alg1_kept()[0])
+            return 0
+        from .report import write_report
+        write_report(OUT, "docs/seu.md")
+        return 0
+    except CellError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

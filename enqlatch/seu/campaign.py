@@ -1,0 +1,214 @@
+"""Algorithm 1 against ngspice on the ported latch (extracted netlist).
+
+Algorithm 1 runs on the extracted netlist itself (`python -m enqlatch.alg1 verify --json`), its
+Magic net names are mapped to the schematic's N1..N22 by the same isomorphism that renames the
+deck's nets.  Every strike set gets the charge STRIKE_FC on each of its nodes at once.
+"""
+import concurrent.futures as cf
+import itertools
+import json
+import os
+import random
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+from .. import CellError
+from ..char import BUILD
+from . import netlists
+from .sim import Plan, simulate
+from .targets import LDAVPM_NODES, SCHEMATIC, extracted_path, target
+
+CELL = "enq_ldavpm_1"
+STRIKE_FC = 50.0       # fC per struck node (see docs/seu.md: > 3x every node's flip charge)
+K = 4                  # instances per deck
+WORKERS = 4            # concurrent decks (the flock slots cap ngspice machine-wide anyway)
+
+
+def alg1_kept(source=None, max_flips=5):
+    """{frozenset of schematic node names: (closure, loop)} kept by Algorithm 1, and the summary.
+    source: a netlist (default the extracted one); names mapped to the schematic's."""
+    src = source or extracted_path(CELL)
+    out = os.path.join(BUILD, "seu", f"alg1_{os.path.basename(src)}.json")
+    os.makedirs(os.path.dirname(out), exist_ok=True)
+    r = subprocess.run([sys.executable, "-m", "enqlatch.alg1", "verify", "--format", "spice",
+                        "--top", CELL, "--max-flips", str(max_flips), "--json", out, src],
+                       capture_output=True, text=True)
+    if r.returncode == 2 or not os.path.exists(out):
+        raise CellError(CELL, "alg1", r.stderr.strip() or r.stdout.strip())
+    data = json.load(open(out))
+    if src.endswith(".spice"):
+        m = netlists.net_map(open(SCHEMATIC[CELL]).read(), CELL, open(src).read(), CELL, CELL)
+        inv = {v: k for k, v in m.items()}
+    else:
+        inv = {}
+    name = lambda n: inv.get(n.lower(), n.lower())
+    kept = {frozenset(name(n) for n in k["flipped"]): ([name(n) for n in k["closure"]],
+                                                       [name(n) for n in k["loop"]])
+            for k in data["kept"]}
+    nodes = sorted(name(n) for n in data["nodes"])
+    if sorted(nodes) != sorted(LDAVPM_NODES):
+        raise CellError(CELL, "alg1", f"Algorithm 1's nodes {nodes} are not N1..N22")
+    return kept, data["summary"], data.get("polarity_error")
+
+
+def all_sets(sizes=(1, 2, 3, 4)):
+    return [frozenset(c) for k in sizes for c in itertools.combinations(LDAVPM_NODES, k)]
+
+
+def _chunks(items, K, S):
+    """items: [(set, stored)] -> plans of K instances x <=S slots, one stored value per slot."""
+    plans = []
+    for d in (1, 0):
+        its = [s for s, dd in items if dd == d]
+        per_run = K * S
+        for a in range(0, len(its), per_run):
+            part = its[a:a + per_run]
+            slots, where = [], []
+            for b in range(0, len(part), K):
+                row = part[b:b + K]
+                slots.append((d, [dict.fromkeys(s, STRIKE_FC) for s in row] + [{}] * (K - len(row))))
+                where.append(row)
+            plans.append((slots, where))
+    return plans
+
+
+def strike_sets(items, corner="typ", tgt=None, S=None, workers=WORKERS, reltol=1e-4):
+    """[(set, stored)] -> list of result dicts; runs decks concurrently."""
+    tgt = tgt or target(CELL, corner="slow" if corner.startswith("slow") else "typ")
+    S = S or max(1, min(25, -(-len(items) // (2 * K * workers))))
+    plans = _chunks(items, K, S)
+
+    def one(p):
+        slots, where = p
+        res, _ = simulate(tgt, corner, Plan.for_corner(corner, K, slots), reltol=reltol)
+        out = []
+        for k, row in enumerate(where):
+            for i, s in enumerate(row):
+                o = res[i][k]
+                out.append({"set": sorted(s, key=LDAVPM_NODES.index), "stored": slots[k][0],
+                            "write_ok": o.write_ok, "recovered": o.recovered,
+                            "t_rec": o.t_rec if np.isfinite(o.t_rec) else None,
+                            "q_dev": round(o.q_dev, 4), "q_wrong_end": o.q_wrong_end})
+        return out
+
+    results = []
+    with cf.ThreadPoolExecutor(workers) as ex:
+        for r in ex.map(one, plans):
+            results += r
+    return results
+
+
+def agreement(results, kept):
+    """Each result gets 'alg1_kept' and 'agree'; returns the disagreements."""
+    bad = []
+    for r in results:
+        k = frozenset(r["set"]) in kept
+        r["alg1_kept"] = k
+        r["agree"] = r["write_ok"] and (r["recovered"] != k)
+        if not r["agree"]:
+            bad.append(r)
+    return bad
+
+
+def sample(rng, n4=40):
+    """The make-test sample: every single node, 20 pairs, 20 triples, n4 quadruples (seeded)."""
+    s = [frozenset([n]) for n in LDAVPM_NODES]
+    for k, n in ((2, 20), (3, 20), (4, n4)):
+        allk = list(itertools.combinations(LDAVPM_NODES, k))
+        s += [frozenset(c) for c in rng.sample(allk, n)]
+    return s
+
+
+def reproduce_kept(kept, n=24, corner="typ", rng=None, tgt=None):
+    """Strike n of Algorithm 1's kept 5-node sets (both stored values) and save every node, so the
+    nodes still wrong at the end can be compared with Algorithm 1's closure."""
+    rng = rng or random.Random(5)
+    fives = sorted((sorted(s, key=LDAVPM_NODES.index) for s in kept if len(s) == 5))
+    chosen = rng.sample(fives, n)
+    tgt = tgt or target(CELL)
+    items = [(frozenset(s), d) for s in chosen for d in (1, 0)]
+    out = []
+
+    def one(p):
+        slots, where = p
+        plan = Plan.for_corner(corner, K, slots)
+        res, vec = simulate(tgt, corner, plan, save_nodes=True)
+        t = vec["time"] * 1e9
+        rows = []
+        for k, row in enumerate(where):
+            d = slots[k][0]
+            iend = np.searchsorted(t, (k + 1) * plan.T) - 1
+            for i, s in enumerate(row):
+                o = res[i][k]
+                wrong = []
+                for node, sign in tgt.nodes.items():
+                    key = f"v({node}{i})" if node in tgt.ports else f"v(x{i}.{node})"
+                    v = vec[key][iend]
+                    want_hi = (d == 1) == (sign > 0)
+                    if (v > tgt_vdd(corner) / 2) != want_hi:
+                        wrong.append(node)
+                cl, loop = kept[frozenset(s)]
+                rows.append({"set": sorted(s, key=LDAVPM_NODES.index), "stored": d,
+                             "write_ok": o.write_ok, "stays": not o.recovered and o.t_rec is not None,
+                             "wrong_at_end": sorted(wrong, key=lambda x: (x.endswith("b"), x)),
+                             "alg1_closure": cl, "alg1_loop": loop,
+                             "closure_matches": sorted(w for w in wrong if w in LDAVPM_NODES) == sorted(cl)})
+        return rows
+
+    with cf.ThreadPoolExecutor(WORKERS) as ex:
+        for r in ex.map(one, _chunks(items, K, max(1, len(items) // (2 * K * WORKERS) + 1))):
+            out += r
+    return out
+
+
+def tgt_vdd(corner):
+    from .sim import CORNERS
+    return CORNERS[corner].vdd
+
+
+def screen_kept(kept, n=80, hi=300.0, m=4, groups=4, seed=5):
+    """Charges (hi*j/m, j=1..m, per node) at which n random kept 5-node sets stay upset, per
+    stored value: one multi-section round of qcrit('stay'), decks run concurrently."""
+    from .qcrit import qcrit
+    rng = random.Random(seed)
+    fives = sorted(sorted(s, key=LDAVPM_NODES.index) for s in kept if len(s) == 5)
+    chosen = rng.sample(fives, n)
+    tgt = target(CELL)
+    parts = [chosen[g::groups] for g in range(groups)]
+    out = []
+    with cf.ThreadPoolExecutor(groups) as ex:
+        for res in ex.map(lambda p: qcrit(tgt, "typ", p, "stay", hi=hi, tol=hi / m, m=m), parts):
+            out += [{"set": list(r.nodes), "stored": r.stored, "stays_at": r.qcrit} for r in res]
+    return out
+
+
+MUTANT = os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))),
+                      "tests/cases/seu/enq_ldavpm_1_mutant.cdl")
+
+
+def mutant_check(corner="typ"):
+    """Algorithm 1's smallest kept set of the mutant schematic, struck in ngspice on the mutant
+    and on the good schematic (both from their CDL, same charge, both stored values)."""
+    kept, summary, pol = alg1_kept(MUTANT, max_flips=4)
+    smallest = min(kept, key=lambda s: (len(s), sorted(s)))
+    rows = {}
+    for label, sch in (("mutant", MUTANT), ("good", SCHEMATIC[CELL])):
+        tgt = target(CELL, source="sch", schematic=sch)
+        s = sorted(smallest, key=LDAVPM_NODES.index)
+        slots = [(d, [dict.fromkeys(s, STRIKE_FC)]) for d in (1, 0)]
+        plan = Plan.for_corner(corner, 1, slots)
+        res, vec = simulate(tgt, corner, plan, save_nodes=True)
+        rows[label] = [{"stored": d, "write_ok": res[0][k].write_ok,
+                        "recovered": res[0][k].recovered, "t_rec": res[0][k].t_rec
+                        if np.isfinite(res[0][k].t_rec) else None}
+                       for k, (d, _) in enumerate(slots)]
+        if label == "mutant":
+            wave = {k: v.tolist() for k, v in vec.items()}
+    cl, loop = kept[smallest]
+    return {"set": sorted(smallest, key=LDAVPM_NODES.index), "closure": cl, "loop": loop,
+            "alg1_summary": summary, "polarity_error": pol, "sim": rows,
+            "T": Plan.for_corner(corner, 1, []).T,
+            "t_strike": Plan.for_corner(corner, 1, []).t_strike}, wave

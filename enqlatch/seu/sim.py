@@ -1,0 +1,287 @@
+"""Many strikes per ngspice run.
+
+A run is a sequence of slots of length T.  In every slot each of K instances of the cell (one deck,
+one shared D and GATE) is first written (D set, GATE pulsed high), then holds, then at the strike
+time some of its nodes receive double-exponential current pulses, each with its own charge, and
+the instance then has the rest of the slot to recover.  Instances and slots are independent: every
+slot starts with a write.  Per instance the deck computes one detector voltage
+
+    det = min over checked nodes i of  s_i * ds * (v(node_i) - VDD/2)
+
+(s_i = +1 if the node stores D, -1 if it stores !D; ds = +1 while D = 1, -1 while D = 0), which is
+above 0.4 VDD exactly when every checked node is within 10 % of VDD of its correct rail.  Only the
+detectors and Q are saved, so a run of thousands of strikes writes a small raw file.
+
+Pulse: I(t) = Q / (tf - tr) * (exp(-t/tf) - exp(-t/tr)), tr = 5 ps, tf = 50 ps, sampled as a PWL
+(60 points to 10 tf, normalised so that its integral is exactly Q).  Polarity: a node at 1 loses
+charge (current out of the node: NMOS drain collection), a node at 0 gains it (current into the
+node: PMOS drain collection).
+"""
+import math
+import os
+import shutil
+import subprocess
+import tempfile
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from .. import CellError
+from ..char import BUILD
+from ..char.spice import SPICEINIT, PDK_ROOT, ngspice_slot
+
+TR, TF = 5e-3, 50e-3          # ns
+EDGE = 0.02                    # ns, D and GATE edges
+T_GATE_ON = 0.05               # ns after slot start: GATE rises (falls at plan.t_gate)
+HOLD = 0.4                     # ns before the strike: every node must be correct (write, hold)
+BAND = 0.4                     # det > BAND*VDD: every node within 10 % of VDD of its rail
+QLOAD = "5f"
+TMAX = 0.1                     # ns, maximum time step (the pulse points are breakpoints)
+RELTOL = 1e-4
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    model: str
+    vdd: float
+    temp: float
+
+
+CORNERS = {"typ": Corner("typ", "mos_tt", 1.20, 25), "slow": Corner("slow", "mos_ss", 1.08, 125),
+           "typ_mm": Corner("typ_mm", "mos_tt_mismatch", 1.20, 25),
+           "slow_mm": Corner("slow_mm", "mos_ss_mismatch", 1.08, 125)}
+
+
+@dataclass
+class Target:
+    """A cell ready to strike: subckt text (nets with schematic names), port order, the checked
+    nodes with their sign (+1 stores D, -1 stores !D), and the output."""
+    name: str
+    subckt: str
+    ports: list
+    nodes: dict                    # node (lower case) -> +1 / -1
+    q: str = "q"
+    extra: dict = field(default_factory=dict)
+
+
+def pulse_pwl(q_total=1.0, n=60):
+    """(t ns, I uA) points of a 1 fC (q_total) double-exponential pulse, integral normalised."""
+    ts = [0.0] + [TR * 0.05 * (10 * TF / (TR * 0.05)) ** (k / (n - 2)) for k in range(n - 1)]
+    f = lambda t: math.exp(-t / TF) - math.exp(-t / TR)
+    vals = [f(t) for t in ts]
+    vals[-1] = 0.0
+    area = sum((ts[k + 1] - ts[k]) * (vals[k] + vals[k + 1]) / 2 for k in range(len(ts) - 1))
+    scale = q_total * 1e-15 / (area * 1e-9) * 1e6    # uA
+    return [(t, v * scale) for t, v in zip(ts, vals)]
+
+
+def _pwl(points):
+    out, last = [], None
+    for t, v in points:
+        if last is not None and t <= last:
+            t = last + 1e-6
+        out.append(f"{t:.6f}n {v:.6g}")
+        last = t
+    body = " ".join(out)
+    # break long lines
+    words, lines, cur = body.split(" "), [], []
+    for i in range(0, len(words), 2):
+        cur += words[i:i + 2]
+        if len(cur) >= 16:
+            lines.append(" ".join(cur))
+            cur = []
+    if cur:
+        lines.append(" ".join(cur))
+    return "PWL(" + "\n+ ".join(lines) + ")"
+
+
+def _steps(values, T, t_change):
+    """PWL points for a per-slot value that changes at t_change into each slot (EDGE ramp)."""
+    pts = [(0.0, values[0])]
+    for k in range(1, len(values)):
+        if values[k] != values[k - 1]:
+            t = k * T + t_change
+            pts += [(t, values[k - 1]), (t + EDGE, values[k])]
+    return pts
+
+
+@dataclass
+class Plan:
+    """slots[k] = (stored value 0/1, [ {node: charge fC} per instance ])"""
+    K: int
+    slots: list
+    t_gate: float = 3.05       # GATE falls (the ring needs ~2.1 ns to take a new value at typ)
+    t_strike: float = 4.0
+    T: float = 7.0
+
+    @classmethod
+    def for_corner(cls, corner, K, slots):
+        if corner.startswith("slow"):
+            return cls(K, slots, t_gate=4.55, t_strike=6.0, T=10.5)
+        return cls(K, slots)
+
+
+def build_deck(target, corner, plan, seeds=None, raw="out.raw", tmax=TMAX, save_nodes=False, reltol=RELTOL):
+    c = CORNERS[corner]
+    h = c.vdd / 2
+    K, T, S = plan.K, plan.T, len(plan.slots)
+    L = [f"* SEU strikes on {target.name}, {S} slots x {K} instances, {corner}",
+         f".lib cornerMOSlv.lib {c.model}", f".temp {c.temp:g}",
+         f".options reltol={reltol:g} chgtol=1e-16", target.subckt,
+         f"VDD vdd 0 {c.vdd:g}", "VSS vss 0 0"]
+    dvals = [s[0] for s in plan.slots]
+    L.append("VD d 0 " + _pwl([(t, v * c.vdd) for t, v in _steps(dvals, T, 0.0)]))
+    L.append("VDS ds 0 " + _pwl([(t, 2 * v - 1) for t, v in _steps(dvals, T, 0.0)]))
+    g = [(0.0, 0.0)]
+    for k in range(S):
+        t0 = k * T
+        g += [(t0 + T_GATE_ON, 0), (t0 + T_GATE_ON + EDGE, c.vdd),
+              (t0 + plan.t_gate, c.vdd), (t0 + plan.t_gate + EDGE, 0)]
+    L.append("VGATE gate 0 " + _pwl(g))
+    shape = pulse_pwl()
+    sp = [(0.0, 0.0)]
+    for k in range(S):
+        t0 = k * T + plan.t_strike
+        sp += [(t0 + t, v) for t, v in shape]
+    L.append("VSHP shp 0 " + _pwl(sp))
+    saves = []
+    for i in range(K):
+        conn = {p: (f"{p}{i}" if p in ("q",) or p not in ("d", "gate", "vdd", "vss") else p)
+                for p in target.ports}
+        L.append(f"X{i} " + " ".join(conn[p] for p in target.ports) + f" {target.name}")
+        L.append(f"CQ{i} {conn[target.q]} 0 {QLOAD}")
+        ref = lambda n: conn[n] if n in conn else f"x{i}.{n}"
+        struck = sorted({n for _, per in plan.slots for n in per[i]})
+        for n in struck:
+            if n not in target.nodes and n not in target.extra:
+                raise CellError(target.name, "seu", f"unknown node {n}")
+            sign = target.nodes.get(n) or target.extra[n]
+            vals = []
+            for dval, per in plan.slots:
+                qc = per[i].get(n, 0.0)
+                at_one = (dval == 1) == (sign > 0)
+                vals.append(qc if at_one else -qc)
+            L.append(f"VM{i}_{n} m{i}_{n} 0 " + _pwl(_steps(vals, T, 0.0)))
+            L.append(f"BI{i}_{n} {ref(n)} 0 I=1e-6*v(shp)*v(m{i}_{n})")
+        terms = [f"{s:+d}*v(ds)*(v({ref(n)})-{h:g})" for n, s in target.nodes.items()]
+        expr = terms[0]
+        for t in terms[1:]:
+            expr = f"min({expr},{t})"
+        L.append(f"BDET{i} det{i} 0 V={expr}")
+        saves += [f"det{i}", conn[target.q]]
+        if save_nodes:
+            saves += [ref(n) for n in target.nodes]
+    tstop = S * T
+    L.append(f".tran {tmax}n {tstop:.4f}n 0 {tmax}n")
+    L.append(".control")
+    L.append("set filetype=binary")
+    L.append("save " + " ".join(f"v({s})" for s in saves))
+    if seeds is None:
+        L.append("run")
+        L.append(f"write {raw}")
+    else:
+        for sd in seeds:
+            L += [f"setseed {sd}", "reset", "run", f"write {raw}.{sd}", "destroy all"]
+    L += ["quit", ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+def read_raw(path):
+    """{name: array} from an ngspice binary raw file (real, one plot)."""
+    with open(path, "rb") as f:
+        data = f.read()
+    i = data.index(b"Binary:\n")
+    head = data[:i].decode(errors="replace").splitlines()
+    nv = int(next(l for l in head if l.startswith("No. Variables:")).split(":")[1])
+    npnt = int(next(l for l in head if l.startswith("No. Points:")).split(":")[1])
+    k = next(j for j, l in enumerate(head) if l.startswith("Variables:"))
+    names = [head[k + 1 + j].split()[1].lower() for j in range(nv)]
+    arr = np.frombuffer(data[i + 8:i + 8 + 8 * nv * npnt], dtype="<f8").reshape(npnt, nv)
+    return {n: arr[:, j] for j, n in enumerate(names)}
+
+
+def run_deck(deck, name, step, keep=None, timeout=3600):
+    work = tempfile.mkdtemp(prefix="seu_", dir=_tmp())
+    shutil.copy(SPICEINIT, os.path.join(work, ".spiceinit"))
+    with open(os.path.join(work, "deck.cir"), "w") as f:
+        f.write(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS="2")
+    log = os.path.join(work, "ngspice.log")
+    with ngspice_slot():
+        try:
+            with open(log, "w") as f:
+                r = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=work, stdout=f,
+                                   stderr=subprocess.STDOUT, env=env, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise CellError(name, step, f"ngspice timed out; see {log}")
+    text = open(log, errors="replace").read()
+    bad = [w for w in ("Timestep too small", "singular matrix", "doAnalyses:", "Error:", "error:")
+           if w in text]
+    if r.returncode != 0 or bad:
+        raise CellError(name, step, f"ngspice failed (rc {r.returncode} {bad[:1]}); see {log}")
+    return work
+
+
+def _tmp():
+    d = os.path.join(BUILD, "tmp")
+    os.makedirs(d, exist_ok=True)
+    return d
+
+
+def rec_limit_for(corner):
+    """Stated recovery limit (ns after the strike): 2.5 typical, 3.75 slow (window 3 / 4.5 ns)."""
+    return 3.75 if corner.startswith("slow") else 2.5
+
+
+@dataclass
+class Outcome:
+    write_ok: bool       # every node correct before the strike (written and held)
+    recovered: bool      # every node back within the band by T_STRIKE + rec_limit, and stays
+    t_rec: float         # ns after the strike until every node is back for good (inf if never)
+    q_dev: float         # largest excursion of Q towards the wrong rail, V
+    q_wrong_end: bool    # Q on the wrong side of VDD/2 at the end of the slot
+    det_min: float = 0.0 # lowest detector value after the strike (< 0: some node crossed VDD/2)
+
+
+def decide(vec, plan, target, corner, rec_limit):
+    c = CORNERS[corner]
+    t = vec["time"] * 1e9
+    out = []
+    h = c.vdd / 2
+    for i in range(plan.K):
+        det = vec[f"v(det{i})"] if f"v(det{i})" in vec else vec[f"det{i}"]
+        qn = f"q{i}"
+        qv = vec.get(f"v({qn})", vec.get(qn))
+        row = []
+        for k, (dval, _) in enumerate(plan.slots):
+            t0 = k * plan.T
+            ts = t0 + plan.t_strike
+            hold = (t >= ts - HOLD) & (t < ts)
+            post = (t >= ts) & (t <= t0 + plan.T)
+            write_ok = bool(hold.any() and (det[hold] > BAND * c.vdd).all())
+            d = det[post]
+            tp = t[post]
+            bad = np.flatnonzero(d <= BAND * c.vdd)
+            t_rec = 0.0 if not len(bad) else (tp[bad[-1]] - ts if bad[-1] < len(d) - 1 else math.inf)
+            sq = 1 if dval == 1 else -1
+            qs = sq * (qv[post] - h)            # > 0 correct side
+            q_dev = float(max(0.0, h - qs.min()))  # V pulled from the correct rail
+            row.append(Outcome(write_ok, bool(t_rec <= rec_limit), float(t_rec), q_dev, bool(qs[-1] < 0),
+                               float(d.min())))
+        out.append(row)
+    return out   # out[instance][slot]
+
+
+def simulate(target, corner, plan, rec_limit=None, tmax=TMAX, name_step="seu", keep=False,
+             reltol=RELTOL, save_nodes=False):
+    rec_limit = rec_limit or rec_limit_for(corner)
+    deck = build_deck(target, corner, plan, tmax=tmax, reltol=reltol, save_nodes=save_nodes)
+    work = run_deck(deck, target.name, name_step)
+    vec = read_raw(os.path.join(work, "out.raw"))
+    res = decide(vec, plan, target, corner, rec_limit)
+    if save_nodes:
+        return res, vec
+    if not keep:
+        shutil.rmtree(work, ignore_errors=True)
+    return res, (work if keep else None)
