@@ -44,14 +44,22 @@ def cmd_test(a):
     if any(r["kept"] for r in summary if r["flips"] <= 4):
         print("Algorithm 1 keeps a set of <= 4 flips on the extracted latch")
         return 1
+    import concurrent.futures as cf
+    pool = cf.ThreadPoolExecutor(1)
+    mut = pool.submit(C.mutant_check)    # its few small decks run alongside the sweep
     rng = random.Random(1)
-    sets = C.sample(rng, n4=a.n4)
+    sets = C.sample(rng, n4=a.n4, n2=a.n2, n3=a.n3)
     items = [(s, d) for s in sets for d in (1, 0)]
     bad = agreement_stage("test_typ", items, "typ", kept)
-    slow_items = [(s, d) for s in rng.sample(sets, a.n_slow) for d in (1, 0)]
-    bad += agreement_stage("test_slow", slow_items, "slow", kept)
-    r, wave = C.mutant_check()
+    if a.n_slow:
+        slow_items = [(s, d) for s in rng.sample(sets, a.n_slow) for d in (1, 0)]
+        bad += agreement_stage("test_slow", slow_items, "slow", kept)
+    r, wave = mut.result()
+    pool.shutdown()
     save("mutant", r)
+    keep = [k for k in wave if k == "time" or k in ("v(q0)", "v(x0.n2)", "v(x0.n3)", "v(x0.n14)")]
+    step = max(1, len(wave["time"]) // 2000)
+    save("mutant_wave", {k: wave[k][::step] for k in keep})
     caught = all(not x["recovered"] and x["write_ok"] for x in r["sim"]["mutant"]) and \
         all(x["recovered"] for x in r["sim"]["good"])
     print(f"mutant: Algorithm 1 keeps {r['set']}; ngspice: mutant stays upset: {caught}")
@@ -96,6 +104,66 @@ def cmd_full(a):
     return 0
 
 
+def cmd_reproduce(a):
+    from . import campaign as C
+    kept, summary, pol = C.alg1_kept()
+    t0 = time.time()
+    if a.from_screen:
+        # the (set, stored value) strikes that the 5-node screen (screen5.json) saw stay upset
+        # at <= a.charge, struck again at a.charge with every node saved
+        scr = json.load(open(os.path.join(OUT, "screen5.json")))["rows"]
+        items = [(frozenset(r["set"]), r["stored"]) for r in scr
+                 if r["stays_at"] is not None and r["stays_at"] <= a.charge]
+        if not items:
+            raise CellError(C.CELL, "reproduce", f"no screened strike stays at <= {a.charge} fC")
+        rows = C.reproduce_kept(kept, charge=a.charge, items=items)
+        name, extra = "reproduce5_screen", {"n_strikes": len(items)}
+    else:
+        rows = C.reproduce_kept(kept, n=a.n, charge=a.charge, rng=random.Random(a.seed))
+        name, extra = "reproduce5", {"seed": a.seed, "n_sets": a.n}
+    dt = time.time() - t0
+    save(name, {"corner": "typ", "charge_fc": a.charge, "seconds": dt, "rows": rows, **extra})
+    stay = [r for r in rows if r["stays"]]
+    print(f"{name}: {len(rows)} strikes at {a.charge} fC, {len(stay)} stay upset, "
+          f"{sum(r['closure_matches'] for r in stay)} with wrong nodes == closure ({dt:.0f} s)")
+    return 0
+
+
+
+def cmd_qcrit(a):
+    import concurrent.futures as cf
+    from . import campaign as C
+    from .qcrit import qcrit
+    from .targets import target, STORAGE
+    pairs = {"enq_dice_1": [("x1", "x3"), ("x2", "x4"), ("x1", "x2"), ("x2", "x3"), ("x3", "x4"), ("x1", "x4")],
+             "enq_tmr_1": [(a_, b_) for i, a_ in enumerate(STORAGE["enq_tmr_1"])
+                           for b_ in STORAGE["enq_tmr_1"][i + 1:] if a_[-1] != b_[-1]]}
+    p = os.path.join(OUT, "qcrit.json")
+    q = json.load(open(p)) if os.path.exists(p) else {}
+    jobs = []
+    for corner in a.corners:
+        for cell in a.cells:
+            if cell == "enq_ldavpm_1":
+                jobs.append((f"{cell}/{corner}/flip", cell, corner, [(n,) for n in C.LDAVPM_NODES], "flip"))
+            else:
+                jobs.append((f"{cell}/{corner}", cell, corner,
+                             [(n,) for n in STORAGE[cell]] + pairs.get(cell, []), "q"))
+
+    def one(j):
+        key, cell, corner, sets, crit = j
+        t0 = time.time()
+        t = target(cell, corner=corner)
+        r = [vars(x) for x in qcrit(t, corner, sets, crit, hi=a.hi)]
+        print(f"qcrit {key}: {time.time() - t0:.0f} s", flush=True)
+        return key, r
+
+    with cf.ThreadPoolExecutor(4) as ex:
+        for key, r in ex.map(one, jobs):
+            q[key] = r
+            save("qcrit", q)
+    return 0
+
+
 def save_spacing(kept):
     from .layout import spacing_table, picture
     from .targets import LDAVPM_NODES, STORAGE
@@ -120,13 +188,27 @@ def main(argv=None):
     p = argparse.ArgumentParser(prog="python -m enqlatch.seu")
     sub = p.add_subparsers(dest="cmd", required=True)
     t = sub.add_parser("test")
+    # The stated make-test sample (seed 1): all 22 single nodes, 10 pairs, 10 triples, 16
+    # quadruples, both stored values, typical only (slow: --n-slow N sets).
+    t.add_argument("--n2", type=int, default=10)
+    t.add_argument("--n3", type=int, default=10)
     t.add_argument("--n4", type=int, default=16)
-    t.add_argument("--n-slow", type=int, default=8)
+    t.add_argument("--n-slow", type=int, default=0)
     f = sub.add_parser("full")
     f.add_argument("--n-screen", type=int, default=200)
     f.add_argument("--mc-ldavpm", type=int, default=200)
     f.add_argument("--mc-base", type=int, default=100)
     f.add_argument("--mc-k", type=int, default=10)
+    r = sub.add_parser("reproduce")
+    r.add_argument("--n", type=int, default=30, help="kept 5-node sets (seeded sample)")
+    r.add_argument("--charge", type=float, default=75.0, help="fC per struck node")
+    r.add_argument("--seed", type=int, default=5)
+    r.add_argument("--from-screen", action="store_true",
+                   help="strike again the screened (set, stored) pairs that stayed at <= --charge")
+    q = sub.add_parser("qcrit")
+    q.add_argument("--corners", nargs="+", default=["typ"])
+    q.add_argument("--cells", nargs="+", default=["sg13g2_dlhq_1", "enq_dice_1", "enq_tmr_1", "enq_ldavpm_1"])
+    q.add_argument("--hi", type=float, default=150.0)
     sub.add_parser("spacing")
     sub.add_parser("report")
     a = p.parse_args(argv)
@@ -135,6 +217,10 @@ def main(argv=None):
             return cmd_test(a)
         if a.cmd == "full":
             return cmd_full(a)
+        if a.cmd == "reproduce":
+            return cmd_reproduce(a)
+        if a.cmd == "qcrit":
+            return cmd_qcrit(a)
         if a.cmd == "spacing":
             from . import campaign as C
             save_spacing(C.alg1_kept()[0])

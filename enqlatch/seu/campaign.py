@@ -58,7 +58,7 @@ def all_sets(sizes=(1, 2, 3, 4)):
     return [frozenset(c) for k in sizes for c in itertools.combinations(LDAVPM_NODES, k)]
 
 
-def _chunks(items, K, S):
+def _chunks(items, K, S, charge=None):
     """items: [(set, stored)] -> plans of K instances x <=S slots, one stored value per slot."""
     plans = []
     for d in (1, 0):
@@ -69,7 +69,7 @@ def _chunks(items, K, S):
             slots, where = [], []
             for b in range(0, len(part), K):
                 row = part[b:b + K]
-                slots.append((d, [dict.fromkeys(s, STRIKE_FC) for s in row] + [{}] * (K - len(row))))
+                slots.append((d, [dict.fromkeys(s, charge or STRIKE_FC) for s in row] + [{}] * (K - len(row))))
                 where.append(row)
             plans.append((slots, where))
     return plans
@@ -113,23 +113,25 @@ def agreement(results, kept):
     return bad
 
 
-def sample(rng, n4=40):
-    """The make-test sample: every single node, 20 pairs, 20 triples, n4 quadruples (seeded)."""
+def sample(rng, n4=40, n2=20, n3=20):
+    """The make-test sample: every single node, n2 pairs, n3 triples, n4 quadruples (seeded)."""
     s = [frozenset([n]) for n in LDAVPM_NODES]
-    for k, n in ((2, 20), (3, 20), (4, n4)):
+    for k, n in ((2, n2), (3, n3), (4, n4)):
         allk = list(itertools.combinations(LDAVPM_NODES, k))
         s += [frozenset(c) for c in rng.sample(allk, n)]
     return s
 
 
-def reproduce_kept(kept, n=24, corner="typ", rng=None, tgt=None):
-    """Strike n of Algorithm 1's kept 5-node sets (both stored values) and save every node, so the
-    nodes still wrong at the end can be compared with Algorithm 1's closure."""
-    rng = rng or random.Random(5)
-    fives = sorted((sorted(s, key=LDAVPM_NODES.index) for s in kept if len(s) == 5))
-    chosen = rng.sample(fives, n)
+def reproduce_kept(kept, n=24, corner="typ", rng=None, tgt=None, charge=75.0, items=None):
+    """Strike n of Algorithm 1's kept 5-node sets (both stored values, `charge` fC on each node)
+    and save every node, so the nodes still wrong at the end of the slot can be compared with
+    Algorithm 1's closure (exactly equal) and loop (loop <= wrong <= closure)."""
+    if items is None:
+        rng = rng or random.Random(5)
+        fives = sorted((sorted(s, key=LDAVPM_NODES.index) for s in kept if len(s) == 5))
+        chosen = rng.sample(fives, n)
+        items = [(frozenset(s), d) for s in chosen for d in (1, 0)]
     tgt = tgt or target(CELL)
-    items = [(frozenset(s), d) for s in chosen for d in (1, 0)]
     out = []
 
     def one(p):
@@ -152,14 +154,17 @@ def reproduce_kept(kept, n=24, corner="typ", rng=None, tgt=None):
                         wrong.append(node)
                 cl, loop = kept[frozenset(s)]
                 rows.append({"set": sorted(s, key=LDAVPM_NODES.index), "stored": d,
-                             "write_ok": o.write_ok, "stays": not o.recovered and o.t_rec is not None,
+                             "charge_fc": charge, "write_ok": o.write_ok,
+                             "stays": bool(o.write_ok and not np.isfinite(o.t_rec)),
                              "wrong_at_end": sorted(wrong, key=lambda x: (x.endswith("b"), x)),
                              "alg1_closure": cl, "alg1_loop": loop,
-                             "closure_matches": sorted(w for w in wrong if w in LDAVPM_NODES) == sorted(cl)})
+                             "closure_matches": sorted(w for w in wrong if w in LDAVPM_NODES) == sorted(cl),
+                             "loop_in_wrong_in_closure": set(loop) <= set(wrong) and
+                             {w for w in wrong if w in LDAVPM_NODES} <= set(cl)})
         return rows
 
     with cf.ThreadPoolExecutor(WORKERS) as ex:
-        for r in ex.map(one, _chunks(items, K, max(1, len(items) // (2 * K * WORKERS) + 1))):
+        for r in ex.map(one, _chunks(items, K, max(1, len(items) // (2 * K * WORKERS) + 1), charge)):
             out += r
     return out
 

@@ -8,6 +8,8 @@ time.  Criteria:
 """
 from dataclasses import dataclass
 
+from .. import CellError
+
 from .sim import Plan, simulate
 
 TOL = 0.05     # fC
@@ -32,6 +34,7 @@ class QcritResult:
     lo: float
     hi: float
     runs: int
+    noisy: bool = False  # the last run did not upset at the previous upper end (see qcrit())
 
 
 def qcrit(target, corner, sets, criterion="q", hi=150.0, tol=TOL, stored=(1, 0), m=M,
@@ -39,6 +42,7 @@ def qcrit(target, corner, sets, criterion="q", hi=150.0, tol=TOL, stored=(1, 0),
     sets = [tuple(s) for s in sets]
     iv = {(i, d): [0.0, hi] for i in range(len(sets)) for d in stored}
     found = {k: False for k in iv}
+    noisy = set()
     runs = 0
     first = True
     while True:
@@ -63,14 +67,19 @@ def qcrit(target, corner, sets, criterion="q", hi=150.0, tol=TOL, stored=(1, 0),
             qs = [lo + (h - lo) * j / m for j in range(1, m + 1)]
             ups = [upset(res[i][k], criterion) for k, (dd, j) in enumerate(where) if dd == d]
             if not all(res[i][k].write_ok for k, (dd, _) in enumerate(where) if dd == d):
-                raise RuntimeError(f"{target.name}: write/hold failed before a strike")
+                raise CellError(target.name, "qcrit", "write/hold failed before a strike")
             if any(ups):
                 jj = ups.index(True)
                 iv[(i, d)] = [qs[jj - 1] if jj else lo, qs[jj]]
                 found[(i, d)] = True
+            elif found[(i, d)]:
+                # the upper end upset in an earlier run but no charge up to it does now (a
+                # threshold within numerical noise of the deck): stop, flagged
+                iv[(i, d)] = [qs[-1], qs[-1]]
+                noisy.add((i, d))
             else:
                 iv[(i, d)] = [qs[-1], qs[-1]]
         first = False
     return [QcritResult(sets[i], d, round(iv[(i, d)][1], 3) if found[(i, d)] else None,
-                        round(iv[(i, d)][0], 3), round(iv[(i, d)][1], 3), runs)
+                        round(iv[(i, d)][0], 3), round(iv[(i, d)][1], 3), runs, (i, d) in noisy)
             for (i, d) in sorted(iv)]

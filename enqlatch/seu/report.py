@@ -28,9 +28,20 @@ METHODS = """## Method
 * Corners: typical mos_tt 1.20 V 25 C; slow mos_ss 1.08 V 125 C; mismatch mos_tt_mismatch and
   mos_ss_mismatch (1.08 V 125 C); .options reltol=1e-4 chgtol=1e-16, max step 0.1 ns (pulse
   points are breakpoints); Q loaded with 5 fF.
-* Qcrit: multi-section search (6 charges per run per (set, stored value)) to 0.05 fC; upset = Q on
-  the wrong side of VDD/2 at the end of the window; for our latch's nodes the "flip" charge (the
-  struck node crosses VDD/2) is given instead, because one node cannot upset the cell.
+* Qcrit: multi-section search (6 charges per run per (set, stored value), 0..150 fC) to a final
+  interval of at most 0.05 fC; the upper end is given.  It assumes one threshold (no upset window
+  below a charge that upsets); "> 150" = no upset at any charge tried up to 150 fC.  Upset = Q on
+  the wrong side of VDD/2 at the end of the slot; for our latch's nodes the "flip" charge is given
+  instead (some checked node, not necessarily only the struck one, crosses VDD/2 after the
+  strike), because
+  one node cannot upset the cell.
+* `make seu-test` (the stated sample): Algorithm 1 on the extracted latch must keep no set of
+  <= 4 flips; then seed 1 draws all 22 single nodes, 10 pairs, 10 triples and 16 quadruples, each
+  struck at 50 fC per node for both stored values at typical (116 strikes); any disagreement
+  (a set that does not recover, or a failed write/hold) fails it.  Alongside, the mutant check:
+  Algorithm 1's smallest kept set of tests/cases/seu/enq_ldavpm_1_mutant.cdl must stay upset in
+  ngspice on the mutant and recover on the good schematic, both stored values.  Then the unit
+  tests (tests/seu), which feed the decision rule waveforms that must be judged not recovered.
 """
 
 
@@ -79,6 +90,37 @@ def write_report(out, md):
               "| set | stored | stays from (fC, per node) |", "|---|---|---|"]
         L += [f"| {' '.join(x['set'])} | {x['stored']} | {x['stays_at']} |" for x in sorted(stay, key=lambda x: x['stays_at'])]
         L += [""]
+    for rname in ("reproduce5", "reproduce5_screen"):
+        rp = _load(out, rname)
+        if not rp:
+            continue
+        rows = rp["rows"]
+        stay = [x for x in rows if x["stays"]]
+        eq = [x for x in stay if x["closure_matches"]]
+        sub = [x for x in stay if x["loop_in_wrong_in_closure"]]
+        if rname == "reproduce5":
+            L += ["## Reproduction of Algorithm 1's kept 5-node sets: random sample (typical)", "",
+                  f"{rp['n_sets']} of Algorithm 1's kept 5-node sets drawn at random (seed {rp['seed']}), "
+                  "both stored values."]
+        else:
+            L += ["## Reproduction of Algorithm 1's kept 5-node sets: the screened ones (typical)", "",
+                  f"The {rp['n_strikes']} (set, stored value) strikes that the screen above saw stay "
+                  f"upset at <= {rp['charge_fc']} fC, struck again with every node saved (these were "
+                  "selected by the screen, so their rate is not a property of all kept sets)."]
+        L += ["", f"{rp['charge_fc']} fC on each struck node, all at once: "
+              f"{len(rows)} strikes, **{len(stay)} stay upset** (some node never returns to its band "
+              f"before the slot ends, 3 ns after the strike), {len(rows) - len(stay)} recover "
+              f"({rp['seconds']:.0f} s).  Of the {len(stay)} that stay, the nodes of N1..N22 still on "
+              f"the wrong side of VDD/2 at the end of the slot equal Algorithm 1's closure exactly in "
+              f"{len(eq)}; in {len(sub)} they contain Algorithm 1's loop and lie inside its closure.", "",
+              "| set | stored | stays | wrong at end (N1..N22, Q, inverter outputs) | Alg. 1 closure | "
+              "Alg. 1 loop | = closure | loop <= wrong <= closure |", "|---|---|---|---|---|---|---|---|"]
+        for x in sorted(rows, key=lambda x: (not x["stays"], x["set"], x["stored"])):
+            L.append(f"| {' '.join(x['set'])} | {x['stored']} | {x['stays']} | {' '.join(x['wrong_at_end'])} | "
+                     f"{' '.join(x['alg1_closure'])} | {' '.join(x['alg1_loop'])} | "
+                     f"{x['closure_matches'] if x['stays'] else '-'} | "
+                     f"{x['loop_in_wrong_in_closure'] if x['stays'] else '-'} |")
+        L += [""]
     mu = _load(out, "mutant")
     if mu:
         L += ["## Fault that must be caught (tests/cases/seu/enq_ldavpm_1_mutant.cdl)", "",
@@ -88,6 +130,14 @@ def write_report(out, md):
         for lab, rows in mu["sim"].items():
             L += [f"| {lab} | {x['stored']} | {x['write_ok']} | {x['recovered']} |" for x in rows]
         L += [""]
+        w = _load(out, "mutant_wave")
+        if w:
+            t = [x * 1e9 for x in w["time"]]
+            ser = [(k, t, w[k]) for k in w if k != "time"]
+            plot("docs/seu_mutant.png", ser, (0, t[-1]), (-0.1, 1.3),
+                 f"mutant, {', '.join(mu['set'])} struck at {mu['t_strike']} ns (D=1) and "
+                 f"{mu['T'] + mu['t_strike']} ns (D=0)", xlabel="ns")
+            L += ["![mutant strike](seu_mutant.png)", ""]
     q = _load(out, "qcrit")
     if q:
         L += ["## Critical charge (fC, 5/50 ps pulses, bisection to 0.05 fC)", "",
@@ -95,9 +145,26 @@ def write_report(out, md):
         items = []
         for key, rows in q.items():
             for r in rows:
+                noisy = r.get("noisy", r["qcrit"] is not None and r["lo"] == r["hi"])
                 L.append(f"| {key} | {'+'.join(r['nodes'])} | {r['stored']} | "
-                         f"{r['qcrit'] if r['qcrit'] is not None else '> %g' % r['hi']} |")
+                         f"{r['qcrit'] if r['qcrit'] is not None else '> %g' % r['hi']}"
+                         f"{' (*)' if noisy else ''} |")
                 items.append((f"{key.split('/')[0][:6]}{'+'.join(r['nodes'])}", r["qcrit"], hash(key) % 7))
+        L += ["", "(*) the last run of the search did not upset at the upper end that had upset in the run "
+              "before (a threshold within the numerical noise between decks); the value is that upper "
+              "end, and the final interval was not narrowed to 0.05 fC.", "",
+              "Weakest per cell and corner (single node; pair where pairs were struck):", "",
+              "| cell / corner | weakest single node (fC) | weakest pair (fC) |", "|---|---|---|"]
+        for key, rows in q.items():
+            def low(rs):
+                rs = [r for r in rs if r["qcrit"] is not None]
+                if not rs:
+                    return "none up to %g" % max(r["hi"] for r in rows) if rows else "-"
+                b = min(rs, key=lambda r: r["qcrit"])
+                return f"{b['qcrit']} ({'+'.join(b['nodes'])}, D={b['stored']})"
+            singles = [r for r in rows if len(r["nodes"]) == 1]
+            pairs = [r for r in rows if len(r["nodes"]) == 2]
+            L.append(f"| {key} | {low(singles)} | {low(pairs) if pairs else '-'} |")
         bars("docs/seu_qcrit.png", items[:40], "Qcrit fC")
         L += ["", "![Qcrit](seu_qcrit.png)", ""]
     sp = _load(out, "spacing")
@@ -116,5 +183,18 @@ def write_report(out, md):
             L.append(f"| {r['cell']} | {r['corner']} | {r['samples']} | "
                      f"{', '.join('%s/%s' % (x['seed'], x['instance']) for x in r['failed']) or 'none'} |")
         L += [""]
+    L += ["## Not run (no results in this report unless a section above shows them)", ""]
+    if not _load(out, "full_typ"):
+        L.append("* The full sweep of every 1..4-node set (2 x 9108 strikes, `make seu-full`).")
+    if not _load(out, "full_slow") and not _load(out, "test_slow"):
+        L.append("* The slow-corner sample of the agreement check.")
+    if not mc:
+        L.append("* Monte Carlo mismatch (200 samples of the latch, 100 of each baseline, typ_mm and slow_mm).")
+    if not q or not any(k.startswith("enq_ldavpm_1/") for k in q):
+        L.append("* The per-node flip charge of enq_ldavpm_1 (`python -m enqlatch.seu qcrit --cells enq_ldavpm_1`"
+                 "; not run to completion).")
+    if not q or not any("/slow" in k for k in q):
+        L.append("* Critical charge at the slow corner.")
+    L.append("")
     with open(md, "w") as f:
         f.write("\n".join(L) + "\n")

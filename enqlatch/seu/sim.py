@@ -280,8 +280,8 @@ def simulate(target, corner, plan, rec_limit=None, tmax=TMAX, name_step="seu", k
     work = run_deck(deck, target.name, name_step)
     vec = read_raw(os.path.join(work, "out.raw"))
     res = decide(vec, plan, target, corner, rec_limit)
-    if save_nodes:
-        return res, vec
     if not keep:
         shutil.rmtree(work, ignore_errors=True)
+    if save_nodes:
+        return res, vec
     return res, (work if keep else None)

@@ -3,6 +3,7 @@
 kit's sg13g2_dlhq_1 (extracted at run time from the kit GDS into build/seu/)."""
 import functools
 import os
+import shutil
 
 from .. import CellError
 from ..char import BUILD
@@ -67,6 +68,7 @@ def target(cell, source="pex", schematic=None, corner="typ"):
     plan.T = plan.t_strike
     work = run_deck(build_deck(t, corner, plan, save_nodes=True), cell, "calibrate")
     vec = read_raw(os.path.join(work, "out.raw"))
+    shutil.rmtree(work, ignore_errors=True)
     tt = vec["time"] * 1e9
     idx = int(((tt >= plan.t_strike - sim.HOLD) & (tt < plan.t_strike)).nonzero()[0][-1])
     signs = {}

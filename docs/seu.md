@@ -23,9 +23,20 @@
 * Corners: typical mos_tt 1.20 V 25 C; slow mos_ss 1.08 V 125 C; mismatch mos_tt_mismatch and
   mos_ss_mismatch (1.08 V 125 C); .options reltol=1e-4 chgtol=1e-16, max step 0.1 ns (pulse
   points are breakpoints); Q loaded with 5 fF.
-* Qcrit: multi-section search (6 charges per run per (set, stored value)) to 0.05 fC; upset = Q on
-  the wrong side of VDD/2 at the end of the window; for our latch's nodes the "flip" charge (the
-  struck node crosses VDD/2) is given instead, because one node cannot upset the cell.
+* Qcrit: multi-section search (6 charges per run per (set, stored value), 0..150 fC) to a final
+  interval of at most 0.05 fC; the upper end is given.  It assumes one threshold (no upset window
+  below a charge that upsets); "> 150" = no upset at any charge tried up to 150 fC.  Upset = Q on
+  the wrong side of VDD/2 at the end of the slot; for our latch's nodes the "flip" charge is given
+  instead (some checked node, not necessarily only the struck one, crosses VDD/2 after the
+  strike), because
+  one node cannot upset the cell.
+* `make seu-test` (the stated sample): Algorithm 1 on the extracted latch must keep no set of
+  <= 4 flips; then seed 1 draws all 22 single nodes, 10 pairs, 10 triples and 16 quadruples, each
+  struck at 50 fC per node for both stored values at typical (116 strikes); any disagreement
+  (a set that does not recover, or a failed write/hold) fails it.  Alongside, the mutant check:
+  Algorithm 1's smallest kept set of tests/cases/seu/enq_ldavpm_1_mutant.cdl must stay upset in
+  ngspice on the mutant and recover on the good schematic, both stored values.  Then the unit
+  tests (tests/seu), which feed the decision rule waveforms that must be judged not recovered.
 
 
 ## Algorithm 1 on the extracted latch
@@ -37,6 +48,17 @@
 | 3 | 1540 | 0 |
 | 4 | 7315 | 0 |
 | 5 | 26334 | 1606 |
+
+## Agreement, test_typ (typ, 50.0 fC per node)
+
+116 strikes, 0 disagreements, 0.21 sets/s, 555 s.
+
+| nodes | strikes | agree | max recovery (ns) | max Q excursion, Q not struck (V) |
+|---|---|---|---|---|
+| 1 | 44 | 44 | 0.78 | 0.148 |
+| 2 | 20 | 20 | 0.82 | 0.186 |
+| 3 | 20 | 20 | 1.20 | 0.196 |
+| 4 | 32 | 32 | 1.15 | 0.122 |
 
 ## Algorithm 1's kept 5-node sets in ngspice
 
@@ -120,6 +142,231 @@
 | n5 n7 n11 n17 n22 | 0 | 300.0 |
 | n2 n7 n17 n19 n22 | 1 | 300.0 |
 
+## Reproduction of Algorithm 1's kept 5-node sets: random sample (typical)
+
+30 of Algorithm 1's kept 5-node sets drawn at random (seed 5), both stored values.
+
+75.0 fC on each struck node, all at once: 60 strikes, **13 stay upset** (some node never returns to its band before the slot ends, 3 ns after the strike), 47 recover (798 s).  Of the 13 that stay, the nodes of N1..N22 still on the wrong side of VDD/2 at the end of the slot equal Algorithm 1's closure exactly in 2; in 11 they contain Algorithm 1's loop and lie inside its closure.
+
+| set | stored | stays | wrong at end (N1..N22, Q, inverter outputs) | Alg. 1 closure | Alg. 1 loop | = closure | loop <= wrong <= closure |
+|---|---|---|---|---|---|---|---|
+| n1 n3 n6 q n18 | 0 | True | n18 n19 n2 n3 n7 n8 q n2b n3b | n6 n18 n3 n1 q n7 n19 n8 n2 | n18 n19 n8 q n2 | False | True |
+| n1 n3 n6 q n18 | 1 | True | n18 n19 n2 n3 n7 n8 q n2b n3b | n6 n18 n3 n1 q n7 n19 n8 n2 | n18 n19 n8 q n2 | False | True |
+| n1 n4 n7 n16 n22 | 0 | True | n1 n12 n17 n22 n6 n1b n22b n6b | n7 n22 n4 n16 n1 n5 n17 n12 n6 | n6 n22 n12 n1 n17 | False | True |
+| n1 n4 n7 n16 n22 | 1 | True | n1 n12 n17 n6 n7 n1b n6b | n7 n22 n4 n16 n1 n5 n17 n12 n6 | n6 n22 n12 n1 n17 | False | False |
+| n1 n6 n11 n16 n22 | 0 | True | n1 n11 n16 n17 n22 n6 n11b n1b n22b n6b | n6 n22 n16 n11 n1 n17 | n6 n22 n11 n16 n17 | True | True |
+| n1 n6 n11 n16 n22 | 1 | True | n1 n11 n16 n17 n22 n6 n11b n1b n22b n6b | n6 n22 n16 n11 n1 n17 | n6 n22 n11 n16 n17 | True | True |
+| n3 n6 n9 n14 n18 | 0 | True | n14 n19 n3 n8 n9 n3b | n6 n18 n9 n14 n3 n7 n19 n8 | n19 n8 n9 n14 n3 | False | True |
+| n3 n6 n9 n14 n18 | 1 | True | n14 n19 n3 n8 n9 n3b | n6 n18 n9 n14 n3 n7 n19 n8 | n19 n8 n9 n14 n3 | False | True |
+| n3 n9 n14 n15 n18 | 0 | True | n14 n15 n19 n20 n3 n4 n9 n3b n4b | n18 n9 n15 n14 n3 n19 n4 n20 | n20 n9 n14 n3 n19 | False | True |
+| n3 n9 n14 n15 n18 | 1 | True | n14 n15 n19 n20 n3 n4 n9 n3b n4b | n18 n9 n15 n14 n3 n19 n4 n20 | n20 n9 n14 n3 n19 | False | True |
+| n4 n7 n10 n14 n19 | 0 | True | n10 n14 n15 n20 n4 n9 n4b | n7 n19 n4 n10 n14 n20 n8 n9 n15 | n20 n9 n10 n15 n4 | False | True |
+| n4 n7 n10 n14 n19 | 1 | True | n10 n14 n15 n20 n4 n9 n4b | n7 n19 n4 n10 n14 n20 n8 n9 n15 | n20 n9 n10 n15 n4 | False | True |
+| n5 n11 n12 q n17 | 0 | True | n12 n18 n2 n7 q n2b | n5 n17 n12 n11 q n6 n1 n2 n18 n7 | n18 n7 n12 n1 n17 | False | False |
+| n1 n2 n6 n12 n16 | 0 | False |  | n6 n12 n16 n2 n1 n17 n18 n7 | n18 n7 n12 n1 n17 | - | - |
+| n1 n2 n6 n12 n16 | 1 | False |  | n6 n12 n16 n2 n1 n17 n18 n7 | n18 n7 n12 n1 n17 | - | - |
+| n1 n6 n7 n17 n21 | 0 | False |  | n6 n7 n21 n17 n1 n22 n12 | n6 n22 n12 n1 n17 | - | - |
+| n1 n6 n7 n17 n21 | 1 | False |  | n6 n7 n21 n17 n1 n22 n12 | n6 n22 n12 n1 n17 | - | - |
+| n1 n8 n9 n12 n18 | 0 | False |  | n18 n12 n8 n9 n1 q n14 n2 n3 n19 | n18 n19 n8 q n2 | - | - |
+| n1 n8 n9 n12 n18 | 1 | False |  | n18 n12 n8 n9 n1 q n14 n2 n3 n19 | n18 n19 n8 q n2 | - | - |
+| n2 n10 n11 n14 n20 | 0 | False |  | n20 n10 n11 n14 n2 n15 n3 n4 n16 n5 n21 | n5 n21 n10 n15 n4 | - | - |
+| n2 n10 n11 n14 n20 | 1 | False |  | n20 n10 n11 n14 n2 n15 n3 n4 n16 n5 n21 | n5 n21 n10 n15 n4 | - | - |
+| n2 n4 n8 n14 n18 | 0 | False |  | n18 n8 n4 n14 n2 n3 n19 n20 n9 | n19 n8 n9 n14 n3 | - | - |
+| n2 n4 n8 n14 n18 | 1 | False |  | n18 n8 n4 n14 n2 n3 n19 n20 n9 | n19 n8 n9 n14 n3 | - | - |
+| n2 n6 n10 n14 n22 | 0 | False |  | n6 n22 n10 n14 n2 n15 n11 n3 n4 n16 n5 | n6 n22 n11 n16 n5 | - | - |
+| n2 n6 n10 n14 n22 | 1 | False |  | n6 n22 n10 n14 n2 n15 n11 n3 n4 n16 n5 | n6 n22 n11 n16 n5 | - | - |
+| n2 n6 n11 n12 n16 | 0 | False |  | n6 n12 n16 n11 n2 n1 n17 n18 n7 | n18 n7 n12 n1 n17 | - | - |
+| n2 n6 n11 n12 n16 | 1 | False |  | n6 n12 n16 n11 n2 n1 n17 n18 n7 | n18 n7 n12 n1 n17 | - | - |
+| n2 n6 n14 n15 n17 | 0 | False |  | n6 n17 n15 n14 n2 n18 n7 n3 n19 n8 n4 n20 n9 | n19 n8 n9 n14 n3 | - | - |
+| n2 n6 n14 n15 n17 | 1 | False |  | n6 n17 n15 n14 n2 n18 n7 n3 n19 n8 n4 n20 n9 | n19 n8 n9 n14 n3 | - | - |
+| n2 n7 n11 n16 n22 | 0 | False |  | n7 n22 n16 n11 n2 n12 n1 n17 n18 | n18 n7 n12 n1 n17 | - | - |
+| n2 n7 n11 n16 n22 | 1 | False |  | n7 n22 n16 n11 n2 n12 n1 n17 n18 | n18 n7 n12 n1 n17 | - | - |
+| n3 n11 n12 n15 n22 | 0 | False |  | n22 n12 n15 n11 n3 n4 n16 n1 n5 n17 n6 | n6 n22 n11 n16 n17 | - | - |
+| n3 n11 n12 n15 n22 | 1 | False |  | n22 n12 n15 n11 n3 n4 n16 n1 n5 n17 n6 | n6 n22 n11 n16 n17 | - | - |
+| n3 n4 n7 q n18 | 0 | False |  | n18 n7 n4 n3 q n19 n8 n20 n9 n14 | n19 n8 n9 n14 n3 | - | - |
+| n3 n4 n7 q n18 | 1 | False |  | n18 n7 n4 n3 q n19 n8 n20 n9 n14 | n19 n8 n9 n14 n3 | - | - |
+| n3 n5 n10 n14 n19 | 0 | False |  | n5 n19 n10 n14 n3 n15 n4 n20 n21 | n5 n21 n10 n15 n4 | - | - |
+| n3 n5 n10 n14 n19 | 1 | False |  | n5 n19 n10 n14 n3 n15 n4 n20 n21 | n5 n21 n10 n15 n4 | - | - |
+| n3 n9 n10 q n20 | 0 | False |  | n20 n9 n10 n3 q n14 n15 n4 | n20 n9 n10 n15 n4 | - | - |
+| n3 n9 n10 q n20 | 1 | False |  | n20 n9 n10 n3 q n14 n15 n4 | n20 n9 n10 n15 n4 | - | - |
+| n4 n6 n10 n14 n22 | 0 | False |  | n6 n22 n4 n10 n14 n15 n11 n16 n5 | n6 n22 n11 n16 n5 | - | - |
+| n4 n6 n10 n14 n22 | 1 | False |  | n6 n22 n4 n10 n14 n15 n11 n16 n5 | n6 n22 n11 n16 n5 | - | - |
+| n4 n8 n16 n17 n19 | 0 | False |  | n17 n19 n8 n4 n16 n5 n20 n9 n6 n21 n22 n10 n11 | n5 n21 n10 n11 n16 | - | - |
+| n4 n8 n16 n17 n19 | 1 | False |  | n17 n19 n8 n4 n16 n5 n20 n9 n6 n21 n22 n10 n11 | n5 n21 n10 n11 n16 | - | - |
+| n5 n11 n12 q n17 | 1 | False |  | n5 n17 n12 n11 q n6 n1 n2 n18 n7 | n18 n7 n12 n1 n17 | - | - |
+| n5 n7 n11 n12 n16 | 0 | False |  | n7 n5 n12 n16 n11 n1 n17 n6 | n6 n7 n12 n1 n17 | - | - |
+| n5 n7 n11 n12 n16 | 1 | False |  | n7 n5 n12 n16 n11 n1 n17 n6 | n6 n7 n12 n1 n17 | - | - |
+| n5 n7 n11 n17 n22 | 0 | False |  | n7 n5 n22 n17 n11 n6 n12 n1 | n6 n22 n12 n1 n17 | - | - |
+| n5 n7 n11 n17 n22 | 1 | False |  | n7 n5 n22 n17 n11 n6 n12 n1 | n6 n22 n12 n1 n17 | - | - |
+| n6 n10 n15 n18 n22 | 0 | False |  | n6 n18 n22 n10 n15 n7 n12 n11 n1 n16 n17 | n6 n22 n11 n16 n17 | - | - |
+| n6 n10 n15 n18 n22 | 1 | False |  | n6 n18 n22 n10 n15 n7 n12 n11 n1 n16 n17 | n6 n22 n11 n16 n17 | - | - |
+| n6 n9 n14 n17 n21 | 0 | False |  | n6 n21 n17 n9 n14 n22 n10 n15 n11 n16 | n6 n22 n11 n16 n17 | - | - |
+| n6 n9 n14 n17 n21 | 1 | False |  | n6 n21 n17 n9 n14 n22 n10 n15 n11 n16 | n6 n22 n11 n16 n17 | - | - |
+| n7 n10 n18 n19 n22 | 0 | False |  | n18 n7 n22 n19 n10 n12 n8 n11 n1 q n2 | n18 n7 n12 n1 n2 | - | - |
+| n7 n10 n18 n19 n22 | 1 | False |  | n18 n7 n22 n19 n10 n12 n8 n11 n1 q n2 | n18 n7 n12 n1 n2 | - | - |
+| n7 n10 q n16 n22 | 0 | False |  | n7 n22 n10 n16 q n12 n11 n1 n17 n2 n18 | n18 n7 n12 n1 n17 | - | - |
+| n7 n10 q n16 n22 | 1 | False |  | n7 n22 n10 n16 q n12 n11 n1 n17 n2 n18 | n18 n7 n12 n1 n17 | - | - |
+| n7 n9 n11 n12 n19 | 0 | False |  | n7 n12 n19 n9 n11 n8 n1 q n14 n2 n3 | n19 n8 n9 n14 n3 | - | - |
+| n7 n9 n11 n12 n19 | 1 | False |  | n7 n12 n19 n9 n11 n8 n1 q n14 n2 n3 | n19 n8 n9 n14 n3 | - | - |
+| n8 n11 n12 n19 n20 | 0 | False |  | n20 n12 n19 n8 n11 n9 n1 q n14 n2 n3 | n19 n8 n9 n14 n3 | - | - |
+| n8 n11 n12 n19 n20 | 1 | False |  | n20 n12 n19 n8 n11 n9 n1 q n14 n2 n3 | n19 n8 n9 n14 n3 | - | - |
+
+## Reproduction of Algorithm 1's kept 5-node sets: the screened ones (typical)
+
+The 57 (set, stored value) strikes that the screen above saw stay upset at <= 75.0 fC, struck again with every node saved (these were selected by the screen, so their rate is not a property of all kept sets).
+
+75.0 fC on each struck node, all at once: 57 strikes, **53 stay upset** (some node never returns to its band before the slot ends, 3 ns after the strike), 4 recover (202 s).  Of the 53 that stay, the nodes of N1..N22 still on the wrong side of VDD/2 at the end of the slot equal Algorithm 1's closure exactly in 7; in 45 they contain Algorithm 1's loop and lie inside its closure.
+
+| set | stored | stays | wrong at end (N1..N22, Q, inverter outputs) | Alg. 1 closure | Alg. 1 loop | = closure | loop <= wrong <= closure |
+|---|---|---|---|---|---|---|---|
+| n1 n11 q n14 n15 | 0 | True | n14 n15 n16 n17 n18 n19 n2 n20 n21 n3 n4 n5 n6 n7 n8 q n1b n2b n3b n4b n5b n6b | n15 n11 n14 n1 q n16 n2 n17 n3 n18 n19 n4 n5 n20 n6 n7 n21 n22 n12 n8 n9 n10 | n18 n19 n8 n9 n10 n15 n16 n17 | False | False |
+| n1 n11 q n14 n15 | 1 | True | n1 n10 n11 n12 n14 n15 n16 n17 n18 n19 n2 n20 n21 n22 n3 n4 n5 n6 n7 n8 n9 q n11b n1b n22b n2b n3b n4b n5b n6b | n15 n11 n14 n1 q n16 n2 n17 n3 n18 n19 n4 n5 n20 n6 n7 n21 n22 n12 n8 n9 n10 | n18 n19 n8 n9 n10 n15 n16 n17 | True | True |
+| n1 n3 n6 q n18 | 0 | True | n18 n19 n2 n3 n7 n8 q n2b n3b | n6 n18 n3 n1 q n7 n19 n8 n2 | n18 n19 n8 q n2 | False | True |
+| n1 n3 n6 q n18 | 1 | True | n18 n19 n2 n3 n7 n8 q n2b n3b | n6 n18 n3 n1 q n7 n19 n8 n2 | n18 n19 n8 q n2 | False | True |
+| n1 n4 n7 n16 n22 | 0 | True | n1 n12 n17 n22 n6 n1b n22b n6b | n7 n22 n4 n16 n1 n5 n17 n12 n6 | n6 n22 n12 n1 n17 | False | True |
+| n1 n4 n7 n16 n22 | 1 | True | n1 n12 n17 n6 n7 n1b n6b | n7 n22 n4 n16 n1 n5 n17 n12 n6 | n6 n22 n12 n1 n17 | False | False |
+| n1 n5 n12 n16 n18 | 0 | True | n1 n12 n17 n18 n6 n7 n1b n6b | n18 n5 n12 n16 n1 n17 n6 n7 | n18 n7 n12 n1 n17 | False | True |
+| n1 n5 n12 n16 n18 | 1 | True | n1 n12 n17 n18 n6 n7 n1b n6b | n18 n5 n12 n16 n1 n17 n6 n7 | n18 n7 n12 n1 n17 | False | True |
+| n1 n6 n11 n16 n22 | 0 | True | n1 n11 n16 n17 n22 n6 n11b n1b n22b n6b | n6 n22 n16 n11 n1 n17 | n6 n22 n11 n16 n17 | True | True |
+| n1 n6 n11 n16 n22 | 1 | True | n1 n11 n16 n17 n22 n6 n11b n1b n22b n6b | n6 n22 n16 n11 n1 n17 | n6 n22 n11 n16 n17 | True | True |
+| n1 n6 q n18 n21 | 0 | True | n12 n18 n2 n7 q n2b | n6 n18 n21 n1 q n7 n22 n12 n2 | n18 n7 n12 n1 n2 | False | False |
+| n1 n6 q n18 n21 | 1 | True | n12 n18 n2 n7 q n2b | n6 n18 n21 n1 q n7 n22 n12 n2 | n18 n7 n12 n1 n2 | False | False |
+| n1 n7 n12 q n18 | 0 | True | n1 n12 n18 n2 n7 q n1b n2b | n18 n7 n12 n1 q n2 | n18 n7 n12 n1 n2 | True | True |
+| n1 n7 n12 q n18 | 1 | True | n1 n12 n18 n2 n7 q n1b n2b | n18 n7 n12 n1 q n2 | n18 n7 n12 n1 n2 | True | True |
+| n1 n7 n8 q n16 | 0 | True | n18 n2 n7 n8 q n2b | n7 n8 n16 n1 q n17 n2 n18 | n18 n7 n8 q n2 | False | True |
+| n1 n7 n8 q n16 | 1 | True | n18 n2 n7 n8 q n2b | n7 n8 n16 n1 q n17 n2 n18 | n18 n7 n8 q n2 | False | True |
+| n1 n7 q n16 n22 | 0 | True | n18 n7 | n7 n22 n16 n1 q n17 n12 n2 n18 | n18 n7 n12 n1 n17 | False | False |
+| n1 n7 q n16 n22 | 1 | True | n1 n12 n17 n18 n2 n7 q n1b n2b | n7 n22 n16 n1 q n17 n12 n2 n18 | n18 n7 n12 n1 n17 | False | True |
+| n1 n8 n9 q n19 | 0 | True | n14 n19 n2 n3 n8 n9 q n2b n3b | n19 n8 n9 n1 q n14 n2 n3 | n19 n8 n9 n14 n3 | False | True |
+| n1 n8 n9 q n19 | 1 | True | n14 n19 n2 n3 n8 n9 q n2b n3b | n19 n8 n9 n1 q n14 n2 n3 | n19 n8 n9 n14 n3 | False | True |
+| n1 n9 n10 n11 q | 0 | True | n3 n2b n3b | n9 n10 n11 n1 q n14 n2 n15 n3 n4 n16 n5 n17 n6 n18 n7 n19 n8 n20 n21 n22 n12 | n18 n19 n8 n9 n10 n15 n16 n17 | False | False |
+| n1 n9 n10 n11 q | 1 | True | n1 n14 n15 n16 n17 n18 n19 n2 n3 n4 n5 n6 n7 n1b n2b n3b n4b n5b n6b | n9 n10 n11 n1 q n14 n2 n15 n3 n4 n16 n5 n17 n6 n18 n7 n19 n8 n20 n21 n22 n12 | n18 n19 n8 n9 n10 n15 n16 n17 | False | False |
+| n2 n3 n7 q n19 | 0 | True | n19 n2 n3 n8 q n2b n3b | n7 n19 n3 n2 q n8 | n19 n8 q n2 n3 | False | True |
+| n2 n3 n7 q n19 | 1 | True | n19 n2 n3 n8 q n2b n3b | n7 n19 n3 n2 q n8 | n19 n8 q n2 n3 | False | True |
+| n2 n7 q n14 n19 | 0 | True | n14 n19 n2 n3 n8 q n2b n3b | n7 n19 n14 n2 q n8 n3 | n19 n8 q n14 n3 | False | True |
+| n2 n7 q n14 n19 | 1 | True | n14 n19 n2 n3 n8 q n2b n3b | n7 n19 n14 n2 q n8 n3 | n19 n8 q n14 n3 | False | True |
+| n2 n8 n9 n14 n19 | 0 | True | n14 n19 n3 n8 n9 n3b | n19 n8 n9 n14 n2 n3 | n19 n8 n9 n14 n3 | False | True |
+| n2 n8 n9 n14 n19 | 1 | True | n14 n19 n3 n8 n9 n3b | n19 n8 n9 n14 n2 n3 | n19 n8 n9 n14 n3 | False | True |
+| n2 n9 n14 n19 n20 | 0 | True | n14 n19 n20 n3 n9 n3b | n20 n19 n9 n14 n2 n3 | n20 n9 n14 n3 n19 | False | True |
+| n2 n9 n14 n19 n20 | 1 | True | n14 n19 n20 n3 n9 n3b | n20 n19 n9 n14 n2 n3 | n20 n9 n14 n3 n19 | False | True |
+| n2 n9 q n19 n20 | 0 | True | n14 n19 n20 n3 n9 n3b | n20 n19 n9 n2 q n14 n3 | n20 n9 n14 n3 n19 | False | True |
+| n2 n9 q n19 n20 | 1 | True | n14 n19 n20 n3 n9 n3b | n20 n19 n9 n2 q n14 n3 | n20 n9 n14 n3 n19 | False | True |
+| n3 n10 n15 n20 n21 | 0 | True | n10 n15 n20 n21 n4 n4b | n21 n20 n10 n15 n3 n4 | n21 n10 n15 n4 n20 | False | True |
+| n3 n10 n15 n20 n21 | 1 | True | n10 n15 n20 n21 n4 n4b | n21 n20 n10 n15 n3 n4 | n21 n10 n15 n4 n20 | False | True |
+| n3 n5 n10 n15 n20 | 0 | True | n10 n15 n20 n21 n4 n5 n4b n5b | n5 n20 n10 n15 n3 n21 n4 | n5 n21 n10 n15 n4 | False | True |
+| n3 n5 n10 n15 n20 | 1 | True | n10 n15 n20 n21 n4 n5 n4b n5b | n5 n20 n10 n15 n3 n21 n4 | n5 n21 n10 n15 n4 | False | True |
+| n3 n6 n9 n14 n18 | 0 | True | n14 n19 n3 n8 n9 n3b | n6 n18 n9 n14 n3 n7 n19 n8 | n19 n8 n9 n14 n3 | False | True |
+| n3 n6 n9 n14 n18 | 1 | True | n14 n19 n3 n8 n9 n3b | n6 n18 n9 n14 n3 n7 n19 n8 | n19 n8 n9 n14 n3 | False | True |
+| n3 n8 n12 n14 n18 | 0 | True | n14 n19 n3 n8 q n3b | n18 n12 n8 n14 n3 n19 q | n19 n8 q n14 n3 | False | True |
+| n3 n8 n12 n14 n18 | 1 | True | n14 n19 n3 n8 q n3b | n18 n12 n8 n14 n3 n19 q | n19 n8 q n14 n3 | False | True |
+| n3 n9 n14 n15 n18 | 0 | True | n14 n15 n19 n20 n3 n4 n9 n3b n4b | n18 n9 n15 n14 n3 n19 n4 n20 | n20 n9 n14 n3 n19 | False | True |
+| n3 n9 n14 n15 n18 | 1 | True | n14 n15 n19 n20 n3 n4 n9 n3b n4b | n18 n9 n15 n14 n3 n19 n4 n20 | n20 n9 n14 n3 n19 | False | True |
+| n3 n9 q n19 n20 | 0 | True | n14 n19 n20 n3 n9 n3b | n20 n19 n9 n3 q n14 | n20 n9 n14 n3 n19 | False | True |
+| n3 n9 q n19 n20 | 1 | True | n14 n19 n20 n3 n9 n3b | n20 n19 n9 n3 q n14 | n20 n9 n14 n3 n19 | False | True |
+| n4 n7 n10 n14 n19 | 0 | True | n10 n14 n15 n20 n4 n9 n4b | n7 n19 n4 n10 n14 n20 n8 n9 n15 | n20 n9 n10 n15 n4 | False | True |
+| n4 n7 n10 n14 n19 | 1 | True | n10 n14 n15 n20 n4 n9 n4b | n7 n19 n4 n10 n14 n20 n8 n9 n15 | n20 n9 n10 n15 n4 | False | True |
+| n4 n9 n14 n15 n20 | 0 | True | n14 n15 n20 n4 n9 n4b | n20 n9 n4 n15 n14 | n20 n9 n14 n15 n4 | True | True |
+| n4 n9 n14 n15 n20 | 1 | True | n14 n15 n20 n4 n9 n4b | n20 n9 n4 n15 n14 | n20 n9 n14 n15 n4 | True | True |
+| n4 n9 q n15 n20 | 0 | True | n14 n15 n20 n4 n9 n4b | n20 n9 n4 n15 q n14 | n20 n9 n14 n15 n4 | False | True |
+| n4 n9 q n15 n20 | 1 | True | n14 n15 n20 n4 n9 n4b | n20 n9 n4 n15 q n14 | n20 n9 n14 n15 n4 | False | True |
+| n5 n11 n12 q n17 | 0 | True | n12 n18 n2 n7 q n2b | n5 n17 n12 n11 q n6 n1 n2 n18 n7 | n18 n7 n12 n1 n17 | False | False |
+| n5 n11 n16 n17 n20 | 0 | True | n11 n16 n17 n21 n22 n5 n6 n11b n22b n5b n6b | n5 n20 n17 n16 n11 n6 n21 n22 | n5 n21 n22 n11 n16 | False | True |
+| n5 n11 n16 n17 n20 | 1 | True | n11 n16 n17 n21 n22 n5 n6 n11b n22b n5b n6b | n5 n20 n17 n16 n11 n6 n21 n22 | n5 n21 n22 n11 n16 | False | True |
+| n1 n2 n10 n14 n22 | 0 | False |  | n22 n10 n14 n2 n1 n15 n11 n3 n4 n16 n5 n17 n6 n18 n7 n12 n19 n8 q n20 n9 n21 | n18 n19 n8 n9 n10 n15 n16 n17 | - | - |
+| n1 n2 n10 n14 n22 | 1 | False |  | n22 n10 n14 n2 n1 n15 n11 n3 n4 n16 n5 n17 n6 n18 n7 n12 n19 n8 q n20 n9 n21 | n18 n19 n8 n9 n10 n15 n16 n17 | - | - |
+| n3 n7 n10 n15 n19 | 0 | False |  | n7 n19 n10 n15 n3 n8 n4 n20 n9 | n20 n9 n10 n15 n4 | - | - |
+| n3 n9 n10 q n20 | 0 | False |  | n20 n9 n10 n3 q n14 n15 n4 | n20 n9 n10 n15 n4 | - | - |
+
+## Fault that must be caught (tests/cases/seu/enq_ldavpm_1_mutant.cdl)
+
+Algorithm 1 on the mutant: [{'flips': 1, 'tried': 22, 'kept': 0}, {'flips': 2, 'tried': 231, 'kept': 3}, {'flips': 3, 'tried': 1540, 'kept': 60}, {'flips': 4, 'tried': 7315, 'kept': 577}]; smallest kept set ['n2', 'n14'], closure ['n2', 'n14', 'n3'], loop ['n3', 'n14'].
+
+| netlist | stored | written and held | recovered |
+|---|---|---|---|
+| mutant | 1 | True | False |
+| mutant | 0 | True | False |
+| good | 1 | True | True |
+| good | 0 | True | True |
+
+![mutant strike](seu_mutant.png)
+
+## Critical charge (fC, 5/50 ps pulses, bisection to 0.05 fC)
+
+| cell / corner | nodes | stored D | Qcrit |
+|---|---|---|---|
+| sg13g2_dlhq_1/typ | qint | 0 | 14.294 |
+| sg13g2_dlhq_1/typ | qint | 1 | 10.089 |
+| sg13g2_dlhq_1/typ | qint_b | 0 | 41.127 |
+| sg13g2_dlhq_1/typ | qint_b | 1 | 40.066 |
+| enq_dice_1/typ | x1 | 0 | > 150 |
+| enq_dice_1/typ | x1 | 1 | > 150 |
+| enq_dice_1/typ | x2 | 0 | > 150 |
+| enq_dice_1/typ | x2 | 1 | > 150 |
+| enq_dice_1/typ | x3 | 0 | > 150 |
+| enq_dice_1/typ | x3 | 1 | > 150 |
+| enq_dice_1/typ | x4 | 0 | > 150 |
+| enq_dice_1/typ | x4 | 1 | > 150 |
+| enq_dice_1/typ | x1+x3 | 0 | 26.119 |
+| enq_dice_1/typ | x1+x3 | 1 | 23.129 |
+| enq_dice_1/typ | x2+x4 | 0 | 24.769 |
+| enq_dice_1/typ | x2+x4 | 1 | 27.469 |
+| enq_dice_1/typ | x1+x2 | 0 | 12.905 |
+| enq_dice_1/typ | x1+x2 | 1 | > 150 |
+| enq_dice_1/typ | x2+x3 | 0 | > 150 |
+| enq_dice_1/typ | x2+x3 | 1 | 13.542 |
+| enq_dice_1/typ | x3+x4 | 0 | 10.552 |
+| enq_dice_1/typ | x3+x4 | 1 | > 150 |
+| enq_dice_1/typ | x1+x4 | 0 | > 150 |
+| enq_dice_1/typ | x1+x4 | 1 | 10.899 |
+| enq_tmr_1/typ | s1 | 0 | > 150 |
+| enq_tmr_1/typ | s1 | 1 | > 150 |
+| enq_tmr_1/typ | sb1 | 0 | > 150 |
+| enq_tmr_1/typ | sb1 | 1 | > 150 |
+| enq_tmr_1/typ | s2 | 0 | > 150 |
+| enq_tmr_1/typ | s2 | 1 | > 150 |
+| enq_tmr_1/typ | sb2 | 0 | > 150 |
+| enq_tmr_1/typ | sb2 | 1 | > 150 |
+| enq_tmr_1/typ | s3 | 0 | > 150 |
+| enq_tmr_1/typ | s3 | 1 | > 150 |
+| enq_tmr_1/typ | sb3 | 0 | > 150 |
+| enq_tmr_1/typ | sb3 | 1 | > 150 |
+| enq_tmr_1/typ | s1+s2 | 0 | 23.071 |
+| enq_tmr_1/typ | s1+s2 | 1 | 19.464 |
+| enq_tmr_1/typ | s1+sb2 | 0 | 22.145 |
+| enq_tmr_1/typ | s1+sb2 | 1 | 20.505 |
+| enq_tmr_1/typ | s1+s3 | 0 | 23.65 |
+| enq_tmr_1/typ | s1+s3 | 1 | 19.927 |
+| enq_tmr_1/typ | s1+sb3 | 0 | 22.377 |
+| enq_tmr_1/typ | s1+sb3 | 1 | 22.473 |
+| enq_tmr_1/typ | sb1+s2 | 0 | 22.492 |
+| enq_tmr_1/typ | sb1+s2 | 1 | 22.126 |
+| enq_tmr_1/typ | sb1+sb2 | 0 | 20.949 |
+| enq_tmr_1/typ | sb1+sb2 | 1 | 22.338 (*) |
+| enq_tmr_1/typ | sb1+s3 | 0 | 23.11 |
+| enq_tmr_1/typ | sb1+s3 | 1 | 22.126 |
+| enq_tmr_1/typ | sb1+sb3 | 0 | 21.296 |
+| enq_tmr_1/typ | sb1+sb3 | 1 | 22.704 |
+| enq_tmr_1/typ | s2+s3 | 0 | 23.283 |
+| enq_tmr_1/typ | s2+s3 | 1 | 19.56 (*) |
+| enq_tmr_1/typ | s2+sb3 | 0 | 23.032 (*) |
+| enq_tmr_1/typ | s2+sb3 | 1 | 22.106 |
+| enq_tmr_1/typ | sb2+s3 | 0 | 22.975 |
+| enq_tmr_1/typ | sb2+s3 | 1 | 19.811 |
+| enq_tmr_1/typ | sb2+sb3 | 0 | 21.238 |
+| enq_tmr_1/typ | sb2+sb3 | 1 | 22.589 |
+
+(*) the last run of the search did not upset at the upper end that had upset in the run before (a threshold within the numerical noise between decks); the value is that upper end, and the final interval was not narrowed to 0.05 fC.
+
+Weakest per cell and corner (single node; pair where pairs were struck):
+
+| cell / corner | weakest single node (fC) | weakest pair (fC) |
+|---|---|---|
+| sg13g2_dlhq_1/typ | 10.089 (qint, D=1) | - |
+| enq_dice_1/typ | none up to 150 | 10.552 (x3+x4, D=0) |
+| enq_tmr_1/typ | none up to 150 | 19.464 (s1+s2, D=1) |
+
+![Qcrit](seu_qcrit.png)
+
 ## Layout spacing (shortest straight track through the drain diffusions)
 
 | cell | sets | minimum (um) | set | exact |
@@ -130,4 +377,12 @@
 | enq_ldavpm_1 | 1606 | 5.527 | n12 n20 n21 n6 n8 | False |
 
 ![layout](seu_layout_ldavpm.png)
+
+## Not run (no results in this report unless a section above shows them)
+
+* The full sweep of every 1..4-node set (2 x 9108 strikes, `make seu-full`).
+* The slow-corner sample of the agreement check.
+* Monte Carlo mismatch (200 samples of the latch, 100 of each baseline, typ_mm and slow_mm).
+* The per-node flip charge of enq_ldavpm_1 (`python -m enqlatch.seu qcrit --cells enq_ldavpm_1`; not run to completion).
+* Critical charge at the slow corner.
 
