@@ -83,6 +83,7 @@ test: $(VENV_STAMP) $(BUILD)/cells.mk
 	stage "extraction, sim, Liberty" test-char; \
 	stage "Algorithm 1 on the latch" alg1-latch; \
 	stage "placed and routed block" test-block; \
+	stage "SEU sample (Algorithm 1 vs ngspice)" seu-test; \
 	scripts/timed "pytest" $(PY) -m pytest -q tests || rc=1; \
 	echo; echo "== stage times (nproc $(NPROC), make -j$(JOBS)) =="; cat $(BUILD)/stage-times.txt; \
 	echo "total                  $$(( $$(date +%s) - start )) s"; exit $$rc
