@@ -38,12 +38,22 @@ def drc_violations(cell, lyrdb):
     return sorted(counts.items())
 
 
-def run_drc(cell, gds, topcell, run_dir):
-    """Kit DRC without density; returns [(rule, count)], empty when clean."""
-    fresh_dir(run_dir)
-    cmd = [sys.executable, os.path.join(KLAYOUT_TECH, "drc/run_drc.py"), f"--path={gds}",
-           f"--topcell={topcell}", f"--run_dir={run_dir}", "--no_density"]
-    rc = _run(cell, "drc", cmd, os.path.join(run_dir, "drc.log"))
+CRASH = re.compile(r"returned non-zero exit status (-?11|-?6|139)\b")   # SIGSEGV / SIGABRT
+
+
+def run_drc(cell, gds, topcell, run_dir, attempts=2):
+    """Kit DRC without density; returns [(rule, count)], empty when clean.
+
+    A crash of the klayout binary (seen once under heavy load, SIGSEGV in a deck's worker
+    thread) gives no verdict at all, so the run is repeated once; any verdict is final."""
+    for attempt in range(attempts):
+        fresh_dir(run_dir)
+        cmd = [sys.executable, os.path.join(KLAYOUT_TECH, "drc/run_drc.py"), f"--path={gds}",
+               f"--topcell={topcell}", f"--run_dir={run_dir}", "--no_density"]
+        log = os.path.join(run_dir, "drc.log")
+        rc = _run(cell, "drc", cmd, log)
+        if not (rc != 0 and CRASH.search(open(log).read())):
+            break
     reports = sorted(f for f in os.listdir(run_dir) if f.endswith(".lyrdb"))
     if not reports:
         raise CellError(cell, "drc", f"run_drc.py wrote no report (rc {rc}); see {run_dir}/drc.log")
