@@ -193,14 +193,67 @@ def schematic_devices(cell):
     return sorted(expand(cell.name))
 
 
+KIT_REF = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_stdcell")
+KIT_GDS = os.path.join(KIT_REF, "gds/sg13g2_stdcell.gds")
+KIT_CDL = os.path.join(KIT_REF, "cdl/sg13g2_stdcell.cdl")
+KIT_LEF = os.path.join(KIT_REF, "lef/sg13g2_stdcell.lef")
+
+
+class KitCell:
+    """A kit cell seen like a registry cell, for measurement only (never part of our library):
+    pins in our order, the kit's CDL as schematic, its LEF size as area."""
+
+    # our latches' pin order (D GATE Q VDD VSS); the kit's own order differs (Q D GATE ...)
+    KNOWN = {"sg13g2_dlhq_1": {"D": "input", "GATE": "input", "Q": "output",
+                               "VDD": "inout", "VSS": "inout"}}
+
+    def __init__(self, name):
+        if name not in self.KNOWN:
+            raise CellError(name, "extract", f"unknown kit cell (known: {', '.join(self.KNOWN)})")
+        self.name, self.pins, self.role, self.function = name, self.KNOWN[name], "logic", None
+        self.schematic, self.family = KIT_CDL, "kit"
+
+    @property
+    def area(self):
+        text = open(KIT_LEF).read()
+        m = re.search(rf"MACRO {self.name}\b.*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", text, re.S)
+        if not m:
+            raise CellError(self.name, "area", f"no SIZE in {KIT_LEF}")
+        return float(m.group(1)) * float(m.group(2))
+
+
+def _cut_kit(name, out):
+    """The kit cell (with its subcells) copied out of the kit's GDS into a GDS of its own."""
+    import klayout.db as db
+    if not os.path.exists(KIT_GDS):
+        raise CellError(name, "extract", f"kit GDS {KIT_GDS} not found (PDK_ROOT?)")
+    src = db.Layout()
+    src.read(KIT_GDS)
+    c = src.cell(name)
+    if c is None:
+        raise CellError(name, "extract", f"{KIT_GDS} has no cell {name}")
+    ly = db.Layout()
+    ly.dbu = src.dbu
+    top = ly.create_cell(name)
+    top.copy_tree(c)
+    ly.write(out)
+
+
 def extract(name, out=None):
-    cell = get(name)
+    """Extract a registry cell from build/gds, or a kit cell (KitCell.KNOWN) from the kit's GDS
+    into build/ (measurement only)."""
+    kit = name in KitCell.KNOWN
+    cell = KitCell(name) if kit else get(name)
     gds = os.path.join(BUILD, "gds", f"{name}.gds")
-    if not os.path.exists(gds):
-        raise CellError(name, "extract", f"no layout {gds} (run make cells)")
     out = out or os.path.join(BUILD, "pex", f"{name}.spice")
     work = tempfile.mkdtemp(prefix=f"pex_{name}_")
     try:
+        if kit:
+            gds = os.path.join(BUILD, "kit", f"{name}.gds")
+            os.makedirs(os.path.dirname(gds), exist_ok=True)
+            _cut_kit(name, gds)
+        elif not os.path.exists(gds):
+            raise CellError(name, "extract", f"no layout {gds} (run make cells)")
         flat = os.path.join(work, "flat.gds")
         _flatten(name, gds, flat)
         text = normalise(cell, _magic(name, flat, work))

@@ -5,7 +5,7 @@
 # The Python side reads the build directory from ENQ_BUILD (as enqlatch.check does).
 export ENQ_BUILD := $(BUILD)
 
-.PHONY: pex sim liberty check-liberty resim bench-char char-figures test-char char-pytest
+.PHONY: pex sim liberty check-liberty resim bench-char char-figures test-char char-pytest compare
 
 CHAR_CORNERS := typ slow fast
 SIM_CORNERS := typ slow
@@ -15,15 +15,16 @@ LIB_fast := enqlatch_fast_1p32V_m40C
 LIBERTY := $(foreach c,$(CHAR_CORNERS),lib/$(LIB_$(c)).lib)
 BENCH_CELL ?= enq_inv_1
 
-# The cells this characterizer handles (state-holding cells are listed as skipped until their
-# arc kinds are implemented); regenerated when the registry changes.
-$(BUILD)/char-cells.mk: $(VENV_STAMP) $(wildcard cells/*/cell.py) enqlatch/cells.py enqlatch/char/logic.py enqlatch/char/__main__.py
+# The cells this characterizer handles (combinational and tie/fill/tap/decap cells, and the
+# state-holding kinds of enqlatch/char/seq.py; any other cell is listed as CHAR_SKIPPED);
+# regenerated when the registry changes.
+$(BUILD)/char-cells.mk: $(VENV_STAMP) $(wildcard cells/*/cell.py) enqlatch/cells.py enqlatch/char/logic.py enqlatch/char/seq.py enqlatch/char/__main__.py
 	@mkdir -p $(BUILD)
 	$(PY) -m enqlatch.char cells > $@.tmp && mv $@.tmp $@
 -include $(BUILD)/char-cells.mk
 
 PEX_DEPS := enqlatch/extract.py
-SIM_DEPS := enqlatch/char/__init__.py enqlatch/char/spice.py enqlatch/char/logic.py
+SIM_DEPS := enqlatch/char/__init__.py enqlatch/char/spice.py enqlatch/char/logic.py enqlatch/char/seq.py
 MEAS_DEPS := $(SIM_DEPS) enqlatch/char/measure.py
 
 # --- extraction ---------------------------------------------------------------------------
@@ -78,6 +79,14 @@ char-figures: $(BUILD)/reports/char/figures.md
 
 char-pytest: $(VENV_STAMP) $(CHAR_CELLS:%=$(BUILD)/pex/%.spice)
 	$(PY) -m pytest -q tests/char
+
+# One bench for all latches (ours and the kit's sg13g2_dlhq_1, extracted into build/ at run time)
+LATCHES := $(filter enq_ldavpm_1 enq_dice_1 enq_tmr_1,$(CHAR_CELLS))
+COMPARE_DEPS := $(MEAS_DEPS) enqlatch/char/compare.py enqlatch/char/png.py enqlatch/char/liberty.py
+docs/latch_comparison.md docs/latch_comparison.png &: $(LATCHES:%=$(BUILD)/pex/%.spice) $(COMPARE_DEPS)
+	$(PY) -m enqlatch.char.compare docs/latch_comparison.md docs/latch_comparison.png > /dev/null
+	@cat docs/latch_comparison.md
+compare: docs/latch_comparison.md
 
 bench-char: $(BUILD)/pex/$(BENCH_CELL).spice
 	$(PY) -m enqlatch.char bench $(BENCH_CELL) $(BUILD)/reports/char/bench.txt

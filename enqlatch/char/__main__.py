@@ -26,13 +26,17 @@ def supported(cell):
     """(True, "") if this characterizer can handle the cell, else (False, why)."""
     if cell.role in ("tie", "fill", "tap", "decap"):
         return True, ""
+    from .seq import kind_of
+    if cell.role == "logic" and not cell.function and kind_of(cell):
+        return True, ""
     if cell.role == "logic" and cell.function:
         try:
             arcs_of(cell)
         except CellError as e:
             return False, str(e)
         return True, ""
-    return False, f"role {cell.role} without a combinational function (arc kinds so far: {', '.join(KINDS)})"
+    return False, (f"role {cell.role} without a combinational function and not a known "
+                   f"state-holding pin signature (enqlatch.char.seq.kind_of)")
 
 
 def cmd_cells():

@@ -1,8 +1,10 @@
-"""bench-char: our characterizer against lctime (librecell) on the same extracted netlist and corner.
+"""bench-char: our characterizer against a second characterizer on the same extracted netlist
+and corner (typ), for BENCH_CELL: wall-time ratio and the largest delay difference.
 
-lctime is installed only for this, into build/bench/venv (Python 3.12, PyPI `lctime`); it is
-not a project dependency.  Both run the same 7x7 grid on build/pex/<cell>.spice at typ
-(mos_tt, 1.20 V, 25 C); the report gives the wall-time ratio and the largest delay difference.
+The brief named lctime (librecell); PyPI refused it (403) on this machine, and it is not asked
+for again in any form.  The nearest characterizer PyPI serves is `charlib`; it is installed once,
+only into build/bench/charlib-venv (never the project venv), and tried as it comes.  When it cannot
+be installed or run, bench-char says exactly what happened and fails.
 """
 import os
 import shutil
@@ -18,33 +20,36 @@ from .logic import arcs_of
 from .measure import LOADS, SLEWS, characterize
 from .spice import SPICEINIT
 
-VENV = os.path.join(BUILD, "bench", "venv")
+VENV = os.path.join(BUILD, "bench", "charlib-venv")
+LCTIME_REFUSED = "lctime: PyPI answered 403 (refused); not asked for again"
 
 
-def _python312():
-    try:
-        root = subprocess.run(["pyenv", "root"], capture_output=True, text=True).stdout.strip()
-    except FileNotFoundError:
-        root = os.path.expanduser("~/.pyenv")
-    for p in (os.path.join(root, "versions", "3.12.1", "bin", "python"), shutil.which("python3.12")):
-        if p and os.path.exists(p):
-            return p
-    return sys.executable
-
-
-def ensure_lctime(cell):
-    exe = os.path.join(VENV, "bin", "lctime")
-    if os.path.exists(exe):
-        return exe
-    os.makedirs(os.path.dirname(VENV), exist_ok=True)
-    subprocess.run([_python312(), "-m", "venv", VENV], check=True)
-    r = subprocess.run([os.path.join(VENV, "bin", "pip"), "install", "--quiet", "lctime"],
-                       capture_output=True, text=True)
-    if r.returncode or not os.path.exists(exe):
-        msg = (r.stderr or r.stdout).strip().splitlines()
-        raise CellError(cell, "bench-char", "lctime could not be installed from PyPI into "
-                        f"{VENV}: {msg[-1] if msg else 'no lctime executable'}")
-    return exe
+def ensure_charlib(cell):
+    """charlib from PyPI into its own venv (one attempt; the log stays in build/bench/)."""
+    py = os.path.join(VENV, "bin", "python")
+    log = os.path.join(BUILD, "bench", "charlib-install.log")
+    if not os.path.exists(os.path.join(VENV, "bin", "charlib")):
+        os.makedirs(os.path.dirname(VENV), exist_ok=True)
+        subprocess.run(["python3", "-m", "venv", VENV], check=True)
+        with open(log, "w") as f:
+            r = subprocess.run([os.path.join(VENV, "bin", "pip"), "install", "--disable-pip-version-check",
+                                "charlib"], stdout=f, stderr=subprocess.STDOUT)
+        if r.returncode:
+            tail = open(log).read().strip().splitlines()[-1:]
+            raise CellError(cell, "bench-char", f"{LCTIME_REFUSED}; charlib could not be installed from "
+                                                f"PyPI into {VENV}: {tail[0] if tail else 'no output'} (log {log})")
+    # does it import (its command line imports the simulator bridge)?
+    r = subprocess.run([py, "-c", "import charlib.characterizer.run"], capture_output=True, text=True)
+    if r.returncode:
+        last = (r.stderr or r.stdout).strip().splitlines()[-1]
+        ver = subprocess.run([py, "-c", "import importlib.metadata as m; print(m.version('charlib'))"],
+                             capture_output=True, text=True).stdout.strip()
+        raise CellError(cell, "bench-char",
+                        f"{LCTIME_REFUSED}; charlib {ver} installed from PyPI into {VENV} but does not run: "
+                        f"'{last}' (charlib's characterizer imports PySpice, which charlib does not declare "
+                        f"as a dependency, so pip did not install it; no further package was installed: "
+                        f"the brief allows charlib only). No wall-time ratio or delay difference was measured.")
+    return os.path.join(VENV, "bin", "charlib")
 
 
 def bench(name, report):
@@ -63,39 +68,8 @@ def bench(name, report):
     print(f"bench-char {name} typ: ours {t_ours:.1f} s for {len(SLEWS)}x{len(LOADS)} points, one ngspice run",
           flush=True)
 
-    lctime = ensure_lctime(name)
-    # lctime takes the cell's pins and function from a template Liberty (ours, tables ignored)
-    # and SPICE includes; the kit's models need the OSDI .spiceinit beside the run.
-    models = os.path.join(work, "models.sp")
-    with open(models, "w") as f:
-        f.write(f".lib cornerMOSlv.lib {corner.model}\n")
-    shutil.copy(SPICEINIT, os.path.join(work, ".spiceinit"))
-    out_lib = os.path.join(work, "lctime.lib")
-    cmd = [lctime, "--liberty", ours_lib, "--include", models,
-           "--spice", os.path.abspath(os.path.join(BUILD, "pex", f"{name}.spice")),
-           "--cell", name, "--output", out_lib,
-           "--slew-times", *[f"{s}e-9" for s in SLEWS],
-           "--output-loads", *[f"{c}e-12" for c in LOADS],
-           "--temperature", f"{corner.temp:g}", "--supply-voltage", f"{corner.vdd}"]
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    t0 = time.time()
-    r = subprocess.run(cmd, cwd=work, capture_output=True, text=True, env=env)
-    t_lct = time.time() - t0
-    if r.returncode or not os.path.exists(out_lib):
-        raise CellError(name, "bench-char", f"lctime failed (rc {r.returncode}): "
-                                            f"{(r.stderr or r.stdout).strip()[-500:]}")
-    arc = arcs_of(cell)[0]
-    a = timing_tables(parse(open(ours_lib).read()), name, arc.pin, arc.related)
-    b = timing_tables(parse(open(out_lib).read()), name, arc.pin, arc.related)
-    worst = (0.0, "")
-    for t in ("cell_rise", "cell_fall"):
-        for i, (ra, rb) in enumerate(zip(a[t][2], b[t][2])):
-            for j, (x, y) in enumerate(zip(ra, rb)):
-                if abs(x - y) > worst[0]:
-                    worst = (abs(x - y), f"{t} slew {SLEWS[i]} ns load {LOADS[j]} pF: ours {x:.4f} lctime {y:.4f} ns")
-    lines = [f"bench-char {name} typ: ours {t_ours:.1f} s, lctime {t_lct:.1f} s, "
-             f"ratio lctime/ours {t_lct / t_ours:.1f}",
-             f"largest delay difference {worst[0] * 1000:.1f} ps ({worst[1]})"]
-    open(report, "w").write("\n".join(lines) + "\n")
-    print("\n".join(lines))
-    return 0
+    ensure_charlib(name)
+    # Reached only if charlib imports; driving it needs a charlib YAML cell description and
+    # its ngspice-shared backend, not written yet: say so rather than guess a number.
+    raise CellError(name, "bench-char", "charlib imports, but the bench driver for it is not written "
+                                        "yet: no comparison measured")

@@ -26,6 +26,8 @@ PERIOD = 2.0      # ns per vector
 EDGE = 0.05       # ns, 0-100 % input edge
 SAMPLE = 0.1      # ns before the next edge
 LOAD_FF = 10.0    # fF on every output
+WEAK_OHM = 50e3   # the weak driver on a three-state output (tau with LOAD_FF: 0.5 ns)
+GATED_PERIOD = 4.0   # ns per vector with the weak driver (8 tau)
 
 # DC tests of the cells without logic, stated before they were measured:
 TIE_LOAD_UA = 10.0        # tie output sourcing/sinking 10 uA to the opposite rail ...
@@ -53,16 +55,21 @@ def bits(v, n):
     return [(v >> (n - 1 - k)) & 1 for k in range(n)]
 
 
-def verilog_samples(cell, ins, outs, vectors):
+def verilog_samples(cell, ins, outs, vectors, period=PERIOD, weak=None):
+    """weak: per vector the value (0/1) of a weak driver on every output (three-state cells)."""
     tb = ["`timescale 1ns/1ps", "module tb;", "supply1 vdd; supply0 vss;"]
     tb += [f"reg {p};" for p in ins] + [f"wire {p};" for p in outs]
+    if weak:
+        tb.append("reg w;")
+        tb += [f"assign (weak1, weak0) {p} = w;" for p in outs]
     conns = [f".{p}({'vdd' if p == 'VDD' else 'vss' if p == 'VSS' else p})" for p in cell.pins]
     tb.append(f"{cell.name} dut ({', '.join(conns)});")
     tb.append("initial begin")
-    for v in vectors:
+    for n, v in enumerate(vectors):
         b = bits(v, len(ins))
-        tb.append("  " + " ".join(f"{p} = 1'b{x};" for p, x in zip(ins, b)))
-        tb.append(f"  #{PERIOD - SAMPLE};")
+        tb.append("  " + " ".join(f"{p} = 1'b{x};" for p, x in zip(ins, b)) +
+                  (f" w = 1'b{weak[n]};" if weak else ""))
+        tb.append(f"  #{period - SAMPLE};")
         tb.append(f'  $display("S {" ".join(["%b"] * len(outs))}", {", ".join(outs)});')
         tb.append(f"  #{SAMPLE};")
     tb += ["  $finish;", "end", "endmodule", ""]
@@ -90,15 +97,19 @@ def _tmp():
     return d
 
 
-def spice_samples(cell, corner, ins, outs, vectors, workdir, source="pex"):
+def spice_samples(cell, corner, ins, outs, vectors, workdir, source="pex", period=PERIOD, weak=None):
     vdd = corner.vdd
     L = [header(corner, f"{cell.name} functional at {corner.name}"), cell_netlist(cell, source),
          f"Vdd vdd 0 {vdd}"]
-    for k, p in enumerate(ins):
+    waves = [(p, [bits(v, len(ins))[k] for v in vectors]) for k, p in enumerate(ins)]
+    if weak:
+        waves.append(("weak", weak))
+        L += [f"Rw_{p} o_{p} i_weak {WEAK_OHM:g}" for p in outs]
+    for p, levels in waves:
         pts, level = [], None
-        for n, v in enumerate(vectors):
-            b = bits(v, len(ins))[k] * vdd
-            t = n * PERIOD
+        for n, x in enumerate(levels):
+            b = x * vdd
+            t = n * period
             if level is None:
                 pts.append(f"0 {b}")
             elif b != level:
@@ -112,11 +123,11 @@ def spice_samples(cell, corner, ins, outs, vectors, workdir, source="pex"):
     L += [f"Cl_{p} o_{p} 0 {LOAD_FF}f" for p in outs]
     names = []
     for n in range(len(vectors)):
-        t = (n + 1) * PERIOD - SAMPLE
+        t = (n + 1) * period - SAMPLE
         for p in outs:
             names.append(f"s{n}_{p}")
             L.append(f".meas tran s{n}_{p} FIND v(o_{p}) AT={t:.4f}n")
-    L += [f".tran 0.01n {len(vectors) * PERIOD}n", ".end", ""]
+    L += [f".tran 0.01n {len(vectors) * period}n", ".end", ""]
     vals = run("\n".join(L), cell.name, f"functional sim {corner.name}", workdir)
     got = check_measured(vals, names, cell.name, f"functional sim {corner.name}")
     rows, volts = [], []
@@ -130,21 +141,114 @@ def spice_samples(cell, corner, ins, outs, vectors, workdir, source="pex"):
     return rows
 
 
+def flip_euler(n, start):
+    """Vectors visiting every single-input change (each of the n*2^n directed hypercube edges)
+    once, from `start`: no two inputs ever change together (a latch's D and GATE changing at the
+    same instant is a setup/hold violation, not a functional case)."""
+    N = 1 << n
+    succ = {v: [v ^ (1 << b) for b in range(n)] for v in range(N)}
+    stack, path = [start], []
+    while stack:
+        v = stack[-1]
+        if succ[v]:
+            stack.append(succ[v].pop())
+        else:
+            path.append(stack.pop())
+    return path[::-1]
+
+
+def stimulus(cell):
+    """(vectors, period, weak driver values or None, what the stimulus covers)."""
+    from .seq import kind_of
+    ins = inputs_of(cell)
+    kind = kind_of(cell)
+    if kind == "latch":
+        # start transparent with D = 0 (writes 0); bits are (D, GATE)
+        vec = flip_euler(len(ins), 0b01)
+        return vec + vec[1:], PERIOD, None, ("every single-input change twice (write 0/1, D changing while "
+                                             "transparent and while holding, hold across GATE edges)")
+    vec = euler_vectors(len(ins))
+    if kind == "celem_gated":
+        # a weak driver (WEAK_OHM to a source alternating 0/1 per vector) on Y: where the cell does
+        # not drive, Y reads the weak value; where it drives, the cell wins
+        weak = [n % 2 for n in range(len(vec))]
+        return vec, GATED_PERIOD, weak, (f"every vector and transition, weak driver {WEAK_OHM / 1e3:g} kohm "
+                                         f"alternating 0/1 on Y (high-Z reads the weak value)")
+    return vec, PERIOD, None, "every vector and transition"
+
+
 def functional(cell, corner, workdir):
     ins, outs = inputs_of(cell), outputs_of(cell)
-    vectors = euler_vectors(len(ins))
-    want = verilog_samples(cell, ins, outs, vectors)
-    got = spice_samples(cell, corner, ins, outs, vectors, workdir)
+    vectors, period, weak, what = stimulus(cell)
+    want = verilog_samples(cell, ins, outs, vectors, period, weak)
+    got = spice_samples(cell, corner, ins, outs, vectors, workdir, period=period, weak=weak)
     lines, ok = [], True
     for n, (v, w, g) in enumerate(zip(vectors, want, got)):
         mark = "ok" if w == g else "MISMATCH"
         ok &= w == g
-        lines.append(f"  {n:3d} {''.join(map(str, bits(v, len(ins))))} -> verilog {''.join(w)} "
-                     f"spice {''.join(g)} {mark}")
+        lines.append(f"  {n:3d} {''.join(map(str, bits(v, len(ins))))}" + (f" w{weak[n]}" if weak else "") +
+                     f" -> verilog {''.join(w)} spice {''.join(g)} {mark}")
     head = (f"{cell.name} {corner.name}: functional {'PASS' if ok else 'FAIL'}: {len(vectors)} vectors "
-            f"({', '.join(ins)} -> {', '.join(outs)}), every transition, {LOAD_FF:g} fF loads, "
+            f"({', '.join(ins)} -> {', '.join(outs)}), {what}, {period:g} ns each, {LOAD_FF:g} fF loads, "
             f"extracted netlist vs {os.path.relpath(cell.verilog)}")
     return ok, [head] + lines
+
+
+# Dynamic hold of the keeper-less C-elements, limit fixed before measuring: with the inputs
+# disagreeing, unloaded Y (only its extracted node) keeps its logic level (above 80 % / below
+# 20 % of VDD) for at least HOLD_LIMIT_US at the slow corner; reported at typ too.
+HOLD_LIMIT_US = 1.0
+HOLD_TIMES_US = tuple(round(10 ** (e / 4), 6) for e in range(-8, 13))   # 0.01 us .. 1 ms, 4 per decade
+
+
+def hold_test(cell, corner, workdir):
+    """For Y = 1 and Y = 0 each with (A, B) = (0, 1) and (1, 0): Y written, then the inputs set to
+    disagree (the rail-side input switches), Y left floating; Y sampled at HOLD_TIMES_US.  Beside
+    each, an instance with Y held at its value by a source: its current is the leakage that
+    discharges the node (positive = out of the node)."""
+    vdd = corner.vdd
+    L = [header(corner, f"{cell.name} dynamic hold at {corner.name}"), cell_netlist(cell)]
+    cases, names = [], []
+    for y in (1, 0):
+        for a, b in ((0, 1), (1, 0)):
+            k = len(cases)
+            L.append(f"Vdd{k} vdd{k} 0 {vdd}")
+            w = 1 - y          # A = B = w writes Y = y
+            for p, v in (("A", a), ("B", b)):
+                if v == w:
+                    L.append(f"V{p}{k} {p.lower()}{k} 0 {v * vdd}")
+                else:
+                    L.append(f"V{p}{k} {p.lower()}{k} 0 PWL(0 {w * vdd} 1n {w * vdd} 1.05n {v * vdd})")
+            L.append(f"X{k} a{k} b{k} y{k} vdd{k} 0 {cell.name}")
+            # the same state with Y held by a source: the leakage current out of the node
+            L.append(f"Vdh{k} vdh{k} 0 {vdd}")
+            L.append(f"Xh{k} ah{k} bh{k} yh{k} vdh{k} 0 {cell.name}")
+            L += [f"VAh{k} ah{k} 0 {a * vdd}", f"VBh{k} bh{k} 0 {b * vdd}", f"VYh{k} yh{k} 0 {y * vdd}"]
+            for n, t in enumerate(HOLD_TIMES_US):
+                L.append(f".meas tran h{k}_{n} FIND v(y{k}) AT={t}u")
+            L.append(f".meas tran i{k} FIND i(VYh{k}) AT={HOLD_TIMES_US[-1]}u")
+            cases.append((y, a, b, k))
+    L += [f".tran 0.05n {HOLD_TIMES_US[-1]}u 0 {HOLD_TIMES_US[-1] / 100:g}u", ".end", ""]
+    vals = run("\n".join(L), cell.name, f"hold test {corner.name}", workdir)
+    ok, lines = True, []
+    for y, a, b, k in cases:
+        vs = check_measured(vals, [f"h{k}_{n}" for n in range(len(HOLD_TIMES_US))], cell.name, "hold test")
+        (i,) = check_measured(vals, [f"i{k}"], cell.name, "hold test")
+        good = [(v > 0.8 * vdd) if y else (v < 0.2 * vdd) for v in vs]
+        held_us = max([t for t, g in zip(HOLD_TIMES_US, good) if g and all(good[:HOLD_TIMES_US.index(t) + 1])],
+                      default=0.0)
+        lost = next((t for t, g in zip(HOLD_TIMES_US, good) if not g), None)
+        pass_ = corner.name != "slow" or held_us >= HOLD_LIMIT_US
+        ok &= pass_
+        # i(VYh): ngspice's source current flows from + through the source; leakage out of a held
+        # high node is a current delivered by the source (negative i), into a low node positive
+        leak_pa = (-i if y else i) * 1e12
+        shown = [n for n, t in enumerate(HOLD_TIMES_US) if t in (0.01, 0.1, 1.0, 10.0, 100.0, 1000.0)]
+        lines.append(f"  hold Y={y} A={a} B={b}: " + " ".join(f"{HOLD_TIMES_US[n]:g}us {vs[n]:.3f}V" for n in shown) +
+                     f"; level kept {'beyond ' + format(HOLD_TIMES_US[-1], 'g') + ' us' if lost is None else 'until between ' + format(held_us, 'g') + ' and ' + format(lost, 'g') + ' us'}"
+                     f"; droop 0.01 -> 1 us {((vs[0] - vs[HOLD_TIMES_US.index(1.0)]) if y else (vs[HOLD_TIMES_US.index(1.0)] - vs[0])) * 1000:.1f} mV; leakage discharging the held node "
+                     f"{leak_pa:.1f} pA" + ("" if corner.name != "slow" else f" (limit >= {HOLD_LIMIT_US:g} us: {'ok' if pass_ else 'FAIL'})"))
+    return ok, lines
 
 
 def dc_test(cell, corner, workdir):
@@ -188,10 +292,22 @@ def check(name, corner_name):
     corner = CORNERS[corner_name]
     workdir = os.path.join(BUILD, "sim", corner_name, name)
     if cell.role == "logic":
-        if not cell.function:
-            raise CellError(name, "functional sim", "no combinational function: state-holding "
-                                                    "cells are not supported by funcsim yet")
-        return functional(cell, corner, workdir)
+        from .seq import kind_of
+        if not cell.function and not kind_of(cell):
+            raise CellError(name, "functional sim", "no combinational function and not a known "
+                                                    "state-holding cell (enqlatch.char.seq.kind_of)")
+        ok, lines = functional(cell, corner, workdir)
+        if kind_of(cell) == "celem":
+            ok2, more = hold_test(cell, corner, os.path.join(workdir, "hold"))
+            lines[0] += (f"; dynamic hold {'PASS' if ok2 else 'FAIL'}" +
+                         (f" (limit: level kept >= {HOLD_LIMIT_US:g} us, unloaded)" if corner.name == "slow" else
+                          " (measured only; the limit applies at slow)"))
+            if not ok2:
+                lines[0] = lines[0].replace("functional PASS", "functional PASS (vectors)", 1)
+                lines[0] = lines[0].replace(f"{cell.name} {corner.name}:", f"{cell.name} {corner.name}: FAIL:", 1)
+            ok &= ok2
+            lines += more
+        return ok, lines
     return dc_test(cell, corner, workdir)
 
 

@@ -74,8 +74,21 @@ def write(corner_name, results, out):
          "    variable_1 : input_transition_time;", "    variable_2 : total_output_net_capacitance;",
          f'    index_1 ("{", ".join(num(s) for s in slews)}");',
          f'    index_2 ("{", ".join(num(c) for c in loads)}");', "  }"]
+    if any(r.get("seq_kind") for r in results):
+        L += [f"  power_lut_template (passive_{n}) {{", "    variable_1 : input_transition_time;",
+              f'    index_1 ("{", ".join(num(s) for s in slews)}");', "  }"]
+    cslews = next((r["cslews"] for r in results if r.get("cslews")), None)
+    if cslews:
+        k = len(cslews)
+        L += [f"  lu_table_template (constraint_{k}x{k}) {{", "    variable_1 : related_pin_transition;",
+              "    variable_2 : constrained_pin_transition;",
+              f'    index_1 ("{", ".join(num(s) for s in cslews)}");',
+              f'    index_2 ("{", ".join(num(s) for s in cslews)}");', "  }"]
     for r in sorted(results, key=lambda r: r["cell"]):
         cell = cells[r["cell"]]
+        if r.get("seq_kind"):
+            L += seq_cell(cell, r, slews, loads, cslews)
+            continue
         L.append(f"  cell ({cell.name}) {{")
         L.append(f"    area : {num(cell.sites * SITE_W * CELL_H)};")
         if cell.role in ("fill", "tap", "decap"):
@@ -126,6 +139,96 @@ def write(corner_name, results, out):
         f.write(text)
     os.replace(out + ".tmp", out)
     return out
+
+
+STATETABLE = {   # Liberty statetable of the inverting C-element: Y = IQ
+    "celem": ('"A B", "IQ"', ['L L : - : H', 'H H : - : L', 'L H : - : N', 'H L : - : N']),
+}
+THREE_STATE = "!((!A&!B&!GATE)|(A&B&GATE_N))"     # Y undriven (celem_gated)
+
+
+def _leak_and_pg(r):
+    leak = r["leakage"]
+    L = [f"    cell_leakage_power : {num(sum(x['value'] for x in leak) / len(leak))};"]
+    for x in leak:
+        L += ["    leakage_power () {", f'      when : "{x["when"]}";', f"      value : {num(x['value'])};", "    }"]
+    L += ["    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;", "    }",
+          "    pg_pin (VSS) {", "      voltage_name : VSS;", "      pg_type : primary_ground;", "    }"]
+    return L
+
+
+def seq_cell(cell, r, slews, loads, cslews):
+    """A state-holding cell (enqlatch.char.seq): C-element (statetable, arcs A->Y and B->Y),
+    gated C-element (three_state, enable arcs), latch (latch group, D->Q, GATE->Q, setup/hold,
+    minimum pulse width)."""
+    kind = r["seq_kind"]
+    n, m = len(slews), len(loads)
+    L = [f"  cell ({cell.name}) {{", f"    area : {num(cell.sites * SITE_W * CELL_H)};"]
+    L += _leak_and_pg(r)
+    if kind in STATETABLE:
+        head, rows = STATETABLE[kind]
+        L.append(f"    statetable ({head}) {{")
+        L.append('      table : "' + ", \\\n               ".join(rows) + '";')
+        L.append("    }")
+        L += ["    pin (IQ) {", "      direction : internal;", "      internal_node : IQ;", "    }"]
+    if kind == "latch":
+        L += ["    latch (IQ, IQN) {", '      enable : "GATE";', '      data_in : "D";', "    }"]
+    cons = r.get("constraints", {})
+    for pin, d in cell.pins.items():
+        if pin in ("VDD", "VSS"):
+            continue
+        L += [f"    pin ({pin}) {{", f"      direction : {d};", "      related_power_pin : VDD;",
+              "      related_ground_pin : VSS;"]
+        if d == "input":
+            p = r["pins"][pin]
+            if kind == "latch" and pin == "GATE":
+                L.append("      clock : true;")
+                if "min_pulse_width_high" in cons:
+                    L.append(f"      min_pulse_width_high : {num(cons['min_pulse_width_high'])};")
+            L += [f"      capacitance : {num((p['rise_capacitance'] + p['fall_capacitance']) / 2)};",
+                  f"      rise_capacitance : {num(p['rise_capacitance'])};",
+                  f"      fall_capacitance : {num(p['fall_capacitance'])};"]
+            if kind == "latch" and pin == "D":
+                for t in ("setup_falling", "hold_falling"):
+                    if t not in cons:
+                        continue
+                    k = len(cslews)
+                    L += ["      timing () {", '        related_pin : "GATE";', f"        timing_type : {t};"]
+                    for c in ("rise_constraint", "fall_constraint"):
+                        L += _table(c, f"constraint_{k}x{k}", cslews, cslews, cons[t][c], "        ")
+                    L.append("      }")
+            if "rise_power" in p:
+                L += ["      internal_power () {"]
+                for t in ("rise_power", "fall_power"):
+                    L += [f"        {t} (passive_{n}) {{",
+                          f'          index_1 ("{", ".join(num(s) for s in slews)}");',
+                          f'          values ("{", ".join(num(v) for v in p[t])}");', "        }"]
+                L.append("      }")
+        else:
+            if kind == "celem":
+                L.append('      state_function : "IQ";')
+            elif kind == "celem_gated":
+                L += ['      function : "!A";', f'      three_state : "{THREE_STATE}";']
+            else:
+                L.append('      function : "IQ";')
+            arcs = [a for a in r["arcs"] if a["pin"] == pin]
+            L.append(f"      max_capacitance : {num(max(loads))};")
+            for a in arcs:
+                L += ["      timing () {", f'        related_pin : "{a["related"]}";',
+                      f"        timing_sense : {a['sense']};", f"        timing_type : {a['kind']};"]
+                for t in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                    if t in a:
+                        L += _table(t, f"delay_{n}x{m}", slews, loads, a[t], "        ")
+                L.append("      }")
+            for a in arcs:
+                L += ["      internal_power () {", f'        related_pin : "{a["related"]}";']
+                for t in ("rise_power", "fall_power"):
+                    if t in a:
+                        L += _table(t, f"energy_{n}x{m}", slews, loads, a[t], "        ")
+                L.append("      }")
+        L.append("    }")
+    L.append("  }")
+    return L
 
 
 # --- reader -----------------------------------------------------------------------------------
@@ -188,13 +291,15 @@ def cell_group(lib, name):
     raise KeyError(name)
 
 
-def timing_tables(lib, cell, pin, related):
-    """{table name: (index_1, index_2, values rows)} of the timing arc related -> pin."""
+def timing_tables(lib, cell, pin, related, timing_type=None):
+    """{table name: (index_1, index_2, values rows)} of the timing arc related -> pin (the first
+    one, or the first of the given timing_type)."""
     c = cell_group(lib, cell)
     for p in c["groups"]:
         if p["type"] == "pin" and p["args"] == [pin]:
             for t in p["groups"]:
-                if t["type"] == "timing" and t["attrs"].get("related_pin") == related:
+                if t["type"] == "timing" and t["attrs"].get("related_pin") == related and \
+                        (timing_type is None or t["attrs"].get("timing_type") == timing_type):
                     out = {}
                     for tab in t["groups"]:
                         idx1, idx2 = floats(tab["attrs"]["index_1"]), floats(tab["attrs"]["index_2"])

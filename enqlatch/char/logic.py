@@ -16,6 +16,8 @@ from dataclasses import dataclass, field
 from .. import CellError
 
 KINDS = ("combinational",)
+# State-holding cells (enqlatch.char.seq): their arcs carry a stimulus program.
+SEQ_KINDS = ("combinational", "rising_edge", "three_state_enable", "setup_falling", "hold_falling")
 
 
 def _tokens(expr):
@@ -115,6 +117,9 @@ def states(cell):
 def arcs_of(cell):
     """Combinational arcs of a logic cell: for each output and each input that can change it,
     the first side-input assignment (binary order) that sensitizes it."""
+    if cell.role == "logic" and not cell.function:
+        from .seq import kind_of, seq_arcs
+        return seq_arcs(cell) if kind_of(cell) else []
     if cell.role != "logic" or not cell.function:
         return []
     ins = inputs_of(cell)

@@ -124,8 +124,14 @@ def build_leakage(deck, cell, tstop):
     return out
 
 
-def characterize(name, corner_name, netlist_source="pex", slews=SLEWS, loads=LOADS, workdir=None):
+def characterize(name, corner_name, netlist_source="pex", slews=SLEWS, loads=LOADS, workdir=None,
+                 constraints=True):
+    """NLDM characterization; state-holding cells go to enqlatch.char.seq (constraints: also
+    the latches' setup/hold/pulse-width searches)."""
+    from .seq import characterize_seq, kind_of
     cell = get(name)
+    if kind_of(cell):
+        return characterize_seq(cell, corner_name, netlist_source, slews, loads, workdir, constraints)
     corner = CORNERS[corner_name]
     vdd = corner.vdd
     arcs = arcs_of(cell)

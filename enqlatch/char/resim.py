@@ -35,11 +35,11 @@ def resim(name, corners=("typ", "slow", "fast")):
             raise CellError(name, "resim", f"no committed Liberty {corner.libfile}")
         lib = parse(open(corner.libfile).read())
         try:
-            tabs = timing_tables(lib, name, arc.pin, arc.related)
+            tabs = timing_tables(lib, name, arc.pin, arc.related, arc.kind)
         except KeyError:
             raise CellError(name, "resim", f"{corner.libfile} has no arc {arc.related}->{arc.pin}")
         res, _ = characterize(name, cn, slews=(SLEW,), loads=(LOAD,),
-                              workdir=os.path.join(BUILD, "resim", cn, name))
+                              workdir=os.path.join(BUILD, "resim", cn, name), constraints=False)
         sim = res["arcs"][0]
         for t in TABLES:
             want = interpolate(tabs[t], SLEW, LOAD)

@@ -91,10 +91,14 @@ def test_committed_liberty_has_every_characterized_cell():
         assert names == want, corner.libfile
         for n in want:
             for arc in arcs_of(cells[n]):
-                tabs = timing_tables(lib, n, arc.pin, arc.related)
+                tabs = timing_tables(lib, n, arc.pin, arc.related, arc.kind)
                 assert all(len(tabs[t][2]) >= 5 and len(tabs[t][2][0]) >= 5 for t in tabs)
-                # delays grow with load at every slew
-                assert all(row[-1] > row[0] for row in tabs["cell_rise"][2])
+                delays = [t for t in ("cell_rise", "cell_fall") if t in tabs]
+                # every arc has a delay table (an enable arc one edge, the others both) ...
+                assert delays and (arc.kind == "three_state_enable" or len(delays) == 2)
+                # ... and delays grow with load at every slew
+                for t in delays:
+                    assert all(row[-1] > row[0] for row in tabs[t][2]), (n, arc.label, t)
 
 
 def _pex(name):
@@ -138,3 +142,135 @@ def test_dc_check_catches_a_wrong_tie_level(tmp_path):
     liar = dataclasses.replace(hi, function={"L_HI": "0"})
     ok, lines = dc_test(liar, CORNERS["typ"], str(tmp_path / "bad"))
     assert not ok and "FAIL" in lines[0]
+
+
+# --- state-holding cells (enqlatch.char.seq) ------------------------------------------------
+from enqlatch.char.seq import kind_of, leakage_programs, model, pin_programs, seq_arcs, trace
+from enqlatch.char.funcsim import flip_euler, stimulus
+from enqlatch.char.__main__ import sta_check
+
+
+def test_seq_kinds_of_registry():
+    kinds = {n: kind_of(c) for n, c in all_cells().items()}
+    assert kinds["enq_mce2_1"] == kinds["enq_mce2_2"] == "celem"
+    assert kinds["enq_mce2g_1"] == "celem_gated"
+    assert kinds["enq_ldavpm_1"] == "latch"
+    assert kinds["enq_inv_1"] is None and kinds["enq_tiehi"] is None and kinds["enq_maj3_1"] is None
+    # every cell is either characterized or named as skipped; none of ours is skipped now
+    assert all(supported(c)[0] for c in all_cells().values())
+
+
+def test_models():
+    assert model("celem", {"A": 0, "B": 0}, 0) == 1 and model("celem", {"A": 1, "B": 1}, 1) == 0
+    assert model("celem", {"A": 0, "B": 1}, 1) == 1 and model("celem", {"A": 1, "B": 0}, 0) == 0
+    on = {"GATE": 0, "GATE_N": 1}
+    assert model("celem_gated", {"A": 0, "B": 0, **on}, 0) == 1
+    assert model("celem_gated", {"A": 0, "B": 0, "GATE": 1, "GATE_N": 0}, 0) == "Z"
+    assert model("celem_gated", {"A": 1, "B": 1, "GATE": 1, "GATE_N": 1}, 1) == 0
+    assert model("latch", {"D": 1, "GATE": 1}, 0) == 1 and model("latch", {"D": 1, "GATE": 0}, 0) == 0
+
+
+@pytest.mark.parametrize("name", ["enq_mce2_1", "enq_mce2g_1", "enq_ldavpm_1"])
+def test_programs_measure_what_they_claim(name):
+    """Every arc program: its measured steps change the related pin only; an arc's measured
+    edges switch the output both ways (an enable arc: its one edge); the init vector sets the
+    state; pin programs never switch the output."""
+    cell = get(name)
+    k = kind_of(cell)
+    for arc in seq_arcs(cell):
+        tr = trace(k, arc.program)
+        timed = []
+        for st, (before, after, driven) in zip(arc.program.steps, tr):
+            if st.measure:
+                assert [p for p, _ in st.changes] == [arc.related]
+                if driven and before != after:
+                    timed.append(after)
+        assert sorted(timed) == ([1] if arc.kind == "three_state_enable" and arc.related == "GATE" else
+                                 [0] if arc.kind == "three_state_enable" else [0, 1]), arc.label
+    for pin, pr in pin_programs(cell).items():
+        assert all(b == a for b, a, _ in trace(k, pr)), pin
+    whens = [w for w, _, _ in leakage_programs(cell)]
+    assert len(whens) == len(set(whens)) >= 4
+
+
+def test_flip_euler_covers_single_changes():
+    seq = flip_euler(2, 0b01)
+    pairs = list(zip(seq, seq[1:]))
+    assert all(bin(a ^ b).count("1") == 1 for a, b in pairs)
+    assert len(pairs) == len(set(pairs)) == 8 and seq[0] == 0b01
+
+
+def _seq_result(kind):
+    from enqlatch.char.seq import CSLEWS
+    res, _ = _result()
+    arc = res["arcs"][0]
+    cell = {"celem": "enq_mce2_1", "celem_gated": "enq_mce2g_1", "latch": "enq_ldavpm_1"}[kind]
+    r = {"cell": cell, "seq_kind": kind, "slews": res["slews"], "loads": res["loads"], "arcs": [],
+         "pins": {}, "leakage": [{"when": w, "value": 10.0} for w, _, _ in leakage_programs(get(cell))]}
+    for a in seq_arcs(get(cell)):
+        e = dict(arc, kind=a.kind, related=a.related, pin=a.pin, sense=a.sense)
+        if a.kind == "three_state_enable":
+            for t in (("cell_fall", "fall_transition", "fall_power") if a.related == "GATE" else
+                      ("cell_rise", "rise_transition", "rise_power")):
+                del e[t]
+        r["arcs"].append(e)
+    for p in [p for p, d in get(cell).pins.items() if d == "input"]:
+        r["pins"][p] = {"rise_capacitance": 0.003, "fall_capacitance": 0.003,
+                        "rise_power": [0.001] * len(SLEWS), "fall_power": [0.001] * len(SLEWS)}
+    if kind == "latch":
+        tab = [[0.05] * len(CSLEWS) for _ in CSLEWS]
+        r["constraints"] = {"setup_falling": {"rise_constraint": tab, "fall_constraint": tab},
+                            "hold_falling": {"rise_constraint": tab, "fall_constraint": tab},
+                            "min_pulse_width_high": 0.2}
+        r["cslews"] = list(CSLEWS)
+    return r
+
+
+def test_seq_liberty_reads_clean_in_opensta(tmp_path):
+    """The writer's statetable / three_state / latch groups, setup/hold and pulse width: OpenSTA
+    reads them without a message, and the arcs are where the reader expects them."""
+    out = write("typ", [_seq_result(k) for k in ("celem", "celem_gated", "latch")] + [_result()[0]],
+                str(tmp_path / "s.lib"))
+    assert sta_check(out) == []
+    lib = parse(open(out).read())
+    assert "cell_rise" in timing_tables(lib, "enq_mce2g_1", "Y", "GATE", "three_state_enable")
+    assert "rise_constraint" in timing_tables(lib, "enq_ldavpm_1", "D", "GATE", "setup_falling")
+    assert "rise_constraint" in timing_tables(lib, "enq_ldavpm_1", "D", "GATE", "hold_falling")
+    assert "cell_fall" in timing_tables(lib, "enq_ldavpm_1", "Q", "GATE", "rising_edge")
+    text = open(out).read()
+    assert "statetable" in text and "three_state" in text and "latch (IQ, IQN)" in text
+    assert "min_pulse_width_high" in text
+
+
+def test_functional_check_catches_a_wrong_latch_model(tmp_path):
+    """A negative-level model for the (positive-level) TMR latch must fail; the right one passes."""
+    _pex("enq_tmr_1")
+    cell = get("enq_tmr_1")
+    ok, _ = functional(cell, CORNERS["typ"], str(tmp_path / "good"))
+    assert ok
+    wrong = tmp_path / "tmr.v"
+    wrong.write_text(open(cell.verilog).read().replace("if (GATE)", "if (!GATE)"))
+
+    class WrongModel(type(cell)):
+        @property
+        def verilog(self):
+            return str(wrong)
+
+    ok, lines = functional(WrongModel(**dataclasses.asdict(cell)), CORNERS["typ"], str(tmp_path / "bad"))
+    assert not ok and any("MISMATCH" in l for l in lines)
+
+
+def test_functional_check_catches_a_celem_without_hold(tmp_path):
+    """A C-element model that never holds (Y = !A) must fail against the extracted cell."""
+    _pex("enq_mce2_1")
+    cell = get("enq_mce2_1")
+    wrong = tmp_path / "celem.v"
+    wrong.write_text(open(cell.verilog).read().replace("2'b01, 2'b10: ;", "2'b01, 2'b10: Y = ~A;"))
+
+    class WrongModel(type(cell)):
+        @property
+        def verilog(self):
+            return str(wrong)
+
+    ok, lines = functional(WrongModel(**dataclasses.asdict(cell)), CORNERS["typ"], str(tmp_path / "bad"))
+    assert not ok and any("MISMATCH" in l for l in lines)

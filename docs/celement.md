@@ -91,3 +91,53 @@ Full characterisation (Liberty) is to be added with the library's characterisati
   are clean; see build/reports/.
 
 Not made: a non-inverting variant (C-element + output inverter), left for when a user needs one.
+
+## Measured (extracted netlists, `make sim` / `make liberty`)
+
+Magic C extraction of the layouts (docs/characterization.md), kit models; typ = mos_tt 1.20 V 25 C,
+slow = mos_ss 1.08 V 125 C. Functional simulation against `celem.v` (every vector and transition;
+the gated cell with a weak driver on Y for its high-Z states): all three cells PASS at typ and slow.
+
+### Dynamic hold: how long a floating Y keeps its value
+
+The inputs disagree, Y unloaded (its extracted node only), sampled 4 times per decade up to 1 ms
+(`enqlatch.char.funcsim.hold_test`). "Kept" = above 80 % / below 20 % of VDD. Leakage = the
+current out of (Y = 1) or into (Y = 0) the node when it is held at its rail by a source, i.e. what
+discharges it. The limit, set before measuring: kept for at least 1 us at slow.
+
+| cell | corner | Y=1, A=0 B=1 | Y=1, A=1 B=0 | Y=0, A=0 B=1 | Y=0, A=1 B=0 |
+|---|---|---|---|---|---|
+| enq_mce2_1 | typ | > 1 ms (1.124 V at 1 ms); 28.5 pA | 100-178 us; 67.8 pA | 17.8-31.6 us; 132.5 pA | 10-17.8 us; 76.6 pA |
+| enq_mce2_1 | slow | > 1 ms (1.038 V at 1 ms); 211 pA | > 1 ms (1.037 V); 246 pA | 1.78-3.16 us; 880 pA | **0.56-1.0 us**; 1153 pA |
+| enq_mce2_2 | typ | > 1 ms; 57.1 pA | 100-178 us; 135.5 pA | 17.8-31.6 us; 265.1 pA | 10-17.8 us; 153.2 pA |
+| enq_mce2_2 | slow | > 1 ms; 423 pA | > 1 ms; 492 pA | 1.78-3.16 us; 1761 pA | **0.56-1.0 us**; 2306 pA |
+
+Droop over the first microsecond (from the value 10 ns after the input edge, which the edge has
+coupled beyond the rail by up to 0.13 V at typ): enq_mce2_1 slow 105-136 mV for Y = 1, 126 and
+273 mV for Y = 0; typ 60-113 mV. At slow a floating Y settles near 1.04 V whatever it held (the
+PMOS leakage wins at 125 C), so a held 1 is never lost and a held 0 is lost after 0.56-1.0 us
+with A = 1, B = 0 (A's NMOS on, B's off: the node sees the B NMOS off-current to the internal node
+and both PMOS stacks' leakage). **This fails the 1 us limit at slow** (both drives; x2 has twice
+the node and twice the leakage, so the same time). Without a keeper the cell is fine for inputs
+that disagree for a few hundred ns at 125 C, not for a microsecond.
+
+### Delay and input capacitance
+
+Direct simulation of the extracted netlist at input slew 0.1 ns (20-80 %), 5 fF on Y
+(`characterize_seq` at that one point; arcs as in the Liberty: A->Y with B switching it, i.e. A
+rises with B = 1, falls with B = 0; the gated cell with GATE = 0, GATE_N = 1). Capacitance at
+(0.1 ns, 10 fF), mean of rise and fall, from the arc edges (output switching); GATE/GATE_N with Y
+not switching.
+
+| cell | corner | A->Y rise / fall ps | B->Y rise / fall ps | enable ps | C(A) / C(B) fF | C(GATE) / C(GATE_N) fF |
+|---|---|---|---|---|---|---|
+| enq_mce2_1 | typ | 73.7 / 67.5 | 84.3 / 74.9 | | 6.90 / 8.39 | |
+| enq_mce2_1 | slow | 102.1 / 93.0 | 111.5 / 98.3 | | 6.56 / 8.04 | |
+| enq_mce2_2 | typ | 64.0 / 59.9 | 75.3 / 67.6 | | 14.56 / 16.76 | |
+| enq_mce2_2 | slow | 89.3 / 83.0 | 98.4 / 88.5 | | 13.86 / 16.07 | |
+| enq_mce2g_1 | typ | 117.9 / 99.9 | 130.6 / 108.3 | GATE->Y rise 107.8, GATE_N->Y fall 92.6 | 6.88 / 7.85 | 3.68 / 2.36 |
+| enq_mce2g_1 | slow | 171.0 / 145.2 | 186.5 / 154.7 | GATE->Y rise 152.6, GATE_N->Y fall 130.2 | 6.53 / 7.52 | 3.48 / 2.33 |
+
+B (the input next to Y) is 8-14 % slower than A at this point; the x2 cell is 11-13 % faster
+than x1 at 5 fF. Not comparable with the schematic table above (20 ps edges, both inputs switching
+together, no parasitics).

@@ -12,7 +12,8 @@ Outputs: `build/pex/<cell>.spice`, `build/sim/<corner>/<cell>.txt`, `build/char/
 | `make check-liberty` | regenerated == committed (byte for byte), OpenSTA reads each with no warning, yosys maps onto it |
 | `make resim` | one arc of each logic cell re-simulated off the grid, within 10 % of the committed table |
 | `make char-figures` | the closing-note figures below |
-| `make bench-char` | our characterizer vs lctime on one cell (`BENCH_CELL=enq_inv_1`) |
+| `make bench-char` | our characterizer vs a second one on one cell (`BENCH_CELL=enq_inv_1`): lctime refused, charlib tried (see below) |
+| `make compare` | one bench for all latches incl. the kit's sg13g2_dlhq_1: `docs/latch_comparison.md` + `.png` |
 | `make test-char` | sim + check-liberty + resim + char-figures + `pytest tests/char` |
 
 After any layout or schematic change of a cell, run `make liberty` and commit `lib/*.lib`:
@@ -49,6 +50,24 @@ the hand schematic (device count, type, W, L, with the schematic's own subckts e
 catches lost wells, typed-wrong devices and merged nets before any simulation.
 
 ## Simulation against the Verilog model (`make sim`)
+
+State-holding cells (same comparison, same sampling): C-elements walk the same Eulerian circuit of
+all vectors (13, including 01 <-> 10 swapping both inputs at once and every hold case); the gated
+C-element walks all 241 of its 4-input circuit with a **weak driver** on Y (50 kohm to a source that
+alternates 0/1 every vector; 4 ns per vector, 8 RC time constants): where the cell drives it wins,
+where it is high-Z, Y reads the weak value; Icarus gets the same weak driver as
+`assign (weak1, weak0) Y = w` beside the model, which drives `1'bz` there. Latches walk every
+single-input change of (D, GATE) twice from (D = 0, GATE = 1): writes of 0 and 1, D changing while
+transparent and while holding, GATE rising and falling with D = 0 and 1; D and GATE never change at
+the same instant (that is a setup/hold question, measured separately). Tests: a negative-level
+model of the TMR latch and a C-element model that never holds both fail.
+
+**Dynamic hold of the C-elements** (no keeper), limit fixed before measuring: with the inputs
+disagreeing, the unloaded Y (its extracted node only) must keep its logic level (> 80 % / < 20 %
+VDD) for at least 1 us at slow. Four cases (Y = 1, 0, each with (A, B) = (0, 1) and (1, 0), the
+input that switches is the one that breaks the agreement), Y sampled 4 times per decade up to 1 ms;
+beside each, the same state with Y held by a source: its current is the leakage that discharges
+the node. Results: `docs/celement.md`, "Measured".
 
 Each logic cell's inputs walk an Eulerian circuit of the complete directed graph on all input
 vectors: every vector and every transition between two different vectors occurs (1 input: 3
@@ -96,10 +115,79 @@ Concurrency: every ngspice run holds one of max(1, nproc/2) slots (an `flock`ed 
 
 Arcs are data (`enqlatch/char/logic.py`, `Arc(kind, related, pin, sense, side)`), derived from the
 registry's Liberty function: for each output and input, the first side-input assignment that
-sensitizes it. Only `combinational` is implemented. The C-elements and latches will add kinds
-(enable-to-output edges, setup/hold constraints, minimum pulse width, three-state enable/disable);
-cells that need them are listed as `CHAR_SKIPPED` by `python -m enqlatch.char cells`, and
-`make sim`/`make liberty` name them ("NOT characterized ...") rather than skip them silently.
+sensitizes it. State-holding cells: see the next section. A cell that is neither is listed as
+`CHAR_SKIPPED` by `python -m enqlatch.char cells`, and `make sim`/`make liberty` name it
+("NOT characterized ...") rather than skip it silently (none is, at the time of writing).
+
+## State-holding cells (`enqlatch/char/seq.py`)
+
+The registry has no sequential function, so the kind comes from the pin signature, and the
+functional simulation then holds the extracted netlist to the cell's own Verilog model:
+`A B -> Y` is a C-element (enq_mce2_1/2), `A B GATE GATE_N -> Y` the clock-gated C-element
+(enq_mce2g_1), `D GATE -> Q` a positive-level latch (enq_ldavpm_1, enq_dice_1, enq_tmr_1, and the
+kit's sg13g2_dlhq_1 on the comparison bench).
+
+**Stimulus programs.** A state-holding cell cannot start from a DC point at an arbitrary input
+vector, and its arcs need the side inputs to change between the measured edges. Each instance
+therefore runs a program: an init vector that sets the state (DC), then steps; a step changes one
+or more inputs, set-up steps are fast (0.05 ns) and 2 ns long (3 ns at slow), measured steps change
+only the related pin with the table's slew and get the settle window of the combinational cells.
+The expected output of every step comes from a Python reference model; a driven output not within
+2 % of its rail at the end of its window is an error, an undriven (three-state) one must keep its
+logic level (80 %/20 %). One deck per arc (49 instances), one for the pin programs, one for the
+leakage states; they run concurrently through the slot runner.
+
+**C-elements: statetable + two negative_unate arcs.** Liberty has no C-element primitive. The cell
+is written with a `statetable ("A B", "IQ")` (L L -> H, H H -> L, L H / H L -> N = hold) and
+`Y : state_function "IQ"`, and with `combinational` arcs A->Y and B->Y, `negative_unate`. Why: the
+statetable states the function exactly (a plain `function` cannot hold), and a synthesis tool will
+not use the cell by itself (it is instantiated by hand inside the latches), while STA needs only
+the arcs. Both arcs are truly negative unate (an input rising can only pull Y down). Each arc is
+measured where it switches Y: A rises with B = 1 (Y falls), then, after B falls (Y holds 0), A falls
+with B = 0 (Y rises). OpenSTA 3.1.0 reads this without a message (checked by `check-liberty` and a
+pytest on a synthetic result). Pin capacitance of A, B: from those edges (output switching), as for
+the combinational cells. Leakage per state includes the hold states with Y = 0 and Y = 1 (`when`
+names Y); in a hold state Y floats, so it is measured with Y held at its level by an ideal
+source, whose current is the leakage that discharges the node (in the static power).
+
+**Gated C-element: three_state + enable arcs.** `Y : function "!A"`,
+`three_state "!((!A&!B&!GATE)|(A&B&GATE_N))"` (undriven unless a stack conducts), data arcs A->Y,
+B->Y as above with GATE = 0, GATE_N = 1, and `three_state_enable` arcs: GATE falling enables the
+pull-up (Y, held low, rises: cell_rise only), GATE_N rising enables the pull-down (Y falls:
+cell_fall only), both `negative_unate`. Not modelled: `three_state_disable` arcs (a disable delay
+needs a pull-resistor convention; in the latch the transmission gate owns Q then). GATE and GATE_N
+capacitance and their internal (passive) energy come from programs in which they toggle with Y not
+changing.
+
+**Latches: latch group, D->Q, GATE->Q, setup/hold, pulse width.** `latch (IQ, IQN) { enable :
+"GATE"; data_in : "D"; }`, `Q : function "IQ"`; `D -> Q` `combinational positive_unate` (GATE = 1)
+and `GATE -> Q` `rising_edge non_unate` (Q rises and falls depending on D), both 7 x 7 NLDM with
+internal power, as the kit's dlhq. On D: `setup_falling` and `hold_falling` on GATE, `rise_constraint`
+(D rising) and `fall_constraint`, 2 x 2 tables over related (GATE) x constrained (D) slew 0.04 and
+1.3 ns. On GATE: `clock : true`, `min_pulse_width_high` (scalar, GATE slew 0.1 ns, the larger of
+writing 1 and writing 0). D and GATE: capacitance from programs where the pin toggles with Q not
+changing (D with GATE = 0: in transparent mode D also charges Q and the latch's written nodes through
+the transmission gates, which is in the D->Q arc's energy, not in the pin capacitance), and 1-D
+passive internal energy over the slew axis. Leakage: six states (D, GATE, Q).
+
+Constraint criterion (pass/fail, stated before measuring): setup = smallest D-before-GATE-fall
+offset (50 %-50 %) for which Q ends at the new D; hold = smallest D-after-GATE-fall offset for which
+Q ends at the old value and never crosses VDD/2; pulse width = smallest GATE high time (50 %-50 %)
+that writes the new value. Q carries 5 fF. Bisection over a 3 ns range, 9 halvings (6 ps), after
+checking that the range's lower end fails and its upper end passes (else an error naming the
+cell). One trial per ngspice run: a run with 8 trials (edges at 8 times) took 10x one trial, so the
+searches run as many small runs, concurrently through the slot runner. Why 2 x 2 and not 3 x 3 or
+the kit's 4 x 4: cost (below); on enq_tmr_1 typ a 3 x 3 run (0.04/0.25/1.3 ns) gave setup
+(D rising) 0.014/0.072/0.283 ns along the D slew at GATE 0.04 ns, so interpolating the middle from
+the 2 x 2 ends is 13 ps low there.
+
+Not modelled: clock-gating checks, `min_pulse_width_low`, recovery (no set/reset pins), the
+disable arcs above.
+
+**Yosys.** `check-liberty` still maps its test design (inverters, ties) with `abc -liberty` and
+`hilomap` onto the new libraries; abc ignores the latch and statetable cells, and the C-elements and
+latches are instantiated by hand, so they are excluded from yosys mapping (no `dfflibmap`/latch
+mapping onto them).
 
 ## Checks
 
@@ -139,6 +227,33 @@ Times (`rm -rf build/pex build/char build/sim build/resim build/liberty`, then `
 | enq_maj3_1 (3 arcs, 147 points + 8 states, one run), typ, alone | 43 s (about 2 CPUs) |
 | 8 cores, `make -j8 test-char` with enq_maj3_1 added (14 cells, full re-characterization) | 157 s |
 
-bench-char: lctime could not be installed: PyPI answered 403 for `lctime` on this machine, so no
-ratio or delay difference was measured. `make bench-char` characterizes the cell with ours, prints
-its time (enq_inv_1 typ: 1.3 s), then stops with an error naming the failed install.
+### State-holding cells: cost and status (measured on a shared, loaded machine)
+
+`make -j8 liberty` with the six new cells, all corners, full re-characterization: 35 min wall,
+159 CPU-min (user), while a colleague's SEU runs held 3-4 of the 4 ngspice slots most of the time.
+The cost is the latches: one enq_ldavpm_1 arc deck (49 instances) took 520-595 s of ngspice analysis
+time at typ (two decks per corner), enq_ldavpm_1 typ in all 1664 s, enq_tmr_1 slow 1356 s including
+waits. Estimate for 2 cores (one slot): well over the 60 min `make test` budget; to be brought down
+before this goes into `make test` (split the arc decks by slew row, shorter settle windows for the
+latch programs, validated against the current ones). `make -j8 sim` (all cells, typ and slow):
+16 min wall, 2.4 CPU-min of Python (ngspice time waiting for slots).
+
+Status: enq_ldavpm_1 slow could not be characterized: the setup search (D rising, GATE slew
+0.04 ns, D slew 1.3 ns) found no pass/fail boundary in [-1, 2] ns; in those trials Q ended 6 ns
+after GATE fell at intermediate voltages (0.43-0.90 V of 1.08 V). Its functional simulation at slow
+also fails (Q at 0.82-0.87 V, below the 80 % threshold, 1.9 ns after GATE falls with D = Q = 1, the
+second time this case occurs; the first time 0.875 V passes). So the slow Liberty, and with it
+`make liberty` / the committed `lib/*.lib`, were not regenerated; `check-liberty` and the pytest
+"committed Liberty has every characterized cell" fail until they are.
+
+bench-char: lctime could not be installed: PyPI answered 403 for `lctime` on this machine, and it
+is not asked for again in any form. The nearest characterizer PyPI serves is `charlib`; per the
+brief, bench-char now tries it, installed only into `build/bench/charlib-venv` (never the project
+venv). What happened (measured once, 31 s install): `pip install charlib` succeeded (charlib 1.0.0
+with numpy, matplotlib, sympy, lark, liberty-parser, ...), but charlib does not run: its command
+line and characterizer import `PySpice` (`ModuleNotFoundError: No module named 'PySpice'`), which
+charlib does not declare as a dependency, so pip did not install it. No further package was
+installed (the brief allows charlib only; libngspice.so is present on this machine, so charlib with
+PySpice might run, not tried). So no wall-time ratio or delay difference was measured:
+`make bench-char` characterizes the cell with ours, prints its time (enq_inv_1 typ: 1.3 s alone),
+then stops with an error that says the above.
