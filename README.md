@@ -54,8 +54,10 @@ Reports: `build/reports/summary.md` (areas against the kit, DRC/LVS verdicts and
   (typ 1.20 V 25 C, slow 1.08 V 125 C, fast 1.32 V -40 C), which `make test` regenerates and
   compares with the committed ones.
 - **Packages not served:** the issue names `lctime` for `make bench-char`; PyPI answers 403 for
-  it, so the benchmark uses the nearest served characterizer instead (see docs/characterization.md
-  for which one and what it measured).
+  it, so the benchmark uses `charlib` (PyPI), the nearest characterizer PyPI serves, with
+  `PySpice`, which charlib imports without declaring it; both go only into the bench's own venv
+  (build/bench/charlib-venv). Measured on enq_inv_1 typ, full grid: charlib 21-24x our wall time,
+  delays within 0.6 ps (docs/characterization.md).
 
 ## The hardened latch
 

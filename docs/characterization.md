@@ -12,7 +12,7 @@ Outputs: `build/pex/<cell>.spice`, `build/sim/<corner>/<cell>.txt`, `build/char/
 | `make check-liberty` | regenerated == committed (byte for byte), OpenSTA reads each with no warning, yosys maps onto it |
 | `make resim` | one arc of each logic cell re-simulated off the grid, within 10 % of the committed table |
 | `make char-figures` | the closing-note figures below |
-| `make bench-char` | our characterizer vs a second one on one cell (`BENCH_CELL=enq_inv_1`): lctime refused, charlib tried (see below) |
+| `make bench-char` | our characterizer vs charlib (lctime refused) on one cell (`BENCH_CELL=enq_inv_1`), typ: wall-time ratio and largest delay difference, `build/reports/char/bench.txt` (see below) |
 | `make compare` | one bench for all latches incl. the kit's sg13g2_dlhq_1: `docs/latch_comparison.md` + `.png` |
 | `make test-char` | sim + check-liberty + resim + char-figures + `pytest tests/char` |
 
@@ -246,14 +246,34 @@ second time this case occurs; the first time 0.875 V passes). So the slow Libert
 `make liberty` / the committed `lib/*.lib`, were not regenerated; `check-liberty` and the pytest
 "committed Liberty has every characterized cell" fail until they are.
 
-bench-char: lctime could not be installed: PyPI answered 403 for `lctime` on this machine, and it
-is not asked for again in any form. The nearest characterizer PyPI serves is `charlib`; per the
-brief, bench-char now tries it, installed only into `build/bench/charlib-venv` (never the project
-venv). What happened (measured once, 31 s install): `pip install charlib` succeeded (charlib 1.0.0
-with numpy, matplotlib, sympy, lark, liberty-parser, ...), but charlib does not run: its command
-line and characterizer import `PySpice` (`ModuleNotFoundError: No module named 'PySpice'`), which
-charlib does not declare as a dependency, so pip did not install it. No further package was
-installed (the brief allows charlib only; libngspice.so is present on this machine, so charlib with
-PySpice might run, not tried). So no wall-time ratio or delay difference was measured:
-`make bench-char` characterizes the cell with ours, prints its time (enq_inv_1 typ: 1.3 s alone),
-then stops with an error that says the above.
+bench-char: lctime could not be installed (PyPI answered 403 for `lctime` on this machine; it is
+not asked for again in any form), so the second characterizer is the nearest one PyPI serves,
+`charlib` 1.0.0, with `PySpice` 1.5, which charlib imports but does not declare. Both are installed
+only into `build/bench/charlib-venv` (never the project venv or requirements.txt); measured once:
+34.7 s for the venv and `pip install charlib PySpice` (recorded in
+`build/bench/charlib-install.time`).
+
+How charlib is run (`enqlatch/char/bench.py`): its YAML is generated from the registry into
+`build/bench/<cell>/charlib/<cell>.yml` (pins, function converted to charlib's `Y=~A` syntax); same
+extracted netlist, `.lib cornerMOSlv.lib mos_tt` and the kit's `.spiceinit` beside it
+(PDK/PDK_ROOT set), 1.20 V, 25 C, our full 7 x 7 slew/load grid, thresholds 50 % / 20-80 %, our
+maximum step (0.05 ns) and our `.options reltol=1e-4 chgtol=1e-16` (an included file). charlib's
+slews are 0-100 % ramp times, so it is given slew / 0.6 and its index is converted back. It drives
+ngspice 45 through libngspice (path from `ldconfig -p`, passed as `NGSPICE_LIBRARY_PATH`; PySpice
+warns that it does not know version 45 and uses its latest mapping). One runtime shim is needed and
+kept in bench.py: PySpice 1.5's shared-library backend does not return `.meas` results (PySpice
+issue #346; the fix, PR #347 by charlib's author, is not released), so charlib failed with
+`IndexError: prop_in_out`; the shim wraps PySpice's `NgSpiceSharedCircuitSimulator._run` at run
+time, reads each run's measures with the same patterns as our ngspice runner, and stops with the
+measure's name if one fails. No installed file is patched. Remaining convention differences are
+listed in the report (charlib: one transient per point from DC with `autostop`, `trtol=1`,
+TNOM 25 C, worst side-input vector, input capacitance from an AC sweep, no power or leakage).
+
+Measured (enq_inv_1 typ, ENQ_NGSPICE_SLOTS=1, shared machine, three runs): ours 1.2 / 1.4 / 1.7 s,
+charlib 27.9 / 34.3 / 36.0 s (98 transients + 1 AC; its Python imports alone take about 1.6 s),
+ratio charlib/ours 23.4 / 23.8 / 21.5; the reported differences were the same in all three.
+Largest delay difference 0.60 ps (+0.3 %) in cell_rise at slew 0.01 ns, load 0.08 pF (ours
+0.23683 ns, charlib 0.23743 ns); largest transition difference 1.49 ps (+0.5 %) in fall_transition
+at 0.6 ns, 0.08 pF; pin A capacitance ours 4.21 fF, charlib 3.14 fF (AC sweep vs charge over an
+edge). If charlib cannot be installed or run, or a table is missing, bench-char fails naming the
+cell and the step and writes no report.
