@@ -35,7 +35,7 @@ $(BUILD)/pex/%.spice: $(BUILD)/gds/%.gds $(PEX_DEPS) $(wildcard cells/*/*.cdl)
 # --- functional simulation vs Verilog, DC tests (typ and slow) ------------------------------
 SIM_REPORTS := $(foreach c,$(SIM_CORNERS),$(CHAR_CELLS:%=$(BUILD)/sim/$(c)/%.txt))
 define SIM_RULE
-$(BUILD)/sim/$(1)/%.txt: $(BUILD)/pex/%.spice $(SIM_DEPS) enqlatch/char/funcsim.py $(wildcard cells/*/*.v)
+$(BUILD)/sim/$(1)/%.txt: $(BUILD)/pex/%.spice $(SIM_DEPS) enqlatch/char/funcsim.py $(wildcard cells/*/*.v) $(LIBERTY)
 	@$(PY) -m enqlatch.char.funcsim $$* $(1) $$@ || { cat $$@ 2>/dev/null; rm -f $$@; exit 1; }
 endef
 $(foreach c,$(SIM_CORNERS),$(eval $(call SIM_RULE,$(c))))

@@ -3,7 +3,7 @@
 Modules: corners (PVT), spice (deck header, netlists, the ngspice slot runner), logic (Liberty
 expressions and timing arcs as data), measure (NLDM tables, pin capacitance, internal power,
 leakage), liberty (writer, reader, interpolation), funcsim (extracted netlist vs the Verilog model,
-DC tests), resim (off-grid re-simulation), bench (our characterizer vs lctime), figures.
+DC tests), resim (off-grid re-simulation), bench (our characterizer vs charlib (lctime refused)), figures.
 Run `python -m enqlatch.char --help`.
 """
 import os

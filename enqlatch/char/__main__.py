@@ -4,7 +4,7 @@
     python -m enqlatch.char check-liberty DIR REPORT   DIR's regenerated libs == lib/*.lib,
                                                    OpenSTA reads each without warnings, yosys maps
     python -m enqlatch.char figures REPORT         inv_1/buf_1 at (0.1 ns, 5 fF): ours vs kit, sch vs pex
-    python -m enqlatch.char bench CELL REPORT      our characterizer vs lctime on one cell (typ)
+    python -m enqlatch.char bench CELL REPORT      our characterizer vs charlib (lctime refused) on one cell (typ)
 """
 import difflib
 import os

@@ -157,7 +157,35 @@ def flip_euler(n, start):
     return path[::-1]
 
 
-def stimulus(cell):
+# A latch is exercised within its own published timing: each vector lasts LATCH_MARGIN times the
+# largest of its setup and minimum GATE pulse width in the committed Liberty of the corner (and
+# at least PERIOD), so D changes that long before GATE falls; a setup or pulse width published
+# too small shows here as a failed write.
+LATCH_MARGIN = 1.5
+
+
+def latch_period(cell, corner):
+    from .liberty import cell_group, floats, parse
+    path = corner.libfile
+    if not os.path.exists(path):
+        raise CellError(cell.name, f"functional sim {corner.name}", f"no committed Liberty {path}")
+    try:
+        c = cell_group(parse(open(path).read()), cell.name)
+    except KeyError:
+        raise CellError(cell.name, f"functional sim {corner.name}",
+                        f"{os.path.relpath(path)} has no {cell.name} (run make liberty)")
+    worst = 0.0
+    for pin in c["groups"]:
+        if pin["type"] != "pin":
+            continue
+        worst = max(worst, float(pin["attrs"].get("min_pulse_width_high", 0)))
+        for t in pin["groups"]:
+            if t["type"] == "timing" and t["attrs"].get("timing_type") == "setup_falling":
+                worst = max([worst] + [v for tab in t["groups"] for v in floats(tab["attrs"]["values"])])
+    return max(PERIOD, round(LATCH_MARGIN * worst, 2))
+
+
+def stimulus(cell, corner):
     """(vectors, period, weak driver values or None, what the stimulus covers)."""
     from .seq import kind_of
     ins = inputs_of(cell)
@@ -165,8 +193,11 @@ def stimulus(cell):
     if kind == "latch":
         # start transparent with D = 0 (writes 0); bits are (D, GATE)
         vec = flip_euler(len(ins), 0b01)
-        return vec + vec[1:], PERIOD, None, ("every single-input change twice (write 0/1, D changing while "
-                                             "transparent and while holding, hold across GATE edges)")
+        period = latch_period(cell, corner)
+        return vec + vec[1:], period, None, (
+            "every single-input change twice (write 0/1, D changing while transparent and while "
+            f"holding, hold across GATE edges), {LATCH_MARGIN:g} x the Liberty's largest setup / "
+            "GATE pulse width per vector")
     vec = euler_vectors(len(ins))
     if kind == "celem_gated":
         # a weak driver (WEAK_OHM to a source alternating 0/1 per vector) on Y: where the cell does
@@ -179,7 +210,7 @@ def stimulus(cell):
 
 def functional(cell, corner, workdir):
     ins, outs = inputs_of(cell), outputs_of(cell)
-    vectors, period, weak, what = stimulus(cell)
+    vectors, period, weak, what = stimulus(cell, corner)
     want = verilog_samples(cell, ins, outs, vectors, period, weak)
     got = spice_samples(cell, corner, ins, outs, vectors, workdir, period=period, weak=weak)
     lines, ok = [], True

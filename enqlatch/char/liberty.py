@@ -30,19 +30,57 @@ def _table(name, template, slews, loads, rows, ind):
     return out
 
 
+class Grids:
+    """The table grids of the cells (combinational and C-elements 7 x 7, latches 5 x 5), each
+    with its templates: delay_NxM, energy_NxM, passive_N (1-D input energy) and the constraint
+    template; a second grid of the same size gets a suffix."""
+
+    def __init__(self, results):
+        self.names = {}
+        for r in results:
+            if r["arcs"]:
+                g = (tuple(r["slews"]), tuple(r["loads"]))
+                if g not in self.names:
+                    size = f"{len(g[0])}x{len(g[1])}"
+                    taken = sum(1 for v in self.names.values() if v.split("_")[0] == size)
+                    self.names[g] = size + (f"_{taken}" if taken else "")
+        self.seq = any(r.get("seq_kind") for r in results)
+        self.cslews = next((r["cslews"] for r in results if r.get("cslews")), None)
+
+    def of(self, r):
+        return self.names[(tuple(r["slews"]), tuple(r["loads"]))]
+
+    @property
+    def max_slew(self):
+        return max([s for g in self.names for s in g[0]] or [0.1])
+
+    def templates(self):
+        L = []
+        for (slews, loads), name in self.names.items():
+            i1 = f'    index_1 ("{", ".join(num(s) for s in slews)}");'
+            i2 = f'    index_2 ("{", ".join(num(c) for c in loads)}");'
+            L += [f"  lu_table_template (delay_{name}) {{",
+                  "    variable_1 : input_net_transition;", "    variable_2 : total_output_net_capacitance;",
+                  i1, i2, "  }",
+                  f"  power_lut_template (energy_{name}) {{",
+                  "    variable_1 : input_transition_time;", "    variable_2 : total_output_net_capacitance;",
+                  i1, i2, "  }"]
+            if self.seq:
+                L += [f"  power_lut_template (passive_{name}) {{", "    variable_1 : input_transition_time;",
+                      i1, "  }"]
+        if self.cslews:
+            k = len(self.cslews)
+            L += [f"  lu_table_template (constraint_{k}x{k}) {{", "    variable_1 : related_pin_transition;",
+                  "    variable_2 : constrained_pin_transition;",
+                  f'    index_1 ("{", ".join(num(s) for s in self.cslews)}");',
+                  f'    index_2 ("{", ".join(num(s) for s in self.cslews)}");', "  }"]
+        return L
+
+
 def write(corner_name, results, out):
     corner = CORNERS[corner_name]
     cells = all_cells()
-    slews = loads = None
-    for r in results:
-        if r["arcs"]:
-            if slews is None:
-                slews, loads = r["slews"], r["loads"]
-            elif (slews, loads) != (r["slews"], r["loads"]):
-                raise ValueError(f"{r['cell']}: table axes differ from the other cells")
-    slews = slews or [0.1]
-    loads = loads or [0.01]
-    n, m = len(slews), len(loads)
+    grids = Grids(results)
     L = [f"/* {corner.libname}: enqlatch standard cells (IHP SG13G2), characterized by enqlatch.char",
          f"   with ngspice on Magic-extracted (C) netlists; kit models {corner.model}, "
          f"{corner.vdd:.2f} V, {corner.temp:g} C.",
@@ -62,32 +100,16 @@ def write(corner_name, results, out):
          f"  operating_conditions ({corner.libname}) {{",
          "    process : 1;", f"    temperature : {corner.temp:g};", f"    voltage : {corner.vdd:g};", "  }",
          f"  default_operating_conditions : {corner.libname};",
-         f"  default_max_transition : {num(max(slews))};",
+         f"  default_max_transition : {num(grids.max_slew)};",
          "  default_input_pin_cap : 0.004;", "  default_output_pin_cap : 0;",
          "  default_inout_pin_cap : 0;", "  default_leakage_power_density : 0;",
-         "  default_cell_leakage_power : 0;", "  default_fanout_load : 1;",
-         f"  lu_table_template (delay_{n}x{m}) {{",
-         "    variable_1 : input_net_transition;", "    variable_2 : total_output_net_capacitance;",
-         f'    index_1 ("{", ".join(num(s) for s in slews)}");',
-         f'    index_2 ("{", ".join(num(c) for c in loads)}");', "  }",
-         f"  power_lut_template (energy_{n}x{m}) {{",
-         "    variable_1 : input_transition_time;", "    variable_2 : total_output_net_capacitance;",
-         f'    index_1 ("{", ".join(num(s) for s in slews)}");',
-         f'    index_2 ("{", ".join(num(c) for c in loads)}");', "  }"]
-    if any(r.get("seq_kind") for r in results):
-        L += [f"  power_lut_template (passive_{n}) {{", "    variable_1 : input_transition_time;",
-              f'    index_1 ("{", ".join(num(s) for s in slews)}");', "  }"]
-    cslews = next((r["cslews"] for r in results if r.get("cslews")), None)
-    if cslews:
-        k = len(cslews)
-        L += [f"  lu_table_template (constraint_{k}x{k}) {{", "    variable_1 : related_pin_transition;",
-              "    variable_2 : constrained_pin_transition;",
-              f'    index_1 ("{", ".join(num(s) for s in cslews)}");',
-              f'    index_2 ("{", ".join(num(s) for s in cslews)}");', "  }"]
+         "  default_cell_leakage_power : 0;", "  default_fanout_load : 1;"]
+    L += grids.templates()
     for r in sorted(results, key=lambda r: r["cell"]):
         cell = cells[r["cell"]]
+        slews, loads, grid = r["slews"], r["loads"], grids.of(r) if r["arcs"] else None
         if r.get("seq_kind"):
-            L += seq_cell(cell, r, slews, loads, cslews)
+            L += seq_cell(cell, r, grid, grids.cslews)
             continue
         L.append(f"  cell ({cell.name}) {{")
         L.append(f"    area : {num(cell.sites * SITE_W * CELL_H)};")
@@ -123,12 +145,12 @@ def write(corner_name, results, out):
                     L += ["      timing () {", f'        related_pin : "{a["related"]}";',
                           f"        timing_sense : {a['sense']};", f"        timing_type : {a['kind']};"]
                     for t in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                        L += _table(t, f"delay_{n}x{m}", slews, loads, a[t], "        ")
+                        L += _table(t, f"delay_{grid}", slews, loads, a[t], "        ")
                     L.append("      }")
                 for a in arcs:
                     L += ["      internal_power () {", f'        related_pin : "{a["related"]}";']
                     for t in ("rise_power", "fall_power"):
-                        L += _table(t, f"energy_{n}x{m}", slews, loads, a[t], "        ")
+                        L += _table(t, f"energy_{grid}", slews, loads, a[t], "        ")
                     L.append("      }")
             L.append("    }")
         L.append("  }")
@@ -157,12 +179,12 @@ def _leak_and_pg(r):
     return L
 
 
-def seq_cell(cell, r, slews, loads, cslews):
+def seq_cell(cell, r, grid, cslews):
     """A state-holding cell (enqlatch.char.seq): C-element (statetable, arcs A->Y and B->Y),
     gated C-element (three_state, enable arcs), latch (latch group, D->Q, GATE->Q, setup/hold,
     minimum pulse width)."""
     kind = r["seq_kind"]
-    n, m = len(slews), len(loads)
+    slews, loads = r["slews"], r["loads"]
     L = [f"  cell ({cell.name}) {{", f"    area : {num(cell.sites * SITE_W * CELL_H)};"]
     L += _leak_and_pg(r)
     if kind in STATETABLE:
@@ -200,7 +222,7 @@ def seq_cell(cell, r, slews, loads, cslews):
             if "rise_power" in p:
                 L += ["      internal_power () {"]
                 for t in ("rise_power", "fall_power"):
-                    L += [f"        {t} (passive_{n}) {{",
+                    L += [f"        {t} (passive_{grid}) {{",
                           f'          index_1 ("{", ".join(num(s) for s in slews)}");',
                           f'          values ("{", ".join(num(v) for v in p[t])}");', "        }"]
                 L.append("      }")
@@ -218,13 +240,13 @@ def seq_cell(cell, r, slews, loads, cslews):
                       f"        timing_sense : {a['sense']};", f"        timing_type : {a['kind']};"]
                 for t in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                     if t in a:
-                        L += _table(t, f"delay_{n}x{m}", slews, loads, a[t], "        ")
+                        L += _table(t, f"delay_{grid}", slews, loads, a[t], "        ")
                 L.append("      }")
             for a in arcs:
                 L += ["      internal_power () {", f'        related_pin : "{a["related"]}";']
                 for t in ("rise_power", "fall_power"):
                     if t in a:
-                        L += _table(t, f"energy_{n}x{m}", slews, loads, a[t], "        ")
+                        L += _table(t, f"energy_{grid}", slews, loads, a[t], "        ")
                 L.append("      }")
         L.append("    }")
     L.append("  }")

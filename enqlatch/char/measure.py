@@ -124,7 +124,7 @@ def build_leakage(deck, cell, tstop):
     return out
 
 
-def characterize(name, corner_name, netlist_source="pex", slews=SLEWS, loads=LOADS, workdir=None,
+def characterize(name, corner_name, netlist_source="pex", slews=None, loads=None, workdir=None,
                  constraints=True):
     """NLDM characterization; state-holding cells go to enqlatch.char.seq (constraints: also
     the latches' setup/hold/pulse-width searches)."""
@@ -132,6 +132,7 @@ def characterize(name, corner_name, netlist_source="pex", slews=SLEWS, loads=LOA
     cell = get(name)
     if kind_of(cell):
         return characterize_seq(cell, corner_name, netlist_source, slews, loads, workdir, constraints)
+    slews, loads = slews or SLEWS, loads or LOADS
     corner = CORNERS[corner_name]
     vdd = corner.vdd
     arcs = arcs_of(cell)

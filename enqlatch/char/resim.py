@@ -13,18 +13,20 @@ from ..cells import get
 from . import BUILD, CORNERS
 from .liberty import interpolate, parse, timing_tables
 from .logic import arcs_of
-from .measure import LOADS, SLEWS, characterize
+from .measure import characterize
+from .seq import grid_of, kind_of, seq_arcs
 
 TOLERANCE = 0.10
-# Geometric midpoints of the middle grid intervals: as far from grid points as the grid allows.
-SLEW = math.sqrt(SLEWS[2] * SLEWS[3])
-LOAD = math.sqrt(LOADS[2] * LOADS[3])
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 def resim(name, corners=("typ", "slow", "fast")):
     cell = get(name)
-    arcs = arcs_of(cell)
+    kind = kind_of(cell)
+    arcs = seq_arcs(cell) if kind else arcs_of(cell)
+    # geometric midpoints of the cell's middle grid intervals: as far from grid points as it allows
+    slews, loads = grid_of(kind)
+    slew, load = math.sqrt(slews[2] * slews[3]), math.sqrt(loads[2] * loads[3])
     if not arcs:
         raise CellError(name, "resim", "no timing arc to re-simulate")
     arc = arcs[0]
@@ -38,18 +40,18 @@ def resim(name, corners=("typ", "slow", "fast")):
             tabs = timing_tables(lib, name, arc.pin, arc.related, arc.kind)
         except KeyError:
             raise CellError(name, "resim", f"{corner.libfile} has no arc {arc.related}->{arc.pin}")
-        res, _ = characterize(name, cn, slews=(SLEW,), loads=(LOAD,),
+        res, _ = characterize(name, cn, slews=(slew,), loads=(load,),
                               workdir=os.path.join(BUILD, "resim", cn, name), constraints=False)
         sim = res["arcs"][0]
         for t in TABLES:
-            want = interpolate(tabs[t], SLEW, LOAD)
+            want = interpolate(tabs[t], slew, load)
             got = sim[t][0][0]
             err = abs(got - want) / abs(want)
             good = err <= TOLERANCE
             ok &= good
             lines.append(f"  {cn:4s} {arc.related}->{arc.pin} {t:15s} table {want * 1000:8.2f} ps  "
                          f"simulated {got * 1000:8.2f} ps  {err * 100:5.2f} % {'ok' if good else 'FAIL'}")
-    head = (f"{name}: resim {'PASS' if ok else 'FAIL'} at slew {SLEW:.4f} ns, load {LOAD * 1000:.2f} fF "
+    head = (f"{name}: resim {'PASS' if ok else 'FAIL'} at slew {slew:.4f} ns, load {load * 1000:.2f} fF "
             f"(off grid), limit {TOLERANCE * 100:.0f} %")
     return ok, [head] + lines
 

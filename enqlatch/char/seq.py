@@ -25,7 +25,7 @@ from dataclasses import dataclass, field
 from .. import CellError
 from . import BUILD, CORNERS
 from .logic import inputs_of, outputs_of
-from .spice import TMAX, cell_netlist, check_measured, header, run
+from .spice import TMAX, Session, cell_netlist, check_measured, header, run
 
 LO, HI = 0.2, 0.8
 T0 = 0.5                  # ns: first step
@@ -33,7 +33,6 @@ FAST_SLEW = 0.05          # ns (20-80 %) of the set-up steps
 CAP_SLEW, CAP_LOAD = 0.1, 0.01          # the pin-capacitance point, as the combinational cells
 # Constraint tables (setup/hold on GATE falling): related (GATE) slew x constrained (D) slew.
 CSLEWS = (0.04, 1.3)
-SEARCH_STEPS = 9          # halvings of the search range (3 ns -> 6 ps)
 CONSTRAINT_LOAD = 0.005   # pF on Q during constraint and pulse-width searches
 LEAK_SETTLE, LEAK_AVG, LEAK_TMAX = 200.0, 20.0, 0.5   # ns: static states settle, then averaged
 MPW_SLEW = 0.1            # ns, GATE slew of the minimum pulse width search
@@ -202,6 +201,21 @@ def slot_times(corner, slews):
     return (3.0 if corner.name == "slow" else 2.0), win
 
 
+def pwl_points(wave, vdd):
+    """PWL time/value tokens of a wave: (v0, [(t_start, ramp, value), ...]) in ns and logic
+    levels, or ("raw", [(t, fraction of VDD), ...])."""
+    v0, events = wave
+    if v0 == "raw":
+        return [f"{t:.6g}n {f * vdd:.6g}" for t, f in events]
+    pts, level = [f"0 {v0 * vdd:g}"], v0
+    for t, r, v in events:
+        if v == level:
+            continue
+        pts.append(f"{t:.6g}n {level * vdd:g} {t + r:.6g}n {v * vdd:g}")
+        level = v
+    return pts
+
+
 class SeqDeck:
     """Many instances of one cell, each with its own supply, input sources and load."""
 
@@ -227,18 +241,8 @@ class SeqDeck:
             else:
                 nets[p] = f"{p.lower()}{k}"
         self.lines.append(f"X{k} {' '.join(nets[p] for p in self.cell.pins)} {self.cell.name}")
-        for p, (v0, events) in waves.items():
-            if v0 == "raw":          # explicit (t, fraction of VDD) points
-                pts = [f"{t:.6g}n {f * vdd:.6g}" for t, f in events]
-                self.lines.append(f"Vin{k}_{p} {nets[p]} 0 PWL({' '.join(pts)})")
-                continue
-            pts, level = [f"0 {v0 * vdd:g}"], v0
-            for t, r, v in events:
-                if v == level:
-                    continue
-                pts.append(f"{t:.6g}n {level * vdd:g} {t + r:.6g}n {v * vdd:g}")
-                level = v
-            self.lines.append(f"Vin{k}_{p} {nets[p]} 0 PWL({' '.join(pts)})")
+        for p, wave in waves.items():
+            self.lines.append(f"Vin{k}_{p} {nets[p]} 0 PWL({' '.join(pwl_points(wave, vdd))})")
         for p in outputs_of(self.cell):
             if load:
                 self.lines.append(f"Cl{k}_{p} {nets[p]} 0 {load}p")
@@ -369,29 +373,38 @@ def constraint_program(what, d_new, gslew, dslew, offset, slot, win):
 SEARCH_RANGE = {"setup": (-1.0, 2.0), "hold": (-1.5, 1.5), "mpw": (0.01, 3.0)}
 
 
-def _trial_deck(cell, corner, p, offs, slot, win, netlist_source):
-    vdd = corner.vdd
+def _trial_deck(cell, corner, p, slot, win, netlist_source):
+    """One instance set up for a constraint trial (its sources are altered per trial)."""
     deck = SeqDeck(cell, corner, netlist_source)
-    trials = []
-    for off in offs:
-        what, d_new, gs, ds = p
-        waves, tend, final = constraint_program(what, d_new, gs, ds, off, slot, win)
-        k, nets = deck.add(waves, CONSTRAINT_LOAD)
-        deck.tstop = max(deck.tstop, tend + 0.1)
-        q = nets["Q"]
-        deck.meas.append(f".meas tran f{k} FIND v({q}) AT={tend}n")
-        if what == "hold":
-            fn = "MAX" if final == 0 else "MIN"
-            deck.meas.append(f".meas tran x{k} {fn} v({q}) FROM={T0 + slot}n TO={tend}n")
-        trials.append((off, k, final))
-    return deck, trials
+    waves, tend, _ = constraint_program(*p, 0.0, slot, win)
+    deck.add(waves, CONSTRAINT_LOAD)
+    deck.tstop = tend
+    return deck
+
+
+SEARCH_TOL = 0.006        # ns: a search ends when its pass/fail bracket is this narrow
+PILOT_HALF = 0.25         # ns: later searches of a kind start from the pilot's result +- this
+# The searches decide pass/fail of a write, not a waveform: ngspice's default reltol (1e-3) moved
+# no result of enq_ldavpm_1 (typ, slow) by more than SEARCH_TOL against the delay tables' 1e-4,
+# at 0.55x the time (docs/characterization.md).
+SEARCH_RELTOL = 1e-3
+
+
+def constraint_points(cslews):
+    """[(what, d_new, gslew, dslew)]: setup and hold for D rising/falling over the related x
+    constrained slews, and the GATE pulse width writing 1 and 0."""
+    return [(w, dn, gs, ds) for w in ("setup", "hold") for dn in (1, 0) for gs in cslews for ds in cslews] + \
+           [("mpw", dn, MPW_SLEW, FAST_SLEW) for dn in (1, 0)]
 
 
 def search_constraints(cell, corner, points, workdir, netlist_source="pex"):
-    """Bisection, one trial (one instance) per ngspice run: runs with several trials were slower
-    per trial by far (every trial's edges set time steps for all; 8 trials took 10x one).
-    The searches run concurrently through the slot runner.  First the range's ends are checked
-    (lower end must fail, upper end pass), then SEARCH_STEPS halvings.
+    """Bisection.  One instance per circuit (runs with several trials were slower per trial by
+    far: every trial's edges set time steps for all; 8 trials took 10x one), and one ngspice
+    session per search (enqlatch.char.spice.Session): each trial alters the sources and reruns.
+    The first point of each kind (the pilot) is searched over SEARCH_RANGE, checked at both ends
+    (lower end must fail, upper end pass); the other points start from the pilot's value
+    +- PILOT_HALF, widened (doubling) until their ends fail and pass, within SEARCH_RANGE.
+    Searches run concurrently through the slot runner.
     points: [(what, d_new, gslew, dslew)] -> {point: smallest passing offset found, ns}:
     setup (D before GATE falls), hold (D after GATE falls), mpw (GATE high pulse width)."""
     slot, win = slot_times(corner, (max(CSLEWS),))
@@ -399,66 +412,130 @@ def search_constraints(cell, corner, points, workdir, netlist_source="pex"):
     vdd = corner.vdd
     step = f"constraints {corner.name}"
 
-    def trial(n, p, off, tag):
-        deck, trials = _trial_deck(cell, corner, p, [off], slot, win, netlist_source)
-        vals = run(deck.text(), cell.name, step, os.path.join(workdir, f"p{n}"))
-        ((_, k, final),) = trials
-        (f,) = check_measured(vals, [f"f{k}"], cell.name, step)
-        ok = abs(f - final * vdd) < 0.2 * vdd
-        if p[0] == "hold":
-            (x,) = check_measured(vals, [f"x{k}"], cell.name, step)
-            ok &= (x < vdd / 2) if final == 0 else (x > vdd / 2)
-        return ok
+    def search(n, p, start=None):
+        deck = _trial_deck(cell, corner, p, slot, win, netlist_source)
 
-    def search(n, p):
-        lo, hi = SEARCH_RANGE[p[0]]
-        if trial(n, p, lo, "lo") or not trial(n, p, hi, "hi"):
-            raise CellError(cell.name, step, f"{p[0]} (D -> {p[1]}, slews {p[2]}/{p[3]} ns): "
-                                             f"no pass/fail boundary in [{lo}, {hi}] ns")
-        for _ in range(SEARCH_STEPS):
-            mid = (lo + hi) / 2
-            if trial(n, p, mid, "mid"):
-                hi = mid
+        def trial(off):
+            # sources and the Q net are named as SeqDeck.add names them for instance 0
+            waves, tend, final = constraint_program(*p, off, slot, win)
+            for pin, wave in waves.items():
+                session.cmd(f"alter @vin0_{pin.lower()}[pwl] = [ {' '.join(pwl_points(wave, vdd))} ]")
+            session.cmd(f"tran {TMAX}n {tend + 0.1:.6g}n")
+            f = session.meas("f", f"find v(q0) at={tend:.6g}n")
+            ok = abs(f - final * vdd) < 0.2 * vdd
+            if p[0] == "hold":
+                x = session.meas("x", f"{'max' if final == 0 else 'min'} v(q0) from={T0 + slot}n to={tend:.6g}n")
+                ok &= (x < vdd / 2) if final == 0 else (x > vdd / 2)
+            session.cmd("destroy all")
+            return ok
+
+        rlo, rhi = SEARCH_RANGE[p[0]]
+        fail = f"{p[0]} (D -> {p[1]}, slews {p[2]}/{p[3]} ns): no pass/fail boundary in [{rlo}, {rhi}] ns"
+        with Session(deck.text(), cell.name, step, os.path.join(workdir, f"s{n}")) as session:
+            session.cmd(f"option reltol={SEARCH_RELTOL:g}")
+            if start is None:
+                lo, hi = rlo, rhi
+                if trial(lo) or not trial(hi):
+                    raise CellError(cell.name, step, fail)
             else:
-                lo = mid
+                half = PILOT_HALF
+                lo, hi = max(rlo, start - half), min(rhi, start + half)
+                while trial(lo):
+                    if lo <= rlo:
+                        raise CellError(cell.name, step, fail)
+                    hi, half = lo, 2 * half
+                    lo = max(rlo, lo - half)
+                while not trial(hi):
+                    if hi >= rhi:
+                        raise CellError(cell.name, step, fail)
+                    lo, half = hi, 2 * half
+                    hi = min(rhi, hi + half)
+            while hi - lo > SEARCH_TOL:
+                mid = (lo + hi) / 2
+                if trial(mid):
+                    hi = mid
+                else:
+                    lo = mid
         return hi
 
+    pilots = {}
+    for p in points:
+        pilots.setdefault(p[0], p)
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, len(points))) as ex:
-        futs = {p: ex.submit(search, n, p) for n, p in enumerate(points)}
-        return {p: f.result() for p, f in futs.items()}
+        found = {p: f.result() for p, f in [(p, ex.submit(search, points.index(p), p)) for p in pilots.values()]}
+        rest = [(p, ex.submit(search, points.index(p), p, found[pilots[p[0]]])) for p in points if p not in found]
+        found.update({p: f.result() for p, f in rest})
+    return found
 
 
 # --- the characterization --------------------------------------------------------------------
+# Table grids: the C-elements take the combinational cells' 7 x 7; a latch's every point runs its
+# whole write cascade (enq_ldavpm_1: about 0.6 s of ngspice per edge), so latches take a 5 x 5
+# grid over the same ranges (the kit's own latch tables are 7 x 7 over 0.0186-2.5 ns,
+# 0.001-0.3 pF; ours cover them).
+LATCH_SLEWS = (0.01, 0.1, 0.4, 1.3, 2.6)          # ns, 20-80 %
+LATCH_LOADS = (0.0005, 0.005, 0.03, 0.1, 0.32)     # pF
+# Instances per deck: ngspice's cost grows faster than the instance count when the instances'
+# edges fall at different times (7 enq_ldavpm_1 instances: 9x one instance), so a deck holds at
+# most about this many extracted devices (one latch, or a dozen C-elements).
+DECK_DEVICES = 150
+
+
+def grid_of(kind):
+    from .measure import LOADS, SLEWS
+    return (LATCH_SLEWS, LATCH_LOADS) if kind == "latch" else (SLEWS, LOADS)
+
+
+def devices_of(cell, netlist_source="pex"):
+    text = cell_netlist(cell, netlist_source)
+    return sum(1 for line in text.splitlines() if line[:1].upper() in ("X", "M"))
+
+
+class DeckSet:
+    """Instances spread over decks of at most DECK_DEVICES devices; add() returns (deck index,
+    instance, metas) so that measurements are read back from the right run."""
+
+    def __init__(self, cell, corner, netlist_source):
+        self.cell, self.corner, self.source = cell, corner, netlist_source
+        self.per_deck = max(1, DECK_DEVICES // max(1, devices_of(cell, netlist_source)))
+        self.decks = []
+
+    def deck(self):
+        if not self.decks or self.decks[-1].n >= self.per_deck:
+            self.decks.append(SeqDeck(self.cell, self.corner, self.source))
+        return len(self.decks) - 1, self.decks[-1]
+
+    def add_program(self, program, slew, load, win, slot, tag):
+        d, deck = self.deck()
+        _, metas = add_program(deck, self.cell, program, slew, load, win, slot, tag)
+        return d, metas
+
+
 def characterize_seq(cell, corner_name, netlist_source="pex", slews=None, loads=None, workdir=None,
                      constraints=True, cslews=CSLEWS):
-    from .measure import LOADS, SLEWS
-    slews, loads = tuple(slews or SLEWS), tuple(loads or LOADS)
+    kind = kind_of(cell)
+    grid = grid_of(kind)
+    slews, loads = tuple(slews or grid[0]), tuple(loads or grid[1])
     corner = CORNERS[corner_name]
     vdd = corner.vdd
-    kind = kind_of(cell)
     arcs = seq_arcs(cell)
     workdir = workdir or os.path.join(BUILD, "char", corner_name, cell.name)
     slot, win = slot_times(corner, slews)
     step = f"characterize {corner_name}"
     t_start = time.time()
 
-    # One deck per arc (run concurrently through the slot runner), one for pins and leakage.
-    decks = []
+    timing = DeckSet(cell, corner, netlist_source)
+    arc_pts = []                                  # (arc index, i, j, deck index, metas)
     for a, arc in enumerate(arcs):
-        deck = SeqDeck(cell, corner, netlist_source)
-        pts = []
         for i, s in enumerate(slews):
             for j, c in enumerate(loads):
-                _, metas = add_program(deck, cell, arc.program, s, c, win, slot, f"a{a}")
-                pts.append((i, j, metas))
-        decks.append(("arc", a, deck, pts))
-    deck = SeqDeck(cell, corner, netlist_source)
-    pin_pts = {}
+                d, metas = timing.add_program(arc.program, s, c, win, slot, f"a{a}")
+                arc_pts.append((a, i, j, d, metas))
+    pin_pts = {}                                  # pin -> [(i, deck index, metas)]
     for pin, pr in pin_programs(cell).items():
         for i, s in enumerate(slews):
-            _, metas = add_program(deck, cell, pr, s, CAP_LOAD, win, slot, f"p{pin.lower()}")
-            pin_pts.setdefault(pin, []).append((i, metas))
-    decks.append(("misc", None, deck, None))
+            d, metas = timing.add_program(pr, s, CAP_LOAD, win, slot, f"p{pin.lower()}")
+            pin_pts.setdefault(pin, []).append((i, d, metas))
     # Leakage: its own deck, long enough for the floating (held) nodes to settle.
     ldeck = SeqDeck(cell, corner, netlist_source)
     leak = []
@@ -481,26 +558,18 @@ def characterize_seq(cell, corner_name, netlist_source="pex", slews=None, loads=
     for when, k, _, highs in leak:
         for n, src in enumerate([f"Vdd{k}"] + highs):
             ldeck.meas.append(f".meas tran lk_{k}_{n} AVG i({src}) FROM={ldeck.tstop - LEAK_AVG}n TO={ldeck.tstop}n")
-    decks.append(("leak", None, ldeck, None))
 
-    def go(item):
-        what, a, d, _ = item
-        if d.n == 0:
-            return {}
-        sub = f"arc{a}" if what == "arc" else what
-        return run(d.text(LEAK_TMAX if what == "leak" else TMAX), cell.name, step, os.path.join(workdir, sub))
+    def go(d):
+        return run(timing.decks[d].text(TMAX), cell.name, step, os.path.join(workdir, f"d{d}"))
 
-    jobs = [("search", None)] if (constraints and kind == "latch") else []
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks) + 1) as ex:
-        futs = [ex.submit(go, it) for it in decks]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(timing.decks) + 2) as ex:
         cfut = None
-        if jobs:
-            points = [(w, dn, gs, ds) for w in ("setup", "hold") for dn in (1, 0)
-                      for gs in cslews for ds in cslews] + \
-                     [("mpw", dn, MPW_SLEW, FAST_SLEW) for dn in (1, 0)]
-            cfut = ex.submit(search_constraints, cell, corner, points,
+        if constraints and kind == "latch":
+            cfut = ex.submit(search_constraints, cell, corner, constraint_points(cslews),
                              os.path.join(workdir, "constraints"), netlist_source)
-        results = [f.result() for f in futs]
+        lfut = ex.submit(run, ldeck.text(LEAK_TMAX), cell.name, step, os.path.join(workdir, "leak"))
+        results = list(ex.map(go, range(len(timing.decks))))
+        leak_vals = lfut.result()
         cres = cfut.result() if cfut else None
 
     out = {"cell": cell.name, "corner": corner_name, "vdd": vdd, "temp": corner.temp,
@@ -508,15 +577,11 @@ def characterize_seq(cell, corner_name, netlist_source="pex", slews=None, loads=
            "slews": list(slews), "loads": list(loads), "arcs": [], "pins": {}, "leakage": []}
     ci = min(range(len(slews)), key=lambda i: abs(slews[i] - CAP_SLEW))
     cj = min(range(len(loads)), key=lambda j: abs(loads[j] - CAP_LOAD))
-    for (what, a, d, pts), vals in zip(decks, results):
-        if what != "arc":
-            continue
-        arc = arcs[a]
-        tabs = {}
-        caps = {}
-        for i, j, metas in pts:
+    for a, arc in enumerate(arcs):
+        tabs, caps = {}, {}
+        for _, i, j, d, metas in (p for p in arc_pts if p[0] == a):
             for meta in metas:
-                r = read_step(vals, meta, vdd, loads[j], cell.name, step)
+                r = read_step(results[d], meta, vdd, loads[j], cell.name, step)
                 if i == ci and j == cj:
                     caps[meta["in"]] = r["cap"]
                 if not meta["timed"]:
@@ -532,11 +597,10 @@ def characterize_seq(cell, corner_name, netlist_source="pex", slews=None, loads=
         if kind == "celem" or (kind == "celem_gated" and arc.kind == "combinational"):
             out["pins"].setdefault(arc.related, {"rise_capacitance": caps[1], "fall_capacitance": caps[0],
                                                  "measured": "arc edges, output switching"})
-    vals = results[-2]
     for pin, lst in pin_pts.items():
         rp, fp = [], []
-        for i, metas in lst:
-            rs = {m["in"]: read_step(vals, m, vdd, CAP_LOAD, cell.name, step) for m in metas}
+        for i, d, metas in lst:
+            rs = {m["in"]: read_step(results[d], m, vdd, CAP_LOAD, cell.name, step) for m in metas}
             rp.append(rs[1]["energy"])
             fp.append(rs[0]["energy"])
             if i == ci:
@@ -547,9 +611,8 @@ def characterize_seq(cell, corner_name, netlist_source="pex", slews=None, loads=
     for p in inputs_of(cell):
         if p not in out["pins"]:
             raise CellError(cell.name, step, f"input {p}: no capacitance measured")
-    vals = results[-1]
     for when, k, _, highs in leak:
-        i = sum(check_measured(vals, [f"lk_{k}_{n}" for n in range(1 + len(highs))], cell.name, step))
+        i = sum(check_measured(leak_vals, [f"lk_{k}_{n}" for n in range(1 + len(highs))], cell.name, step))
         out["leakage"].append({"when": when, "value": round(-i * vdd * 1e12, 3) + 0.0})
     if cres is not None:
         cons = {}

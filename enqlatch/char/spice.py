@@ -136,3 +136,77 @@ def check_measured(values, names, cell, step):
         raise CellError(cell, step, f"ngspice printed no value for {len(missing)} measurements "
                                     f"(first {missing[0]})")
     return [values[n.lower()] for n in names]
+
+
+class Session:
+    """One interactive ngspice (pipe mode) on a loaded deck, for many runs of one circuit that
+    differ only in source waveforms: `alter`, `tran`, `meas` without paying the model loading
+    (about 0.3 s a run) each time.  Holds one ngspice slot for its whole life.
+
+        with Session(deck_text, cell, step, workdir) as s:
+            s.cmd("alter @vin0_d[pwl] = [ 0 0 1n 1.2 ]")
+            s.cmd("tran 0.05n 10n")
+            f = s.meas("f", "find v(q0) at=9n")
+    """
+    DONE = "@@enq-done@@"
+    BAD = ("Error", "error:", "Timestep too small", "singular matrix", "doAnalyses: ")
+
+    def __init__(self, deck, cell, step, workdir):
+        self.cell, self.step, self.workdir = cell, step, workdir
+        os.makedirs(workdir, exist_ok=True)
+        shutil.copy(SPICEINIT, os.path.join(workdir, ".spiceinit"))
+        with open(os.path.join(workdir, "deck.cir"), "w") as f:
+            f.write(deck)
+        self.log = open(os.path.join(workdir, "ngspice.log"), "w")
+
+    def __enter__(self):
+        self._slot = ngspice_slot()
+        self._slot.__enter__()
+        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS="2")
+        try:
+            self.proc = subprocess.Popen(["ngspice", "-p", "deck.cir"], cwd=self.workdir, env=env, text=True,
+                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                         stderr=subprocess.STDOUT, bufsize=1)
+        except FileNotFoundError:
+            self._slot.__exit__(None, None, None)
+            raise CellError(self.cell, self.step, "ngspice is not on PATH")
+        self.cmd("echo loaded")
+        return self
+
+    def cmd(self, line):
+        """Send one command; return its output lines.  Any error text is a CellError."""
+        self.proc.stdin.write(f"{line}\necho {self.DONE}\n")
+        self.proc.stdin.flush()
+        out = []
+        while True:
+            text = self.proc.stdout.readline()
+            if not text:
+                raise CellError(self.cell, self.step, f"ngspice ended during '{line}'; see {self.log.name}")
+            self.log.write(text)
+            if text.strip() == self.DONE:
+                break
+            out.append(text)
+        bad = [w for w in self.BAD if any(w in t for t in out)]
+        if bad:
+            raise CellError(self.cell, self.step, f"ngspice: '{bad[0]}' during '{line}'; see {self.log.name}")
+        return out
+
+    def meas(self, name, spec):
+        """`meas tran NAME SPEC`; its value, or a CellError if it failed."""
+        for text in self.cmd(f"meas tran {name} {spec}"):
+            m = MEAS_RE.match(text)
+            if m and m.group(1).lower() == name.lower():
+                return float(m.group(2))
+        raise CellError(self.cell, self.step, f"measurement {name} ({spec}) failed; see {self.log.name}")
+
+    def __exit__(self, *exc):
+        try:
+            self.proc.stdin.write("quit\n")
+            self.proc.stdin.close()
+            self.proc.wait(timeout=30)
+        except (OSError, subprocess.TimeoutExpired):
+            self.proc.kill()
+        finally:
+            self.log.close()
+            self._slot.__exit__(None, None, None)
+        return False
