@@ -4,6 +4,7 @@ Column convention of a multi-finger device: columns 0, 2, 4 ... are sources (str
 rail), columns 1, 3 ... are drains. Magic names its outer diffusions D, but a MOSFET is symmetric
 and the LVS compares it so; only the geometry matters here.
 """
+import math
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -11,7 +12,7 @@ import klayout.db as db
 from . import CellError
 from .magic_devices import DeviceSpec
 from .layout import PAD_HALF_Y, PlacedDevice
-from .template import RULES
+from .template import GRID, RULES, snap
 
 WIRE = 0.16            # signal Metal1 wire width (M1.a)
 PAD_PITCH = 0.48       # input pad sits one Metal2 track left of the first drain column
@@ -194,6 +195,14 @@ def via1(cl, x, y):
     cl.box("Metal1", x - e, y - v - M2_ENDCAP, x + e, y + v + M2_ENDCAP)
 
 
+def metal2_via_column(cl, x, ys):
+    """A vertical Metal2 at x joining Via1s at the heights ys (bottom to top)."""
+    for y in ys:
+        via1(cl, x, y)
+    cl.box("Metal2", x - M2_WIDTH / 2, ys[0] - VIA1_HALF - M2_ENDCAP,
+           x + M2_WIDTH / 2, ys[-1] + VIA1_HALF + M2_ENDCAP)
+
+
 def stack_output(cl, output_columns, track_x):
     """Join the output columns of every device to Y on the Metal2 track track_x.
 
@@ -212,11 +221,7 @@ def stack_output(cl, output_columns, track_x):
     n_low, p_low, p_up, n_up = plates
     half = OUTPUT_WIRE / 2
     pin = cl.box("Metal1", track_x - half, n_low.top, track_x + half, p_low.bottom)
-    via_ys = [p.center().y for p in (p_low, p_up, n_up)]
-    for y in via_ys:
-        via1(cl, track_x, y)
-    cl.box("Metal2", track_x - M2_WIDTH / 2, via_ys[0] - VIA1_HALF - M2_ENDCAP,
-           track_x + M2_WIDTH / 2, via_ys[-1] + VIA1_HALF + M2_ENDCAP)
+    metal2_via_column(cl, track_x, [p.center().y for p in (p_low, p_up, n_up)])
     return pin
 
 
@@ -233,3 +238,51 @@ def tap_strips(cl):
             cl.box("Cont", cx - 0.08, y - 0.08, cx + 0.08, y + 0.08)
         if ptap:
             cl.box("pSD", 0, y - t.ptap_psd_half, cl.width, y + t.ptap_psd_half)
+
+
+# --- weak keeper (static C-elements) ------------------------------------------------------------
+KEEPER_W = 0.30            # narrowest device whose diffusion takes a contact column (Cnt.a + Cnt.c)
+
+
+def weak_keeper(cl, y_track, y_column_x, yb_x, row_y, l, y_by_metal2):
+    """Keeper of a node Y: inverter Y -> YB in the lower half, weak inverter YB -> Y of channel
+    length l in the upper half (every device KEEPER_W wide).
+
+    Lower half: the inverter's rail column on the left, its YB drains at yb_x; its gate pad sits
+    in the lower gap at row_y, fed by a Metal1 wire from Y's pin on y_track. Upper half: the weak
+    inverter's Y drains on the left at y_column_x, rail column on the right, its gate pad in the
+    upper gap. YB runs on a Metal2 at yb_x from the lower NMOS drain up to that pad. The weak
+    drains reach Y by Metal1 from the Y plates on y_track (when adjacent), or by a Metal2 at
+    y_column_x from the Y wire in the lower gap (y_by_metal2).
+    """
+    tpl, h = cl.tpl, cl.tpl.height
+    n_in = cl.place(DeviceSpec("nmos", KEEPER_W), column_x=yb_x, column=1, y_bottom=tpl.nmos_activ_bottom)
+    p_in = cl.place(DeviceSpec("pmos", KEEPER_W), column_x=yb_x, column=1, y_top=tpl.pmos_activ_top)
+    strap_sources(cl, n_in, p_in)
+    n_f, p_f = n_in.fingers[0], p_in.fingers[0]
+    cl.box("GatPoly", n_f.left, n_f.top - 0.01, n_f.right, p_f.bottom + 0.01)
+    pad = gate_pad(cl, n_f, n_f.center().x, row_y)
+    cl.box("Metal1", y_track, pad.bottom, pad.right, pad.top)    # pad-high: no notch at a Via1 landing
+
+    n_fb = cl.place(DeviceSpec("nmos", KEEPER_W, l), column_x=y_column_x, column=0,
+                    y_top=h - tpl.nmos_activ_bottom)
+    p_fb = cl.place(DeviceSpec("pmos", KEEPER_W, l), column_x=y_column_x, column=0,
+                    y_bottom=h - tpl.pmos_activ_top)
+    for col, rail_y in ((n_fb.columns[1], h), (p_fb.columns[1], tpl.half)):
+        cl.box("Metal1", col.left, min(col.bottom, rail_y), col.right, max(col.top, rail_y))
+    n_f, p_f = n_fb.fingers[0], p_fb.fingers[0]
+    cl.box("GatPoly", p_f.left, p_f.top - 0.01, p_f.right, n_f.bottom + 0.01)
+    gate_pad(cl, p_f, yb_x, h - row_y)
+
+    y_columns = [p_fb.columns[0], n_fb.columns[0]]
+    via_columns = [n_in.columns[1], p_in.columns[1]] + (y_columns if y_by_metal2 else [])
+    for col in via_columns:
+        # a one-contact column with its Via1 landing is below M1.d: lengthen it
+        tall = snap(math.ceil(RULES["m1_min_area"] / col.width() / GRID) * GRID)
+        cl.box("Metal1", col.left, col.center().y - tall / 2, col.right, col.center().y + tall / 2)
+    metal2_via_column(cl, yb_x, [n_in.columns[1].center().y, p_in.columns[1].center().y, h - row_y])
+    if y_by_metal2:
+        metal2_via_column(cl, y_column_x, [row_y] + [c.center().y for c in y_columns])
+    else:
+        for col in y_columns:
+            cl.box("Metal1", y_track, col.bottom, col.right, col.top)

@@ -1162,7 +1162,7 @@ MACRO enq_mce2_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN enq_mce2_1 0 0 ;
-  SIZE 1.920 BY 7.560 ;
+  SIZE 3.360 BY 7.560 ;
   SYMMETRY X Y ;
   SITE EnqSite ;
   PIN A
@@ -1186,6 +1186,7 @@ MACRO enq_mce2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
+        RECT 1.550 1.330 2.295 1.630 ;
         RECT 1.160 2.190 1.545 3.170 ;
         RECT 1.330 1.150 1.550 2.190 ;
         RECT 1.160 0.550 1.545 1.150 ;
@@ -1199,9 +1200,11 @@ MACRO enq_mce2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.140 4.000 0.400 5.370 ;
-        RECT 0.000 3.560 1.920 4.000 ;
         RECT 0.140 2.190 0.400 3.560 ;
+        RECT 2.950 4.000 3.210 4.550 ;
+        RECT 0.000 3.560 3.360 4.000 ;
+        RECT 1.760 3.010 2.020 3.560 ;
+        RECT 0.140 4.000 0.400 5.370 ;
     END
   END VDD
   PIN VSS
@@ -1210,20 +1213,29 @@ MACRO enq_mce2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
+        RECT 1.760 0.220 2.020 0.710 ;
+        RECT 0.000 -0.220 3.360 0.220 ;
         RECT 0.140 0.220 0.400 1.150 ;
-        RECT 0.000 -0.220 1.920 0.220 ;
-        RECT 0.000 7.340 1.920 7.780 ;
         RECT 0.140 6.410 0.400 7.340 ;
+        RECT 0.000 7.340 3.360 7.780 ;
+        RECT 2.950 6.850 3.210 7.340 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
+      RECT 2.270 0.455 2.530 0.805 ;
       RECT 0.650 0.550 0.910 1.150 ;
       RECT 0.650 2.190 0.910 3.170 ;
+      RECT 2.270 2.915 2.530 3.265 ;
       RECT 0.650 4.390 0.910 5.370 ;
-      RECT 1.160 4.390 1.545 5.370 ;
+      RECT 1.160 4.390 1.930 4.550 ;
+      RECT 1.160 4.550 1.545 5.370 ;
+      RECT 2.250 5.930 2.550 6.230 ;
       RECT 0.650 6.410 0.910 7.010 ;
-      RECT 1.160 6.410 1.545 7.010 ;
+      RECT 1.160 6.410 1.545 6.850 ;
+      RECT 1.160 6.850 1.930 7.010 ;
+    LAYER Metal2 ;
+      RECT 2.300 0.485 2.500 6.225 ;
   END
 END enq_mce2_1
 
@@ -1231,7 +1243,7 @@ MACRO enq_mce2_2
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN enq_mce2_2 0 0 ;
-  SIZE 3.840 BY 7.560 ;
+  SIZE 5.280 BY 7.560 ;
   SYMMETRY X Y ;
   SITE EnqSite ;
   PIN A
@@ -1255,11 +1267,13 @@ MACRO enq_mce2_2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
+        RECT 2.030 1.330 4.215 1.630 ;
         RECT 1.535 2.190 2.305 3.170 ;
         RECT 1.810 1.150 2.030 2.190 ;
         RECT 1.535 0.550 2.305 1.150 ;
       LAYER Metal2 ;
         RECT 1.820 2.535 2.020 6.855 ;
+        RECT 3.605 1.335 3.805 7.075 ;
     END
   END Y
   PIN VDD
@@ -1269,10 +1283,12 @@ MACRO enq_mce2_2
     PORT
       LAYER Metal1 ;
         RECT 0.515 2.190 0.775 3.560 ;
+        RECT 3.065 2.190 3.325 3.560 ;
+        RECT 4.855 4.000 5.115 4.550 ;
+        RECT 0.000 3.560 5.280 4.000 ;
+        RECT 3.680 3.010 3.940 3.560 ;
         RECT 0.515 4.000 0.775 5.370 ;
-        RECT 0.000 3.560 3.065 4.000 ;
-        RECT 3.325 3.560 3.840 4.000 ;
-        RECT 3.065 2.190 3.325 5.370 ;
+        RECT 3.065 4.000 3.325 5.370 ;
     END
   END VDD
   PIN VSS
@@ -1281,27 +1297,36 @@ MACRO enq_mce2_2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
+        RECT 3.680 0.220 3.940 0.710 ;
+        RECT 0.000 -0.220 5.280 0.220 ;
         RECT 0.515 0.220 0.775 1.150 ;
         RECT 3.065 0.220 3.325 1.150 ;
-        RECT 0.000 -0.220 3.840 0.220 ;
         RECT 0.515 6.410 0.775 7.340 ;
-        RECT 0.000 7.340 3.840 7.780 ;
         RECT 3.065 6.410 3.325 7.340 ;
+        RECT 0.000 7.340 5.280 7.780 ;
+        RECT 4.855 6.850 5.115 7.340 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
+      RECT 4.190 0.455 4.450 0.805 ;
       RECT 1.025 0.550 1.285 1.150 ;
       RECT 2.555 0.550 2.815 1.150 ;
       RECT 1.025 2.190 1.285 3.170 ;
       RECT 2.555 2.190 2.815 3.170 ;
+      RECT 4.190 2.915 4.450 3.265 ;
+      RECT 3.575 4.295 3.835 4.645 ;
       RECT 1.025 4.390 1.285 5.370 ;
       RECT 1.535 4.390 2.305 5.370 ;
       RECT 2.555 4.390 2.815 5.370 ;
       RECT 0.810 5.930 3.030 6.230 ;
+      RECT 4.170 5.930 4.470 6.230 ;
       RECT 1.025 6.410 1.285 7.010 ;
       RECT 1.535 6.410 2.305 7.010 ;
       RECT 2.555 6.410 2.815 7.010 ;
+      RECT 3.575 6.755 3.835 7.105 ;
+    LAYER Metal2 ;
+      RECT 4.220 0.485 4.420 6.225 ;
   END
 END enq_mce2_2
 

@@ -1,7 +1,7 @@
 // enqlatch Muller C-elements: functional models (supply pins for power-aware netlists).
-// The cells have no keeper: while A != B, Y keeps the charge of its node. The plain cells
-// model that as a held value; the clock-gated cell releases Y (1'bz) instead, as its node is
-// written or held by something else too (the latch's transmission gate).
+// While A != B the plain cells hold Y with a weak keeper (static), modelled as a held value.
+// The clock-gated cell has no keeper: it releases Y (1'bz), as its node is written or held by
+// something else too (the latch's transmission gate); alone it keeps only its node's charge.
 `timescale 1ns/1ps
 
 `define ENQ_MCE2(name) \

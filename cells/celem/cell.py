@@ -3,9 +3,11 @@
 Every cell is a series stack, drawn in the lower half and copied in the upper half as a
 parallel stack (same gate poly through both halves, Y joined by a Metal2 on the Y track).
 Each series device is as wide as enq_inv_1's: two parallel stacks of two have the inverter's
-ideal drive. Sizes, and what they measure, are in docs/celement.md.
+ideal drive. The plain cells are static: a weak keeper right of the stacks holds Y while A != B
+(without it a floating Y = 0 was lost within 1 us at slow). The clock-gated cell has none, as
+the latch's transmission gate writes its Y. Sizes, and what they measure, are in docs/celement.md.
 """
-from enqlatch.blocks import GATE_PAD_HALF, gap_row_y, gate_pad, series_stack, stack_output
+from enqlatch.blocks import GATE_PAD_HALF, gap_row_y, gate_pad, series_stack, stack_output, weak_keeper
 from enqlatch.cells import Cell
 from enqlatch.template import RULES
 
@@ -15,6 +17,15 @@ FINGER_PITCH = 0.51          # Magic's finger pitch at l = 0.13
 POLY_WIRE = 0.13             # GatPoly wire (Gat.a)
 FIRST_FINGER = 0.525         # leftmost finger: Activ 0.12 inside the cell edge, pad 0.045 off track 1
 SUPPLIES = {"VDD": "inout", "VSS": "inout"}
+KEEPER_L = 0.90              # weak feedback inverter: the longest that fits 7 / 11 sites (docs/celement.md)
+KEEPER_COLUMN = 0.15         # Magic: activ edge to the centre of its first contact column
+
+
+def add_keeper(cl, stack_right, y_track, yb_track, row_y, y_by_metal2):
+    """The weak keeper right of the stacks, its diffusions 0.21 (Act.b) from theirs; YB on a
+    Metal2 track within gate_pad's reach of the weak finger's centre."""
+    weak_keeper(cl, y_track, stack_right + RULES["activ_space"] + KEEPER_COLUMN, yb_track, row_y,
+                KEEPER_L, y_by_metal2)
 
 
 def build_mce2_1(cl):
@@ -24,6 +35,7 @@ def build_mce2_1(cl):
     cl.pin("A", gate_pad(cl, stack.n_low.fingers[0], TRACK, y))
     cl.pin("B", gate_pad(cl, stack.n_low.fingers[1], 2 * TRACK, y))
     cl.pin("Y", stack_output(cl, [[d.columns[-1]] for d in stack.devices], 3 * TRACK))
+    add_keeper(cl, stack.n_low.activ.right, 3 * TRACK, 5 * TRACK, y, y_by_metal2=False)
 
 
 def build_mce2_2(cl):
@@ -47,6 +59,7 @@ def build_mce2_2(cl):
     cl.box("GatPoly", b_left.left, y_up - POLY_WIRE / 2, b_right.right, y_up + POLY_WIRE / 2)
     outputs = [[l.columns[-1], r.columns[0]] for l, r in zip(left.devices, right.devices)]
     cl.pin("Y", stack_output(cl, outputs, y_track))
+    add_keeper(cl, right.n_low.activ.right, y_track, 9 * TRACK, y, y_by_metal2=True)
 
 
 def build_mce2g_1(cl):
@@ -83,13 +96,14 @@ def build_mce2g_1(cl):
 
 MCE2_PINS = {"A": "input", "B": "input", "Y": "output", **SUPPLIES}
 CELLS = [
-    Cell("enq_mce2_1", "celem", 4, MCE2_PINS, build_mce2_1, function=None,
-         doc="2-input inverting Muller C-element, drive x1 (dynamic hold, no keeper)"),
-    Cell("enq_mce2_2", "celem", 8, MCE2_PINS, build_mce2_2, function=None,
-         doc="2-input inverting Muller C-element, drive x2 (dynamic hold, no keeper)"),
+    Cell("enq_mce2_1", "celem", 7, MCE2_PINS, build_mce2_1, function=None,
+         doc="2-input inverting Muller C-element, drive x1 (static: weak keeper)"),
+    Cell("enq_mce2_2", "celem", 11, MCE2_PINS, build_mce2_2, function=None,
+         doc="2-input inverting Muller C-element, drive x2 (static: weak keeper)"),
     Cell("enq_mce2g_1", "celem", 5,
          {"A": "input", "B": "input", "GATE": "input", "GATE_N": "input", "Y": "output", **SUPPLIES},
          build_mce2g_1, function=None,
          doc="Clock-gated 2-input inverting Muller C-element: drives Y only while GATE = 0 and "
-             "GATE_N = 1 (latch hold), high-impedance otherwise"),
+             "GATE_N = 1 (latch hold), high-impedance otherwise (no keeper: a floating Y keeps "
+             "its level for at least 1.0 us at slow, unloaded)"),
 ]

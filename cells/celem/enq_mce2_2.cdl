@@ -1,6 +1,8 @@
 * enq_mce2_2: hand-written schematic (kit CDL style). Inverting 2-input Muller C-element,
-* Y = !A when A == B, else Y floats on its own capacitance (dynamic hold, no keeper: paper Fig. 2a).
+* Y = !A when A == B, else Y holds (static: a weak keeper, unlike paper Fig. 2a).
 * Four parallel stacks (two per half of the cell), each rail-A-B-Y, 0.74/1.12 um per device.
+* Keeper: inverter Y -> YB (0.30/0.30 um, L 0.13) and a weak long-channel inverter YB -> Y
+* (0.30/0.30 um, L 0.90) that every stack overpowers.
 .SUBCKT enq_mce2_2 A B Y VDD VSS
 *.PININFO A:I B:I Y:O VDD:B VSS:B
 MN0 n0 A VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
@@ -19,4 +21,8 @@ MP4 p2 A VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 MP5 Y B p2 VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 MP6 p3 A VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 MP7 Y B p3 VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MN8 YB Y VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MP8 YB Y VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MN9 Y YB VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.9u ng=1
+MP9 Y YB VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.9u ng=1
 .ENDS

@@ -18,8 +18,11 @@ MODEL = Path(CELEM[0].verilog)
 needs_iverilog = pytest.mark.skipif(not shutil.which("iverilog"), reason="iverilog not on PATH")
 
 
+MIN_L = 0.13   # um; a longer channel marks a keeper's weak device, which any stack overpowers
+
+
 def read_cdl(path):
-    """(subckt ports, [(kind, drain, gate, source)]) of a one-subckt kit-style CDL."""
+    """(subckt ports, [(kind, drain, gate, source, weak)]) of a one-subckt kit-style CDL."""
     ports, devices = None, []
     for line in Path(path).read_text().splitlines():
         f = line.split()
@@ -28,12 +31,15 @@ def read_cdl(path):
         if f[0].upper() == ".SUBCKT":
             ports = f[2:]
         elif f[0][0].upper() == "M":
-            devices.append(("nmos" if "nmos" in f[5] else "pmos", f[1], f[2], f[3]))
+            params = dict(p.split("=") for p in f[6:] if "=" in p)
+            weak = float(params["l"].rstrip("u")) > MIN_L
+            devices.append(("nmos" if "nmos" in f[5] else "pmos", f[1], f[2], f[3], weak))
     return ports, devices
 
 
-def switch_level(devices, levels):
-    """'1' / '0' if Y conducts to exactly one rail, 'z' if to none; raise on a fight."""
+def switch_level(devices, levels, node="Y"):
+    """'1' / '0' if node conducts to exactly one rail, 'z' if to none; raise on a fight.
+    Devices whose gate level is not given do not conduct."""
     parent = {}
 
     def root(n):
@@ -41,12 +47,25 @@ def switch_level(devices, levels):
             n = parent[n]
         return n
 
-    for kind, d, g, s in devices:
-        if levels[g] == (1 if kind == "nmos" else 0):
+    for kind, d, g, s, _ in devices:
+        if levels.get(g) == (1 if kind == "nmos" else 0):
             parent[root(d)] = root(s)
-    high, low = root("Y") == root("VDD"), root("Y") == root("VSS")
-    assert not (high and low), f"Y shorts VDD to VSS at {levels}"
+    high, low = root(node) == root("VDD"), root(node) == root("VSS")
+    assert not (high and low), f"{node} shorts VDD to VSS at {levels}"
     return "1" if high else "0" if low else "z"
+
+
+def evaluate(devices, levels, held):
+    """Y from the strong devices; where they leave it floating, what the keeper (the weak
+    devices, gated by nodes the strong devices derive from Y) drives it to, holding `held`."""
+    strong = [d for d in devices if not d[4]]
+    weak = [d for d in devices if d[4]]
+    y = switch_level(strong, levels)
+    if y != "z" or not weak:
+        return y
+    with_y = {**levels, "Y": int(held)}
+    fed = {g: switch_level(strong, with_y, g) for _, _, g, _, _ in weak}
+    return switch_level(weak, {**levels, **{g: int(v) for g, v in fed.items() if v != "z"}})
 
 
 def simulate(top, ports, vectors, tmp_path):
@@ -81,11 +100,11 @@ def test_schematic_ports_follow_the_cell(cell):
 @needs_iverilog
 @pytest.mark.parametrize("cell", CELEM, ids=lambda c: c.name)
 def test_model_matches_schematic_at_switch_level(cell, tmp_path):
-    """Every input vector, each applied after both hold states: where the schematic's Y floats
-    the model must keep the previous value (plain cells) or release Y (clock-gated one)."""
+    """Every input vector, each applied after both hold states: where the stacks leave Y
+    floating, the plain cells' keeper holds the previous value (so must the model) and the
+    clock-gated one releases Y."""
     ports, devices = read_cdl(cell.schematic)
     inputs = [p for p in ports if p not in ("Y", "VDD", "VSS")]
-    gated = "GATE" in inputs
     drive = {"GATE": 0, "GATE_N": 1}
     # Set Y to 1 then 0 (A = B), then the vector under test.
     presets = [{**drive, "A": 0, "B": 0}, {**drive, "A": 1, "B": 1}]
@@ -93,11 +112,21 @@ def test_model_matches_schematic_at_switch_level(cell, tmp_path):
     for preset, held in zip(presets, "10"):
         for bits in itertools.product((0, 1), repeat=len(inputs)):
             levels = dict(zip(inputs, bits))
-            y = switch_level(devices, {**levels, "VDD": 1, "VSS": 0})
+            y = evaluate(devices, {**levels, "VDD": 1, "VSS": 0}, held)
             vectors += [[preset[p] for p in inputs], list(bits)]
-            expected += [held, held if y == "z" and not gated else y]
+            expected += [held, y]
     got = simulate(cell.name, ports, vectors, tmp_path)
     assert got == expected
+
+
+@pytest.mark.parametrize("cell", [c for c in CELEM if "GATE" not in c.pins], ids=lambda c: c.name)
+def test_keeper_holds_what_the_stacks_leave_floating(cell):
+    """With the inputs disagreeing the keeper restores either held value; without its weak
+    devices Y would float (the check above would then fail against the holding model)."""
+    _, devices = read_cdl(cell.schematic)
+    levels = {"A": 1, "B": 0, "VDD": 1, "VSS": 0}
+    assert [evaluate(devices, levels, held) for held in (0, 1)] == ["0", "1"]
+    assert evaluate([d for d in devices if not d[4]], levels, 1) == "z"
 
 
 @needs_iverilog
