@@ -225,20 +225,31 @@ def functional(cell, corner, workdir):
     return ok, [head] + lines
 
 
-# Dynamic hold of the keeper-less C-elements, limit fixed before measuring: with the inputs
-# disagreeing, unloaded Y (only its extracted node) keeps its logic level (above 80 % / below
-# 20 % of VDD) for at least HOLD_LIMIT_US at the slow corner; reported at typ too.
+# Hold of the C-elements (static since they carry a weak keeper), limit fixed before measuring
+# (when they had none): with the inputs disagreeing, unloaded Y (only its extracted node) keeps
+# its logic level (above 80 % / below 20 % of VDD) for at least HOLD_LIMIT_US at the slow
+# corner; reported at typ too.
 HOLD_LIMIT_US = 1.0
 HOLD_TIMES_US = tuple(round(10 ** (e / 4), 6) for e in range(-8, 13))   # 0.01 us .. 1 ms, 4 per decade
 
 
+ENABLED = {"GATE": 0, "GATE_N": 1}      # the gated C-element's clock pins while it may drive
+
+
+def _instance(cell, name, k, tag, vdd_net):
+    """An instance line with every signal pin on net <pin><tag><k>."""
+    nets = {"VDD": vdd_net, "VSS": "0"}
+    return f"{name} " + " ".join(nets.get(p, f"{p.lower()}{tag}{k}") for p in cell.pins) + f" {cell.name}"
+
+
 def hold_test(cell, corner, workdir):
     """For Y = 1 and Y = 0 each with (A, B) = (0, 1) and (1, 0): Y written, then the inputs set to
-    disagree (the rail-side input switches), Y left floating; Y sampled at HOLD_TIMES_US.  Beside
-    each, an instance with Y held at its value by a source: its current is the leakage that
-    discharges the node (positive = out of the node)."""
+    disagree (the rail-side input switches), Y held by the keeper (plain cells) or floating (the
+    gated cell, enabled); Y sampled at HOLD_TIMES_US.  Beside each, an instance with Y held at its
+    value by a source: its current is the leakage that would discharge the node, which a keeper
+    supplies (positive = out of the node)."""
     vdd = corner.vdd
-    L = [header(corner, f"{cell.name} dynamic hold at {corner.name}"), cell_netlist(cell)]
+    L = [header(corner, f"{cell.name} hold at {corner.name}"), cell_netlist(cell)]
     cases, names = [], []
     for y in (1, 0):
         for a, b in ((0, 1), (1, 0)):
@@ -250,11 +261,14 @@ def hold_test(cell, corner, workdir):
                     L.append(f"V{p}{k} {p.lower()}{k} 0 {v * vdd}")
                 else:
                     L.append(f"V{p}{k} {p.lower()}{k} 0 PWL(0 {w * vdd} 1n {w * vdd} 1.05n {v * vdd})")
-            L.append(f"X{k} a{k} b{k} y{k} vdd{k} 0 {cell.name}")
+            # the gated cell is enabled (GATE = 0, GATE_N = 1): Y floats because A != B
+            L += [f"V{p}{k} {p.lower()}{k} 0 {v * vdd}" for p, v in ENABLED.items() if p in cell.pins]
+            L.append(_instance(cell, f"X{k}", k, "", f"vdd{k}"))
             # the same state with Y held by a source: the leakage current out of the node
             L.append(f"Vdh{k} vdh{k} 0 {vdd}")
-            L.append(f"Xh{k} ah{k} bh{k} yh{k} vdh{k} 0 {cell.name}")
+            L.append(_instance(cell, f"Xh{k}", k, "h", f"vdh{k}"))
             L += [f"VAh{k} ah{k} 0 {a * vdd}", f"VBh{k} bh{k} 0 {b * vdd}", f"VYh{k} yh{k} 0 {y * vdd}"]
+            L += [f"V{p}h{k} {p.lower()}h{k} 0 {v * vdd}" for p, v in ENABLED.items() if p in cell.pins]
             for n, t in enumerate(HOLD_TIMES_US):
                 L.append(f".meas tran h{k}_{n} FIND v(y{k}) AT={t}u")
             L.append(f".meas tran i{k} FIND i(VYh{k}) AT={HOLD_TIMES_US[-1]}u")
@@ -277,7 +291,7 @@ def hold_test(cell, corner, workdir):
         shown = [n for n, t in enumerate(HOLD_TIMES_US) if t in (0.01, 0.1, 1.0, 10.0, 100.0, 1000.0)]
         lines.append(f"  hold Y={y} A={a} B={b}: " + " ".join(f"{HOLD_TIMES_US[n]:g}us {vs[n]:.3f}V" for n in shown) +
                      f"; level kept {'beyond ' + format(HOLD_TIMES_US[-1], 'g') + ' us' if lost is None else 'until between ' + format(held_us, 'g') + ' and ' + format(lost, 'g') + ' us'}"
-                     f"; droop 0.01 -> 1 us {((vs[0] - vs[HOLD_TIMES_US.index(1.0)]) if y else (vs[HOLD_TIMES_US.index(1.0)] - vs[0])) * 1000:.1f} mV; leakage discharging the held node "
+                     f"; droop 0.01 -> 1 us {((vs[0] - vs[HOLD_TIMES_US.index(1.0)]) if y else (vs[HOLD_TIMES_US.index(1.0)] - vs[0])) * 1000:.1f} mV; leakage out of the held node "
                      f"{leak_pa:.1f} pA" + ("" if corner.name != "slow" else f" (limit >= {HOLD_LIMIT_US:g} us: {'ok' if pass_ else 'FAIL'})"))
     return ok, lines
 
@@ -328,9 +342,9 @@ def check(name, corner_name):
             raise CellError(name, "functional sim", "no combinational function and not a known "
                                                     "state-holding cell (enqlatch.char.seq.kind_of)")
         ok, lines = functional(cell, corner, workdir)
-        if kind_of(cell) == "celem":
+        if kind_of(cell) in ("celem", "celem_gated"):
             ok2, more = hold_test(cell, corner, os.path.join(workdir, "hold"))
-            lines[0] += (f"; dynamic hold {'PASS' if ok2 else 'FAIL'}" +
+            lines[0] += (f"; hold {'PASS' if ok2 else 'FAIL'}" +
                          (f" (limit: level kept >= {HOLD_LIMIT_US:g} us, unloaded)" if corner.name == "slow" else
                           " (measured only; the limit applies at slow)"))
             if not ok2:

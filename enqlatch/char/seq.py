@@ -6,7 +6,7 @@ A cell's kind comes from its pin signature (the registry has no sequential funct
 functional simulation (funcsim) then compares the extracted netlist with the cell's own Verilog
 model, so a cell whose signature matches but whose behaviour differs fails there:
 
-    celem        A B -> Y             Y = !A when A == B, else Y holds (no keeper)
+    celem        A B -> Y             Y = !A when A == B, else Y holds (weak keeper)
     celem_gated  A B GATE GATE_N -> Y drives !A only while (A == B) and the stack's clock device
                                       is on (pull-up: GATE = 0, pull-down: GATE_N = 1); else Z
     latch        D GATE -> Q          GATE = 1: Q = D; GATE = 0: Q holds
@@ -19,6 +19,7 @@ the related input ramps with the table's slew; the other steps are fast (FAST_SL
 import concurrent.futures
 import math
 import os
+import sys
 import time
 from dataclasses import dataclass, field
 
@@ -456,6 +457,8 @@ def search_constraints(cell, corner, points, workdir, netlist_source="pex"):
                     hi = mid
                 else:
                     lo = mid
+        print(f"{cell.name} {corner.name}: {p[0]} D->{p[1]} slews {p[2]}/{p[3]} ns: {hi:.3f} ns",
+              file=sys.stderr, flush=True)
         return hi
 
     pilots = {}
@@ -568,7 +571,13 @@ def characterize_seq(cell, corner_name, netlist_source="pex", slews=None, loads=
             cfut = ex.submit(search_constraints, cell, corner, constraint_points(cslews),
                              os.path.join(workdir, "constraints"), netlist_source)
         lfut = ex.submit(run, ldeck.text(LEAK_TMAX), cell.name, step, os.path.join(workdir, "leak"))
-        results = list(ex.map(go, range(len(timing.decks))))
+        futs = [ex.submit(go, d) for d in range(len(timing.decks))]
+        n = len(futs)
+        for done, _ in enumerate(concurrent.futures.as_completed(futs), 1):
+            if n >= 20 and done % (n // 4) == 0:       # progress on the long (latch) runs
+                print(f"{cell.name} {corner_name}: {done}/{n} table runs done, "
+                      f"{time.time() - t_start:.0f} s", file=sys.stderr, flush=True)
+        results = [f.result() for f in futs]
         leak_vals = lfut.result()
         cres = cfut.result() if cfut else None
 

@@ -62,12 +62,13 @@ transparent and while holding, GATE rising and falling with D = 0 and 1; D and G
 the same instant (that is a setup/hold question, measured separately). Tests: a negative-level
 model of the TMR latch and a C-element model that never holds both fail.
 
-**Dynamic hold of the C-elements** (no keeper), limit fixed before measuring: with the inputs
+**Hold of the C-elements** (limit fixed before measuring, when the cells had no keeper; they now
+carry a weak one, docs/celement.md): with the inputs
 disagreeing, the unloaded Y (its extracted node only) must keep its logic level (> 80 % / < 20 %
 VDD) for at least 1 us at slow. Four cases (Y = 1, 0, each with (A, B) = (0, 1) and (1, 0), the
 input that switches is the one that breaks the agreement), Y sampled 4 times per decade up to 1 ms;
-beside each, the same state with Y held by a source: its current is the leakage that discharges
-the node. Results: `docs/celement.md`, "Measured".
+beside each, the same state with Y held by a source: its current is the leakage that would
+discharge the node, which the keeper supplies. Results: `docs/celement.md`, "Measured".
 
 Each logic cell's inputs walk an Eulerian circuit of the complete directed graph on all input
 vectors: every vector and every transition between two different vectors occurs (1 input: 3
@@ -134,8 +135,10 @@ or more inputs, set-up steps are fast (0.05 ns) and 2 ns long (3 ns at slow), me
 only the related pin with the table's slew and get the settle window of the combinational cells.
 The expected output of every step comes from a Python reference model; a driven output not within
 2 % of its rail at the end of its window is an error, an undriven (three-state) one must keep its
-logic level (80 %/20 %). One deck per arc (49 instances), one for the pin programs, one for the
-leakage states; they run concurrently through the slot runner.
+logic level (80 %/20 %). The instances are spread over decks of at most 150 extracted devices
+(a dozen C-elements, one latch): ngspice's cost grows faster than the instance count when the
+instances' edges fall at different times (7 enq_ldavpm_1 instances in one deck took 9x one).
+One more deck holds the leakage states; all run concurrently through the slot runner.
 
 **C-elements: statetable + two negative_unate arcs.** Liberty has no C-element primitive. The cell
 is written with a `statetable ("A B", "IQ")` (L L -> H, H H -> L, L H / H L -> N = hold) and
@@ -147,7 +150,8 @@ measured where it switches Y: A rises with B = 1 (Y falls), then, after B falls 
 with B = 0 (Y rises). OpenSTA 3.1.0 reads this without a message (checked by `check-liberty` and a
 pytest on a synthetic result). Pin capacitance of A, B: from those edges (output switching), as for
 the combinational cells. Leakage per state includes the hold states with Y = 0 and Y = 1 (`when`
-names Y); in a hold state Y floats, so it is measured with Y held at its level by an ideal
+names Y); in a hold state Y is held only by the weak keeper (the plain cells) or floats (the gated
+cell), so it is measured with Y held at its level by an ideal
 source, whose current is the leakage that discharges the node (in the static power).
 
 **Gated C-element: three_state + enable arcs.** `Y : function "!A"`,
@@ -161,8 +165,11 @@ changing.
 
 **Latches: latch group, D->Q, GATE->Q, setup/hold, pulse width.** `latch (IQ, IQN) { enable :
 "GATE"; data_in : "D"; }`, `Q : function "IQ"`; `D -> Q` `combinational positive_unate` (GATE = 1)
-and `GATE -> Q` `rising_edge non_unate` (Q rises and falls depending on D), both 7 x 7 NLDM with
-internal power, as the kit's dlhq. On D: `setup_falling` and `hold_falling` on GATE, `rise_constraint`
+and `GATE -> Q` `rising_edge non_unate` (Q rises and falls depending on D), both NLDM with
+internal power, as the kit's dlhq. Latches take a 5 x 5 grid (slew 0.01 0.1 0.4 1.3 2.6 ns, load
+0.0005 0.005 0.03 0.1 0.32 pF, covering the kit's ranges), because every point of a latch runs its
+whole internal write (enq_ldavpm_1: a cascade through its C-element rings, about 0.6 s of ngspice
+per edge); the C-elements keep the 7 x 7 grid. The Liberty files carry one template per grid. On D: `setup_falling` and `hold_falling` on GATE, `rise_constraint`
 (D rising) and `fall_constraint`, 2 x 2 tables over related (GATE) x constrained (D) slew 0.04 and
 1.3 ns. On GATE: `clock : true`, `min_pulse_width_high` (scalar, GATE slew 0.1 ns, the larger of
 writing 1 and writing 0). D and GATE: capacitance from programs where the pin toggles with Q not
@@ -173,10 +180,16 @@ passive internal energy over the slew axis. Leakage: six states (D, GATE, Q).
 Constraint criterion (pass/fail, stated before measuring): setup = smallest D-before-GATE-fall
 offset (50 %-50 %) for which Q ends at the new D; hold = smallest D-after-GATE-fall offset for which
 Q ends at the old value and never crosses VDD/2; pulse width = smallest GATE high time (50 %-50 %)
-that writes the new value. Q carries 5 fF. Bisection over a 3 ns range, 9 halvings (6 ps), after
-checking that the range's lower end fails and its upper end passes (else an error naming the
-cell). One trial per ngspice run: a run with 8 trials (edges at 8 times) took 10x one trial, so the
-searches run as many small runs, concurrently through the slot runner. Why 2 x 2 and not 3 x 3 or
+that writes the new value. Q carries 5 fF. Bisection to a 6 ps bracket. The first search of each
+kind (setup, hold, pulse width) covers the whole range (setup -1..2 ns, hold -1.5..1.5 ns, pulse
+0.01..3 ns) after checking that its lower end fails and its upper end passes (else an error naming
+the cell); the others start from that result +-0.25 ns and widen (doubling) until their ends fail
+and pass. One instance per circuit: a run with 8 trials (edges at 8 times) took 10x one trial.
+Each search is one interactive ngspice session (`enqlatch.char.spice.Session`, pipe mode): the
+deck is loaded once and every trial `alter`s the D/GATE sources and reruns, which saves the 0.3 s
+of model loading per trial. The searches run with ngspice's default `reltol=1e-3` (the tables keep
+1e-4): measured on enq_ldavpm_1 at typ, all 18 searches gave the same result as with 1e-4 except
+two that moved by 3.9 ps, inside the 6 ps bracket, at 0.55x the time per trial. Why 2 x 2 and not 3 x 3 or
 the kit's 4 x 4: cost (below); on enq_tmr_1 typ a 3 x 3 run (0.04/0.25/1.3 ns) gave setup
 (D rising) 0.014/0.072/0.283 ns along the D slew at GATE 0.04 ns, so interpolating the middle from
 the 2 x 2 ends is 13 ps low there.
