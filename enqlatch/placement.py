@@ -69,20 +69,24 @@ def separation(halves, groups):
     return best
 
 
-def cost(halves, ignore, apart=(), apart_goal=0):
+def cost(halves, ignore, apart=(), apart_goal=0, wire_weight=0.1):
     widths = [sum(b.width for b in h) for h in halves]
     spans = _spans(halves)
     wire = sum(hi - lo for n, (lo, hi) in spans.items() if n not in ignore)
     shortfall = sum(max(0, apart_goal - separation(halves, groups)) for groups in apart)
-    return 100 * density(halves, ignore) + 20 * max(widths) + 0.1 * wire + APART_WEIGHT * shortfall
+    return 100 * density(halves, ignore) + 20 * max(widths) + wire_weight * wire + \
+        APART_WEIGHT * shortfall
 
 
-def arrange(halves, fixed_first, ignore=(), apart=(), apart_goal=0, iterations=20000, seed=1):
+def arrange(halves, fixed_first, ignore=(), apart=(), apart_goal=0, iterations=20000, seed=1,
+            wire_weight=0.1):
     """Reorder blocks across the two halves. fixed_first: blocks that stay first in their half
     (e.g. the clock inverter at the pin edge). ignore: nets left out of the density (supplies).
     apart: sets of node groups, e.g. [[{"X1"}, {"X3"}]], upset-sensitive nodes whose joint upset
     flips a cell: each set whose drains of different groups are less than apart_goal tracks
-    apart (separation()) costs APART_WEIGHT per track short."""
+    apart (separation()) costs APART_WEIGHT per track short. wire_weight: cost per track of
+    the nets' total span (their wire length along the row), against 100 per track of density
+    and 20 per track of width; a cell whose speed rests on its wiring raises it."""
     apart = [[frozenset(g) for g in groups] for groups in apart]
     drained = {n for h in halves for b in h for n in b.drains}
     for groups in apart:
@@ -92,7 +96,7 @@ def arrange(halves, fixed_first, ignore=(), apart=(), apart_goal=0, iterations=2
     head = [[b for b in h if b in fixed_first] for h in halves]
     body = [[b for b in h if b not in fixed_first] for h in halves]
     full = lambda bd: [head[0] + bd[0], head[1] + bd[1]]
-    current = cost(full(body), ignore, apart, apart_goal)
+    current = cost(full(body), ignore, apart, apart_goal, wire_weight)
     best, best_body = current, [list(h) for h in body]
     for i in range(iterations):
         temp = 50 * (1 - i / iterations) + 0.1
@@ -103,7 +107,7 @@ def arrange(halves, fixed_first, ignore=(), apart=(), apart_goal=0, iterations=2
         blk = trial[src].pop(rng.randrange(len(trial[src])))
         dst = src if rng.random() < 0.7 else 1 - src
         trial[dst].insert(rng.randrange(len(trial[dst]) + 1), blk)
-        c = cost(full(trial), ignore, apart, apart_goal)
+        c = cost(full(trial), ignore, apart, apart_goal, wire_weight)
         if c <= current or rng.random() < math.exp((current - c) / temp):
             body, current = trial, c
             if c < best:

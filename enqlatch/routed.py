@@ -182,14 +182,16 @@ def widest_nmos(specs):
     return max(s[-2] for s in specs)
 
 
-def build_routed(cl, lower, upper, pins, fixed_first=(), apart=(), apart_goal=0):
+def build_routed(cl, lower, upper, pins, fixed_first=(), apart=(), apart_goal=0,
+                 wire_weight=0.1):
     """Arrange, draw and route blocks given as specs; label `pins` on a terminal of their net.
     apart, apart_goal: sets of node groups whose drains the arrangement keeps apart_goal tracks
-    apart where it can (enqlatch.placement.arrange)."""
+    apart where it can; wire_weight: the arrangement's cost per track of wire
+    (enqlatch.placement.arrange)."""
     t = cl.tpl
     lower, upper = [as_block(s) for s in lower], [as_block(s) for s in upper]
     halves = arrange([lower, upper], fixed_first=[as_block(s) for s in fixed_first],
-                     apart=apart, apart_goal=apart_goal)
+                     apart=apart, apart_goal=apart_goal, wire_weight=wire_weight)
     blocks = RoutedBlocks(cl, widest_nmos([b.args for b in lower + upper]))
     tap_strips(cl)
     used = 0.0
