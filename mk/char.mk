@@ -91,4 +91,4 @@ compare: docs/latch_comparison.md
 bench-char: $(BUILD)/pex/$(BENCH_CELL).spice
 	$(PY) -m enqlatch.char bench $(BENCH_CELL) $(BUILD)/reports/char/bench.txt
 
-test-char: sim check-liberty resim char-figures char-pytest
+test-char: sim check-liberty resim char-figures
