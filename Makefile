@@ -65,8 +65,9 @@ check-views: $(GDS)
 report: $(DRC) $(LVS) $(BUILD)/reports/drc/enq_abutment_array.txt
 	$(PY) -m enqlatch.report $(BUILD)/reports/summary.md
 
-# Per-cell datasheets (layout picture, pins, delays from lib/, verdicts) in build/datasheets/.
-datasheets: $(GDS) $(DRC) $(LVS) views
+# Per-cell datasheets (layout picture, pins, delays from lib/, waveforms of the logic cells
+# simulated on build/pex at typ, verdicts) in build/datasheets/.
+datasheets: $(GDS) $(DRC) $(LVS) views pex
 	$(PY) -m enqlatch.datasheet $(BUILD)/datasheets > /dev/null
 
 # --- the full check -----------------------------------------------------------------------

@@ -1,15 +1,19 @@
 """Per-cell datasheets: build/datasheets/<cell>.md with a picture of the layout, size against
 the kit, pins, the timing arcs at (0.1 ns, 5 fF) read from the committed Liberty at each corner,
-and the cell's DRC/LVS verdicts.
+key waveforms of each logic cell (build/datasheets/<cell>_waves.png: the start of its
+functional-check stimulus simulated with ngspice on the extracted netlist at typ,
+enqlatch.char.waves), and the cell's DRC/LVS verdicts.
 
     python -m enqlatch.datasheet OUT_DIR [CELL ...]
 """
 import os
 import sys
 
+from . import CellError
 from .cells import all_cells
 from .char import CORNERS
 from .char.liberty import cell_group, floats, interpolate, parse
+from .char.waves import describe, waveform_png
 from .check import BUILD, GDS_DIR
 from .picture import layout_png
 from .report import first_line, gds_size, kit_areas
@@ -74,9 +78,17 @@ def datasheet(cell, libs, kit, out_dir):
             lines.append(f"| {arc} | {kind} | " + " | ".join(cols) + " |")
     else:
         lines += ["", "No timing arcs in the Liberty files."]
+    lines += ["", "## Waveforms (typ, extracted netlist)", ""]
+    if cell.role == "logic":
+        w = waveform_png(cell, os.path.join(out_dir, f"{cell.name}_waves.png"))
+        lines += [describe(w), "", f"![waveforms]({cell.name}_waves.png)"]
+    else:
+        w = None
+        lines.append(f"None: a {cell.role} cell has no logic to stimulate (its DC test is in build/sim/).")
     lines += ["", "Checks:", "", f"- {first_line('drc', cell.name)}", f"- {first_line('lvs', cell.name)}"]
     with open(os.path.join(out_dir, f"{cell.name}.md"), "w") as f:
         f.write("\n".join(lines) + "\n")
+    return w
 
 
 def main(argv):
@@ -88,8 +100,12 @@ def main(argv):
     kit = kit_areas()
     cells = all_cells()
     for name in names or sorted(cells):
-        datasheet(cells[name], libs, kit, out_dir)
-        print(f"datasheet: {os.path.join(out_dir, name + '.md')}")
+        try:
+            w = datasheet(cells[name], libs, kit, out_dir)
+        except CellError as e:
+            sys.exit(f"error: datasheet {name}: {e}")
+        print(f"datasheet: {os.path.join(out_dir, name + '.md')}" +
+              (f" (waveforms: {len(w.vectors)} vectors, {w.seconds:.1f} s)" if w else ""))
 
 
 if __name__ == "__main__":

@@ -97,8 +97,25 @@ def _tmp():
     return d
 
 
-def spice_samples(cell, corner, ins, outs, vectors, workdir, source="pex", period=PERIOD, weak=None):
+WAVES_FILE = "waves.txt"   # in the workdir, written when spice_samples(..., waves=True)
+
+
+def wave_nodes(ins, outs, weak=None):
+    """{trace name: node} of the deck spice_samples builds: inputs, the weak driver, outputs."""
+    nodes = {p: f"i_{p}" for p in ins}
+    if weak:
+        nodes["weak"] = "i_weak"
+    nodes.update({p: f"o_{p}" for p in outs})
+    return nodes
+
+
+def spice_samples(cell, corner, ins, outs, vectors, workdir, source="pex", period=PERIOD, weak=None,
+                  waves=False, step=None):
+    """Output samples (rows of '0'/'1'/'X') of the extracted netlist under `vectors`.  waves=True
+    also has ngspice write the voltages of wave_nodes() at every time step to
+    <workdir>/WAVES_FILE (read it with read_waves); the deck is otherwise the same."""
     vdd = corner.vdd
+    step = step or f"functional sim {corner.name}"
     L = [header(corner, f"{cell.name} functional at {corner.name}"), cell_netlist(cell, source),
          f"Vdd vdd 0 {vdd}"]
     waves = [(p, [bits(v, len(ins))[k] for v in vectors]) for k, p in enumerate(ins)]
@@ -127,9 +144,13 @@ def spice_samples(cell, corner, ins, outs, vectors, workdir, source="pex", perio
         for p in outs:
             names.append(f"s{n}_{p}")
             L.append(f".meas tran s{n}_{p} FIND v(o_{p}) AT={t:.4f}n")
-    L += [f".tran 0.01n {len(vectors) * period}n", ".end", ""]
-    vals = run("\n".join(L), cell.name, f"functional sim {corner.name}", workdir)
-    got = check_measured(vals, names, cell.name, f"functional sim {corner.name}")
+    L.append(f".tran 0.01n {len(vectors) * period}n")
+    if waves:
+        vs = " ".join(f"v({n})" for n in wave_nodes(ins, outs, weak).values())
+        L += [".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {WAVES_FILE} {vs}", ".endc"]
+    L += [".end", ""]
+    vals = run("\n".join(L), cell.name, step, workdir)
+    got = check_measured(vals, names, cell.name, step)
     rows, volts = [], []
     for n in range(len(vectors)):
         row = []
@@ -139,6 +160,21 @@ def spice_samples(cell, corner, ins, outs, vectors, workdir, source="pex", perio
             volts.append(v)
         rows.append(tuple(row))
     return rows
+
+
+def read_waves(path, cell, step):
+    """{node (lower case): (times in ns, volts)} from a file written by ngspice wrdata with
+    wr_singlescale and wr_vecnames (a header 'time v(a) ...', then one row per time step)."""
+    if not os.path.exists(path):
+        raise CellError(cell.name, step, f"ngspice wrote no waveform file {path}")
+    with open(path) as f:
+        head = f.readline().split()
+        rows = [list(map(float, line.split())) for line in f if line.strip()]
+    if not head or head[0] != "time" or not rows or any(len(r) != len(head) for r in rows):
+        raise CellError(cell.name, step, f"unreadable waveform file {path} ({len(rows)} rows, header {head[:4]})")
+    ts = [r[0] * 1e9 for r in rows]
+    return {h[2:-1].lower() if h.startswith("v(") else h.lower(): (ts, [r[k] for r in rows])
+            for k, h in enumerate(head) if k}
 
 
 def flip_euler(n, start):
