@@ -54,8 +54,9 @@ def power_100mhz(cell, corner, workdir):
         t = t0 + c * period
         gate += [(t, r, 1), (t + period / 2, r, 0)]
         d.append((t + 0.75 * period, r, (c + 1) % 2))
-    k, nets = deck.add({"GATE": (0, gate), "D": (1, d)}, LOAD)
-    # GATE starts low with D = 1: the first rise writes 1; warm-up cycle, then measured cycles
+    # DC with GATE = 1, D = 0 (seq.DC_START), then GATE low and D = 1 before the first rise,
+    # which writes 1; warm-up cycle, then measured cycles
+    k, nets = deck.add({"GATE": (1, [(t0 / 2, r, 0)] + gate), "D": (0, [(0.7 * t0, r, 1)] + d)}, LOAD)
     deck.tstop = t0 + cycles * period
     a, b = t0 + period, t0 + cycles * period
     deck.meas.append(f".meas tran pw AVG i(Vdd{k}) FROM={a}n TO={b}n")

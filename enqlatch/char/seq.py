@@ -286,9 +286,25 @@ def trace(kind, program):
     return out
 
 
+# A latch's transient starts from a DC operating point with D = 0 (and GATE = 1): with D = 1 the
+# Newton solver has to settle the whole write cascade of enq_ldavpm_1 at once, which failed at the
+# fast corner ("Transient op failed") depending on tolerances.  A program that starts elsewhere
+# gets its init vector as a first set-up step instead.
+DC_START = {"latch": {"D": 0, "GATE": 1}}
+
+
+def from_dc(kind, program):
+    dc = DC_START.get(kind)
+    init = dict(program.init)
+    if not dc or all(init.get(p) == v for p, v in dc.items()):
+        return program
+    return Program(tuple({**init, **dc}.items()), (Step(tuple(init.items())),) + program.steps)
+
+
 def add_program(deck, cell, program, slew, load, win, slot, tag, measure_timing=True):
     """Instance running `program`; .meas for every measured step. Returns (k, meta list)."""
     kind = kind_of(cell)
+    program = from_dc(kind, program)
     vdd = deck.vdd
     waves, steps, tend = schedule(program, deck.corner, slew, win, slot)
     k, nets = deck.add(waves, load)
@@ -344,30 +360,34 @@ def read_step(vals, meta, vdd, load, cell, step):
 
 # --- constraint searches (latches) -------------------------------------------------------------
 def constraint_program(what, d_new, gslew, dslew, offset, slot, win):
-    """Waves of one setup / hold / pulse-width trial, and the check (expected final Q, and for hold
-    the side of VDD/2 Q must never leave).  Offsets between 50 % points, in ns:
+    """Waves of one setup / hold / pulse-width trial, its end, the expected final Q, and from when
+    Q must stay on its side of VDD/2 (hold).  Offsets between 50 % points, in ns:
     setup: GATE falls `offset` after D changes to d_new (while transparent); Q must end at d_new.
     hold: D changes to d_new `offset` after GATE falls (Q holds !d_new); Q must end at !d_new and
           never cross VDD/2.
-    mpw: D = d_new set while holding !d_new; GATE high for `offset` (50 %-50 %); Q must end at d_new."""
+    mpw: D = d_new set while holding !d_new; GATE high for `offset` (50 %-50 %); Q must end at d_new.
+    As every latch program (DC_START), the trial starts at D = 0 with GATE = 1; where the old value
+    is 1, D rises first (fast) and everything else comes one slot later."""
     rg, rd = gslew / (HI - LO), dslew / (HI - LO)
+    rf = FAST_SLEW / (HI - LO)
     old = 1 - d_new
-    tg = T0 + slot + 2.0         # GATE's falling 50 % point (setup/hold)
+    t0 = T0 + (slot if old else 0.0)
+    first = [(T0, rf, 1)] if old else []
     if what in ("setup", "hold"):
+        tg = t0 + slot + 2.0         # GATE's falling 50 % point
         td = tg - offset if what == "setup" else tg + offset
-        waves = {"GATE": (1, [(tg - rg / 2, rg, 0)]), "D": (old, [(td - rd / 2, rd, d_new)])}
-        return waves, tg + max(abs(offset), 0) + win, (d_new if what == "setup" else old)
+        waves = {"GATE": (1, [(tg - rg / 2, rg, 0)]), "D": (0, first + [(td - rd / 2, rd, d_new)])}
+        return waves, tg + max(abs(offset), 0) + win, (d_new if what == "setup" else old), t0 + slot
     if what == "mpw":
-        t_up = T0 + slot + 1.0
-        rf = FAST_SLEW / (HI - LO)
+        t_up = t0 + slot + 1.0
         # linear edges of slope VDD / rg, 50 % points `offset` apart; a pulse shorter than rg
         # is a triangle that peaks below VDD
         peak = min(1.0, 0.5 + offset / (2 * rg))
         a, b = t_up - rg / 2, t_up + offset + rg / 2
         top = [(a + peak * rg, peak), (b - peak * rg, peak)] if peak >= 1.0 else [((a + b) / 2, peak)]
-        waves = {"GATE": ("raw", [(0, 1), (T0, 1), (T0 + rf, 0), (a, 0)] + top + [(b, 0)]),
-                 "D": (old, [(T0 + slot / 2, FAST_SLEW / (HI - LO), d_new)])}
-        return waves, t_up + offset + win, d_new
+        waves = {"GATE": ("raw", [(0, 1), (t0, 1), (t0 + rf, 0), (a, 0)] + top + [(b, 0)]),
+                 "D": (0, first + [(t0 + slot / 2, rf, d_new)])}
+        return waves, t_up + offset + win, d_new, t0 + slot
     raise ValueError(what)
 
 
@@ -377,7 +397,7 @@ SEARCH_RANGE = {"setup": (-1.0, 2.0), "hold": (-1.5, 1.5), "mpw": (0.01, 3.0)}
 def _trial_deck(cell, corner, p, slot, win, netlist_source):
     """One instance set up for a constraint trial (its sources are altered per trial)."""
     deck = SeqDeck(cell, corner, netlist_source)
-    waves, tend, _ = constraint_program(*p, 0.0, slot, win)
+    waves, tend, _, _ = constraint_program(*p, 0.0, slot, win)
     deck.add(waves, CONSTRAINT_LOAD)
     deck.tstop = tend
     return deck
@@ -418,14 +438,14 @@ def search_constraints(cell, corner, points, workdir, netlist_source="pex"):
 
         def trial(off):
             # sources and the Q net are named as SeqDeck.add names them for instance 0
-            waves, tend, final = constraint_program(*p, off, slot, win)
+            waves, tend, final, settled = constraint_program(*p, off, slot, win)
             for pin, wave in waves.items():
                 session.cmd(f"alter @vin0_{pin.lower()}[pwl] = [ {' '.join(pwl_points(wave, vdd))} ]")
             session.cmd(f"tran {TMAX}n {tend + 0.1:.6g}n")
             f = session.meas("f", f"find v(q0) at={tend:.6g}n")
             ok = abs(f - final * vdd) < 0.2 * vdd
             if p[0] == "hold":
-                x = session.meas("x", f"{'max' if final == 0 else 'min'} v(q0) from={T0 + slot}n to={tend:.6g}n")
+                x = session.meas("x", f"{'max' if final == 0 else 'min'} v(q0) from={settled:.6g}n to={tend:.6g}n")
                 ok &= (x < vdd / 2) if final == 0 else (x > vdd / 2)
             session.cmd("destroy all")
             return ok
@@ -543,6 +563,7 @@ def characterize_seq(cell, corner_name, netlist_source="pex", slews=None, loads=
     ldeck = SeqDeck(cell, corner, netlist_source)
     leak = []
     for when, pr, forced in leakage_programs(cell):
+        pr = from_dc(kind, pr)
         waves, steps, tend = schedule(pr, corner, FAST_SLEW, win, slot)
         k, nets = ldeck.add(waves, 0.0)
         final = dict(pr.init)

@@ -53,7 +53,10 @@ def ngspice_slot():
 # Accuracy: with these, every table entry of enq_inv_1 (typ) and enq_inv_4 (slow) was within 2 %
 # of a run with a 2 ps maximum step, at 1/4 to 1/9 of its time.  chgtol matters: the nodes
 # hold a few fC, far below ngspice's default charge tolerance.
-OPTIONS = ".options reltol=1e-4 chgtol=1e-16"
+# itl1: the DC operating point of enq_ldavpm_1 holding 1 at the fast corner needs more than
+# ngspice's default 100 Newton iterations (it failed with "Transient op failed" and passes with
+# 500); a converged operating point is the same either way.
+OPTIONS = ".options reltol=1e-4 chgtol=1e-16 itl1=500"
 TMAX = 0.05   # ns, maximum time step of a characterization transient
 
 
