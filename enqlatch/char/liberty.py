@@ -31,9 +31,9 @@ def _table(name, template, slews, loads, rows, ind):
 
 
 class Grids:
-    """The table grids of the cells (combinational and C-elements 7 x 7, latches 5 x 5), each
-    with its templates: delay_NxM, energy_NxM, passive_N (1-D input energy) and the constraint
-    template; a second grid of the same size gets a suffix."""
+    """The table grids of the cells (one today: 7 x 7), each with its templates: delay_NxM,
+    energy_NxM, passive_NxM (1-D input energy) and the constraint template; a second grid of the
+    same size would get a suffix."""
 
     def __init__(self, results):
         self.names = {}

@@ -13,8 +13,8 @@ from ..cells import get
 from . import BUILD, CORNERS
 from .liberty import interpolate, parse, timing_tables
 from .logic import arcs_of
-from .measure import characterize
-from .seq import grid_of, kind_of, seq_arcs
+from .measure import LOADS, SLEWS, characterize
+from .seq import kind_of, seq_arcs
 
 TOLERANCE = 0.10
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -24,9 +24,8 @@ def resim(name, corners=("typ", "slow", "fast")):
     cell = get(name)
     kind = kind_of(cell)
     arcs = seq_arcs(cell) if kind else arcs_of(cell)
-    # geometric midpoints of the cell's middle grid intervals: as far from grid points as it allows
-    slews, loads = grid_of(kind)
-    slew, load = math.sqrt(slews[2] * slews[3]), math.sqrt(loads[2] * loads[3])
+    # geometric midpoints of the middle grid intervals: as far from grid points as the grid allows
+    slew, load = math.sqrt(SLEWS[2] * SLEWS[3]), math.sqrt(LOADS[2] * LOADS[3])
     if not arcs:
         raise CellError(name, "resim", "no timing arc to re-simulate")
     arc = arcs[0]

@@ -492,21 +492,10 @@ def search_constraints(cell, corner, points, workdir, netlist_source="pex"):
 
 
 # --- the characterization --------------------------------------------------------------------
-# Table grids: the C-elements take the combinational cells' 7 x 7; a latch's every point runs its
-# whole write cascade (enq_ldavpm_1: about 0.6 s of ngspice per edge), so latches take a 5 x 5
-# grid over the same ranges (the kit's own latch tables are 7 x 7 over 0.0186-2.5 ns,
-# 0.001-0.3 pF; ours cover them).
-LATCH_SLEWS = (0.01, 0.1, 0.4, 1.3, 2.6)          # ns, 20-80 %
-LATCH_LOADS = (0.0005, 0.005, 0.03, 0.1, 0.32)     # pF
 # Instances per deck: ngspice's cost grows faster than the instance count when the instances'
 # edges fall at different times (7 enq_ldavpm_1 instances: 9x one instance), so a deck holds at
 # most about this many extracted devices (one latch, or a dozen C-elements).
 DECK_DEVICES = 150
-
-
-def grid_of(kind):
-    from .measure import LOADS, SLEWS
-    return (LATCH_SLEWS, LATCH_LOADS) if kind == "latch" else (SLEWS, LOADS)
 
 
 def devices_of(cell, netlist_source="pex"):
@@ -536,9 +525,9 @@ class DeckSet:
 
 def characterize_seq(cell, corner_name, netlist_source="pex", slews=None, loads=None, workdir=None,
                      constraints=True, cslews=CSLEWS):
+    from .measure import LOADS, SLEWS
     kind = kind_of(cell)
-    grid = grid_of(kind)
-    slews, loads = tuple(slews or grid[0]), tuple(loads or grid[1])
+    slews, loads = tuple(slews or SLEWS), tuple(loads or LOADS)
     corner = CORNERS[corner_name]
     vdd = corner.vdd
     arcs = seq_arcs(cell)

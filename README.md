@@ -65,4 +65,10 @@ Reports: `build/reports/summary.md` (areas against the kit, DRC/LVS verdicts and
 rings, built from blocks, placed by annealing and routed on Metal2/Metal3 by the project's grid
 router (`enqlatch/routed.py`, `enqlatch/placement.py`, `enqlatch/route.py`). Algorithm 1 of the
 paper (`python -m enqlatch.alg1`) runs on its hand schematic and on its extracted netlist in
-`make test`. docs/alg1.md reconstructs the paper's matrix.
+`make test`. docs/alg1.md reconstructs the paper's matrix; docs/ldavpm.md gives its sizes, write
+cascade, spacing and the comparison with the kit's latch.
+
+Other cells: C-elements `enq_mce2_1`/`_2` (static, weak keeper) and the clock-gated `enq_mce2g_1`
+(three-state, docs/celement.md); baselines `enq_dice_1`, `enq_tmr_1` with the voter `enq_maj3_1`
+(docs/baselines.md). `make compare` measures every latch and the kit's `sg13g2_dlhq_1` with one
+bench (docs/latch_comparison.md).

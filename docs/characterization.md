@@ -166,10 +166,9 @@ changing.
 **Latches: latch group, D->Q, GATE->Q, setup/hold, pulse width.** `latch (IQ, IQN) { enable :
 "GATE"; data_in : "D"; }`, `Q : function "IQ"`; `D -> Q` `combinational positive_unate` (GATE = 1)
 and `GATE -> Q` `rising_edge non_unate` (Q rises and falls depending on D), both NLDM with
-internal power, as the kit's dlhq. Latches take a 5 x 5 grid (slew 0.01 0.1 0.4 1.3 2.6 ns, load
-0.0005 0.005 0.03 0.1 0.32 pF, covering the kit's ranges), because every point of a latch runs its
-whole internal write (enq_ldavpm_1: a cascade through its C-element rings, about 0.6 s of ngspice
-per edge); the C-elements keep the 7 x 7 grid. The Liberty files carry one template per grid. On D: `setup_falling` and `hold_falling` on GATE, `rise_constraint`
+internal power, as the kit's dlhq, on the same 7 x 7 grid as every cell. (A 5 x 5 grid for the
+latches, to save time, failed the off-grid re-simulation of enq_ldavpm_1: D->Q fall 10.1 % (typ)
+and 10.2 % (fast) off the table at 0.72 ns / 55 fF, where its delay bends with the input slew.) On D: `setup_falling` and `hold_falling` on GATE, `rise_constraint`
 (D rising) and `fall_constraint`, 2 x 2 tables over related (GATE) x constrained (D) slew 0.04 and
 1.3 ns. On GATE: `clock : true`, `min_pulse_width_high` (scalar, GATE slew 0.1 ns, the larger of
 writing 1 and writing 0). D and GATE: capacitance from programs where the pin toggles with Q not
