@@ -619,9 +619,9 @@ MACRO enq_ldavpm_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 39.710 0.550 39.970 3.170 ;
+        RECT 2.750 0.550 3.010 3.170 ;
       LAYER Metal2 ;
-        RECT 39.740 0.695 39.940 4.345 ;
+        RECT 2.780 0.695 2.980 4.765 ;
     END
   END D
   PIN GATE
@@ -631,7 +631,7 @@ MACRO enq_ldavpm_1
       LAYER Metal1 ;
         RECT 0.310 1.230 0.650 1.500 ;
       LAYER Metal2 ;
-        RECT 0.380 0.935 0.580 1.660 ;
+        RECT 0.380 1.115 0.580 4.345 ;
     END
   END GATE
   PIN Q
@@ -639,9 +639,9 @@ MACRO enq_ldavpm_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 15.035 0.550 15.490 3.170 ;
+        RECT 13.750 1.230 14.090 1.500 ;
       LAYER Metal2 ;
-        RECT 15.260 0.695 15.460 3.925 ;
+        RECT 13.820 1.115 14.020 3.505 ;
     END
   END Q
   PIN VDD
@@ -650,38 +650,38 @@ MACRO enq_ldavpm_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.320 2.410 0.580 3.560 ;
-        RECT 1.760 2.670 2.020 3.560 ;
-        RECT 3.200 2.670 3.460 3.560 ;
-        RECT 5.090 2.560 5.350 3.560 ;
-        RECT 7.970 2.560 8.230 3.560 ;
-        RECT 10.850 2.560 11.110 3.560 ;
-        RECT 13.505 2.190 13.765 3.560 ;
-        RECT 17.570 2.560 17.830 3.560 ;
-        RECT 20.450 2.560 20.710 3.560 ;
-        RECT 23.330 2.560 23.590 3.560 ;
-        RECT 26.210 2.560 26.470 3.560 ;
-        RECT 28.640 2.670 28.900 3.560 ;
-        RECT 30.080 2.670 30.340 3.560 ;
-        RECT 31.970 2.560 32.230 3.560 ;
-        RECT 34.850 2.560 35.110 3.560 ;
-        RECT 37.280 2.670 37.540 3.560 ;
-        RECT 6.080 4.000 6.340 4.890 ;
-        RECT 16.160 4.000 16.420 4.890 ;
-        RECT 0.770 4.000 1.030 5.000 ;
-        RECT 3.650 4.000 3.910 5.000 ;
-        RECT 7.970 4.000 8.230 5.000 ;
-        RECT 10.850 4.000 11.110 5.000 ;
-        RECT 13.730 4.000 13.990 5.000 ;
-        RECT 18.050 4.000 18.310 5.000 ;
-        RECT 20.930 4.000 21.190 5.000 ;
-        RECT 23.810 4.000 24.070 5.000 ;
-        RECT 26.690 4.000 26.950 5.000 ;
-        RECT 29.570 4.000 29.830 5.000 ;
-        RECT 34.850 4.000 35.110 5.000 ;
-        RECT 40.130 4.000 40.390 5.000 ;
+        RECT 0.320 2.190 0.580 3.560 ;
+        RECT 9.410 2.560 9.670 3.560 ;
+        RECT 12.290 2.190 12.550 3.560 ;
+        RECT 15.170 2.190 15.430 3.560 ;
+        RECT 17.600 2.670 17.860 3.560 ;
+        RECT 19.040 2.190 19.300 3.560 ;
+        RECT 20.930 2.560 21.190 3.560 ;
+        RECT 23.810 2.190 24.070 3.560 ;
+        RECT 26.690 2.190 26.950 3.560 ;
+        RECT 29.570 2.190 29.830 3.560 ;
+        RECT 32.000 2.670 32.260 3.560 ;
+        RECT 33.890 2.190 34.150 3.560 ;
+        RECT 36.770 2.190 37.030 3.560 ;
+        RECT 39.650 2.190 39.910 3.560 ;
+        RECT 8.960 4.000 9.220 4.890 ;
+        RECT 13.280 4.000 13.540 4.890 ;
+        RECT 34.880 4.000 35.140 4.890 ;
+        RECT 39.200 4.000 39.460 4.890 ;
+        RECT 43.520 4.000 43.780 4.890 ;
         RECT 0.000 3.560 45.600 4.000 ;
-        RECT 43.520 2.670 43.780 3.560 ;
+        RECT 42.530 2.190 42.790 3.560 ;
+        RECT 15.170 4.000 15.430 5.000 ;
+        RECT 36.770 4.000 37.030 5.000 ;
+        RECT 5.345 4.000 5.605 5.370 ;
+        RECT 10.850 4.000 11.110 5.370 ;
+        RECT 18.050 4.000 18.310 5.370 ;
+        RECT 20.930 4.000 21.190 5.370 ;
+        RECT 23.810 4.000 24.070 5.370 ;
+        RECT 26.690 4.000 26.950 5.370 ;
+        RECT 29.570 4.000 29.830 5.370 ;
+        RECT 32.450 4.000 32.710 5.370 ;
+        RECT 41.090 4.000 41.350 5.370 ;
     END
   END VDD
   PIN VSS
@@ -690,370 +690,364 @@ MACRO enq_ldavpm_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 1.760 0.220 2.020 0.830 ;
-        RECT 3.200 0.220 3.460 0.830 ;
-        RECT 28.640 0.220 28.900 0.830 ;
-        RECT 30.080 0.220 30.340 0.830 ;
-        RECT 37.280 0.220 37.540 0.830 ;
-        RECT 43.520 0.220 43.780 0.830 ;
+        RECT 17.600 0.220 17.860 0.830 ;
+        RECT 32.000 0.220 32.260 0.830 ;
+        RECT 9.410 0.220 9.670 0.910 ;
+        RECT 20.930 0.220 21.190 0.910 ;
+        RECT 0.320 0.220 0.580 1.050 ;
+        RECT 12.290 0.220 12.550 1.050 ;
+        RECT 15.170 0.220 15.430 1.050 ;
+        RECT 19.040 0.220 19.300 1.050 ;
+        RECT 23.810 0.220 24.070 1.050 ;
+        RECT 26.690 0.220 26.950 1.050 ;
+        RECT 29.570 0.220 29.830 1.050 ;
+        RECT 33.890 0.220 34.150 1.050 ;
+        RECT 36.770 0.220 37.030 1.050 ;
+        RECT 39.650 0.220 39.910 1.050 ;
+        RECT 42.530 0.220 42.790 1.050 ;
         RECT 0.000 -0.220 45.600 0.220 ;
-        RECT 5.090 0.220 5.350 0.910 ;
-        RECT 7.970 0.220 8.230 0.910 ;
-        RECT 10.850 0.220 11.110 0.910 ;
-        RECT 17.570 0.220 17.830 0.910 ;
-        RECT 20.450 0.220 20.710 0.910 ;
-        RECT 23.330 0.220 23.590 0.910 ;
-        RECT 26.210 0.220 26.470 0.910 ;
-        RECT 31.970 0.220 32.230 0.910 ;
-        RECT 34.850 0.220 35.110 0.910 ;
-        RECT 0.320 0.220 0.580 1.010 ;
-        RECT 13.505 0.220 13.765 1.050 ;
-        RECT 0.770 6.650 1.030 7.340 ;
-        RECT 3.650 6.650 3.910 7.340 ;
-        RECT 6.080 6.730 6.340 7.340 ;
-        RECT 7.970 6.650 8.230 7.340 ;
-        RECT 10.850 6.650 11.110 7.340 ;
-        RECT 13.730 6.650 13.990 7.340 ;
-        RECT 16.160 6.730 16.420 7.340 ;
-        RECT 18.050 6.650 18.310 7.340 ;
-        RECT 20.930 6.650 21.190 7.340 ;
-        RECT 23.810 6.650 24.070 7.340 ;
-        RECT 26.690 6.650 26.950 7.340 ;
-        RECT 29.570 6.650 29.830 7.340 ;
-        RECT 34.850 6.650 35.110 7.340 ;
+        RECT 5.345 6.510 5.605 7.340 ;
+        RECT 8.960 6.730 9.220 7.340 ;
+        RECT 10.850 6.510 11.110 7.340 ;
+        RECT 13.280 6.730 13.540 7.340 ;
+        RECT 15.170 6.650 15.430 7.340 ;
+        RECT 18.050 6.510 18.310 7.340 ;
+        RECT 20.930 6.510 21.190 7.340 ;
+        RECT 23.810 6.510 24.070 7.340 ;
+        RECT 26.690 6.510 26.950 7.340 ;
+        RECT 29.570 6.510 29.830 7.340 ;
+        RECT 32.450 6.510 32.710 7.340 ;
+        RECT 34.880 6.730 35.140 7.340 ;
+        RECT 36.770 6.650 37.030 7.340 ;
+        RECT 39.200 6.730 39.460 7.340 ;
+        RECT 41.090 6.510 41.350 7.340 ;
         RECT 0.000 7.340 45.600 7.780 ;
-        RECT 40.130 6.650 40.390 7.340 ;
+        RECT 43.520 6.730 43.780 7.340 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 23.840 0.550 24.100 0.910 ;
-      RECT 26.720 0.550 26.980 0.910 ;
-      RECT 32.480 0.550 32.740 0.910 ;
-      RECT 35.360 0.550 35.620 0.910 ;
-      RECT 28.630 1.230 28.970 1.500 ;
-      RECT 31.510 1.230 31.850 1.500 ;
+      RECT 24.320 0.550 24.580 1.050 ;
+      RECT 27.200 0.550 27.460 1.050 ;
+      RECT 30.080 0.550 30.340 1.050 ;
+      RECT 34.400 0.550 34.660 1.050 ;
+      RECT 37.280 0.550 37.540 1.050 ;
+      RECT 40.160 0.550 40.420 1.050 ;
+      RECT 43.040 0.550 43.300 1.050 ;
+      RECT 23.350 1.230 23.690 1.500 ;
+      RECT 25.270 1.230 25.610 1.500 ;
+      RECT 31.990 1.230 32.330 1.500 ;
       RECT 33.430 1.230 33.770 1.500 ;
-      RECT 37.270 1.230 37.610 1.500 ;
+      RECT 35.350 1.230 35.690 1.500 ;
+      RECT 36.310 1.230 36.650 1.500 ;
+      RECT 38.230 1.230 38.570 1.500 ;
       RECT 39.190 1.230 39.530 1.500 ;
-      RECT 41.590 1.230 41.930 1.500 ;
-      RECT 43.510 1.230 43.850 1.500 ;
-      RECT 22.870 1.730 23.210 2.000 ;
-      RECT 24.790 1.730 25.130 2.000 ;
-      RECT 25.750 1.730 26.090 2.000 ;
-      RECT 27.670 1.730 28.010 2.000 ;
-      RECT 30.070 1.730 30.410 2.000 ;
-      RECT 34.390 1.730 34.730 2.000 ;
-      RECT 36.310 1.730 36.650 2.000 ;
-      RECT 38.710 1.730 39.050 2.000 ;
-      RECT 41.110 1.730 41.450 2.000 ;
-      RECT 23.840 2.560 24.100 3.170 ;
-      RECT 24.350 0.550 24.610 3.170 ;
-      RECT 26.720 2.560 26.980 3.170 ;
-      RECT 27.230 0.550 27.490 3.170 ;
-      RECT 29.150 0.550 29.410 3.170 ;
+      RECT 41.110 1.230 41.450 1.500 ;
+      RECT 42.070 1.230 42.410 1.500 ;
+      RECT 43.990 1.230 44.330 1.500 ;
+      RECT 22.390 1.730 22.730 2.000 ;
+      RECT 26.230 1.730 26.570 2.000 ;
+      RECT 28.150 1.730 28.490 2.000 ;
+      RECT 29.110 1.730 29.450 2.000 ;
+      RECT 31.030 1.730 31.370 2.000 ;
+      RECT 24.320 2.190 24.580 3.170 ;
+      RECT 24.830 0.550 25.090 3.170 ;
+      RECT 27.200 2.190 27.460 3.170 ;
+      RECT 27.710 0.550 27.970 3.170 ;
+      RECT 30.080 2.190 30.340 3.170 ;
       RECT 30.590 0.550 30.850 3.170 ;
-      RECT 32.480 2.560 32.740 3.170 ;
-      RECT 32.990 0.550 33.250 3.170 ;
-      RECT 35.360 2.560 35.620 3.170 ;
-      RECT 35.870 0.550 36.130 3.170 ;
+      RECT 32.510 0.550 32.770 3.170 ;
+      RECT 34.400 2.190 34.660 3.170 ;
+      RECT 34.910 0.550 35.170 3.170 ;
+      RECT 37.280 2.190 37.540 3.170 ;
       RECT 37.790 0.550 38.050 3.170 ;
-      RECT 40.190 0.550 40.480 3.170 ;
-      RECT 42.110 0.550 42.370 3.170 ;
-      RECT 42.590 0.550 42.880 3.170 ;
-      RECT 44.030 0.550 44.290 3.170 ;
-      RECT 24.320 4.390 24.580 5.000 ;
-      RECT 27.200 4.390 27.460 5.000 ;
-      RECT 30.080 4.390 30.340 5.000 ;
-      RECT 35.360 4.390 35.620 5.000 ;
-      RECT 40.640 4.390 40.900 5.000 ;
-      RECT 29.110 5.560 29.450 5.830 ;
-      RECT 31.030 5.560 31.370 5.830 ;
+      RECT 40.160 2.190 40.420 3.170 ;
+      RECT 40.670 0.550 40.930 3.170 ;
+      RECT 43.040 2.190 43.300 3.170 ;
+      RECT 43.550 0.550 43.810 3.170 ;
+      RECT 37.280 4.390 37.540 5.000 ;
+      RECT 24.320 4.390 24.580 5.370 ;
+      RECT 27.200 4.390 27.460 5.370 ;
+      RECT 30.080 4.390 30.340 5.370 ;
+      RECT 32.960 4.390 33.220 5.370 ;
+      RECT 41.600 4.390 41.860 5.370 ;
+      RECT 23.350 5.560 23.690 5.830 ;
+      RECT 25.270 5.560 25.610 5.830 ;
       RECT 31.990 5.560 32.330 5.830 ;
-      RECT 37.270 5.560 37.610 5.830 ;
-      RECT 39.670 5.560 40.010 5.830 ;
-      RECT 41.590 5.560 41.930 5.830 ;
+      RECT 33.910 5.560 34.250 5.830 ;
+      RECT 34.870 5.560 35.210 5.830 ;
+      RECT 36.310 5.560 36.650 5.830 ;
+      RECT 38.230 5.560 38.570 5.830 ;
+      RECT 40.630 5.560 40.970 5.830 ;
       RECT 42.550 5.560 42.890 5.830 ;
+      RECT 43.510 5.560 43.850 5.830 ;
       RECT 22.390 6.060 22.730 6.330 ;
-      RECT 23.350 6.060 23.690 6.330 ;
-      RECT 25.270 6.060 25.610 6.330 ;
       RECT 26.230 6.060 26.570 6.330 ;
       RECT 28.150 6.060 28.490 6.330 ;
-      RECT 32.470 6.060 32.810 6.330 ;
-      RECT 34.390 6.060 34.730 6.330 ;
-      RECT 36.310 6.060 36.650 6.330 ;
-      RECT 37.750 6.060 38.090 6.330 ;
-      RECT 43.030 6.060 43.370 6.330 ;
-      RECT 24.320 6.650 24.580 7.010 ;
+      RECT 29.110 6.060 29.450 6.330 ;
+      RECT 31.030 6.060 31.370 6.330 ;
+      RECT 39.190 6.060 39.530 6.330 ;
+      RECT 24.320 6.510 24.580 7.010 ;
       RECT 24.830 4.390 25.090 7.010 ;
-      RECT 27.200 6.650 27.460 7.010 ;
+      RECT 27.200 6.510 27.460 7.010 ;
       RECT 27.710 4.390 27.970 7.010 ;
-      RECT 30.080 6.650 30.340 7.010 ;
+      RECT 30.080 6.510 30.340 7.010 ;
       RECT 30.590 4.390 30.850 7.010 ;
-      RECT 32.990 4.390 33.250 7.010 ;
-      RECT 33.470 4.390 33.760 7.010 ;
-      RECT 35.360 6.650 35.620 7.010 ;
-      RECT 35.870 4.390 36.130 7.010 ;
-      RECT 38.270 4.390 38.530 7.010 ;
-      RECT 38.750 4.390 39.040 7.010 ;
-      RECT 40.640 6.650 40.900 7.010 ;
-      RECT 41.150 4.390 41.410 7.010 ;
-      RECT 43.550 4.390 43.810 7.010 ;
-      RECT 44.030 4.390 44.320 7.010 ;
-      RECT 1.280 4.390 1.540 5.000 ;
-      RECT 4.160 4.390 4.420 5.000 ;
-      RECT 8.480 4.390 8.740 5.000 ;
-      RECT 11.360 4.390 11.620 5.000 ;
-      RECT 14.240 4.390 14.500 5.000 ;
-      RECT 18.560 4.390 18.820 5.000 ;
-      RECT 21.440 4.390 21.700 5.000 ;
-      RECT 7.510 1.230 7.850 1.500 ;
-      RECT 9.430 1.230 9.770 1.500 ;
-      RECT 10.390 1.230 10.730 1.500 ;
-      RECT 12.310 1.230 12.650 1.500 ;
-      RECT 13.270 1.230 13.610 1.500 ;
-      RECT 0.310 5.560 0.650 5.830 ;
-      RECT 2.230 5.560 2.570 5.830 ;
-      RECT 6.070 5.560 6.410 5.830 ;
-      RECT 13.270 5.560 13.610 5.830 ;
-      RECT 15.190 5.560 15.530 5.830 ;
-      RECT 16.150 5.560 16.490 5.830 ;
-      RECT 17.590 5.560 17.930 5.830 ;
-      RECT 19.510 5.560 19.850 5.830 ;
-      RECT 16.150 1.230 16.490 1.500 ;
-      RECT 17.110 1.230 17.450 1.500 ;
-      RECT 19.030 1.230 19.370 1.500 ;
+      RECT 32.960 6.510 33.220 7.010 ;
+      RECT 33.470 4.390 33.730 7.010 ;
+      RECT 35.390 4.390 35.650 7.010 ;
+      RECT 37.280 6.650 37.540 7.010 ;
+      RECT 37.790 4.390 38.050 7.010 ;
+      RECT 39.710 4.390 39.970 7.010 ;
+      RECT 41.600 6.510 41.860 7.010 ;
+      RECT 42.110 4.390 42.370 7.010 ;
+      RECT 44.030 4.390 44.290 7.010 ;
+      RECT 6.365 4.390 6.625 5.370 ;
+      RECT 11.360 4.390 11.620 5.370 ;
+      RECT 18.560 4.390 18.820 5.370 ;
+      RECT 21.440 4.390 21.700 5.370 ;
+      RECT 7.030 1.230 7.370 1.500 ;
+      RECT 11.830 1.230 12.170 1.500 ;
       RECT 0.830 0.550 1.090 3.170 ;
-      RECT 2.270 0.550 2.530 3.170 ;
-      RECT 3.710 0.550 3.970 3.170 ;
-      RECT 5.600 2.560 5.860 3.170 ;
+      RECT 3.230 0.550 3.520 3.170 ;
+      RECT 5.150 0.550 5.410 3.170 ;
+      RECT 0.310 5.560 0.650 5.830 ;
+      RECT 2.710 5.560 3.050 5.830 ;
+      RECT 6.070 5.560 6.410 5.830 ;
+      RECT 7.510 5.560 7.850 5.830 ;
+      RECT 14.710 5.560 15.050 5.830 ;
+      RECT 16.630 5.560 16.970 5.830 ;
+      RECT 5.630 0.550 5.920 3.170 ;
+      RECT 7.550 0.550 7.810 3.170 ;
+      RECT 8.030 0.550 8.320 3.170 ;
+      RECT 9.920 2.560 10.180 3.170 ;
+      RECT 10.430 0.550 10.690 3.170 ;
+      RECT 12.800 2.190 13.060 3.170 ;
+      RECT 13.310 0.550 13.570 3.170 ;
+      RECT 15.680 2.190 15.940 3.170 ;
+      RECT 16.190 0.550 16.450 3.170 ;
+      RECT 18.110 0.550 18.370 3.170 ;
+      RECT 0.790 6.060 1.130 6.330 ;
       RECT 3.190 6.060 3.530 6.330 ;
       RECT 5.110 6.060 5.450 6.330 ;
-      RECT 7.510 6.060 7.850 6.330 ;
-      RECT 9.430 6.060 9.770 6.330 ;
+      RECT 7.990 6.060 8.330 6.330 ;
+      RECT 8.950 6.060 9.290 6.330 ;
       RECT 10.390 6.060 10.730 6.330 ;
       RECT 12.310 6.060 12.650 6.330 ;
+      RECT 13.270 6.060 13.610 6.330 ;
+      RECT 17.590 6.060 17.930 6.330 ;
+      RECT 19.510 6.060 19.850 6.330 ;
       RECT 20.470 6.060 20.810 6.330 ;
-      RECT 6.110 0.550 6.370 3.170 ;
-      RECT 8.480 2.560 8.740 3.170 ;
-      RECT 8.990 0.550 9.250 3.170 ;
-      RECT 11.360 2.560 11.620 3.170 ;
-      RECT 11.870 0.550 12.130 3.170 ;
-      RECT 14.015 2.190 14.275 3.170 ;
-      RECT 14.525 2.190 14.785 3.170 ;
-      RECT 18.080 2.560 18.340 3.170 ;
-      RECT 18.590 0.550 18.850 3.170 ;
-      RECT 20.960 2.560 21.220 3.170 ;
-      RECT 1.280 6.650 1.540 7.010 ;
-      RECT 1.790 4.390 2.050 7.010 ;
-      RECT 4.160 6.650 4.420 7.010 ;
-      RECT 4.670 4.390 4.930 7.010 ;
-      RECT 6.590 4.390 6.850 7.010 ;
-      RECT 8.480 6.650 8.740 7.010 ;
-      RECT 8.990 4.390 9.250 7.010 ;
-      RECT 11.360 6.650 11.620 7.010 ;
+      RECT 19.550 0.550 19.810 3.170 ;
+      RECT 21.440 2.560 21.700 3.170 ;
+      RECT 21.950 0.550 22.210 3.170 ;
+      RECT 15.680 0.550 15.940 1.050 ;
+      RECT 9.920 0.550 10.180 0.910 ;
+      RECT 21.440 0.550 21.700 0.910 ;
+      RECT 1.310 4.390 1.570 7.010 ;
+      RECT 1.790 4.390 2.080 7.010 ;
+      RECT 3.710 4.390 3.970 7.010 ;
+      RECT 4.190 4.390 4.480 7.010 ;
+      RECT 5.855 6.510 6.115 7.010 ;
+      RECT 6.365 6.510 6.625 7.010 ;
+      RECT 6.875 4.390 7.330 7.010 ;
+      RECT 9.470 4.390 9.730 7.010 ;
+      RECT 11.360 6.510 11.620 7.010 ;
       RECT 11.870 4.390 12.130 7.010 ;
-      RECT 14.240 6.650 14.500 7.010 ;
-      RECT 14.750 4.390 15.010 7.010 ;
-      RECT 16.670 4.390 16.930 7.010 ;
-      RECT 18.560 6.650 18.820 7.010 ;
+      RECT 13.790 4.390 14.050 7.010 ;
+      RECT 15.680 6.650 15.940 7.010 ;
+      RECT 16.190 4.390 16.450 7.010 ;
+      RECT 18.560 6.510 18.820 7.010 ;
       RECT 19.070 4.390 19.330 7.010 ;
-      RECT 21.440 6.650 21.700 7.010 ;
+      RECT 21.440 6.510 21.700 7.010 ;
       RECT 21.950 4.390 22.210 7.010 ;
-      RECT 21.470 0.550 21.730 3.170 ;
-      RECT 20.960 0.550 21.220 0.910 ;
-      RECT 5.600 0.550 5.860 0.910 ;
-      RECT 8.480 0.550 8.740 0.910 ;
-      RECT 11.360 0.550 11.620 0.910 ;
-      RECT 18.080 0.550 18.340 0.910 ;
-      RECT 14.015 0.550 14.275 1.050 ;
-      RECT 14.525 0.550 14.785 1.050 ;
-      RECT 3.190 1.730 3.530 2.000 ;
-      RECT 4.630 1.730 4.970 2.000 ;
+      RECT 1.750 1.730 2.090 2.000 ;
+      RECT 4.150 1.730 4.490 2.000 ;
       RECT 6.550 1.730 6.890 2.000 ;
-      RECT 14.230 1.730 14.570 2.000 ;
-      RECT 15.670 1.730 16.010 2.000 ;
-      RECT 19.990 1.730 20.330 2.000 ;
-      RECT 21.910 1.730 22.250 2.000 ;
-      RECT 1.750 1.230 2.090 1.500 ;
+      RECT 8.950 1.730 9.290 2.000 ;
+      RECT 10.870 1.730 11.210 2.000 ;
+      RECT 14.710 1.730 15.050 2.000 ;
+      RECT 16.630 1.730 16.970 2.000 ;
+      RECT 17.590 1.730 17.930 2.000 ;
+      RECT 19.030 1.730 19.370 2.000 ;
+      RECT 20.470 1.730 20.810 2.000 ;
+      RECT 12.800 0.550 13.060 1.050 ;
+      RECT 2.230 1.230 2.570 1.500 ;
+      RECT 15.680 4.390 15.940 5.000 ;
+      RECT 4.630 1.230 4.970 1.500 ;
+      RECT 5.855 4.390 6.115 5.370 ;
     LAYER Metal2 ;
-      RECT 35.900 0.480 36.100 1.200 ;
-      RECT 42.140 0.480 42.340 1.200 ;
+      RECT 24.860 0.690 25.060 1.410 ;
       RECT 30.620 0.690 30.820 1.410 ;
-      RECT 31.580 0.275 31.780 1.480 ;
-      RECT 29.180 0.900 29.380 1.620 ;
-      RECT 40.220 0.900 40.420 1.620 ;
+      RECT 23.420 0.695 23.620 1.480 ;
+      RECT 32.060 0.695 32.260 1.480 ;
       RECT 33.500 0.935 33.700 1.660 ;
-      RECT 41.660 1.175 41.860 1.900 ;
-      RECT 27.740 1.115 27.940 1.980 ;
-      RECT 44.060 0.695 44.260 2.245 ;
-      RECT 36.380 1.530 36.580 2.250 ;
-      RECT 24.860 1.635 25.060 2.360 ;
-      RECT 41.180 1.635 41.380 2.360 ;
-      RECT 33.020 1.740 33.220 2.460 ;
-      RECT 37.820 1.740 38.020 2.460 ;
-      RECT 34.460 1.535 34.660 3.085 ;
-      RECT 42.620 2.580 42.820 3.300 ;
-      RECT 29.660 0.695 29.860 3.505 ;
-      RECT 43.580 1.250 43.780 3.505 ;
-      RECT 26.300 2.790 26.500 3.510 ;
-      RECT 24.380 0.695 24.580 3.925 ;
-      RECT 30.140 1.535 30.340 3.925 ;
-      RECT 37.340 1.115 37.540 3.925 ;
-      RECT 22.940 1.535 23.140 4.345 ;
-      RECT 28.700 1.115 28.900 4.765 ;
-      RECT 35.900 1.535 36.100 4.765 ;
-      RECT 41.180 3.635 41.380 4.765 ;
-      RECT 44.060 3.215 44.260 4.765 ;
-      RECT 24.860 4.050 25.060 4.770 ;
-      RECT 33.020 4.050 33.220 4.770 ;
-      RECT 38.300 4.050 38.500 4.770 ;
-      RECT 43.580 4.050 43.780 4.770 ;
-      RECT 30.620 4.260 30.820 4.980 ;
-      RECT 38.780 1.750 38.980 5.185 ;
-      RECT 39.260 1.250 39.460 5.605 ;
-      RECT 29.180 3.635 29.380 5.810 ;
-      RECT 31.100 4.055 31.300 5.810 ;
-      RECT 32.060 4.895 32.260 5.810 ;
-      RECT 37.340 4.895 37.540 5.810 ;
-      RECT 41.660 3.215 41.860 5.810 ;
+      RECT 36.380 0.935 36.580 1.660 ;
+      RECT 38.300 0.935 38.500 1.660 ;
+      RECT 41.180 0.935 41.380 1.660 ;
+      RECT 43.580 1.320 43.780 2.040 ;
+      RECT 22.460 1.395 22.660 2.120 ;
+      RECT 40.700 1.740 40.900 2.460 ;
+      RECT 28.220 1.535 28.420 2.665 ;
+      RECT 29.180 1.535 29.380 2.665 ;
+      RECT 34.940 0.695 35.140 3.085 ;
+      RECT 37.820 0.695 38.020 3.085 ;
+      RECT 27.740 0.695 27.940 3.505 ;
+      RECT 35.420 1.115 35.620 3.505 ;
+      RECT 26.300 1.115 26.500 3.925 ;
+      RECT 39.260 1.115 39.460 3.925 ;
+      RECT 25.340 1.250 25.540 4.765 ;
+      RECT 26.780 3.215 26.980 4.765 ;
+      RECT 30.620 2.375 30.820 4.765 ;
+      RECT 32.540 0.695 32.740 4.765 ;
+      RECT 33.500 3.215 33.700 4.765 ;
+      RECT 37.340 1.115 37.540 4.765 ;
+      RECT 42.140 1.115 42.340 4.765 ;
+      RECT 44.060 1.115 44.260 4.765 ;
+      RECT 35.420 4.260 35.620 4.980 ;
+      RECT 37.820 3.635 38.020 5.185 ;
+      RECT 39.740 4.470 39.940 5.190 ;
+      RECT 31.100 1.535 31.300 5.605 ;
+      RECT 38.780 2.795 38.980 5.605 ;
+      RECT 33.980 4.475 34.180 5.810 ;
+      RECT 34.940 3.635 35.140 5.810 ;
+      RECT 36.380 2.795 36.580 5.810 ;
       RECT 42.620 4.895 42.820 5.810 ;
-      RECT 42.140 1.955 42.340 6.025 ;
-      RECT 39.740 5.440 39.940 6.165 ;
-      RECT 22.460 4.475 22.660 6.310 ;
-      RECT 23.420 3.635 23.620 6.310 ;
-      RECT 26.300 4.475 26.500 6.310 ;
-      RECT 32.540 5.315 32.740 6.310 ;
-      RECT 34.460 3.635 34.660 6.310 ;
-      RECT 36.380 2.795 36.580 6.310 ;
-      RECT 37.820 5.315 38.020 6.310 ;
-      RECT 43.100 5.315 43.300 6.310 ;
-      RECT 23.900 3.215 24.100 6.445 ;
-      RECT 25.340 2.795 25.540 6.445 ;
-      RECT 33.500 5.940 33.700 6.660 ;
-      RECT 27.260 2.795 27.460 6.865 ;
-      RECT 28.220 3.635 28.420 6.865 ;
-      RECT 38.780 6.360 38.980 7.080 ;
-      RECT 25.820 1.535 26.020 7.285 ;
-      RECT 26.780 1.535 26.980 7.285 ;
-      RECT 27.740 6.570 27.940 7.290 ;
-      RECT 9.500 1.115 9.700 5.605 ;
-      RECT 14.300 1.535 14.500 5.605 ;
-      RECT 15.740 1.115 15.940 5.605 ;
-      RECT 3.260 1.535 3.460 3.925 ;
-      RECT 0.380 3.635 0.580 5.810 ;
-      RECT 10.460 1.115 10.660 3.925 ;
-      RECT 18.620 0.695 18.820 1.825 ;
-      RECT 12.380 1.105 12.580 1.830 ;
-      RECT 11.900 1.740 12.100 2.460 ;
-      RECT 1.820 1.115 2.020 4.345 ;
-      RECT 0.860 0.265 1.060 0.990 ;
-      RECT 1.820 5.100 2.020 5.820 ;
-      RECT 11.900 5.100 12.100 5.820 ;
-      RECT 13.340 5.200 13.540 5.925 ;
-      RECT 3.740 0.695 3.940 6.025 ;
-      RECT 13.820 1.955 14.020 6.025 ;
-      RECT 21.020 1.535 21.220 6.025 ;
-      RECT 6.140 0.695 6.340 4.765 ;
-      RECT 15.260 5.440 15.460 6.165 ;
-      RECT 16.220 5.440 16.420 6.165 ;
-      RECT 17.660 5.440 17.860 6.165 ;
-      RECT 6.620 2.795 6.820 4.765 ;
-      RECT 3.260 4.475 3.460 6.310 ;
-      RECT 7.580 4.055 7.780 6.310 ;
-      RECT 10.460 5.315 10.660 6.310 ;
-      RECT 20.540 1.115 20.740 6.310 ;
-      RECT 9.020 3.635 9.220 4.765 ;
-      RECT 14.780 3.215 14.980 4.765 ;
-      RECT 16.700 1.535 16.900 4.765 ;
-      RECT 19.580 0.275 19.780 4.765 ;
-      RECT 21.500 0.695 21.700 4.765 ;
-      RECT 13.340 0.695 13.540 1.480 ;
-      RECT 19.100 1.250 19.300 2.665 ;
-      RECT 7.580 1.115 7.780 3.085 ;
-      RECT 5.180 5.660 5.380 6.385 ;
-      RECT 6.140 5.580 6.340 6.445 ;
-      RECT 18.140 3.215 18.340 6.445 ;
-      RECT 19.580 5.580 19.780 6.445 ;
-      RECT 6.620 1.395 6.820 2.120 ;
+      RECT 43.580 4.055 43.780 5.810 ;
+      RECT 27.740 5.100 27.940 5.820 ;
+      RECT 25.340 5.200 25.540 5.925 ;
+      RECT 32.060 5.200 32.260 5.925 ;
+      RECT 38.300 5.200 38.500 5.925 ;
+      RECT 40.700 5.200 40.900 5.925 ;
+      RECT 24.860 4.475 25.060 6.025 ;
+      RECT 28.220 4.475 28.420 6.310 ;
+      RECT 29.180 3.215 29.380 6.310 ;
+      RECT 22.460 5.660 22.660 6.385 ;
+      RECT 39.260 5.660 39.460 6.385 ;
+      RECT 27.260 1.115 27.460 6.445 ;
+      RECT 23.420 2.375 23.620 6.865 ;
+      RECT 26.300 5.735 26.500 6.865 ;
+      RECT 31.100 6.080 31.300 6.865 ;
       RECT 19.100 4.050 19.300 4.770 ;
-      RECT 4.700 5.940 4.900 6.660 ;
-      RECT 21.980 5.940 22.180 6.660 ;
-      RECT 9.020 0.480 9.220 1.200 ;
-      RECT 9.500 6.080 9.700 6.865 ;
-      RECT 11.420 4.475 11.620 6.865 ;
-      RECT 12.380 3.635 12.580 6.865 ;
-      RECT 17.180 1.115 17.380 3.505 ;
-      RECT 21.980 1.535 22.180 3.505 ;
-      RECT 4.700 1.530 4.900 2.250 ;
-      RECT 2.300 5.580 2.500 7.285 ;
-      RECT 20.060 1.530 20.260 2.250 ;
-      RECT 16.220 0.275 16.420 5.185 ;
-      RECT 2.300 0.695 2.500 1.825 ;
+      RECT 1.340 4.260 1.540 4.980 ;
+      RECT 3.740 4.260 3.940 4.980 ;
+      RECT 2.300 0.935 2.500 1.660 ;
+      RECT 4.700 0.935 4.900 1.660 ;
+      RECT 13.340 0.480 13.540 1.200 ;
+      RECT 1.820 1.750 2.020 5.605 ;
+      RECT 7.100 1.115 7.300 5.605 ;
+      RECT 17.180 3.635 17.380 5.605 ;
+      RECT 16.220 0.480 16.420 1.200 ;
+      RECT 0.860 0.695 1.060 3.505 ;
+      RECT 6.140 2.795 6.340 5.810 ;
+      RECT 14.780 3.215 14.980 5.810 ;
+      RECT 16.700 1.535 16.900 3.505 ;
+      RECT 18.140 0.695 18.340 3.505 ;
+      RECT 8.060 0.690 8.260 1.410 ;
+      RECT 3.260 0.265 3.460 0.990 ;
+      RECT 11.900 0.275 12.100 3.925 ;
+      RECT 11.900 5.100 12.100 5.820 ;
+      RECT 20.540 1.535 20.740 3.925 ;
+      RECT 0.380 5.200 0.580 5.925 ;
+      RECT 2.780 5.200 2.980 5.925 ;
+      RECT 7.580 5.200 7.780 5.925 ;
+      RECT 16.700 5.200 16.900 5.925 ;
+      RECT 14.780 0.695 14.980 1.980 ;
+      RECT 10.460 0.265 10.660 0.990 ;
+      RECT 10.940 1.535 11.140 4.345 ;
+      RECT 5.660 0.695 5.860 4.765 ;
+      RECT 8.540 1.115 8.740 6.025 ;
+      RECT 16.220 4.475 16.420 6.025 ;
+      RECT 21.980 1.115 22.180 6.025 ;
+      RECT 9.500 1.535 9.700 4.765 ;
+      RECT 0.860 4.055 1.060 6.310 ;
+      RECT 5.180 3.635 5.380 6.310 ;
+      RECT 8.060 1.955 8.260 6.310 ;
+      RECT 13.340 3.635 13.540 6.310 ;
+      RECT 17.660 2.375 17.860 6.310 ;
+      RECT 20.540 4.475 20.740 6.310 ;
+      RECT 9.020 1.395 9.220 2.120 ;
+      RECT 17.660 1.395 17.860 2.120 ;
+      RECT 3.260 5.660 3.460 6.385 ;
+      RECT 9.020 5.660 9.220 6.385 ;
+      RECT 19.100 1.395 19.300 2.120 ;
+      RECT 5.180 0.480 5.380 1.200 ;
+      RECT 10.460 3.215 10.660 6.445 ;
+      RECT 13.820 4.475 14.020 6.445 ;
+      RECT 18.620 5.315 18.820 6.445 ;
+      RECT 4.220 1.635 4.420 2.360 ;
+      RECT 19.580 5.900 19.780 6.625 ;
+      RECT 4.220 5.940 4.420 6.660 ;
+      RECT 7.100 5.940 7.300 6.660 ;
+      RECT 12.380 4.895 12.580 6.865 ;
+      RECT 6.620 1.635 6.820 2.360 ;
+      RECT 7.580 0.480 7.780 1.200 ;
+      RECT 19.580 0.695 19.780 2.665 ;
+      RECT 1.820 6.360 2.020 7.080 ;
+      RECT 21.980 6.360 22.180 7.080 ;
     LAYER Metal3 ;
-      RECT 0.815 0.320 16.465 0.520 ;
-      RECT 19.535 0.320 31.825 0.520 ;
-      RECT 8.975 0.740 29.905 0.940 ;
-      RECT 31.535 0.740 36.145 0.940 ;
-      RECT 39.695 0.740 42.385 0.940 ;
-      RECT 0.335 1.160 15.985 1.360 ;
-      RECT 20.495 1.160 24.625 1.360 ;
-      RECT 27.695 1.160 29.425 1.360 ;
-      RECT 30.575 1.160 33.745 1.360 ;
-      RECT 37.295 1.160 40.465 1.360 ;
-      RECT 2.255 1.580 6.865 1.780 ;
-      RECT 12.335 1.580 16.945 1.780 ;
-      RECT 18.575 1.580 20.305 1.780 ;
-      RECT 20.975 1.580 27.025 1.780 ;
-      RECT 30.095 1.580 36.145 1.780 ;
-      RECT 39.215 1.580 41.905 1.780 ;
-      RECT 4.655 2.000 14.065 2.200 ;
-      RECT 20.015 2.000 25.105 2.200 ;
-      RECT 25.775 2.000 33.265 2.200 ;
-      RECT 36.335 2.000 38.065 2.200 ;
-      RECT 38.735 2.000 41.425 2.200 ;
-      RECT 42.095 2.000 44.305 2.200 ;
-      RECT 6.095 2.420 19.345 2.620 ;
-      RECT 21.455 2.420 43.825 2.620 ;
-      RECT 6.575 2.840 7.825 3.040 ;
-      RECT 17.135 2.840 25.585 3.040 ;
-      RECT 26.255 2.840 34.705 3.040 ;
-      RECT 36.335 2.840 42.865 3.040 ;
-      RECT 14.735 3.260 17.425 3.460 ;
-      RECT 18.095 3.260 22.225 3.460 ;
-      RECT 23.855 3.260 26.545 3.460 ;
-      RECT 29.615 3.260 41.905 3.460 ;
-      RECT 43.535 3.260 44.305 3.460 ;
-      RECT 0.335 3.680 9.265 3.880 ;
-      RECT 10.415 3.680 12.625 3.880 ;
-      RECT 15.215 3.680 23.665 3.880 ;
-      RECT 24.335 3.680 28.465 3.880 ;
-      RECT 29.135 3.680 30.385 3.880 ;
-      RECT 34.415 3.680 41.425 3.880 ;
-      RECT 1.775 4.100 19.345 4.300 ;
-      RECT 22.895 4.100 31.345 4.300 ;
-      RECT 32.975 4.100 43.825 4.300 ;
-      RECT 3.215 4.520 6.385 4.720 ;
-      RECT 11.375 4.520 19.825 4.720 ;
-      RECT 21.455 4.520 22.705 4.720 ;
-      RECT 26.255 4.520 30.865 4.720 ;
-      RECT 16.175 4.940 42.865 5.140 ;
-      RECT 1.775 5.360 10.705 5.560 ;
-      RECT 11.855 5.360 14.545 5.560 ;
-      RECT 15.695 5.360 43.345 5.560 ;
-      RECT 3.695 5.780 5.425 5.980 ;
-      RECT 13.775 5.780 15.505 5.980 ;
-      RECT 16.175 5.780 21.265 5.980 ;
-      RECT 23.375 5.780 36.625 5.980 ;
-      RECT 39.695 5.780 42.385 5.980 ;
-      RECT 4.655 6.200 18.385 6.400 ;
-      RECT 19.535 6.200 24.145 6.400 ;
-      RECT 25.295 6.200 33.745 6.400 ;
-      RECT 9.455 6.620 11.665 6.820 ;
-      RECT 12.335 6.620 27.505 6.820 ;
-      RECT 28.175 6.620 39.025 6.820 ;
-      RECT 2.255 7.040 26.065 7.240 ;
-      RECT 26.735 7.040 27.985 7.240 ;
+      RECT 3.215 0.320 12.145 0.520 ;
+      RECT 2.735 0.740 7.825 0.940 ;
+      RECT 13.295 0.740 15.025 0.940 ;
+      RECT 16.175 0.740 32.305 0.940 ;
+      RECT 0.335 1.160 7.345 1.360 ;
+      RECT 8.015 1.160 22.225 1.360 ;
+      RECT 24.815 1.160 26.545 1.360 ;
+      RECT 27.215 1.160 33.745 1.360 ;
+      RECT 35.375 1.160 36.625 1.360 ;
+      RECT 37.295 1.160 38.545 1.360 ;
+      RECT 41.135 1.160 42.385 1.360 ;
+      RECT 8.975 1.580 9.745 1.780 ;
+      RECT 14.735 1.580 17.905 1.780 ;
+      RECT 19.055 1.580 43.825 1.780 ;
+      RECT 1.775 2.000 8.305 2.200 ;
+      RECT 20.495 2.000 40.945 2.200 ;
+      RECT 17.615 2.420 19.825 2.620 ;
+      RECT 23.375 2.420 28.465 2.620 ;
+      RECT 29.135 2.420 30.865 2.620 ;
+      RECT 6.095 2.840 36.625 3.040 ;
+      RECT 37.775 2.840 39.025 3.040 ;
+      RECT 0.815 3.260 2.065 3.460 ;
+      RECT 10.415 3.260 14.065 3.460 ;
+      RECT 14.735 3.260 16.945 3.460 ;
+      RECT 18.095 3.260 27.025 3.460 ;
+      RECT 27.695 3.260 29.425 3.460 ;
+      RECT 33.455 3.260 35.665 3.460 ;
+      RECT 5.135 3.680 11.185 3.880 ;
+      RECT 11.855 3.680 13.585 3.880 ;
+      RECT 17.135 3.680 20.785 3.880 ;
+      RECT 26.255 3.680 35.185 3.880 ;
+      RECT 37.775 3.680 39.505 3.880 ;
+      RECT 0.335 4.100 1.105 4.300 ;
+      RECT 10.895 4.100 19.345 4.300 ;
+      RECT 30.575 4.100 43.825 4.300 ;
+      RECT 1.295 4.520 3.985 4.720 ;
+      RECT 5.615 4.520 16.465 4.720 ;
+      RECT 20.495 4.520 25.585 4.720 ;
+      RECT 26.735 4.520 28.465 4.720 ;
+      RECT 32.495 4.520 34.225 4.720 ;
+      RECT 35.375 4.520 37.585 4.720 ;
+      RECT 12.335 4.940 38.065 5.140 ;
+      RECT 39.695 4.940 42.865 5.140 ;
+      RECT 0.335 5.360 3.025 5.560 ;
+      RECT 7.055 5.360 7.825 5.560 ;
+      RECT 11.855 5.360 15.025 5.560 ;
+      RECT 16.655 5.360 17.425 5.560 ;
+      RECT 18.575 5.360 25.585 5.560 ;
+      RECT 27.695 5.360 32.305 5.560 ;
+      RECT 38.255 5.360 40.945 5.560 ;
+      RECT 0.815 5.780 3.505 5.980 ;
+      RECT 8.495 5.780 9.265 5.980 ;
+      RECT 16.175 5.780 20.785 5.980 ;
+      RECT 21.935 5.780 22.705 5.980 ;
+      RECT 24.815 5.780 26.545 5.980 ;
+      RECT 29.135 5.780 39.505 5.980 ;
+      RECT 4.175 6.200 10.705 6.400 ;
+      RECT 13.775 6.200 18.865 6.400 ;
+      RECT 19.535 6.200 27.505 6.400 ;
+      RECT 1.775 6.620 12.625 6.820 ;
+      RECT 21.935 6.620 23.665 6.820 ;
+      RECT 26.255 6.620 31.345 6.820 ;
   END
 END enq_ldavpm_1
 
