@@ -7,10 +7,19 @@ import klayout.lay as lay
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 
-def layout_png(gds, cell, png, width_px=1200):
+def layout_png(gds, cell, png, width_px=1200, markers=()):
+    """markers: [(layer source such as "250/0@1", colour 0xRRGGBB)] drawn solid on top of the
+    kit's layers (3 px frame)."""
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.load_layer_props(LYP)
+    for source, colour in markers:
+        lp = lay.LayerPropertiesNode()
+        lp.source = source
+        lp.fill_color = lp.frame_color = colour
+        lp.dither_pattern = 0
+        lp.width = 3
+        view.insert_layer(view.end_layers(), lp)
     target = view.active_cellview().layout().cell(cell)
     view.select_cell(target.cell_index(), 0)
     view.max_hier()

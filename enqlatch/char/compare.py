@@ -104,7 +104,7 @@ def fmt_ratio(a, b):
 
 
 def write(results, md, png, seconds):
-    from .png import bar_chart
+    from ..png import bar_chart
     names = [c.name for c in latches()]
     L = ["# Latch comparison: one bench for all latches",
          "",

@@ -94,8 +94,7 @@ def spacing_table(cell, named_sets, nodes):
 
 def picture(cell, regions, sets, png, width_px=900):
     """Layout PNG with the diffusions of the given node sets drawn on marker layers."""
-    import klayout.lay as lay
-    from ..picture import LYP
+    from ..picture import layout_png
     ly = db.Layout()
     ly.read(gds_of(cell))
     top = ly.cell(cell)
@@ -109,22 +108,6 @@ def picture(cell, regions, sets, png, width_px=900):
     opts = db.SaveLayoutOptions()
     opts.add_cell(top.cell_index())
     ly.write(path, opts)
-    view = lay.LayoutView()
-    view.load_layout(path, True)
-    view.load_layer_props(LYP)
     colours = [0xff0000, 0x00a0ff, 0xffa000, 0x00c000]
-    for k in range(len(sets)):
-        lp = lay.LayerPropertiesNode()
-        lp.source = f"{250 + k}/0@1"
-        lp.fill_color = lp.frame_color = colours[k % 4]
-        lp.dither_pattern = 0
-        lp.width = 3
-        view.insert_layer(view.end_layers(), lp)
-    c = view.active_cellview().layout().cell(cell)
-    view.select_cell(c.cell_index(), 0)
-    view.max_hier()
-    box = c.dbbox().enlarged(0.3, 0.3)
-    h = min(max(150, int(width_px * box.height() / box.width())), 4 * width_px)
-    view.resize(width_px, h)
-    view.zoom_box(box)
-    view.save_image(png, width_px, h)
+    layout_png(path, cell, png, width_px,
+               markers=[(f"{250 + k}/0@1", colours[k % 4]) for k in range(len(sets))])

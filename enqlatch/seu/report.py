@@ -2,7 +2,7 @@
 import json
 import os
 
-from .png import bars, plot
+from ..png import bars, plot
 
 
 METHODS = """## Method

@@ -20,7 +20,6 @@ node: PMOS drain collection).
 import math
 import os
 import shutil
-import subprocess
 import tempfile
 from dataclasses import dataclass, field
 
@@ -28,7 +27,7 @@ import numpy as np
 
 from .. import CellError
 from ..char import BUILD
-from ..char.spice import SPICEINIT, PDK_ROOT, ngspice_slot
+from ..char.spice import run as spice_run
 
 TR, TF = 5e-3, 50e-3          # ns
 EDGE = 0.02                    # ns, D and GATE edges
@@ -202,24 +201,10 @@ def read_raw(path):
 
 
 def run_deck(deck, name, step, keep=None, timeout=3600):
+    """Run a deck in a new work directory under build/tmp (ngspice batch mode, one flock slot of
+    enqlatch.char.spice, its error checks); return the directory (the raw files are there)."""
     work = tempfile.mkdtemp(prefix="seu_", dir=_tmp())
-    shutil.copy(SPICEINIT, os.path.join(work, ".spiceinit"))
-    with open(os.path.join(work, "deck.cir"), "w") as f:
-        f.write(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS="2")
-    log = os.path.join(work, "ngspice.log")
-    with ngspice_slot():
-        try:
-            with open(log, "w") as f:
-                r = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=work, stdout=f,
-                                   stderr=subprocess.STDOUT, env=env, timeout=timeout)
-        except subprocess.TimeoutExpired:
-            raise CellError(name, step, f"ngspice timed out; see {log}")
-    text = open(log, errors="replace").read()
-    bad = [w for w in ("Timestep too small", "singular matrix", "doAnalyses:", "Error:", "error:")
-           if w in text]
-    if r.returncode != 0 or bad:
-        raise CellError(name, step, f"ngspice failed (rc {r.returncode} {bad[:1]}); see {log}")
+    spice_run(deck, name, step, workdir=work, timeout=timeout)
     return work
 
 

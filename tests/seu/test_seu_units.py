@@ -5,7 +5,8 @@ import zlib
 import pytest
 
 from enqlatch import CellError
-from enqlatch.seu import netlists, png
+from enqlatch import png
+from enqlatch.seu import netlists
 from enqlatch.seu.sim import TF, TR, pulse_pwl, read_raw
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
