@@ -1,7 +1,7 @@
 # SEU proof (enqlatch/seu, docs/seu.md). Included by the top Makefile (PY, VENV_STAMP, BUILD, CELLS).
 # ngspice runs take the flock slots of enqlatch.char.spice (<= nproc/2 at once, machine-wide).
 SEU_CELLS := enq_ldavpm_1 enq_dice_1 enq_tmr_1
-.PHONY: seu-test seu-full seu-report seu-spacing seu-reproduce seu-qcrit
+.PHONY: seu-test seu-full seu-report seu-spacing seu-reproduce seu-qcrit seu-mc
 
 seu-test: $(VENV_STAMP) $(BUILD)/pex/enq_ldavpm_1.spice
 	ENQ_BUILD=$(BUILD) $(PY) -m enqlatch.seu test
@@ -11,10 +11,26 @@ seu-test: $(VENV_STAMP) $(BUILD)/pex/enq_ldavpm_1.spice
 seu-reproduce: $(VENV_STAMP) $(BUILD)/pex/enq_ldavpm_1.spice
 	ENQ_BUILD=$(BUILD) $(PY) -m enqlatch.seu reproduce
 
-# Critical charge at typical (SEU_QCRIT_CORNERS="typ slow" for both corners).
+# Critical charge per node and polarity (and the pairs of DICE/TMR), 5/50 ps pulses, to 0.05 fC.
+# SEU_QCRIT_CORNERS="typ slow" for both corners; SEU_QCRIT_CELLS to choose cells.
 SEU_QCRIT_CORNERS ?= typ
+SEU_QCRIT_CELLS ?= sg13g2_dlhq_1 enq_dice_1 enq_tmr_1 enq_ldavpm_1
 seu-qcrit: $(VENV_STAMP) $(SEU_CELLS:%=$(BUILD)/pex/%.spice)
-	ENQ_BUILD=$(BUILD) $(PY) -m enqlatch.seu qcrit --corners $(SEU_QCRIT_CORNERS)
+	ENQ_BUILD=$(BUILD) $(PY) -m enqlatch.seu qcrit --corners $(SEU_QCRIT_CORNERS) --cells $(SEU_QCRIT_CELLS)
+
+# Monte Carlo mismatch (typ_mm = mos_tt_mismatch 1.20 V 25 C, slow_mm = mos_ss_mismatch 1.08 V 125 C):
+# per sample write 0 and 1, hold, recover from every single-node strike at SEU_MC_CHARGE fC (and,
+# for enq_ldavpm_1, SEU_MC_N4 seeded 4-node sets).  Fails on any failed sample (seeds in mc.json).
+# The latch: make seu-mc SEU_MC_CELLS=enq_ldavpm_1 SEU_MC_SAMPLES=200
+SEU_MC_CELLS ?= enq_dice_1 enq_tmr_1
+SEU_MC_CORNERS ?= typ_mm slow_mm
+SEU_MC_SAMPLES ?= 100
+SEU_MC_K ?= 10
+SEU_MC_N4 ?= 8
+SEU_MC_CHARGE ?= 50
+seu-mc: $(VENV_STAMP) $(SEU_MC_CELLS:%=$(BUILD)/pex/%.spice)
+	ENQ_BUILD=$(BUILD) $(PY) -m enqlatch.seu mc --cells $(SEU_MC_CELLS) --corners $(SEU_MC_CORNERS) \
+	  --samples $(SEU_MC_SAMPLES) --k $(SEU_MC_K) --n4 $(SEU_MC_N4) --charge $(SEU_MC_CHARGE)
 
 seu-spacing: $(VENV_STAMP) $(SEU_CELLS:%=$(BUILD)/gds/%.gds)
 	ENQ_BUILD=$(BUILD) $(PY) -m enqlatch.seu spacing

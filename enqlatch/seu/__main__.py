@@ -96,8 +96,8 @@ def cmd_full(a):
     save("qcrit", q)
     save_spacing(kept)
     from .mc import run_mc
-    mc = [run_mc("enq_ldavpm_1", c, list(range(1, 1 + a.mc_ldavpm // a.mc_k)), a.mc_k) for c in ("typ_mm", "slow_mm")]
-    mc += [run_mc(cell, c, list(range(1, 1 + a.mc_base // a.mc_k)), a.mc_k)
+    mc = [run_mc("enq_ldavpm_1", c, a.mc_ldavpm, a.mc_k, n4=a.mc_n4) for c in ("typ_mm", "slow_mm")]
+    mc += [run_mc(cell, c, a.mc_base, a.mc_k)
            for cell in ("enq_dice_1", "enq_tmr_1") for c in ("typ_mm", "slow_mm")]
     save("mc", mc)
     print(f"seu-full: {time.time() - t0:.0f} s")
@@ -131,6 +131,11 @@ def cmd_reproduce(a):
 
 
 def cmd_qcrit(a):
+    if a.annotate_only:
+        q = json.load(open(os.path.join(OUT, "qcrit.json")))
+        annotate_levels(q)
+        save("qcrit", q)
+        return 0
     import concurrent.futures as cf
     from . import campaign as C
     from .qcrit import qcrit
@@ -154,14 +159,89 @@ def cmd_qcrit(a):
         t0 = time.time()
         t = target(cell, corner=corner)
         r = [vars(x) for x in qcrit(t, corner, sets, crit, hi=a.hi)]
-        print(f"qcrit {key}: {time.time() - t0:.0f} s", flush=True)
-        return key, r
+        dt = time.time() - t0
+        print(f"qcrit {key}: {dt:.0f} s", flush=True)
+        return key, r, dt
 
+    tp = os.path.join(OUT, "qcrit_seconds.json")
+    times = json.load(open(tp)) if os.path.exists(tp) else {}
     with cf.ThreadPoolExecutor(4) as ex:
-        for key, r in ex.map(one, jobs):
+        for key, r, dt in ex.map(one, jobs):
             q[key] = r
+            times[key] = dt
             save("qcrit", q)
+            save("qcrit_seconds", times)
+    annotate_levels(q)
+    save("qcrit", q)
     return 0
+
+
+DLHQ_VARIANTS = ["pex:q:0.1", "pex:flip:0.1", "pex:stay:0.1", "sch:q:0.1", "sch:flip:0.1", "pex:q:0.01"]
+
+
+def cmd_qcrit_variants(a):
+    """sg13g2_dlhq_1's qint/qint_b critical charge with one thing changed at a time: netlist
+    (pex/sch), criterion (q/flip/stay), maximum time step (ns).  Results in qcrit_dlhq_variants.json
+    as {corner: {"src:criterion:tmax": rows}}."""
+    import functools
+    from . import qcrit as Q
+    from .targets import target
+    p = os.path.join(OUT, "qcrit_dlhq_variants.json")
+    out = json.load(open(p)) if os.path.exists(p) else {}
+    orig = Q.simulate
+    try:
+        for corner in a.corners:
+            for v in a.variants:
+                src, crit, tmax = v.split(":")
+                Q.simulate = functools.partial(orig, tmax=float(tmax))
+                t0 = time.time()
+                t = target("sg13g2_dlhq_1", source=src, corner=corner)
+                rows = [vars(x) for x in Q.qcrit(t, corner, [("qint",), ("qint_b",)], crit, hi=a.hi)]
+                out.setdefault(corner, {})[v] = rows
+                save("qcrit_dlhq_variants", out)
+                print(f"{corner} {v}: {[(r['nodes'][0], r['stored'], r['qcrit']) for r in rows]} "
+                      f"{time.time() - t0:.0f} s", flush=True)
+    finally:
+        Q.simulate = orig
+    return 0
+
+
+def annotate_levels(q):
+    """Per Qcrit row, the value each struck node holds when struck (from the target's node signs,
+    found by its calibration run): 1 = charge removed (NMOS drain), 0 = charge added (PMOS drain)."""
+    from .targets import target
+    for key, rows in q.items():
+        cell, corner = key.split("/")[:2]
+        t = target(cell, corner=corner)
+        for r in rows:
+            r["levels"] = [int((r["stored"] == 1) == (t.nodes[n] > 0)) for n in r["nodes"]]
+
+
+def cmd_mc(a):
+    """Monte Carlo mismatch per (cell, corner); results merged into mc.json by (cell, corner)."""
+    from .mc import run_mc, seed_check
+    p = os.path.join(OUT, a.save_as + ".json")
+    old = json.load(open(p)) if os.path.exists(p) else []
+    checks = []
+    for corner in a.corners:
+        c = seed_check(a.cells[0], corner)
+        checks.append(c)
+        print(f"mc seed check {a.cells[0]} {corner}: {'ok' if c['ok'] else 'FAILED'} {c['q_fall_ns']}", flush=True)
+        if not c["ok"]:
+            raise CellError(a.cells[0], "mc", "mismatch is not drawn per instance and seed as expected")
+    rc = 0
+    for cell in a.cells:
+        for corner in a.corners:
+            r = run_mc(cell, corner, a.samples, K=a.k, n4=a.n4, first_seed=a.first_seed, charge=a.charge)
+            old = [x for x in old if (x["cell"], x["corner"]) != (cell, corner)] + [r]
+            save(a.save_as, old)
+            print(f"mc {cell} {corner}: {r['samples']} samples, {len(r['failed'])} failed "
+                  f"{[(x['seed'], x['instance']) for x in r['failed']]}, {r['seconds']:.0f} s, "
+                  f"{r['samples_per_s']:.3f} samples/s", flush=True)
+            rc |= bool(r["failed"])
+    if a.save_as == "mc":
+        save("mc_seed_check", checks)
+    return 1 if rc else 0
 
 
 def save_spacing(kept):
@@ -199,6 +279,7 @@ def main(argv=None):
     f.add_argument("--mc-ldavpm", type=int, default=200)
     f.add_argument("--mc-base", type=int, default=100)
     f.add_argument("--mc-k", type=int, default=10)
+    f.add_argument("--mc-n4", type=int, default=8)
     r = sub.add_parser("reproduce")
     r.add_argument("--n", type=int, default=30, help="kept 5-node sets (seeded sample)")
     r.add_argument("--charge", type=float, default=75.0, help="fC per struck node")
@@ -209,6 +290,22 @@ def main(argv=None):
     q.add_argument("--corners", nargs="+", default=["typ"])
     q.add_argument("--cells", nargs="+", default=["sg13g2_dlhq_1", "enq_dice_1", "enq_tmr_1", "enq_ldavpm_1"])
     q.add_argument("--hi", type=float, default=150.0)
+    q.add_argument("--annotate-only", action="store_true",
+                   help="only add the struck nodes' levels to the rows of qcrit.json")
+    v = sub.add_parser("qcrit-variants")
+    v.add_argument("--corners", nargs="+", default=["typ", "slow"])
+    v.add_argument("--variants", nargs="+", default=DLHQ_VARIANTS)
+    v.add_argument("--hi", type=float, default=150.0)
+    m = sub.add_parser("mc")
+    m.add_argument("--cells", nargs="+", default=["enq_dice_1", "enq_tmr_1"])
+    m.add_argument("--corners", nargs="+", default=["typ_mm", "slow_mm"])
+    m.add_argument("--samples", type=int, default=100)
+    m.add_argument("--k", type=int, default=10, help="instances (samples) per deck and seed")
+    m.add_argument("--n4", type=int, default=8, help="4-node sets per sample (enq_ldavpm_1 only)")
+    m.add_argument("--first-seed", type=int, default=1)
+    m.add_argument("--charge", type=float, default=50.0, help="fC per struck node")
+    m.add_argument("--save-as", default="mc", help="results file (build/seu/results/NAME.json); "
+                   "the report reads mc.json")
     sub.add_parser("spacing")
     sub.add_parser("report")
     a = p.parse_args(argv)
@@ -221,6 +318,10 @@ def main(argv=None):
             return cmd_reproduce(a)
         if a.cmd == "qcrit":
             return cmd_qcrit(a)
+        if a.cmd == "mc":
+            return cmd_mc(a)
+        if a.cmd == "qcrit-variants":
+            return cmd_qcrit_variants(a)
         if a.cmd == "spacing":
             from . import campaign as C
             save_spacing(C.alg1_kept()[0])

@@ -34,7 +34,8 @@ class QcritResult:
     lo: float
     hi: float
     runs: int
-    noisy: bool = False  # the last run did not upset at the previous upper end (see qcrit())
+    noisy: bool = False  # the last run did not upset at the previous upper end (see qcrit());
+                         # then lo is the highest charge below it that did not upset in that run
 
 
 def qcrit(target, corner, sets, criterion="q", hi=150.0, tol=TOL, stored=(1, 0), m=M,
@@ -46,7 +47,7 @@ def qcrit(target, corner, sets, criterion="q", hi=150.0, tol=TOL, stored=(1, 0),
     runs = 0
     first = True
     while True:
-        open_ = [k for k in iv if (first or found[k]) and iv[k][1] - iv[k][0] > tol]
+        open_ = [k for k in iv if (first or found[k]) and k not in noisy and iv[k][1] - iv[k][0] > tol]
         if not open_:
             break
         slots, where = [], []
@@ -73,9 +74,10 @@ def qcrit(target, corner, sets, criterion="q", hi=150.0, tol=TOL, stored=(1, 0),
                 iv[(i, d)] = [qs[jj - 1] if jj else lo, qs[jj]]
                 found[(i, d)] = True
             elif found[(i, d)]:
-                # the upper end upset in an earlier run but no charge up to it does now (a
-                # threshold within numerical noise of the deck): stop, flagged
-                iv[(i, d)] = [qs[-1], qs[-1]]
+                # the upper end upset in an earlier run but no charge up to it does now (the same
+                # charge in another slot: a threshold within the numerical sensitivity of the
+                # transient): stop, flagged; lo = the highest charge that did not upset in this run
+                iv[(i, d)] = [qs[-2], qs[-1]]
                 noisy.add((i, d))
             else:
                 iv[(i, d)] = [qs[-1], qs[-1]]

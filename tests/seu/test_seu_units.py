@@ -133,3 +133,136 @@ def test_qcrit_search_brackets_a_threshold_to_tol(monkeypatch):
         r = out[(("a",), d)]
         assert r.lo < t <= r.qcrit and r.qcrit - r.lo <= Q.TOL and not r.noisy
     assert out[(("b",), 1)].qcrit is None and out[(("b",), 0)].qcrit is None
+
+
+# --- Monte Carlo decisions must be able to fail ------------------------------------------------
+
+def _mc_plan():
+    from enqlatch.seu.sim import Plan
+    plan = Plan(2, [(1, [{}, {}]), (1, [{"x1": 50.0}, {"x1": 50.0}]),
+                    (0, [{}, {}]), (0, [{"x1": 50.0}, {"x1": 50.0}])])
+    return plan
+
+
+def _ok():
+    from enqlatch.seu.sim import Outcome
+    return Outcome(True, True, 0.3, 0.1, False, 0.2)
+
+
+def test_mc_judge_passes_a_good_sample_and_fails_each_kind_of_fault():
+    from dataclasses import replace
+    from enqlatch.seu.mc import judge
+    plan = _mc_plan()
+    good = [_ok() for _ in plan.slots]
+    assert judge(plan, good, 0) == []
+    bad_write = list(good)
+    bad_write[2] = replace(good[2], write_ok=False)            # writing 0 failed
+    assert judge(plan, bad_write, 0) == ["write/hold 0 before no strike"]
+    bad_hold = list(good)
+    bad_hold[0] = replace(good[0], recovered=False, t_rec=float("inf"))  # lost the 1 without a strike
+    assert len(judge(plan, bad_hold, 1)) == 1 and judge(plan, bad_hold, 1)[0].startswith("hold 1")
+    bad_strike = list(good)
+    bad_strike[3] = replace(good[3], recovered=False, t_rec=float("inf"))
+    assert judge(plan, bad_strike, 0) == ["strike x1 stored 0: t_rec inf ns"]
+
+
+def test_mc_sample_with_a_failed_write_is_reported_with_its_seed(monkeypatch):
+    """run_seed on a fake simulation whose instance 1 never takes the written value."""
+    import numpy as np
+    from enqlatch.seu import mc
+    from enqlatch.seu.sim import Target
+    plan = _mc_plan()
+    tgt = Target("t", "", ["d", "gate", "q", "vdd", "vss"], {"x1": 1})
+    t = np.linspace(0.0, plan.T * len(plan.slots), 20001)
+    ds = np.where((t // plan.T).astype(int) < 2, 1.0, -1.0)
+    good = 0.6 * np.ones_like(t)                                     # every node in its band
+    q_good = np.where(ds > 0, 1.2, 0.0)
+    vec = {"time": t * 1e-9, "v(det0)": good, "v(q0)": q_good,
+           "v(det1)": np.where(ds > 0, 0.6, -0.6), "v(q1)": 1.2 * np.ones_like(t)}  # stuck at 1
+    monkeypatch.setattr(mc, "build_deck", lambda *a, **k: "")
+    monkeypatch.setattr(mc, "run_deck", lambda *a, **k: "/nonexistent")
+    monkeypatch.setattr(mc, "read_raw", lambda p: vec)
+    monkeypatch.setattr(mc.shutil, "rmtree", lambda *a, **k: None)
+    rows = mc.run_seed(tgt, "t", "typ_mm", plan, 17)
+    assert rows[0]["seed"] == 17 and rows[0]["instance"] == 0 and rows[0]["fails"] == []
+    assert rows[0]["unrecovered"] == 0
+    assert rows[1]["seed"] == 17 and rows[1]["instance"] == 1
+    assert rows[1]["fails"] == ["write/hold 0 before no strike", "write/hold 0 before x1"]
+
+
+def test_mc_tmr_criterion_masked_fails_when_q_flips_and_counts_unrecovered_copies():
+    from dataclasses import replace
+    from enqlatch.seu.mc import _stats, judge
+    plan = _mc_plan()
+    good = [_ok() for _ in plan.slots]
+    copy_stays = list(good)                       # struck copy keeps the wrong value, Q fine
+    copy_stays[1] = replace(good[1], recovered=False, t_rec=float("inf"), q_dev=0.05)
+    assert judge(plan, copy_stays, 0, "masked", 1.2) == []
+    assert judge(plan, copy_stays, 0, "recovered", 1.2) == ["strike x1 stored 1: t_rec inf ns"]
+    assert _stats(plan, copy_stays, 0)["unrecovered"] == 1
+    q_glitch = list(copy_stays)                   # Q crosses VDD/2 and comes back
+    q_glitch[1] = replace(copy_stays[1], q_dev=0.7)
+    assert len(judge(plan, q_glitch, 0, "masked", 1.2)) == 1
+    q_wrong = list(copy_stays)                    # Q ends wrong
+    q_wrong[3] = replace(good[3], recovered=False, t_rec=float("inf"), q_dev=1.2, q_wrong_end=True)
+    assert judge(plan, q_wrong, 1, "masked", 1.2)[0].startswith("strike x1 stored 0: Q not masked")
+
+
+def test_mc_ngspice_failure_fails_every_sample_of_the_seed(monkeypatch):
+    from enqlatch.seu import mc
+    plan = _mc_plan()
+
+    def boom(*a, **k):
+        raise CellError("t", "mc", "Timestep too small")
+    monkeypatch.setattr(mc, "build_deck", lambda *a, **k: "")
+    monkeypatch.setattr(mc, "run_deck", boom)
+    rows = mc.run_seed(None, "t", "typ_mm", plan, 5)
+    assert [(r["seed"], r["instance"]) for r in rows] == [(5, 0), (5, 1)]
+    assert all(r["fails"] and r["fails"][0].startswith("ngspice failed") for r in rows)
+
+
+def test_mc_plan_strikes_every_storage_node_alone_and_a_seeded_4_node_sample():
+    from enqlatch.seu.mc import plan_for
+    from enqlatch.seu.targets import STORAGE
+    plan, sets = plan_for("enq_tmr_1", "slow_mm", 10)
+    assert sets == [(n,) for n in STORAGE["enq_tmr_1"]]
+    assert len(plan.slots) == 2 * (1 + 6) and plan.T == 10.5
+    assert [d for d, _ in plan.slots] == [1] * 7 + [0] * 7
+    plan2, sets2 = plan_for("enq_ldavpm_1", "typ_mm", 10, n4=8)
+    assert sets2[:22] == [(n,) for n in STORAGE["enq_ldavpm_1"]]
+    assert len(sets2) == 30 and all(len(s) == 4 for s in sets2[22:])
+    assert plan_for("enq_ldavpm_1", "typ_mm", 10, n4=8)[1] == sets2      # seeded: the same sample
+
+
+def test_report_keeps_only_sections_without_new_results_and_marks_them():
+    from enqlatch.seu.report import KEPT_NOTE, keep_old_sections
+    old = "# T\n\n## Method\nold m\n\n## A\nold a\n\n## B\nold b\n\n## Not run\n* x\n"
+    new = "# T\n\n## Method\nnew m\n\n## B\nnew b\n\n## Not run\n* y\n"
+    out = keep_old_sections(new, old)
+    assert "old a" in out and KEPT_NOTE in out and "new b" in out
+    assert "old b" not in out and "old m" not in out and "* x" not in out
+    assert out.index("## A") < out.index("## Not run")
+    assert keep_old_sections(out, out) == out       # nothing new to keep twice
+
+
+def test_qcrit_flags_a_threshold_that_does_not_reproduce_and_keeps_its_bracket(monkeypatch):
+    """A synthetic cell that upsets from 20.0 fC but only in the first slot of a run (a charge that
+    upset in one slot does not in another): the search must stop flagged, with lo < qcrit."""
+    from enqlatch.seu import qcrit as Q
+    from enqlatch.seu.sim import Outcome
+
+    def fake(target, corner, plan, reltol=None):
+        res = []
+        for i in range(plan.K):
+            row = []
+            for k, (d, per) in enumerate(plan.slots):
+                qv = max(per[i].values()) if per[i] else 0.0
+                up = qv >= 20.0 and k == 0
+                row.append(Outcome(True, not up, 0.0, 0.0, up, -0.1 if up else 0.5))
+            res.append(row)
+        return res, None
+
+    monkeypatch.setattr(Q, "simulate", fake)
+    r = Q.qcrit(None, "typ", [("a",)], "q", hi=150.0, stored=(1,))[0]
+    # run 1: 25 fC (slot 0) upsets -> [0, 25]; run 2: 4.17 .. 25 fC, none in slot 0 >= 20 -> flagged
+    assert r.noisy and r.qcrit == 25.0 and r.lo == 20.833

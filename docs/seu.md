@@ -23,13 +23,18 @@
 * Corners: typical mos_tt 1.20 V 25 C; slow mos_ss 1.08 V 125 C; mismatch mos_tt_mismatch and
   mos_ss_mismatch (1.08 V 125 C); .options reltol=1e-4 chgtol=1e-16, max step 0.1 ns (pulse
   points are breakpoints); Q loaded with 5 fF.
-* Qcrit: multi-section search (6 charges per run per (set, stored value), 0..150 fC) to a final
-  interval of at most 0.05 fC; the upper end is given.  It assumes one threshold (no upset window
+* Qcrit: multi-section search (a bisection that tries 6 charges per run per (set, stored value),
+  0..150 fC) to a final interval of at most 0.05 fC; the upper end is given.  Sets: every storage
+  node alone, both stored values; for DICE every pair of its 4 nodes, for TMR every pair of nodes
+  from two different copies (one node cannot upset them).  `make seu-qcrit
+  SEU_QCRIT_CORNERS="typ slow" SEU_QCRIT_CELLS="..."`.  It assumes one threshold (no upset window
   below a charge that upsets); "> 150" = no upset at any charge tried up to 150 fC.  Upset = Q on
   the wrong side of VDD/2 at the end of the slot; for our latch's nodes the "flip" charge is given
   instead (some checked node, not necessarily only the struck one, crosses VDD/2 after the
   strike), because
   one node cannot upset the cell.
+* Monte Carlo (`make seu-mc`, enqlatch/seu/mc.py): see its section; 10 samples (instances) per
+  deck, one deck per seed, failures reported as (seed, instance).
 * `make seu-test` (the stated sample): Algorithm 1 on the extracted latch must keep no set of
   <= 4 flips; then seed 1 draws all 22 single nodes, 10 pairs, 10 triples and 16 quadruples, each
   struck at 50 fC per node for both stored values at typical (116 strikes); any disagreement
@@ -51,7 +56,7 @@
 
 ## Agreement, test_typ (typ, 50.0 fC per node)
 
-116 strikes, 0 disagreements, 0.21 sets/s, 555 s.
+116 strikes, 0 disagreements, 0.21 sets/s, 542 s.
 
 | nodes | strikes | agree | max recovery (ns) | max Q excursion, Q not struck (V) |
 |---|---|---|---|---|
@@ -60,7 +65,112 @@
 | 3 | 20 | 20 | 1.20 | 0.196 |
 | 4 | 32 | 32 | 1.15 | 0.122 |
 
+## Fault that must be caught (tests/cases/seu/enq_ldavpm_1_mutant.cdl)
+
+Algorithm 1 on the mutant: [{'flips': 1, 'tried': 22, 'kept': 0}, {'flips': 2, 'tried': 231, 'kept': 3}, {'flips': 3, 'tried': 1540, 'kept': 60}, {'flips': 4, 'tried': 7315, 'kept': 577}]; smallest kept set ['n2', 'n14'], closure ['n2', 'n14', 'n3'], loop ['n3', 'n14'].
+
+| netlist | stored | written and held | recovered |
+|---|---|---|---|
+| mutant | 1 | True | False |
+| mutant | 0 | True | False |
+| good | 1 | True | True |
+| good | 0 | True | True |
+
+![mutant strike](seu_mutant.png)
+
+## Critical charge (fC, 5/50 ps pulses, bisection to 0.05 fC)
+
+Pulse I(t) = Q/(tf-tr) (exp(-t/tf) - exp(-t/tr)), tr = 5 ps, tf = 50 ps, its integral exactly Q.  Polarity rule: a node at 1 loses the charge (current drawn out of the node: the collection of an NMOS drain), a node at 0 gains it (current into the node: a PMOS drain); the struck nodes' levels are given per entry in brackets.  Upset (criterion `q`): Q on the wrong side of VDD/2 at the end of the slot, 3 ns (typ) / 4.5 ns (slow) after the strike (the cell holds, GATE low, D at the stored value); enq_ldavpm_1 rows (criterion `flip`) give the charge at which some checked node crosses VDD/2.  The value is the upper end of the final interval (width <= 0.05 fC); `> 150`: no charge up to 150 fC upset it.  Typical = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; Magic C extractions.
+
+| cell | struck nodes | typ D=1 | typ D=0 | slow D=1 | slow D=0 |
+|---|---|---|---|---|---|
+| sg13g2_dlhq_1 | qint | 10.09 [1] | 14.29 [0] | 8.16 [1] | 10.69 [0] |
+| sg13g2_dlhq_1 | qint_b | 40.07 [0] | 41.13 [1] | 29.32 [0] | 33.76 [1] |
+| enq_dice_1 | x1 | > 150 [1] | > 150 [0] | > 150 [1] | > 150 [0] |
+| enq_dice_1 | x2 | > 150 [0] | > 150 [1] | > 150 [0] | > 150 [1] |
+| enq_dice_1 | x3 | > 150 [1] | > 150 [0] | > 150 [1] | > 150 [0] |
+| enq_dice_1 | x4 | > 150 [0] | > 150 [1] | > 150 [0] | > 150 [1] |
+| enq_dice_1 | x1+x3 | 23.13 [11] | 26.12 [00] | 18.61 [11] | 19.75 [00] |
+| enq_dice_1 | x2+x4 | 27.47 [00] | 24.77 [11] | 20.97 [00] | 20.18 [11] |
+| enq_dice_1 | x1+x2 | > 150 [10] | 12.90 [01] | > 150 [10] | 10.55 [01] |
+| enq_dice_1 | x2+x3 | 13.54 [01] | > 150 [10] | 11.19 [01] | > 150 [10] |
+| enq_dice_1 | x3+x4 | > 150 [10] | 10.55 [01] | > 150 [10] | 8.68 [01] |
+| enq_dice_1 | x1+x4 | 10.90 [10] | > 150 [01] | 9.01 [10] | > 150 [01] |
+| enq_tmr_1 | s1 | > 150 [1] | > 150 [0] | > 150 [1] | > 150 [0] |
+| enq_tmr_1 | sb1 | > 150 [0] | > 150 [1] | > 150 [0] | > 150 [1] |
+| enq_tmr_1 | s2 | > 150 [1] | > 150 [0] | > 150 [1] | > 150 [0] |
+| enq_tmr_1 | sb2 | > 150 [0] | > 150 [1] | > 150 [0] | > 150 [1] |
+| enq_tmr_1 | s3 | > 150 [1] | > 150 [0] | > 150 [1] | > 150 [0] |
+| enq_tmr_1 | sb3 | > 150 [0] | > 150 [1] | > 150 [0] | > 150 [1] |
+| enq_tmr_1 | s1+s2 | 19.46 [11] | 23.07 [00] | 15.93 [11] | 18.21 [00] |
+| enq_tmr_1 | s1+sb2 | 20.50 [10] | 22.14 [01] | 15.66 [10] | 17.34 [01] |
+| enq_tmr_1 | s1+s3 | 19.93 [11] | 23.65 [00] | 16.38 [11] | 18.67 [00] |
+| enq_tmr_1 | s1+sb3 | 22.47 [10] | 22.38 [01] | 16.86 [10] | 17.54 [01] |
+| enq_tmr_1 | sb1+s2 | 22.13 [01] | 22.49 [10] | 16.43 [01] | 17.67 [10] |
+| enq_tmr_1 | sb1+sb2 | 22.34 (*, 22.32) [00] | 20.95 [11] | 16.49 [00] | 16.73 [11] |
+| enq_tmr_1 | sb1+s3 | 22.13 [01] | 23.11 [10] | 16.42 [01] | 18.23 [10] |
+| enq_tmr_1 | sb1+sb3 | 22.70 [00] | 21.30 [11] | 16.88 [00] | 17.00 [11] |
+| enq_tmr_1 | s2+s3 | 19.56 (*, 19.54) [11] | 23.28 [00] | 16.13 [11] | 18.36 [00] |
+| enq_tmr_1 | s2+sb3 | 22.11 [10] | 23.03 (*, 23.01) [01] | 16.43 [10] | 18.17 (*, 18.15) [01] |
+| enq_tmr_1 | sb2+s3 | 19.81 [01] | 22.98 [10] | 16.38 [01] | 18.13 [10] |
+| enq_tmr_1 | sb2+sb3 | 22.59 [00] | 21.24 [11] | 16.82 [00] | 16.94 [11] |
+
+[levels]: the struck nodes' values when struck, in the order of the nodes (1: charge removed, 0: charge added).  (*, lo) the last run of the search did not upset at the upper end that had upset in the run before (the same charge in another slot of a deck: a threshold within the numerical sensitivity of the transient, not resolvable further by this search); the value is that upper end, lo the highest charge that did not upset in the last run.
+
+Weakest per cell and corner (single node; the pair where pairs were struck):
+
+| cell / corner | weakest single node (fC) | weakest pair (fC) | search time (s) |
+|---|---|---|---|
+| sg13g2_dlhq_1/typ | 10.09 (qint, D=1) | - | 850 |
+| enq_dice_1/typ | none up to 150 | 10.55 (x3+x4, D=0) | 338 |
+| enq_tmr_1/typ | none up to 150 | 19.46 (s1+s2, D=1) | 451 |
+| sg13g2_dlhq_1/slow | 8.16 (qint, D=1) | - | 676 |
+| enq_dice_1/slow | none up to 150 | 8.68 (x3+x4, D=0) | 560 |
+| enq_tmr_1/slow | none up to 150 | 15.66 (s1+sb2, D=1) | 455 |
+
+![Qcrit](seu_qcrit.png)
+
+### sg13g2_dlhq_1: the issue's 8.6 fC (typ) / 6.8 fC (slow) against this bench
+
+The same search on the kit latch with one thing changed at a time: netlist `pex` = Magic C extraction of the kit GDS, `sch` = the kit's CDL (no parasitics); criterion `q` = Q wrong at the end of the slot, `flip` = some checked node (qint, qint_b, Q) crosses VDD/2 after the strike, `stay` = some checked node not back in its band by the recovery limit; the maximum time step.
+
+| corner | netlist | criterion | max step (ns) | qint D=1 | qint D=0 | qint_b D=1 | qint_b D=0 |
+|---|---|---|---|---|---|---|---|
+| typ | pex | q | 0.1 | 10.09 | 14.29 | 40.07 | 41.13 |
+| typ | pex | flip | 0.1 | 8.20 | 11.86 | 29.09 | 23.09 |
+| typ | pex | stay | 0.1 | 10.09 | 14.29 | 40.07 | 41.13 |
+| typ | sch | q | 0.1 | 8.58 | 12.46 | 35.67 | 35.34 |
+| typ | sch | flip | 0.1 | 7.27 | 10.72 | 26.35 | 20.50 |
+| typ | pex | q | 0.01 | 10.09 | 14.29 | 40.07 | 41.13 |
+| slow | sch | q | 0.1 | 6.85 | 9.11 | 25.00 (*) | 28.49 |
+| slow | pex | q | 0.1 | 8.16 | 10.69 | 29.32 | 33.76 |
+| slow | pex | flip | 0.1 | 6.13 | 8.24 | 18.65 | 15.91 |
+| slow | sch | flip | 0.1 | 5.34 | 7.31 | 16.34 | 13.70 |
+| slow | pex | stay | 0.1 | 8.16 | 10.69 | 29.32 | 33.76 |
+| slow | pex | q | 0.01 | 8.16 | 10.69 | 29.32 | 33.76 |
+
+Finding (qint at 1, D = 1, charge removed: the weakest node and state in every variant): typ: issue 8.6 fC, kit CDL 8.58 fC, extraction 10.09 fC (extraction with the `flip` criterion 8.20 fC); slow: issue 6.8 fC, kit CDL 6.85 fC, extraction 8.16 fC (extraction with the `flip` criterion 6.13 fC).  The quoted numbers are those of the kit's CDL netlist, which has no wiring capacitance, with the same pulse, node, state and criterion; this bench strikes the Magic C extraction of the kit's GDS, whose wiring capacitance on qint raises the critical charge.  The criterion `stay` gives the `q` values, and a 0.01 ns maximum step changes nothing.
+
+## Monte Carlo mismatch
+
+The kit's mismatch corners: typ_mm = mos_tt_mismatch 1.20 V 25 C, slow_mm = mos_ss_mismatch 1.08 V 125 C.  The kit draws every device's mismatch parameters per instance, so the K cells of one deck are K samples, and each seed (`setseed N; reset; run`, one deck per seed) draws a new set; a sample is (seed, instance) of the stated plan.  Per sample, for D = 1 and then D = 0: a write and hold slot without strike (every checked node in its band in the 0.4 ns before the strike time and until the end of the slot), then every single storage node struck alone (and for enq_ldavpm_1 a seeded sample of 4-node sets), each in its own slot after a new write; a strike must be recovered (every checked node back within 10 % of VDD of its rail for good) within 2.5 ns (typ) / 3.75 ns (slow).  Any failed write, hold or recovery fails the sample; an ngspice failure fails all samples of its seed.  Times are wall clock with at most 2 ngspice at once (ENQ_NGSPICE_SLOTS=2) on a shared machine.
+
+Mismatch draw check (enq_dice_1, typ_mm, K = 3): the time Q falls through VDD/2 when 0 is written, per instance: seed 1 in a deck with seed 2 7.2458, 7.2451, 7.2506 ns; seed 1 alone 7.2458, 7.2451, 7.2506 ns; seed 2 7.2507, 7.2464, 7.2479 ns: reproduced per seed, different per instance and seed.
+
+Mismatch draw check (enq_dice_1, slow_mm, K = 3): the time Q falls through VDD/2 when 0 is written, per instance: seed 1 in a deck with seed 2 10.8647, 10.8631, 10.8730 ns; seed 1 alone 10.8647, 10.8631, 10.8730 ns; seed 2 10.8755, 10.8666, 10.8696 ns: reproduced per seed, different per instance and seed.
+
+Survived a strike: `recovered` = every checked node back in its band within the limit and for good (DICE, our latch); `masked` = Q never crosses VDD/2 after the strike and is right at the end of the slot (TMR, which never restores a struck copy: that copy keeps the wrong value until the next write, which every following slot checks).  `unrecovered` counts the strikes after which some checked node was still wrong at the end of the slot, for every cell.
+
+| cell | corner | samples (seeds x K) | charge per node (fC) | strike sets per stored value | criterion | failed samples (seed/instance) | unrecovered / strikes | max recovery (ns) | max Q excursion (V) | time (s) | samples/s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| enq_dice_1 | typ_mm | 100 (seeds 1..10 x 10) | 50.0 | 4 single | recovered | none | 0 / 800 | 0.32 | 1.234 | 324 | 0.309 |
+| enq_dice_1 | slow_mm | 100 (seeds 1..10 x 10) | 50.0 | 4 single | recovered | none | 0 / 800 | 0.45 | 1.114 | 194 | 0.515 |
+| enq_tmr_1 | typ_mm | 100 (seeds 1..10 x 10) | 50.0 | 6 single | masked | none | 1200 / 1200 | - | 0.011 | 169 | 0.590 |
+| enq_tmr_1 | slow_mm | 100 (seeds 1..10 x 10) | 50.0 | 6 single | masked | none | 1200 / 1200 | - | 0.016 | 208 | 0.481 |
+
 ## Algorithm 1's kept 5-node sets in ngspice
+
+*(Kept from the previous docs/seu.md: the results behind this section are not in the build/seu/results of the run that regenerated this file.)*
 
 160 (set, stored value) strikes tried at 75/150/225/300 fC per node: 75 stay upset at some charge up to 300 fC.
 
@@ -144,6 +254,8 @@
 
 ## Reproduction of Algorithm 1's kept 5-node sets: random sample (typical)
 
+*(Kept from the previous docs/seu.md: the results behind this section are not in the build/seu/results of the run that regenerated this file.)*
+
 30 of Algorithm 1's kept 5-node sets drawn at random (seed 5), both stored values.
 
 75.0 fC on each struck node, all at once: 60 strikes, **13 stay upset** (some node never returns to its band before the slot ends, 3 ns after the strike), 47 recover (798 s).  Of the 13 that stay, the nodes of N1..N22 still on the wrong side of VDD/2 at the end of the slot equal Algorithm 1's closure exactly in 2; in 11 they contain Algorithm 1's loop and lie inside its closure.
@@ -213,6 +325,8 @@
 
 ## Reproduction of Algorithm 1's kept 5-node sets: the screened ones (typical)
 
+*(Kept from the previous docs/seu.md: the results behind this section are not in the build/seu/results of the run that regenerated this file.)*
+
 The 57 (set, stored value) strikes that the screen above saw stay upset at <= 75.0 fC, struck again with every node saved (these were selected by the screen, so their rate is not a property of all kept sets).
 
 75.0 fC on each struck node, all at once: 57 strikes, **53 stay upset** (some node never returns to its band before the slot ends, 3 ns after the strike), 4 recover (202 s).  Of the 53 that stay, the nodes of N1..N22 still on the wrong side of VDD/2 at the end of the slot equal Algorithm 1's closure exactly in 7; in 45 they contain Algorithm 1's loop and lie inside its closure.
@@ -277,97 +391,9 @@ The 57 (set, stored value) strikes that the screen above saw stay upset at <= 75
 | n3 n7 n10 n15 n19 | 0 | False |  | n7 n19 n10 n15 n3 n8 n4 n20 n9 | n20 n9 n10 n15 n4 | - | - |
 | n3 n9 n10 q n20 | 0 | False |  | n20 n9 n10 n3 q n14 n15 n4 | n20 n9 n10 n15 n4 | - | - |
 
-## Fault that must be caught (tests/cases/seu/enq_ldavpm_1_mutant.cdl)
-
-Algorithm 1 on the mutant: [{'flips': 1, 'tried': 22, 'kept': 0}, {'flips': 2, 'tried': 231, 'kept': 3}, {'flips': 3, 'tried': 1540, 'kept': 60}, {'flips': 4, 'tried': 7315, 'kept': 577}]; smallest kept set ['n2', 'n14'], closure ['n2', 'n14', 'n3'], loop ['n3', 'n14'].
-
-| netlist | stored | written and held | recovered |
-|---|---|---|---|
-| mutant | 1 | True | False |
-| mutant | 0 | True | False |
-| good | 1 | True | True |
-| good | 0 | True | True |
-
-![mutant strike](seu_mutant.png)
-
-## Critical charge (fC, 5/50 ps pulses, bisection to 0.05 fC)
-
-| cell / corner | nodes | stored D | Qcrit |
-|---|---|---|---|
-| sg13g2_dlhq_1/typ | qint | 0 | 14.294 |
-| sg13g2_dlhq_1/typ | qint | 1 | 10.089 |
-| sg13g2_dlhq_1/typ | qint_b | 0 | 41.127 |
-| sg13g2_dlhq_1/typ | qint_b | 1 | 40.066 |
-| enq_dice_1/typ | x1 | 0 | > 150 |
-| enq_dice_1/typ | x1 | 1 | > 150 |
-| enq_dice_1/typ | x2 | 0 | > 150 |
-| enq_dice_1/typ | x2 | 1 | > 150 |
-| enq_dice_1/typ | x3 | 0 | > 150 |
-| enq_dice_1/typ | x3 | 1 | > 150 |
-| enq_dice_1/typ | x4 | 0 | > 150 |
-| enq_dice_1/typ | x4 | 1 | > 150 |
-| enq_dice_1/typ | x1+x3 | 0 | 26.119 |
-| enq_dice_1/typ | x1+x3 | 1 | 23.129 |
-| enq_dice_1/typ | x2+x4 | 0 | 24.769 |
-| enq_dice_1/typ | x2+x4 | 1 | 27.469 |
-| enq_dice_1/typ | x1+x2 | 0 | 12.905 |
-| enq_dice_1/typ | x1+x2 | 1 | > 150 |
-| enq_dice_1/typ | x2+x3 | 0 | > 150 |
-| enq_dice_1/typ | x2+x3 | 1 | 13.542 |
-| enq_dice_1/typ | x3+x4 | 0 | 10.552 |
-| enq_dice_1/typ | x3+x4 | 1 | > 150 |
-| enq_dice_1/typ | x1+x4 | 0 | > 150 |
-| enq_dice_1/typ | x1+x4 | 1 | 10.899 |
-| enq_tmr_1/typ | s1 | 0 | > 150 |
-| enq_tmr_1/typ | s1 | 1 | > 150 |
-| enq_tmr_1/typ | sb1 | 0 | > 150 |
-| enq_tmr_1/typ | sb1 | 1 | > 150 |
-| enq_tmr_1/typ | s2 | 0 | > 150 |
-| enq_tmr_1/typ | s2 | 1 | > 150 |
-| enq_tmr_1/typ | sb2 | 0 | > 150 |
-| enq_tmr_1/typ | sb2 | 1 | > 150 |
-| enq_tmr_1/typ | s3 | 0 | > 150 |
-| enq_tmr_1/typ | s3 | 1 | > 150 |
-| enq_tmr_1/typ | sb3 | 0 | > 150 |
-| enq_tmr_1/typ | sb3 | 1 | > 150 |
-| enq_tmr_1/typ | s1+s2 | 0 | 23.071 |
-| enq_tmr_1/typ | s1+s2 | 1 | 19.464 |
-| enq_tmr_1/typ | s1+sb2 | 0 | 22.145 |
-| enq_tmr_1/typ | s1+sb2 | 1 | 20.505 |
-| enq_tmr_1/typ | s1+s3 | 0 | 23.65 |
-| enq_tmr_1/typ | s1+s3 | 1 | 19.927 |
-| enq_tmr_1/typ | s1+sb3 | 0 | 22.377 |
-| enq_tmr_1/typ | s1+sb3 | 1 | 22.473 |
-| enq_tmr_1/typ | sb1+s2 | 0 | 22.492 |
-| enq_tmr_1/typ | sb1+s2 | 1 | 22.126 |
-| enq_tmr_1/typ | sb1+sb2 | 0 | 20.949 |
-| enq_tmr_1/typ | sb1+sb2 | 1 | 22.338 (*) |
-| enq_tmr_1/typ | sb1+s3 | 0 | 23.11 |
-| enq_tmr_1/typ | sb1+s3 | 1 | 22.126 |
-| enq_tmr_1/typ | sb1+sb3 | 0 | 21.296 |
-| enq_tmr_1/typ | sb1+sb3 | 1 | 22.704 |
-| enq_tmr_1/typ | s2+s3 | 0 | 23.283 |
-| enq_tmr_1/typ | s2+s3 | 1 | 19.56 (*) |
-| enq_tmr_1/typ | s2+sb3 | 0 | 23.032 (*) |
-| enq_tmr_1/typ | s2+sb3 | 1 | 22.106 |
-| enq_tmr_1/typ | sb2+s3 | 0 | 22.975 |
-| enq_tmr_1/typ | sb2+s3 | 1 | 19.811 |
-| enq_tmr_1/typ | sb2+sb3 | 0 | 21.238 |
-| enq_tmr_1/typ | sb2+sb3 | 1 | 22.589 |
-
-(*) the last run of the search did not upset at the upper end that had upset in the run before (a threshold within the numerical noise between decks); the value is that upper end, and the final interval was not narrowed to 0.05 fC.
-
-Weakest per cell and corner (single node; pair where pairs were struck):
-
-| cell / corner | weakest single node (fC) | weakest pair (fC) |
-|---|---|---|
-| sg13g2_dlhq_1/typ | 10.089 (qint, D=1) | - |
-| enq_dice_1/typ | none up to 150 | 10.552 (x3+x4, D=0) |
-| enq_tmr_1/typ | none up to 150 | 19.464 (s1+s2, D=1) |
-
-![Qcrit](seu_qcrit.png)
-
 ## Layout spacing (shortest straight track through the drain diffusions)
+
+*(Kept from the previous docs/seu.md: the results behind this section are not in the build/seu/results of the run that regenerated this file.)*
 
 | cell | sets | minimum (um) | set | exact |
 |---|---|---|---|---|
@@ -382,7 +408,6 @@ Weakest per cell and corner (single node; pair where pairs were struck):
 
 * The full sweep of every 1..4-node set (2 x 9108 strikes, `make seu-full`).
 * The slow-corner sample of the agreement check.
-* Monte Carlo mismatch (200 samples of the latch, 100 of each baseline, typ_mm and slow_mm).
+* Monte Carlo mismatch of enq_ldavpm_1 (200 samples, typ_mm and slow_mm: `make seu-mc SEU_MC_CELLS=enq_ldavpm_1 SEU_MC_SAMPLES=200`).
 * The per-node flip charge of enq_ldavpm_1 (`python -m enqlatch.seu qcrit --cells enq_ldavpm_1`; not run to completion).
-* Critical charge at the slow corner.
 
