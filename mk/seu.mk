@@ -1,7 +1,7 @@
 # SEU proof (enqlatch/seu, docs/seu.md). Included by the top Makefile (PY, VENV_STAMP, BUILD, CELLS).
 # ngspice runs take the flock slots of enqlatch.char.spice (<= nproc/2 at once, machine-wide).
 SEU_CELLS := enq_ldavpm_1 enq_dice_1 enq_tmr_1
-.PHONY: seu-test seu-full seu-report seu-spacing seu-reproduce seu-qcrit seu-mc
+.PHONY: seu-test seu-full seu-report seu-spacing seu-reproduce seu-qcrit seu-qcrit-variants seu-mc
 
 seu-test: $(VENV_STAMP) $(BUILD)/pex/enq_ldavpm_1.spice
 	ENQ_BUILD=$(BUILD) $(PY) -m enqlatch.seu test
@@ -17,6 +17,11 @@ SEU_QCRIT_CORNERS ?= typ
 SEU_QCRIT_CELLS ?= sg13g2_dlhq_1 enq_dice_1 enq_tmr_1 enq_ldavpm_1
 seu-qcrit: $(VENV_STAMP) $(SEU_CELLS:%=$(BUILD)/pex/%.spice)
 	ENQ_BUILD=$(BUILD) $(PY) -m enqlatch.seu qcrit --corners $(SEU_QCRIT_CORNERS) --cells $(SEU_QCRIT_CELLS)
+
+# sg13g2_dlhq_1's qint/qint_b Qcrit with one thing changed at a time (CDL vs extraction, upset
+# criterion, time step), typ and slow: where the issue's 8.6 / 6.8 fC come from.
+seu-qcrit-variants: $(VENV_STAMP)
+	ENQ_BUILD=$(BUILD) $(PY) -m enqlatch.seu qcrit-variants --corners $(SEU_QCRIT_CORNERS)
 
 # Monte Carlo mismatch (typ_mm = mos_tt_mismatch 1.20 V 25 C, slow_mm = mos_ss_mismatch 1.08 V 125 C):
 # per sample write 0 and 1, hold, recover from every single-node strike at SEU_MC_CHARGE fC (and,

@@ -56,7 +56,7 @@
 
 ## Agreement, test_typ (typ, 50.0 fC per node)
 
-116 strikes, 0 disagreements, 0.21 sets/s, 542 s.
+116 strikes, 0 disagreements, 0.38 sets/s, 303 s.
 
 | nodes | strikes | agree | max recovery (ns) | max Q excursion, Q not struck (V) |
 |---|---|---|---|---|
@@ -167,6 +167,11 @@ Survived a strike: `recovered` = every checked node back in its band within the 
 | enq_dice_1 | slow_mm | 100 (seeds 1..10 x 10) | 50.0 | 4 single | recovered | none | 0 / 800 | 0.45 | 1.114 | 194 | 0.515 |
 | enq_tmr_1 | typ_mm | 100 (seeds 1..10 x 10) | 50.0 | 6 single | masked | none | 1200 / 1200 | - | 0.011 | 169 | 0.590 |
 | enq_tmr_1 | slow_mm | 100 (seeds 1..10 x 10) | 50.0 | 6 single | masked | none | 1200 / 1200 | - | 0.016 | 208 | 0.481 |
+
+Throughput of the same runner on enq_ldavpm_1 (a timing measurement on the current layout, not a result): 
+
+* typ_mm: 20 samples (seeds 1..2 x 10, 62 slots per sample: per stored value a hold slot, 22 single nodes and 8 4-node sets at 50.0 fC) in 1148 s: 0.0174 samples/s, so 200 samples take about 3.2 h at the same 2 ngspice at once.
+* slow_mm: 20 samples (seeds 1..2 x 10, 62 slots per sample: per stored value a hold slot, 22 single nodes and 8 4-node sets at 50.0 fC) in 1678 s: 0.0119 samples/s, so 200 samples take about 4.7 h at the same 2 ngspice at once.
 
 ## Algorithm 1's kept 5-node sets in ngspice
 
