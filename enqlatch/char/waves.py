@@ -15,8 +15,7 @@ from .funcsim import (LOAD_FF, SAMPLE, WAVES_FILE, bits, read_waves, spice_sampl
                       wave_nodes)
 from .logic import inputs_of, outputs_of
 from .spice import cell_netlist
-# the one import of the plotter (enqlatch/seu/png.py and enqlatch/char/png.py are being merged)
-from ..seu.png import plot
+from ..png import plot
 
 MAX_VECTORS = 24   # a stimulus this long is drawn whole; a longer one from its start, see prefix_length
 MIN_VECTORS, MOST_VECTORS = 16, 48
