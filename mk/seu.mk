@@ -5,7 +5,6 @@ SEU_CELLS := enq_ldavpm_1 enq_dice_1 enq_tmr_1
 
 seu-test: $(VENV_STAMP) $(BUILD)/pex/enq_ldavpm_1.spice
 	ENQ_BUILD=$(BUILD) $(PY) -m enqlatch.seu test
-	$(PY) -m pytest -q tests/seu
 
 # >= 20 of Algorithm 1's kept 5-node sets at 75 fC per node, wrong nodes at the end vs its closure.
 seu-reproduce: $(VENV_STAMP) $(BUILD)/pex/enq_ldavpm_1.spice

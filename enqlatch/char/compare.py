@@ -103,8 +103,28 @@ def fmt_ratio(a, b):
     return "n/a (sign)" if r is None else f"{r:.2f}"
 
 
+QCRIT = os.path.join(BUILD, "seu", "results", "qcrit.json")
+
+
+def upset_hardness(cell, corner_name):
+    """(weakest upsetting charge in fC or None, text) from the SEU critical-charge results."""
+    if cell == "enq_ldavpm_1":
+        return None, "no 1-4 node set stays (Alg. 1 + ngspice sample)"
+    rows = json.load(open(QCRIT)).get(f"{cell}/{corner_name}") if os.path.exists(QCRIT) else None
+    if not rows:
+        return None, "not measured (make seu-qcrit)"
+    for size in (1, 2):
+        hit = [r for r in rows if len(r["nodes"]) == size and r["qcrit"] is not None]
+        if hit:
+            w = min(hit, key=lambda r: r["qcrit"])
+            return w["qcrit"], (f"{'node' if size == 1 else 'pair'} {'+'.join(w['nodes'])} "
+                                f"(D={w['stored']}): {w['qcrit']:.2f} fC")
+    return None, "no single node or pair upsets it below 150 fC"
+
+
 def write(results, md, png, seconds):
     from ..png import bar_chart
+    hardness = {cn: {n: upset_hardness(n, cn) for n in results[cn]} for cn in CORNER_NAMES}
     names = [c.name for c in latches()]
     L = ["# Latch comparison: one bench for all latches",
          "",
@@ -121,7 +141,12 @@ def write(results, md, png, seconds):
          "power not included). Leakage: mean over the static states (D, GATE, Q). Area: our cells' "
          "sites x 0.48 x 7.56 um, the kit cell's LEF size.",
          "",
-         "Upset hardness: **not yet measured** (filled by the SEU work; the column is a placeholder).",
+         "Upset hardness: the critical charge (fC, 5/50 ps double-exponential pulses, bisection to "
+         "0.05 fC) of the weakest single node and, where no single node upsets the cell below 150 fC, "
+         "of the weakest node pair, from `make seu-qcrit` (build/seu/results/qcrit.json; docs/seu.md). "
+         "enq_ldavpm_1: no set of 1 to 4 nodes stays upset (Algorithm 1 on the extracted netlist, and "
+         "the ngspice sample of `make seu-test` at 50 fC per node); its weakest sets are the 5-node "
+         "sets Algorithm 1 names (docs/seu.md). Ratio: weakest upsetting charge over the kit latch's.",
          ""]
     for cn in CORNER_NAMES:
         corner = CORNERS[cn]
@@ -131,14 +156,16 @@ def write(results, md, png, seconds):
               "|---|" + "---|" * (len(COLS) + 1)]
         for n in names:
             v = results[cn][n]
-            L.append(f"| {n} | " + " | ".join(f.format(v[k]) for k, _, f in COLS) + " | not yet measured |")
+            L.append(f"| {n} | " + " | ".join(f.format(v[k]) for k, _, f in COLS) + f" | {hardness[cn][n][1]} |")
         L += ["", f"Ratios to {KIT} ({cn}; setup/hold ratios only where both are positive):", "",
               "| latch | " + " | ".join(h.rsplit(' ', 1)[0] if h.endswith(('ps', 'uW', 'nW', 'um2')) else h
                                        for _, h, _ in COLS) + " | upset hardness |",
               "|---|" + "---|" * (len(COLS) + 1)]
         for n in names:
             v = results[cn][n]
-            L.append(f"| {n} | " + " | ".join(fmt_ratio(v[k], ref[k]) for k, _, _ in COLS) + " | not yet measured |")
+            hq = hardness[cn][n][0]
+            L.append(f"| {n} | " + " | ".join(fmt_ratio(v[k], ref[k]) for k, _, _ in COLS) +
+                     f" | {fmt_ratio(hq, hardness[cn][KIT][0]) if hq else 'n/a'} |")
         L.append("")
     if "enq_ldavpm_1" in results["typ"] and "enq_tmr_1" in results["typ"]:
         L += ["## Against the paper's Table 1 (LDAVPM / TMR)", "",

@@ -83,9 +83,7 @@ def cmd_full(a):
     save("mutant", r)
     # Qcrit
     q = {}
-    pairs = {"enq_dice_1": [("x1", "x3"), ("x2", "x4"), ("x1", "x2"), ("x2", "x3"), ("x3", "x4"), ("x1", "x4")],
-             "enq_tmr_1": [(a_, b_) for i, a_ in enumerate(STORAGE["enq_tmr_1"])
-                           for b_ in STORAGE["enq_tmr_1"][i + 1:] if a_[-1] != b_[-1]]}
+    pairs = qcrit_pairs()
     for corner in ("typ", "slow"):
         for cell in ("sg13g2_dlhq_1", "enq_dice_1", "enq_tmr_1"):
             t = target(cell, corner=corner)
@@ -130,6 +128,15 @@ def cmd_reproduce(a):
 
 
 
+def qcrit_pairs():
+    """Node pairs searched where one node cannot upset the cell: every DICE pair, TMR pairs of
+    different copies."""
+    from .targets import STORAGE
+    tmr = STORAGE["enq_tmr_1"]
+    return {"enq_dice_1": [("x1", "x3"), ("x2", "x4"), ("x1", "x2"), ("x2", "x3"), ("x3", "x4"), ("x1", "x4")],
+            "enq_tmr_1": [(a_, b_) for i, a_ in enumerate(tmr) for b_ in tmr[i + 1:] if a_[-1] != b_[-1]]}
+
+
 def cmd_qcrit(a):
     if a.annotate_only:
         q = json.load(open(os.path.join(OUT, "qcrit.json")))
@@ -140,9 +147,7 @@ def cmd_qcrit(a):
     from . import campaign as C
     from .qcrit import qcrit
     from .targets import target, STORAGE
-    pairs = {"enq_dice_1": [("x1", "x3"), ("x2", "x4"), ("x1", "x2"), ("x2", "x3"), ("x3", "x4"), ("x1", "x4")],
-             "enq_tmr_1": [(a_, b_) for i, a_ in enumerate(STORAGE["enq_tmr_1"])
-                           for b_ in STORAGE["enq_tmr_1"][i + 1:] if a_[-1] != b_[-1]]}
+    pairs = qcrit_pairs()
     p = os.path.join(OUT, "qcrit.json")
     q = json.load(open(p)) if os.path.exists(p) else {}
     jobs = []
