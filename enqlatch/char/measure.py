@@ -125,13 +125,14 @@ def build_leakage(deck, cell, tstop):
 
 
 def characterize(name, corner_name, netlist_source="pex", slews=None, loads=None, workdir=None,
-                 constraints=True):
-    """NLDM characterization; state-holding cells go to enqlatch.char.seq (constraints: also
-    the latches' setup/hold/pulse-width searches)."""
+                 full=True):
+    """NLDM characterization; state-holding cells go to enqlatch.char.seq (full: also their pin
+    capacitance, leakage and the latches' setup/hold/pulse-width searches; the re-simulation
+    needs the tables only)."""
     from .seq import characterize_seq, kind_of
     cell = get(name)
     if kind_of(cell):
-        return characterize_seq(cell, corner_name, netlist_source, slews, loads, workdir, constraints)
+        return characterize_seq(cell, corner_name, netlist_source, slews, loads, workdir, full)
     slews, loads = slews or SLEWS, loads or LOADS
     corner = CORNERS[corner_name]
     vdd = corner.vdd

@@ -40,7 +40,7 @@ def resim(name, corners=("typ", "slow", "fast")):
         except KeyError:
             raise CellError(name, "resim", f"{corner.libfile} has no arc {arc.related}->{arc.pin}")
         res, _ = characterize(name, cn, slews=(slew,), loads=(load,),
-                              workdir=os.path.join(BUILD, "resim", cn, name), constraints=False)
+                              workdir=os.path.join(BUILD, "resim", cn, name), full=False)
         sim = res["arcs"][0]
         for t in TABLES:
             want = interpolate(tabs[t], slew, load)

@@ -524,7 +524,9 @@ class DeckSet:
 
 
 def characterize_seq(cell, corner_name, netlist_source="pex", slews=None, loads=None, workdir=None,
-                     constraints=True, cslews=CSLEWS):
+                     full=True, cslews=CSLEWS):
+    """The delay/transition/energy tables; full: also the pin programs (capacitance, input
+    energy), the leakage states and, for a latch, the constraint searches."""
     from .measure import LOADS, SLEWS
     kind = kind_of(cell)
     slews, loads = tuple(slews or SLEWS), tuple(loads or LOADS)
@@ -544,14 +546,14 @@ def characterize_seq(cell, corner_name, netlist_source="pex", slews=None, loads=
                 d, metas = timing.add_program(arc.program, s, c, win, slot, f"a{a}")
                 arc_pts.append((a, i, j, d, metas))
     pin_pts = {}                                  # pin -> [(i, deck index, metas)]
-    for pin, pr in pin_programs(cell).items():
+    for pin, pr in (pin_programs(cell) if full else {}).items():
         for i, s in enumerate(slews):
             d, metas = timing.add_program(pr, s, CAP_LOAD, win, slot, f"p{pin.lower()}")
             pin_pts.setdefault(pin, []).append((i, d, metas))
     # Leakage: its own deck, long enough for the floating (held) nodes to settle.
     ldeck = SeqDeck(cell, corner, netlist_source)
     leak = []
-    for when, pr, forced in leakage_programs(cell):
+    for when, pr, forced in (leakage_programs(cell) if full else []):
         pr = from_dc(kind, pr)
         waves, steps, tend = schedule(pr, corner, FAST_SLEW, win, slot)
         k, nets = ldeck.add(waves, 0.0)
@@ -577,10 +579,10 @@ def characterize_seq(cell, corner_name, netlist_source="pex", slews=None, loads=
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(timing.decks) + 2) as ex:
         cfut = None
-        if constraints and kind == "latch":
+        if full and kind == "latch":
             cfut = ex.submit(search_constraints, cell, corner, constraint_points(cslews),
                              os.path.join(workdir, "constraints"), netlist_source)
-        lfut = ex.submit(run, ldeck.text(LEAK_TMAX), cell.name, step, os.path.join(workdir, "leak"))
+        lfut = ex.submit(run, ldeck.text(LEAK_TMAX), cell.name, step, os.path.join(workdir, "leak")) if leak else None
         futs = [ex.submit(go, d) for d in range(len(timing.decks))]
         n = len(futs)
         for done, _ in enumerate(concurrent.futures.as_completed(futs), 1):
@@ -588,7 +590,7 @@ def characterize_seq(cell, corner_name, netlist_source="pex", slews=None, loads=
                 print(f"{cell.name} {corner_name}: {done}/{n} table runs done, "
                       f"{time.time() - t_start:.0f} s", file=sys.stderr, flush=True)
         results = [f.result() for f in futs]
-        leak_vals = lfut.result()
+        leak_vals = lfut.result() if lfut else {}
         cres = cfut.result() if cfut else None
 
     out = {"cell": cell.name, "corner": corner_name, "vdd": vdd, "temp": corner.temp,
@@ -627,7 +629,7 @@ def characterize_seq(cell, corner_name, netlist_source="pex", slews=None, loads=
                                     "measured": "output holding"}
         out["pins"][pin]["rise_power"] = rp
         out["pins"][pin]["fall_power"] = fp
-    for p in inputs_of(cell):
+    for p in inputs_of(cell) if full else ():
         if p not in out["pins"]:
             raise CellError(cell.name, step, f"input {p}: no capacitance measured")
     for when, k, _, highs in leak:
