@@ -286,7 +286,7 @@ def main(argv=None):
     f.add_argument("--mc-k", type=int, default=10)
     f.add_argument("--mc-n4", type=int, default=8)
     r = sub.add_parser("reproduce")
-    r.add_argument("--n", type=int, default=30, help="kept 5-node sets (seeded sample)")
+    r.add_argument("--n", type=int, default=80, help="kept 5-node sets (seeded sample), each struck for both stored values")
     r.add_argument("--charge", type=float, default=75.0, help="fC per struck node")
     r.add_argument("--seed", type=int, default=5)
     r.add_argument("--from-screen", action="store_true",

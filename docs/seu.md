@@ -56,14 +56,183 @@
 
 ## Agreement, test_typ (typ, 50.0 fC per node)
 
-116 strikes, 0 disagreements, 0.38 sets/s, 303 s.
+116 strikes, 0 disagreements, 0.07 sets/s, 1782 s.
 
 | nodes | strikes | agree | max recovery (ns) | max Q excursion, Q not struck (V) |
 |---|---|---|---|---|
-| 1 | 44 | 44 | 0.78 | 0.148 |
-| 2 | 20 | 20 | 0.82 | 0.186 |
-| 3 | 20 | 20 | 1.20 | 0.196 |
-| 4 | 32 | 32 | 1.15 | 0.122 |
+| 1 | 44 | 44 | 0.69 | 0.092 |
+| 2 | 20 | 20 | 0.87 | 0.115 |
+| 3 | 20 | 20 | 0.94 | 0.137 |
+| 4 | 32 | 32 | 0.90 | 0.088 |
+
+## Reproduction of Algorithm 1's kept 5-node sets: random sample (typical)
+
+80 of Algorithm 1's kept 5-node sets drawn at random (seed 5), both stored values.
+
+75.0 fC on each struck node, all at once: 160 strikes, **61 stay upset** (some node never returns to its band before the slot ends, 3 ns after the strike), 99 recover (428 s).  Of the 61 that stay, the nodes of N1..N22 still on the wrong side of VDD/2 at the end of the slot equal Algorithm 1's closure exactly in 11; in 58 they contain Algorithm 1's loop and lie inside its closure.
+
+| set | stored | stays | wrong at end (N1..N22, Q, inverter outputs) | Alg. 1 closure | Alg. 1 loop | = closure | loop <= wrong <= closure |
+|---|---|---|---|---|---|---|---|
+| n1 n11 q n14 n15 | 0 | True | n1 n10 n11 n12 n14 n15 n16 n17 n18 n19 n2 n20 n21 n22 n3 n4 n5 n6 n7 n8 n9 q n11b n1b n22b n2b n3b n4b n5b n6b | n1 n15 n11 n14 q n2 n3 n16 n4 n17 n5 n18 n6 n19 n20 n21 n7 n22 n12 n8 n9 n10 | n1 n2 n18 n19 n20 n21 n22 n12 | True | True |
+| n1 n11 q n14 n15 | 1 | True | n1 n10 n11 n12 n14 n15 n16 n17 n18 n19 n2 n20 n21 n22 n3 n4 n5 n6 n7 n8 n9 q n11b n1b n22b n2b n3b n4b n5b n6b | n1 n15 n11 n14 q n2 n3 n16 n4 n17 n5 n18 n6 n19 n20 n21 n7 n22 n12 n8 n9 n10 | n1 n2 n18 n19 n20 n21 n22 n12 | True | True |
+| n1 n2 n10 n14 n22 | 0 | True | n10 n11 n12 n14 n22 n8 n9 q n22b | n1 n14 n2 n10 n22 n15 n11 n3 n16 n4 n17 n5 n18 n6 n19 n20 n21 n7 n12 n8 q n9 | n1 n2 n18 n19 n20 n21 n22 n12 | False | False |
+| n1 n2 n10 n14 n22 | 1 | True | n1 n10 n11 n12 n14 n15 n16 n17 n18 n19 n2 n20 n21 n22 n3 n4 n5 n6 n7 n8 n9 q n11b n1b n22b n2b n3b n4b n5b n6b | n1 n14 n2 n10 n22 n15 n11 n3 n16 n4 n17 n5 n18 n6 n19 n20 n21 n7 n12 n8 q n9 | n1 n2 n18 n19 n20 n21 n22 n12 | True | True |
+| n1 n2 n3 n15 n16 | 1 | True | n1 n10 n11 n12 n14 n15 n16 n17 n2 n3 n8 n9 q n11b n1b n2b n3b | n1 n15 n2 n3 n16 n4 n17 n5 n18 n6 n19 n20 n21 n7 n22 n12 n8 q n9 n14 n10 n11 | n1 n2 n18 n19 n20 n21 n22 n12 | False | False |
+| n1 n3 n6 q n18 | 0 | True | n18 n19 n2 n3 n7 n8 q n2b n3b | n1 n3 n18 n6 q n2 n7 n19 n8 | n8 q n2 n18 n7 | False | True |
+| n1 n3 n6 q n18 | 1 | True | n18 n19 n2 n3 n7 n8 q n2b n3b | n1 n3 n18 n6 q n2 n7 n19 n8 | n8 q n2 n18 n7 | False | True |
+| n1 n4 n7 n16 n22 | 0 | True | n1 n12 n17 n22 n6 n7 n1b n22b n6b | n1 n7 n22 n16 n4 n12 n17 n5 n6 | n1 n17 n6 n22 n12 | False | True |
+| n1 n4 n7 n16 n22 | 1 | True | n1 n12 n17 n22 n6 n7 n1b n22b n6b | n1 n7 n22 n16 n4 n12 n17 n5 n6 | n1 n17 n6 n22 n12 | False | True |
+| n1 n5 n12 n16 n18 | 0 | True | n1 n12 n17 n18 n6 n7 n1b n6b | n1 n12 n16 n5 n18 n17 n6 n7 | n1 n17 n18 n7 n12 | False | True |
+| n1 n6 n11 n16 n22 | 0 | True | n1 n11 n16 n17 n22 n6 n11b n1b n22b n6b | n1 n11 n22 n16 n6 n17 | n1 n17 n6 n22 n11 | True | True |
+| n1 n6 n11 n16 n22 | 1 | True | n1 n11 n16 n17 n22 n6 n11b n1b n22b n6b | n1 n11 n22 n16 n6 n17 | n1 n17 n6 n22 n11 | True | True |
+| n1 n6 n7 n17 n21 | 0 | True | n1 n12 n17 n22 n6 n7 n1b n22b n6b | n1 n7 n17 n6 n21 n22 n12 | n1 n17 n6 n22 n12 | False | True |
+| n1 n6 n7 n17 n21 | 1 | True | n1 n12 n17 n22 n6 n7 n1b n22b n6b | n1 n7 n17 n6 n21 n22 n12 | n1 n17 n6 n22 n12 | False | True |
+| n1 n6 q n18 n21 | 0 | True | n1 n12 n18 n2 n7 q n1b n2b | n1 n18 n6 n21 q n2 n7 n22 n12 | n1 n2 n18 n7 n12 | False | True |
+| n1 n6 q n18 n21 | 1 | True | n1 n12 n18 n2 n7 q n1b n2b | n1 n18 n6 n21 q n2 n7 n22 n12 | n1 n2 n18 n7 n12 | False | True |
+| n1 n7 n12 q n18 | 0 | True | n1 n12 n18 n2 n7 q n1b n2b | n1 n12 n7 n18 q n2 | n1 n2 n18 n7 n12 | True | True |
+| n1 n7 n12 q n18 | 1 | True | n1 n12 n18 n2 n7 q n1b n2b | n1 n12 n7 n18 q n2 | n1 n2 n18 n7 n12 | True | True |
+| n1 n7 n8 q n16 | 0 | True | n18 n2 n7 n8 q n2b | n1 n8 n7 n16 q n2 n17 n18 | n8 q n2 n18 n7 | False | True |
+| n1 n7 n8 q n16 | 1 | True | n18 n2 n7 n8 q n2b | n1 n8 n7 n16 q n2 n17 n18 | n8 q n2 n18 n7 | False | True |
+| n1 n7 q n16 n22 | 0 | True | n1 n12 n17 n18 n2 n7 q n1b n2b | n1 n7 n22 n16 q n12 n2 n17 n18 | n1 n2 n18 n7 n12 | False | True |
+| n1 n7 q n16 n22 | 1 | True | n1 n12 n17 n18 n2 n7 q n1b n2b | n1 n7 n22 n16 q n12 n2 n17 n18 | n1 n2 n18 n7 n12 | False | True |
+| n1 n8 n9 q n19 | 0 | True | n14 n19 n2 n3 n8 n9 q n2b n3b | n9 n1 n8 n19 q n14 n2 n3 | n9 n14 n3 n19 n8 | False | True |
+| n1 n8 n9 q n19 | 1 | True | n14 n19 n2 n3 n8 n9 q n2b n3b | n9 n1 n8 n19 q n14 n2 n3 | n9 n14 n3 n19 n8 | False | True |
+| n1 n9 n10 n11 q | 0 | True | n1 n10 n11 n12 n14 n15 n16 n17 n18 n19 n2 n20 n21 n22 n3 n4 n5 n6 n7 n8 n9 q n11b n1b n22b n2b n3b n4b n5b n6b | n9 n1 n11 n10 q n14 n2 n3 n15 n16 n4 n17 n5 n18 n6 n19 n20 n21 n7 n22 n12 n8 | n1 n2 n18 n19 n20 n21 n22 n12 | True | True |
+| n1 n9 n10 n11 q | 1 | True | n1 n10 n11 n12 n14 n15 n16 n17 n18 n19 n2 n20 n21 n22 n3 n4 n5 n6 n7 n8 n9 q n11b n1b n22b n2b n3b n4b n5b n6b | n9 n1 n11 n10 q n14 n2 n3 n15 n16 n4 n17 n5 n18 n6 n19 n20 n21 n7 n22 n12 n8 | n1 n2 n18 n19 n20 n21 n22 n12 | True | True |
+| n2 n3 n7 q n19 | 0 | True | n19 n2 n3 n8 q n2b n3b | n2 n3 n7 n19 q n8 | n8 q n2 n3 n19 | False | True |
+| n2 n3 n7 q n19 | 1 | True | n19 n2 n3 n8 q n2b n3b | n2 n3 n7 n19 q n8 | n8 q n2 n3 n19 | False | True |
+| n2 n7 n17 n19 n22 | 0 | True | n12 n18 n19 n2 n7 n8 q n2b | n2 n7 n22 n17 n19 n12 n8 n18 q | n12 q n2 n18 n7 | False | True |
+| n2 n7 q n14 n19 | 0 | True | n14 n19 n2 n3 n8 q n2b n3b | n14 n2 n7 n19 q n8 n3 | n8 q n14 n3 n19 | False | True |
+| n2 n7 q n14 n19 | 1 | True | n14 n19 n2 n3 n8 q n2b n3b | n14 n2 n7 n19 q n8 n3 | n8 q n14 n3 n19 | False | True |
+| n2 n8 n9 n14 n19 | 0 | True | n14 n19 n3 n8 n9 n3b | n9 n8 n14 n2 n19 n3 | n9 n14 n3 n19 n8 | False | True |
+| n2 n8 n9 n14 n19 | 1 | True | n14 n19 n3 n8 n9 n3b | n9 n8 n14 n2 n19 n3 | n9 n14 n3 n19 n8 | False | True |
+| n2 n9 n14 n19 n20 | 0 | True | n14 n19 n20 n3 n9 n3b | n9 n14 n2 n19 n20 n3 | n9 n14 n3 n19 n20 | False | True |
+| n2 n9 n14 n19 n20 | 1 | True | n14 n19 n20 n3 n9 n3b | n9 n14 n2 n19 n20 n3 | n9 n14 n3 n19 n20 | False | True |
+| n2 n9 q n19 n20 | 0 | True | n14 n19 n20 n3 n9 n3b | n9 n2 n19 n20 q n14 n3 | n9 n14 n3 n19 n20 | False | True |
+| n2 n9 q n19 n20 | 1 | True | n14 n19 n20 n3 n9 n3b | n9 n2 n19 n20 q n14 n3 | n9 n14 n3 n19 n20 | False | True |
+| n3 n10 n15 n20 n21 | 0 | True | n10 n15 n20 n21 n4 n4b | n15 n10 n3 n20 n21 n4 | n15 n4 n20 n21 n10 | False | True |
+| n3 n10 n15 n20 n21 | 1 | True | n10 n15 n20 n21 n4 n4b | n15 n10 n3 n20 n21 n4 | n15 n4 n20 n21 n10 | False | True |
+| n3 n5 n10 n15 n20 | 0 | True | n10 n15 n20 n21 n4 n5 n4b n5b | n15 n10 n3 n5 n20 n4 n21 | n15 n4 n20 n21 n10 | False | True |
+| n3 n5 n10 n15 n20 | 1 | True | n10 n15 n20 n21 n4 n5 n4b n5b | n15 n10 n3 n5 n20 n4 n21 | n15 n4 n20 n21 n10 | False | True |
+| n3 n6 n9 n14 n18 | 0 | True | n14 n19 n3 n8 n9 n3b | n9 n14 n3 n18 n6 n7 n19 n8 | n9 n14 n3 n19 n8 | False | True |
+| n3 n6 n9 n14 n18 | 1 | True | n14 n19 n3 n8 n9 n3b | n9 n14 n3 n18 n6 n7 n19 n8 | n9 n14 n3 n19 n8 | False | True |
+| n3 n7 n10 n15 n19 | 0 | True | n10 n15 n20 n4 n9 n4b | n15 n10 n3 n7 n19 n8 n4 n20 n9 | n9 n10 n15 n4 n20 | False | True |
+| n3 n7 n10 n15 n19 | 1 | True | n10 n15 n20 n4 n9 n4b | n15 n10 n3 n7 n19 n8 n4 n20 n9 | n9 n10 n15 n4 n20 | False | True |
+| n3 n8 n12 n14 n18 | 0 | True | n14 n19 n3 n8 q n3b | n12 n8 n14 n3 n18 n19 q | n8 q n14 n3 n19 | False | True |
+| n3 n8 n12 n14 n18 | 1 | True | n14 n19 n3 n8 q n3b | n12 n8 n14 n3 n18 n19 q | n8 q n14 n3 n19 | False | True |
+| n3 n9 n14 n15 n18 | 0 | True | n14 n15 n19 n20 n3 n4 n9 n3b n4b | n9 n15 n14 n3 n18 n4 n19 n20 | n9 n14 n3 n19 n20 | False | True |
+| n3 n9 n14 n15 n18 | 1 | True | n14 n15 n19 n20 n3 n4 n9 n3b n4b | n9 n15 n14 n3 n18 n4 n19 n20 | n9 n14 n3 n19 n20 | False | True |
+| n3 n9 q n19 n20 | 0 | True | n14 n19 n20 n3 n9 n3b | n9 n3 n19 n20 q n14 | n9 n14 n3 n19 n20 | False | True |
+| n3 n9 q n19 n20 | 1 | True | n14 n19 n20 n3 n9 n3b | n9 n3 n19 n20 q n14 | n9 n14 n3 n19 n20 | False | True |
+| n4 n7 n10 n14 n19 | 0 | True | n10 n14 n15 n20 n4 n9 n4b | n14 n10 n7 n4 n19 n15 n8 n20 n9 | n9 n14 n15 n4 n20 | False | True |
+| n4 n7 n10 n14 n19 | 1 | True | n10 n14 n15 n20 n4 n9 n4b | n14 n10 n7 n4 n19 n15 n8 n20 n9 | n9 n14 n15 n4 n20 | False | True |
+| n4 n9 n14 n15 n20 | 0 | True | n14 n15 n20 n4 n9 n4b | n9 n15 n14 n4 n20 | n9 n14 n15 n4 n20 | True | True |
+| n4 n9 n14 n15 n20 | 1 | True | n14 n15 n20 n4 n9 n4b | n9 n15 n14 n4 n20 | n9 n14 n15 n4 n20 | True | True |
+| n4 n9 q n15 n20 | 0 | True | n14 n15 n20 n4 n9 n4b | n9 n15 n4 n20 q n14 | n9 n14 n15 n4 n20 | False | True |
+| n4 n9 q n15 n20 | 1 | True | n14 n15 n20 n4 n9 n4b | n9 n15 n4 n20 q n14 | n9 n14 n15 n4 n20 | False | True |
+| n5 n11 n16 n17 n20 | 0 | True | n11 n16 n17 n21 n22 n5 n6 n11b n22b n5b n6b | n11 n16 n17 n5 n20 n6 n21 n22 | n11 n16 n5 n21 n22 | False | True |
+| n5 n11 n16 n17 n20 | 1 | True | n11 n16 n17 n21 n22 n5 n6 n11b n22b n5b n6b | n11 n16 n17 n5 n20 n6 n21 n22 | n11 n16 n5 n21 n22 | False | True |
+| n5 n9 n16 n17 n21 | 0 | True | n10 n11 n16 n21 n22 n6 n11b n22b n5b n6b | n9 n16 n17 n5 n21 n10 n6 n22 n11 | n11 n16 n5 n21 n10 | False | False |
+| n6 n11 n12 n15 n21 | 0 | True | n1 n11 n12 n16 n17 n22 n6 n11b n1b n22b n6b | n12 n15 n11 n6 n21 n1 n22 n16 n17 | n1 n17 n6 n22 n12 | False | True |
+| n1 n2 n3 n15 n16 | 0 | False |  | n1 n15 n2 n3 n16 n4 n17 n5 n18 n6 n19 n20 n21 n7 n22 n12 n8 q n9 n14 n10 n11 | n1 n2 n18 n19 n20 n21 n22 n12 | - | - |
+| n1 n2 n6 n12 n16 | 0 | False |  | n1 n12 n2 n16 n6 n17 n18 n7 | n1 n2 n18 n7 n12 | - | - |
+| n1 n2 n6 n12 n16 | 1 | False |  | n1 n12 n2 n16 n6 n17 n18 n7 | n1 n2 n18 n7 n12 | - | - |
+| n1 n3 n11 n15 n19 | 0 | False |  | n1 n15 n11 n3 n19 n16 n4 n17 n5 n6 n20 n21 n22 | n11 n16 n5 n21 n22 | - | - |
+| n1 n3 n11 n15 n19 | 1 | False |  | n1 n15 n11 n3 n19 n16 n4 n17 n5 n6 n20 n21 n22 | n11 n16 n5 n21 n22 | - | - |
+| n1 n5 n10 n16 n21 | 0 | False |  | n1 n10 n16 n5 n21 n17 n6 n22 n11 | n11 n16 n5 n21 n10 | - | - |
+| n1 n5 n10 n16 n21 | 1 | False |  | n1 n10 n16 n5 n21 n17 n6 n22 n11 | n11 n16 n5 n21 n10 | - | - |
+| n1 n5 n10 n17 n20 | 0 | False |  | n1 n10 n17 n5 n20 n6 n21 n22 n11 | n1 n17 n6 n22 n11 | - | - |
+| n1 n5 n10 n17 n20 | 1 | False |  | n1 n10 n17 n5 n20 n6 n21 n22 n11 | n1 n17 n6 n22 n11 | - | - |
+| n1 n5 n12 n16 n18 | 1 | False |  | n1 n12 n16 n5 n18 n17 n6 n7 | n1 n17 n18 n7 n12 | - | - |
+| n1 n8 n9 n12 n18 | 0 | False |  | n9 n1 n12 n8 n18 q n14 n2 n3 n19 | n8 q n2 n18 n19 | - | - |
+| n1 n8 n9 n12 n18 | 1 | False |  | n9 n1 n12 n8 n18 q n14 n2 n3 n19 | n8 q n2 n18 n19 | - | - |
+| n1 n8 q n20 n21 | 0 | False |  | n1 n8 n20 n21 q n9 n14 n2 n10 n3 n15 n4 | n9 n14 n15 n4 n20 | - | - |
+| n1 n8 q n20 n21 | 1 | False |  | n1 n8 n20 n21 q n9 n14 n2 n10 n3 n15 n4 | n9 n14 n15 n4 n20 | - | - |
+| n2 n10 n11 n14 n20 | 0 | False |  | n11 n14 n2 n10 n20 n15 n3 n16 n4 n5 n21 | n15 n4 n20 n21 n10 | - | - |
+| n2 n10 n11 n14 n20 | 1 | False |  | n11 n14 n2 n10 n20 n15 n3 n16 n4 n5 n21 | n15 n4 n20 n21 n10 | - | - |
+| n2 n10 n14 n16 n20 | 0 | False |  | n14 n2 n10 n16 n20 n15 n3 n4 n5 n21 | n15 n4 n20 n21 n10 | - | - |
+| n2 n10 n14 n16 n20 | 1 | False |  | n14 n2 n10 n16 n20 n15 n3 n4 n5 n21 | n15 n4 n20 n21 n10 | - | - |
+| n2 n3 n6 n12 n17 | 0 | False |  | n12 n2 n3 n17 n6 n18 n19 n7 n8 q | n12 q n2 n18 n7 | - | - |
+| n2 n3 n6 n12 n17 | 1 | False |  | n12 n2 n3 n17 n6 n18 n19 n7 n8 q | n12 q n2 n18 n7 | - | - |
+| n2 n3 n6 n18 n21 | 0 | False |  | n2 n3 n18 n6 n21 n7 n22 n19 n12 n8 q | n12 q n2 n18 n7 | - | - |
+| n2 n3 n6 n18 n21 | 1 | False |  | n2 n3 n18 n6 n21 n7 n22 n19 n12 n8 q | n12 q n2 n18 n7 | - | - |
+| n2 n4 n14 n16 n17 | 0 | False |  | n14 n2 n16 n4 n17 n3 n5 n18 n6 n19 n20 n21 n7 n22 n12 n8 q n9 n10 n15 n11 n1 | n1 n2 n18 n19 n20 n21 n22 n12 | - | - |
+| n2 n4 n14 n16 n17 | 1 | False |  | n14 n2 n16 n4 n17 n3 n5 n18 n6 n19 n20 n21 n7 n22 n12 n8 q n9 n10 n15 n11 n1 | n1 n2 n18 n19 n20 n21 n22 n12 | - | - |
+| n2 n4 n8 n12 n20 | 0 | False |  | n12 n8 n2 n4 n20 n9 q n14 n3 | n9 n14 n3 n4 n20 | - | - |
+| n2 n4 n8 n12 n20 | 1 | False |  | n12 n8 n2 n4 n20 n9 q n14 n3 | n9 n14 n3 n4 n20 | - | - |
+| n2 n4 n8 n14 n18 | 0 | False |  | n8 n14 n2 n4 n18 n3 n19 n20 n9 | n9 n14 n3 n19 n8 | - | - |
+| n2 n4 n8 n14 n18 | 1 | False |  | n8 n14 n2 n4 n18 n3 n19 n20 n9 | n9 n14 n3 n19 n8 | - | - |
+| n2 n6 n10 n14 n22 | 0 | False |  | n14 n2 n10 n22 n6 n15 n11 n3 n16 n4 n5 | n11 n16 n5 n6 n22 | - | - |
+| n2 n6 n10 n14 n22 | 1 | False |  | n14 n2 n10 n22 n6 n15 n11 n3 n16 n4 n5 | n11 n16 n5 n6 n22 | - | - |
+| n2 n6 n11 n12 n16 | 0 | False |  | n12 n11 n2 n16 n6 n1 n17 n18 n7 | n1 n2 n18 n7 n12 | - | - |
+| n2 n6 n11 n12 n16 | 1 | False |  | n12 n11 n2 n16 n6 n1 n17 n18 n7 | n1 n2 n18 n7 n12 | - | - |
+| n2 n6 n14 n15 n17 | 0 | False |  | n15 n14 n2 n17 n6 n3 n4 n18 n19 n20 n7 n8 n9 | n9 n14 n3 n19 n8 | - | - |
+| n2 n6 n14 n15 n17 | 1 | False |  | n15 n14 n2 n17 n6 n3 n4 n18 n19 n20 n7 n8 n9 | n9 n14 n3 n19 n8 | - | - |
+| n2 n6 n8 n18 n22 | 0 | False |  | n8 n2 n22 n18 n6 n7 n12 q | n12 q n2 n18 n7 | - | - |
+| n2 n6 n8 n18 n22 | 1 | False |  | n8 n2 n22 n18 n6 n7 n12 q | n12 q n2 n18 n7 | - | - |
+| n2 n7 n11 n16 n22 | 0 | False |  | n11 n2 n7 n22 n16 n12 n1 n17 n18 | n1 n2 n18 n7 n12 | - | - |
+| n2 n7 n11 n16 n22 | 1 | False |  | n11 n2 n7 n22 n16 n12 n1 n17 n18 | n1 n2 n18 n7 n12 | - | - |
+| n2 n7 n17 n19 n22 | 1 | False |  | n2 n7 n22 n17 n19 n12 n8 n18 q | n12 q n2 n18 n7 | - | - |
+| n2 n8 n10 n12 n20 | 0 | False |  | n12 n8 n2 n10 n20 n9 q n14 n3 n15 n4 | n9 n14 n15 n4 n20 | - | - |
+| n2 n8 n10 n12 n20 | 1 | False |  | n12 n8 n2 n10 n20 n9 q n14 n3 n15 n4 | n9 n14 n15 n4 n20 | - | - |
+| n2 n8 n12 n15 n20 | 0 | False |  | n12 n15 n8 n2 n20 n9 q n14 n3 n4 | n9 n14 n15 n4 n20 | - | - |
+| n2 n8 n12 n15 n20 | 1 | False |  | n12 n15 n8 n2 n20 n9 q n14 n3 n4 | n9 n14 n15 n4 n20 | - | - |
+| n2 n8 n14 n15 n18 | 0 | False |  | n15 n8 n14 n2 n18 n3 n4 n19 n20 n9 | n9 n14 n3 n19 n8 | - | - |
+| n2 n8 n14 n15 n18 | 1 | False |  | n15 n8 n14 n2 n18 n3 n4 n19 n20 n9 | n9 n14 n3 n19 n8 | - | - |
+| n2 n8 n9 n12 n18 | 0 | False |  | n9 n12 n8 n2 n18 q n14 n3 n19 | n8 q n2 n18 n19 | - | - |
+| n2 n8 n9 n12 n18 | 1 | False |  | n9 n12 n8 n2 n18 q n14 n3 n19 | n8 q n2 n18 n19 | - | - |
+| n3 n11 n12 n15 n22 | 0 | False |  | n12 n15 n11 n3 n22 n1 n16 n4 n17 n5 n6 | n1 n17 n6 n22 n12 | - | - |
+| n3 n11 n12 n15 n22 | 1 | False |  | n12 n15 n11 n3 n22 n1 n16 n4 n17 n5 n6 | n1 n17 n6 n22 n12 | - | - |
+| n3 n11 n15 n17 n21 | 0 | False |  | n15 n11 n3 n17 n21 n16 n4 n5 n6 n22 | n11 n16 n5 n21 n22 | - | - |
+| n3 n11 n15 n17 n21 | 1 | False |  | n15 n11 n3 n17 n21 n16 n4 n5 n6 n22 | n11 n16 n5 n21 n22 | - | - |
+| n3 n4 n7 q n18 | 0 | False |  | n3 n7 n4 n18 q n19 n20 n8 n9 n14 | n9 n14 n3 n19 n8 | - | - |
+| n3 n4 n7 q n18 | 1 | False |  | n3 n7 n4 n18 q n19 n20 n8 n9 n14 | n9 n14 n3 n19 n8 | - | - |
+| n3 n5 n10 n14 n19 | 0 | False |  | n14 n10 n3 n5 n19 n15 n4 n20 n21 | n15 n4 n20 n21 n10 | - | - |
+| n3 n5 n10 n14 n19 | 1 | False |  | n14 n10 n3 n5 n19 n15 n4 n20 n21 | n15 n4 n20 n21 n10 | - | - |
+| n3 n5 n8 q n20 | 0 | False |  | n8 n3 n5 n20 q n9 n14 n21 n10 n15 n4 | n9 n14 n15 n4 n20 | - | - |
+| n3 n5 n8 q n20 | 1 | False |  | n8 n3 n5 n20 q n9 n14 n21 n10 n15 n4 | n9 n14 n15 n4 n20 | - | - |
+| n3 n9 n10 q n20 | 0 | False |  | n9 n10 n3 n20 q n14 n15 n4 | n9 n14 n15 n4 n20 | - | - |
+| n3 n9 n10 q n20 | 1 | False |  | n9 n10 n3 n20 q n14 n15 n4 | n9 n14 n15 n4 n20 | - | - |
+| n3 n9 q n19 n21 | 0 | False |  | n9 n3 n19 n21 q n14 n10 n15 n4 n20 | n9 n14 n3 n19 n20 | - | - |
+| n3 n9 q n19 n21 | 1 | False |  | n9 n3 n19 n21 q n14 n10 n15 n4 n20 | n9 n14 n3 n19 n20 | - | - |
+| n4 n6 n10 n14 n22 | 0 | False |  | n14 n10 n22 n4 n6 n15 n11 n16 n5 | n11 n16 n5 n6 n22 | - | - |
+| n4 n6 n10 n14 n22 | 1 | False |  | n14 n10 n22 n4 n6 n15 n11 n16 n5 | n11 n16 n5 n6 n22 | - | - |
+| n4 n6 n8 n16 n19 | 0 | False |  | n8 n16 n4 n6 n19 n5 n20 n21 n9 n10 n22 n11 | n11 n16 n5 n21 n10 | - | - |
+| n4 n6 n8 n16 n19 | 1 | False |  | n8 n16 n4 n6 n19 n5 n20 n21 n9 n10 n22 n11 | n11 n16 n5 n21 n10 | - | - |
+| n4 n8 n16 n17 n19 | 0 | False |  | n8 n16 n4 n17 n19 n5 n6 n20 n21 n9 n10 n22 n11 | n11 n16 n5 n21 n10 | - | - |
+| n4 n8 n16 n17 n19 | 1 | False |  | n8 n16 n4 n17 n19 n5 n6 n20 n21 n9 n10 n22 n11 | n11 n16 n5 n21 n10 | - | - |
+| n5 n10 n12 n16 n22 | 0 | False |  | n12 n10 n22 n16 n5 n11 n1 n17 n6 | n1 n17 n6 n22 n12 | - | - |
+| n5 n10 n12 n16 n22 | 1 | False |  | n12 n10 n22 n16 n5 n11 n1 n17 n6 | n1 n17 n6 n22 n12 | - | - |
+| n5 n11 n12 n15 n22 | 0 | False |  | n12 n15 n11 n22 n5 n1 n16 n17 n6 | n1 n17 n6 n22 n12 | - | - |
+| n5 n11 n12 n15 n22 | 1 | False |  | n12 n15 n11 n22 n5 n1 n16 n17 n6 | n1 n17 n6 n22 n12 | - | - |
+| n5 n11 n12 n16 n18 | 0 | False |  | n12 n11 n16 n5 n18 n1 n17 n6 n7 | n1 n17 n18 n7 n12 | - | - |
+| n5 n11 n12 n16 n18 | 1 | False |  | n12 n11 n16 n5 n18 n1 n17 n6 n7 | n1 n17 n18 n7 n12 | - | - |
+| n5 n11 n12 q n17 | 0 | False |  | n12 n11 n17 n5 q n1 n2 n18 n6 n7 | n1 n2 n18 n7 n12 | - | - |
+| n5 n11 n12 q n17 | 1 | False |  | n12 n11 n17 n5 q n1 n2 n18 n6 n7 | n1 n2 n18 n7 n12 | - | - |
+| n5 n7 n11 n12 n16 | 0 | False |  | n12 n11 n7 n16 n5 n1 n17 n6 | n1 n17 n6 n7 n12 | - | - |
+| n5 n7 n11 n12 n16 | 1 | False |  | n12 n11 n7 n16 n5 n1 n17 n6 | n1 n17 n6 n7 n12 | - | - |
+| n5 n7 n11 n17 n22 | 0 | False |  | n11 n7 n22 n17 n5 n12 n6 n1 | n1 n17 n6 n22 n12 | - | - |
+| n5 n7 n11 n17 n22 | 1 | False |  | n11 n7 n22 n17 n5 n12 n6 n1 | n1 n17 n6 n22 n12 | - | - |
+| n5 n9 n16 n17 n21 | 1 | False |  | n9 n16 n17 n5 n21 n10 n6 n22 n11 | n11 n16 n5 n21 n10 | - | - |
+| n6 n10 n15 n18 n22 | 0 | False |  | n15 n10 n22 n18 n6 n11 n7 n16 n12 n1 n17 | n1 n17 n6 n22 n12 | - | - |
+| n6 n10 n15 n18 n22 | 1 | False |  | n15 n10 n22 n18 n6 n11 n7 n16 n12 n1 n17 | n1 n17 n6 n22 n12 | - | - |
+| n6 n11 n12 n15 n21 | 1 | False |  | n12 n15 n11 n6 n21 n1 n22 n16 n17 | n1 n17 n6 n22 n12 | - | - |
+| n6 n11 n18 n19 n21 | 0 | False |  | n11 n18 n6 n19 n21 n7 n22 n12 n8 q n1 n2 | n1 n2 n18 n7 n12 | - | - |
+| n6 n11 n18 n19 n21 | 1 | False |  | n11 n18 n6 n19 n21 n7 n22 n12 n8 q n1 n2 | n1 n2 n18 n7 n12 | - | - |
+| n6 n9 n14 n17 n21 | 0 | False |  | n9 n14 n17 n6 n21 n10 n22 n15 n11 n16 | n11 n16 n17 n6 n22 | - | - |
+| n6 n9 n14 n17 n21 | 1 | False |  | n9 n14 n17 n6 n21 n10 n22 n15 n11 n16 | n11 n16 n17 n6 n22 | - | - |
+| n7 n10 n18 n19 n22 | 0 | False |  | n10 n7 n22 n18 n19 n12 n8 n11 q n1 n2 | n1 n2 n18 n7 n12 | - | - |
+| n7 n10 n18 n19 n22 | 1 | False |  | n10 n7 n22 n18 n19 n12 n8 n11 q n1 n2 | n1 n2 n18 n7 n12 | - | - |
+| n7 n10 q n16 n22 | 0 | False |  | n10 n7 n22 n16 q n12 n11 n1 n2 n17 n18 | n1 n2 n18 n7 n12 | - | - |
+| n7 n10 q n16 n22 | 1 | False |  | n10 n7 n22 n16 q n12 n11 n1 n2 n17 n18 | n1 n2 n18 n7 n12 | - | - |
+| n7 n8 n11 n16 n22 | 0 | False |  | n8 n11 n7 n22 n16 n12 q n1 n2 n17 n18 | n1 n2 n18 n7 n12 | - | - |
+| n7 n8 n11 n16 n22 | 1 | False |  | n8 n11 n7 n22 n16 n12 q n1 n2 n17 n18 | n1 n2 n18 n7 n12 | - | - |
+| n7 n9 n11 n12 n19 | 0 | False |  | n9 n12 n11 n7 n19 n1 n8 q n14 n2 n3 | n9 n14 n3 n19 n8 | - | - |
+| n7 n9 n11 n12 n19 | 1 | False |  | n9 n12 n11 n7 n19 n1 n8 q n14 n2 n3 | n9 n14 n3 n19 n8 | - | - |
+| n8 n11 n12 n16 n20 | 0 | False |  | n12 n8 n11 n16 n20 n9 n1 n17 q n14 n2 n3 n18 n19 | n8 q n2 n18 n19 | - | - |
+| n8 n11 n12 n16 n20 | 1 | False |  | n12 n8 n11 n16 n20 n9 n1 n17 q n14 n2 n3 n18 n19 | n8 q n2 n18 n19 | - | - |
+| n8 n11 n12 n19 n20 | 0 | False |  | n12 n8 n11 n19 n20 n9 n1 q n14 n2 n3 | n9 n14 n3 n19 n8 | - | - |
+| n8 n11 n12 n19 n20 | 1 | False |  | n12 n8 n11 n19 n20 n9 n1 q n14 n2 n3 | n9 n14 n3 n19 n8 | - | - |
 
 ## Fault that must be caught (tests/cases/seu/enq_ldavpm_1_mutant.cdl)
 
@@ -114,6 +283,28 @@ Pulse I(t) = Q/(tf-tr) (exp(-t/tf) - exp(-t/tr)), tr = 5 ps, tf = 50 ps, its int
 | enq_tmr_1 | s2+sb3 | 22.11 [10] | 23.03 (*, 23.01) [01] | 16.43 [10] | 18.17 (*, 18.15) [01] |
 | enq_tmr_1 | sb2+s3 | 19.81 [01] | 22.98 [10] | 16.38 [01] | 18.13 [10] |
 | enq_tmr_1 | sb2+sb3 | 22.59 [00] | 21.24 [11] | 16.82 [00] | 16.94 [11] |
+| enq_ldavpm_1 | n1 | 15.22 [1] | 17.80 [0] | 11.61 [1] | 12.90 [0] |
+| enq_ldavpm_1 | n2 | 17.21 [0] | 15.22 [1] | 11.84 [0] | 10.99 [1] |
+| enq_ldavpm_1 | n3 | 17.09 [1] | 19.27 [0] | 12.58 [1] | 13.54 [0] |
+| enq_ldavpm_1 | n4 | 19.60 [0] | 17.44 [1] | 13.81 [0] | 12.85 [1] |
+| enq_ldavpm_1 | n5 | 17.07 [1] | 19.27 [0] | 12.56 [1] | 13.54 [0] |
+| enq_ldavpm_1 | n6 | 20.18 [0] | 17.92 [1] | 14.29 [0] | 13.29 [1] |
+| enq_ldavpm_1 | n7 | 19.31 [1] | 21.76 [0] | 14.51 [1] | 15.62 [0] |
+| enq_ldavpm_1 | n8 | 24.09 [0] | 21.49 [1] | 17.59 [0] | 16.38 [1] |
+| enq_ldavpm_1 | n9 | 21.35 [1] | 24.42 [0] | 16.88 [1] | 18.48 [0] |
+| enq_ldavpm_1 | n10 | 23.11 [0] | 20.60 [1] | 16.73 [0] | 15.57 [1] |
+| enq_ldavpm_1 | n11 | 17.30 [1] | 20.12 [0] | 13.39 [1] | 14.83 [0] |
+| enq_ldavpm_1 | n12 | 19.71 [0] | 17.55 [1] | 13.97 [0] | 12.98 [1] |
+| enq_ldavpm_1 | q | 20.50 [1] | 22.59 [0] | 16.15 [1] | 17.15 [0] |
+| enq_ldavpm_1 | n14 | 17.92 [0] | 15.72 [1] | 12.44 [0] | 11.44 [1] |
+| enq_ldavpm_1 | n15 | 18.69 [1] | 21.61 [0] | 14.62 [1] | 16.09 (*, 16.07) [0] |
+| enq_ldavpm_1 | n16 | 19.66 [0] | 17.32 [1] | 13.85 [0] | 12.77 [1] |
+| enq_ldavpm_1 | n17 | 15.86 [1] | 18.25 [0] | 11.57 [1] | 12.69 [0] |
+| enq_ldavpm_1 | n18 | 19.12 [0] | 16.73 [1] | 13.43 [0] | 12.31 [1] |
+| enq_ldavpm_1 | n19 | 15.95 [1] | 18.31 [0] | 11.65 [1] | 12.79 [0] |
+| enq_ldavpm_1 | n20 | 17.96 [0] | 15.64 [1] | 12.50 [0] | 11.44 [1] |
+| enq_ldavpm_1 | n21 | 14.89 [1] | 17.25 [0] | 10.78 [1] | 11.88 [0] |
+| enq_ldavpm_1 | n22 | 23.36 [0] | 20.74 [1] | 16.90 [0] | 15.64 [1] |
 
 [levels]: the struck nodes' values when struck, in the order of the nodes (1: charge removed, 0: charge added).  (*, lo) the last run of the search did not upset at the upper end that had upset in the run before (the same charge in another slot of a deck: a threshold within the numerical sensitivity of the transient, not resolvable further by this search); the value is that upper end, lo the highest charge that did not upset in the last run.
 
@@ -127,6 +318,8 @@ Weakest per cell and corner (single node; the pair where pairs were struck):
 | sg13g2_dlhq_1/slow | 8.16 (qint, D=1) | - | 676 |
 | enq_dice_1/slow | none up to 150 | 8.68 (x3+x4, D=0) | 560 |
 | enq_tmr_1/slow | none up to 150 | 15.66 (s1+sb2, D=1) | 455 |
+| enq_ldavpm_1/typ/flip | 14.89 (n21, D=1) | - | 3751 |
+| enq_ldavpm_1/slow/flip | 10.78 (n21, D=1) | - | 3748 |
 
 ![Qcrit](seu_qcrit.png)
 
@@ -151,6 +344,17 @@ The same search on the kit latch with one thing changed at a time: netlist `pex`
 
 Finding (qint at 1, D = 1, charge removed: the weakest node and state in every variant): typ: issue 8.6 fC, kit CDL 8.58 fC, extraction 10.09 fC (extraction with the `flip` criterion 8.20 fC); slow: issue 6.8 fC, kit CDL 6.85 fC, extraction 8.16 fC (extraction with the `flip` criterion 6.13 fC).  The quoted numbers are those of the kit's CDL netlist, which has no wiring capacitance, with the same pulse, node, state and criterion; this bench strikes the Magic C extraction of the kit's GDS, whose wiring capacitance on qint raises the critical charge.  The criterion `stay` gives the `q` values, and a 0.01 ns maximum step changes nothing.
 
+## Layout spacing (shortest straight track through the drain diffusions)
+
+| cell | sets | minimum (um) | set | exact |
+|---|---|---|---|---|
+| enq_dice_1 | 2 | 4.940 | X1,X3 | True |
+| enq_tmr_1 | 12 | 5.086 | copy2+copy3 | True |
+| sg13g2_dlhq_1 | 1 | 0.795 | qint,qint_b | True |
+| enq_ldavpm_1 | 1606 | 4.655 | n1 n11 n14 n15 q | False |
+
+![layout](seu_layout_ldavpm.png)
+
 ## Monte Carlo mismatch
 
 The kit's mismatch corners: typ_mm = mos_tt_mismatch 1.20 V 25 C, slow_mm = mos_ss_mismatch 1.08 V 125 C.  The kit draws every device's mismatch parameters per instance, so the K cells of one deck are K samples, and each seed (`setseed N; reset; run`, one deck per seed) draws a new set; a sample is (seed, instance) of the stated plan.  Per sample, for D = 1 and then D = 0: a write and hold slot without strike (every checked node in its band in the 0.4 ns before the strike time and until the end of the slot), then every single storage node struck alone (and for enq_ldavpm_1 a seeded sample of 4-node sets), each in its own slot after a new write; a strike must be recovered (every checked node back within 10 % of VDD of its rail for good) within 2.5 ns (typ) / 3.75 ns (slow).  Any failed write, hold or recovery fails the sample; an ngspice failure fails all samples of its seed.  Times are wall clock with at most 2 ngspice at once (ENQ_NGSPICE_SLOTS=2) on a shared machine.
@@ -168,251 +372,9 @@ Survived a strike: `recovered` = every checked node back in its band within the 
 | enq_tmr_1 | typ_mm | 100 (seeds 1..10 x 10) | 50.0 | 6 single | masked | none | 1200 / 1200 | - | 0.011 | 169 | 0.590 |
 | enq_tmr_1 | slow_mm | 100 (seeds 1..10 x 10) | 50.0 | 6 single | masked | none | 1200 / 1200 | - | 0.016 | 208 | 0.481 |
 
-Throughput of the same runner on enq_ldavpm_1 (a timing measurement on the current layout, not a result): 
-
-* typ_mm: 20 samples (seeds 1..2 x 10, 62 slots per sample: per stored value a hold slot, 22 single nodes and 8 4-node sets at 50.0 fC) in 1148 s: 0.0174 samples/s, so 200 samples take about 3.2 h at the same 2 ngspice at once.
-* slow_mm: 20 samples (seeds 1..2 x 10, 62 slots per sample: per stored value a hold slot, 22 single nodes and 8 4-node sets at 50.0 fC) in 1678 s: 0.0119 samples/s, so 200 samples take about 4.7 h at the same 2 ngspice at once.
-
-## Algorithm 1's kept 5-node sets in ngspice
-
-*(Kept from the previous docs/seu.md: the results behind this section are not in the build/seu/results of the run that regenerated this file.)*
-
-160 (set, stored value) strikes tried at 75/150/225/300 fC per node: 75 stay upset at some charge up to 300 fC.
-
-| set | stored | stays from (fC, per node) |
-|---|---|---|
-| n5 n11 n12 q n17 | 0 | 75.0 |
-| n1 n3 n6 q n18 | 0 | 75.0 |
-| n1 n3 n6 q n18 | 1 | 75.0 |
-| n4 n7 n10 n14 n19 | 0 | 75.0 |
-| n4 n7 n10 n14 n19 | 1 | 75.0 |
-| n1 n11 q n14 n15 | 0 | 75.0 |
-| n1 n11 q n14 n15 | 1 | 75.0 |
-| n5 n11 n16 n17 n20 | 0 | 75.0 |
-| n5 n11 n16 n17 n20 | 1 | 75.0 |
-| n2 n7 q n14 n19 | 0 | 75.0 |
-| n2 n7 q n14 n19 | 1 | 75.0 |
-| n1 n7 q n16 n22 | 0 | 75.0 |
-| n1 n7 q n16 n22 | 1 | 75.0 |
-| n4 n9 q n15 n20 | 0 | 75.0 |
-| n4 n9 q n15 n20 | 1 | 75.0 |
-| n3 n9 n10 q n20 | 0 | 75.0 |
-| n1 n4 n7 n16 n22 | 0 | 75.0 |
-| n1 n4 n7 n16 n22 | 1 | 75.0 |
-| n3 n9 n14 n15 n18 | 0 | 75.0 |
-| n3 n9 n14 n15 n18 | 1 | 75.0 |
-| n1 n6 n11 n16 n22 | 0 | 75.0 |
-| n1 n6 n11 n16 n22 | 1 | 75.0 |
-| n1 n5 n12 n16 n18 | 0 | 75.0 |
-| n1 n5 n12 n16 n18 | 1 | 75.0 |
-| n3 n8 n12 n14 n18 | 0 | 75.0 |
-| n3 n8 n12 n14 n18 | 1 | 75.0 |
-| n2 n3 n7 q n19 | 0 | 75.0 |
-| n2 n3 n7 q n19 | 1 | 75.0 |
-| n3 n10 n15 n20 n21 | 0 | 75.0 |
-| n3 n10 n15 n20 n21 | 1 | 75.0 |
-| n2 n8 n9 n14 n19 | 0 | 75.0 |
-| n2 n8 n9 n14 n19 | 1 | 75.0 |
-| n3 n6 n9 n14 n18 | 0 | 75.0 |
-| n3 n6 n9 n14 n18 | 1 | 75.0 |
-| n1 n7 n8 q n16 | 0 | 75.0 |
-| n1 n7 n8 q n16 | 1 | 75.0 |
-| n1 n6 q n18 n21 | 0 | 75.0 |
-| n1 n6 q n18 n21 | 1 | 75.0 |
-| n1 n9 n10 n11 q | 0 | 75.0 |
-| n1 n9 n10 n11 q | 1 | 75.0 |
-| n4 n9 n14 n15 n20 | 0 | 75.0 |
-| n4 n9 n14 n15 n20 | 1 | 75.0 |
-| n2 n9 q n19 n20 | 0 | 75.0 |
-| n2 n9 q n19 n20 | 1 | 75.0 |
-| n1 n8 n9 q n19 | 0 | 75.0 |
-| n1 n8 n9 q n19 | 1 | 75.0 |
-| n1 n7 n12 q n18 | 0 | 75.0 |
-| n1 n7 n12 q n18 | 1 | 75.0 |
-| n3 n5 n10 n15 n20 | 0 | 75.0 |
-| n3 n5 n10 n15 n20 | 1 | 75.0 |
-| n3 n7 n10 n15 n19 | 0 | 75.0 |
-| n2 n9 n14 n19 n20 | 0 | 75.0 |
-| n2 n9 n14 n19 n20 | 1 | 75.0 |
-| n1 n2 n10 n14 n22 | 0 | 75.0 |
-| n1 n2 n10 n14 n22 | 1 | 75.0 |
-| n3 n9 q n19 n20 | 0 | 75.0 |
-| n3 n9 q n19 n20 | 1 | 75.0 |
-| n6 n11 n12 n15 n21 | 0 | 150.0 |
-| n6 n11 n12 n15 n21 | 1 | 150.0 |
-| n1 n2 n3 n15 n16 | 1 | 150.0 |
-| n1 n3 n11 n15 n19 | 1 | 150.0 |
-| n5 n7 n11 n17 n22 | 1 | 150.0 |
-| n1 n2 n6 n12 n16 | 0 | 150.0 |
-| n2 n7 n17 n19 n22 | 0 | 150.0 |
-| n5 n9 n16 n17 n21 | 0 | 150.0 |
-| n3 n9 n10 q n20 | 1 | 225.0 |
-| n8 n11 n12 n19 n20 | 1 | 225.0 |
-| n2 n6 n10 n14 n22 | 0 | 225.0 |
-| n1 n6 n7 n17 n21 | 0 | 225.0 |
-| n1 n6 n7 n17 n21 | 1 | 225.0 |
-| n3 n7 n10 n15 n19 | 1 | 225.0 |
-| n5 n7 n11 n12 n16 | 1 | 300.0 |
-| n7 n10 n18 n19 n22 | 0 | 300.0 |
-| n5 n7 n11 n17 n22 | 0 | 300.0 |
-| n2 n7 n17 n19 n22 | 1 | 300.0 |
-
-## Reproduction of Algorithm 1's kept 5-node sets: random sample (typical)
-
-*(Kept from the previous docs/seu.md: the results behind this section are not in the build/seu/results of the run that regenerated this file.)*
-
-30 of Algorithm 1's kept 5-node sets drawn at random (seed 5), both stored values.
-
-75.0 fC on each struck node, all at once: 60 strikes, **13 stay upset** (some node never returns to its band before the slot ends, 3 ns after the strike), 47 recover (798 s).  Of the 13 that stay, the nodes of N1..N22 still on the wrong side of VDD/2 at the end of the slot equal Algorithm 1's closure exactly in 2; in 11 they contain Algorithm 1's loop and lie inside its closure.
-
-| set | stored | stays | wrong at end (N1..N22, Q, inverter outputs) | Alg. 1 closure | Alg. 1 loop | = closure | loop <= wrong <= closure |
-|---|---|---|---|---|---|---|---|
-| n1 n3 n6 q n18 | 0 | True | n18 n19 n2 n3 n7 n8 q n2b n3b | n6 n18 n3 n1 q n7 n19 n8 n2 | n18 n19 n8 q n2 | False | True |
-| n1 n3 n6 q n18 | 1 | True | n18 n19 n2 n3 n7 n8 q n2b n3b | n6 n18 n3 n1 q n7 n19 n8 n2 | n18 n19 n8 q n2 | False | True |
-| n1 n4 n7 n16 n22 | 0 | True | n1 n12 n17 n22 n6 n1b n22b n6b | n7 n22 n4 n16 n1 n5 n17 n12 n6 | n6 n22 n12 n1 n17 | False | True |
-| n1 n4 n7 n16 n22 | 1 | True | n1 n12 n17 n6 n7 n1b n6b | n7 n22 n4 n16 n1 n5 n17 n12 n6 | n6 n22 n12 n1 n17 | False | False |
-| n1 n6 n11 n16 n22 | 0 | True | n1 n11 n16 n17 n22 n6 n11b n1b n22b n6b | n6 n22 n16 n11 n1 n17 | n6 n22 n11 n16 n17 | True | True |
-| n1 n6 n11 n16 n22 | 1 | True | n1 n11 n16 n17 n22 n6 n11b n1b n22b n6b | n6 n22 n16 n11 n1 n17 | n6 n22 n11 n16 n17 | True | True |
-| n3 n6 n9 n14 n18 | 0 | True | n14 n19 n3 n8 n9 n3b | n6 n18 n9 n14 n3 n7 n19 n8 | n19 n8 n9 n14 n3 | False | True |
-| n3 n6 n9 n14 n18 | 1 | True | n14 n19 n3 n8 n9 n3b | n6 n18 n9 n14 n3 n7 n19 n8 | n19 n8 n9 n14 n3 | False | True |
-| n3 n9 n14 n15 n18 | 0 | True | n14 n15 n19 n20 n3 n4 n9 n3b n4b | n18 n9 n15 n14 n3 n19 n4 n20 | n20 n9 n14 n3 n19 | False | True |
-| n3 n9 n14 n15 n18 | 1 | True | n14 n15 n19 n20 n3 n4 n9 n3b n4b | n18 n9 n15 n14 n3 n19 n4 n20 | n20 n9 n14 n3 n19 | False | True |
-| n4 n7 n10 n14 n19 | 0 | True | n10 n14 n15 n20 n4 n9 n4b | n7 n19 n4 n10 n14 n20 n8 n9 n15 | n20 n9 n10 n15 n4 | False | True |
-| n4 n7 n10 n14 n19 | 1 | True | n10 n14 n15 n20 n4 n9 n4b | n7 n19 n4 n10 n14 n20 n8 n9 n15 | n20 n9 n10 n15 n4 | False | True |
-| n5 n11 n12 q n17 | 0 | True | n12 n18 n2 n7 q n2b | n5 n17 n12 n11 q n6 n1 n2 n18 n7 | n18 n7 n12 n1 n17 | False | False |
-| n1 n2 n6 n12 n16 | 0 | False |  | n6 n12 n16 n2 n1 n17 n18 n7 | n18 n7 n12 n1 n17 | - | - |
-| n1 n2 n6 n12 n16 | 1 | False |  | n6 n12 n16 n2 n1 n17 n18 n7 | n18 n7 n12 n1 n17 | - | - |
-| n1 n6 n7 n17 n21 | 0 | False |  | n6 n7 n21 n17 n1 n22 n12 | n6 n22 n12 n1 n17 | - | - |
-| n1 n6 n7 n17 n21 | 1 | False |  | n6 n7 n21 n17 n1 n22 n12 | n6 n22 n12 n1 n17 | - | - |
-| n1 n8 n9 n12 n18 | 0 | False |  | n18 n12 n8 n9 n1 q n14 n2 n3 n19 | n18 n19 n8 q n2 | - | - |
-| n1 n8 n9 n12 n18 | 1 | False |  | n18 n12 n8 n9 n1 q n14 n2 n3 n19 | n18 n19 n8 q n2 | - | - |
-| n2 n10 n11 n14 n20 | 0 | False |  | n20 n10 n11 n14 n2 n15 n3 n4 n16 n5 n21 | n5 n21 n10 n15 n4 | - | - |
-| n2 n10 n11 n14 n20 | 1 | False |  | n20 n10 n11 n14 n2 n15 n3 n4 n16 n5 n21 | n5 n21 n10 n15 n4 | - | - |
-| n2 n4 n8 n14 n18 | 0 | False |  | n18 n8 n4 n14 n2 n3 n19 n20 n9 | n19 n8 n9 n14 n3 | - | - |
-| n2 n4 n8 n14 n18 | 1 | False |  | n18 n8 n4 n14 n2 n3 n19 n20 n9 | n19 n8 n9 n14 n3 | - | - |
-| n2 n6 n10 n14 n22 | 0 | False |  | n6 n22 n10 n14 n2 n15 n11 n3 n4 n16 n5 | n6 n22 n11 n16 n5 | - | - |
-| n2 n6 n10 n14 n22 | 1 | False |  | n6 n22 n10 n14 n2 n15 n11 n3 n4 n16 n5 | n6 n22 n11 n16 n5 | - | - |
-| n2 n6 n11 n12 n16 | 0 | False |  | n6 n12 n16 n11 n2 n1 n17 n18 n7 | n18 n7 n12 n1 n17 | - | - |
-| n2 n6 n11 n12 n16 | 1 | False |  | n6 n12 n16 n11 n2 n1 n17 n18 n7 | n18 n7 n12 n1 n17 | - | - |
-| n2 n6 n14 n15 n17 | 0 | False |  | n6 n17 n15 n14 n2 n18 n7 n3 n19 n8 n4 n20 n9 | n19 n8 n9 n14 n3 | - | - |
-| n2 n6 n14 n15 n17 | 1 | False |  | n6 n17 n15 n14 n2 n18 n7 n3 n19 n8 n4 n20 n9 | n19 n8 n9 n14 n3 | - | - |
-| n2 n7 n11 n16 n22 | 0 | False |  | n7 n22 n16 n11 n2 n12 n1 n17 n18 | n18 n7 n12 n1 n17 | - | - |
-| n2 n7 n11 n16 n22 | 1 | False |  | n7 n22 n16 n11 n2 n12 n1 n17 n18 | n18 n7 n12 n1 n17 | - | - |
-| n3 n11 n12 n15 n22 | 0 | False |  | n22 n12 n15 n11 n3 n4 n16 n1 n5 n17 n6 | n6 n22 n11 n16 n17 | - | - |
-| n3 n11 n12 n15 n22 | 1 | False |  | n22 n12 n15 n11 n3 n4 n16 n1 n5 n17 n6 | n6 n22 n11 n16 n17 | - | - |
-| n3 n4 n7 q n18 | 0 | False |  | n18 n7 n4 n3 q n19 n8 n20 n9 n14 | n19 n8 n9 n14 n3 | - | - |
-| n3 n4 n7 q n18 | 1 | False |  | n18 n7 n4 n3 q n19 n8 n20 n9 n14 | n19 n8 n9 n14 n3 | - | - |
-| n3 n5 n10 n14 n19 | 0 | False |  | n5 n19 n10 n14 n3 n15 n4 n20 n21 | n5 n21 n10 n15 n4 | - | - |
-| n3 n5 n10 n14 n19 | 1 | False |  | n5 n19 n10 n14 n3 n15 n4 n20 n21 | n5 n21 n10 n15 n4 | - | - |
-| n3 n9 n10 q n20 | 0 | False |  | n20 n9 n10 n3 q n14 n15 n4 | n20 n9 n10 n15 n4 | - | - |
-| n3 n9 n10 q n20 | 1 | False |  | n20 n9 n10 n3 q n14 n15 n4 | n20 n9 n10 n15 n4 | - | - |
-| n4 n6 n10 n14 n22 | 0 | False |  | n6 n22 n4 n10 n14 n15 n11 n16 n5 | n6 n22 n11 n16 n5 | - | - |
-| n4 n6 n10 n14 n22 | 1 | False |  | n6 n22 n4 n10 n14 n15 n11 n16 n5 | n6 n22 n11 n16 n5 | - | - |
-| n4 n8 n16 n17 n19 | 0 | False |  | n17 n19 n8 n4 n16 n5 n20 n9 n6 n21 n22 n10 n11 | n5 n21 n10 n11 n16 | - | - |
-| n4 n8 n16 n17 n19 | 1 | False |  | n17 n19 n8 n4 n16 n5 n20 n9 n6 n21 n22 n10 n11 | n5 n21 n10 n11 n16 | - | - |
-| n5 n11 n12 q n17 | 1 | False |  | n5 n17 n12 n11 q n6 n1 n2 n18 n7 | n18 n7 n12 n1 n17 | - | - |
-| n5 n7 n11 n12 n16 | 0 | False |  | n7 n5 n12 n16 n11 n1 n17 n6 | n6 n7 n12 n1 n17 | - | - |
-| n5 n7 n11 n12 n16 | 1 | False |  | n7 n5 n12 n16 n11 n1 n17 n6 | n6 n7 n12 n1 n17 | - | - |
-| n5 n7 n11 n17 n22 | 0 | False |  | n7 n5 n22 n17 n11 n6 n12 n1 | n6 n22 n12 n1 n17 | - | - |
-| n5 n7 n11 n17 n22 | 1 | False |  | n7 n5 n22 n17 n11 n6 n12 n1 | n6 n22 n12 n1 n17 | - | - |
-| n6 n10 n15 n18 n22 | 0 | False |  | n6 n18 n22 n10 n15 n7 n12 n11 n1 n16 n17 | n6 n22 n11 n16 n17 | - | - |
-| n6 n10 n15 n18 n22 | 1 | False |  | n6 n18 n22 n10 n15 n7 n12 n11 n1 n16 n17 | n6 n22 n11 n16 n17 | - | - |
-| n6 n9 n14 n17 n21 | 0 | False |  | n6 n21 n17 n9 n14 n22 n10 n15 n11 n16 | n6 n22 n11 n16 n17 | - | - |
-| n6 n9 n14 n17 n21 | 1 | False |  | n6 n21 n17 n9 n14 n22 n10 n15 n11 n16 | n6 n22 n11 n16 n17 | - | - |
-| n7 n10 n18 n19 n22 | 0 | False |  | n18 n7 n22 n19 n10 n12 n8 n11 n1 q n2 | n18 n7 n12 n1 n2 | - | - |
-| n7 n10 n18 n19 n22 | 1 | False |  | n18 n7 n22 n19 n10 n12 n8 n11 n1 q n2 | n18 n7 n12 n1 n2 | - | - |
-| n7 n10 q n16 n22 | 0 | False |  | n7 n22 n10 n16 q n12 n11 n1 n17 n2 n18 | n18 n7 n12 n1 n17 | - | - |
-| n7 n10 q n16 n22 | 1 | False |  | n7 n22 n10 n16 q n12 n11 n1 n17 n2 n18 | n18 n7 n12 n1 n17 | - | - |
-| n7 n9 n11 n12 n19 | 0 | False |  | n7 n12 n19 n9 n11 n8 n1 q n14 n2 n3 | n19 n8 n9 n14 n3 | - | - |
-| n7 n9 n11 n12 n19 | 1 | False |  | n7 n12 n19 n9 n11 n8 n1 q n14 n2 n3 | n19 n8 n9 n14 n3 | - | - |
-| n8 n11 n12 n19 n20 | 0 | False |  | n20 n12 n19 n8 n11 n9 n1 q n14 n2 n3 | n19 n8 n9 n14 n3 | - | - |
-| n8 n11 n12 n19 n20 | 1 | False |  | n20 n12 n19 n8 n11 n9 n1 q n14 n2 n3 | n19 n8 n9 n14 n3 | - | - |
-
-## Reproduction of Algorithm 1's kept 5-node sets: the screened ones (typical)
-
-*(Kept from the previous docs/seu.md: the results behind this section are not in the build/seu/results of the run that regenerated this file.)*
-
-The 57 (set, stored value) strikes that the screen above saw stay upset at <= 75.0 fC, struck again with every node saved (these were selected by the screen, so their rate is not a property of all kept sets).
-
-75.0 fC on each struck node, all at once: 57 strikes, **53 stay upset** (some node never returns to its band before the slot ends, 3 ns after the strike), 4 recover (202 s).  Of the 53 that stay, the nodes of N1..N22 still on the wrong side of VDD/2 at the end of the slot equal Algorithm 1's closure exactly in 7; in 45 they contain Algorithm 1's loop and lie inside its closure.
-
-| set | stored | stays | wrong at end (N1..N22, Q, inverter outputs) | Alg. 1 closure | Alg. 1 loop | = closure | loop <= wrong <= closure |
-|---|---|---|---|---|---|---|---|
-| n1 n11 q n14 n15 | 0 | True | n14 n15 n16 n17 n18 n19 n2 n20 n21 n3 n4 n5 n6 n7 n8 q n1b n2b n3b n4b n5b n6b | n15 n11 n14 n1 q n16 n2 n17 n3 n18 n19 n4 n5 n20 n6 n7 n21 n22 n12 n8 n9 n10 | n18 n19 n8 n9 n10 n15 n16 n17 | False | False |
-| n1 n11 q n14 n15 | 1 | True | n1 n10 n11 n12 n14 n15 n16 n17 n18 n19 n2 n20 n21 n22 n3 n4 n5 n6 n7 n8 n9 q n11b n1b n22b n2b n3b n4b n5b n6b | n15 n11 n14 n1 q n16 n2 n17 n3 n18 n19 n4 n5 n20 n6 n7 n21 n22 n12 n8 n9 n10 | n18 n19 n8 n9 n10 n15 n16 n17 | True | True |
-| n1 n3 n6 q n18 | 0 | True | n18 n19 n2 n3 n7 n8 q n2b n3b | n6 n18 n3 n1 q n7 n19 n8 n2 | n18 n19 n8 q n2 | False | True |
-| n1 n3 n6 q n18 | 1 | True | n18 n19 n2 n3 n7 n8 q n2b n3b | n6 n18 n3 n1 q n7 n19 n8 n2 | n18 n19 n8 q n2 | False | True |
-| n1 n4 n7 n16 n22 | 0 | True | n1 n12 n17 n22 n6 n1b n22b n6b | n7 n22 n4 n16 n1 n5 n17 n12 n6 | n6 n22 n12 n1 n17 | False | True |
-| n1 n4 n7 n16 n22 | 1 | True | n1 n12 n17 n6 n7 n1b n6b | n7 n22 n4 n16 n1 n5 n17 n12 n6 | n6 n22 n12 n1 n17 | False | False |
-| n1 n5 n12 n16 n18 | 0 | True | n1 n12 n17 n18 n6 n7 n1b n6b | n18 n5 n12 n16 n1 n17 n6 n7 | n18 n7 n12 n1 n17 | False | True |
-| n1 n5 n12 n16 n18 | 1 | True | n1 n12 n17 n18 n6 n7 n1b n6b | n18 n5 n12 n16 n1 n17 n6 n7 | n18 n7 n12 n1 n17 | False | True |
-| n1 n6 n11 n16 n22 | 0 | True | n1 n11 n16 n17 n22 n6 n11b n1b n22b n6b | n6 n22 n16 n11 n1 n17 | n6 n22 n11 n16 n17 | True | True |
-| n1 n6 n11 n16 n22 | 1 | True | n1 n11 n16 n17 n22 n6 n11b n1b n22b n6b | n6 n22 n16 n11 n1 n17 | n6 n22 n11 n16 n17 | True | True |
-| n1 n6 q n18 n21 | 0 | True | n12 n18 n2 n7 q n2b | n6 n18 n21 n1 q n7 n22 n12 n2 | n18 n7 n12 n1 n2 | False | False |
-| n1 n6 q n18 n21 | 1 | True | n12 n18 n2 n7 q n2b | n6 n18 n21 n1 q n7 n22 n12 n2 | n18 n7 n12 n1 n2 | False | False |
-| n1 n7 n12 q n18 | 0 | True | n1 n12 n18 n2 n7 q n1b n2b | n18 n7 n12 n1 q n2 | n18 n7 n12 n1 n2 | True | True |
-| n1 n7 n12 q n18 | 1 | True | n1 n12 n18 n2 n7 q n1b n2b | n18 n7 n12 n1 q n2 | n18 n7 n12 n1 n2 | True | True |
-| n1 n7 n8 q n16 | 0 | True | n18 n2 n7 n8 q n2b | n7 n8 n16 n1 q n17 n2 n18 | n18 n7 n8 q n2 | False | True |
-| n1 n7 n8 q n16 | 1 | True | n18 n2 n7 n8 q n2b | n7 n8 n16 n1 q n17 n2 n18 | n18 n7 n8 q n2 | False | True |
-| n1 n7 q n16 n22 | 0 | True | n18 n7 | n7 n22 n16 n1 q n17 n12 n2 n18 | n18 n7 n12 n1 n17 | False | False |
-| n1 n7 q n16 n22 | 1 | True | n1 n12 n17 n18 n2 n7 q n1b n2b | n7 n22 n16 n1 q n17 n12 n2 n18 | n18 n7 n12 n1 n17 | False | True |
-| n1 n8 n9 q n19 | 0 | True | n14 n19 n2 n3 n8 n9 q n2b n3b | n19 n8 n9 n1 q n14 n2 n3 | n19 n8 n9 n14 n3 | False | True |
-| n1 n8 n9 q n19 | 1 | True | n14 n19 n2 n3 n8 n9 q n2b n3b | n19 n8 n9 n1 q n14 n2 n3 | n19 n8 n9 n14 n3 | False | True |
-| n1 n9 n10 n11 q | 0 | True | n3 n2b n3b | n9 n10 n11 n1 q n14 n2 n15 n3 n4 n16 n5 n17 n6 n18 n7 n19 n8 n20 n21 n22 n12 | n18 n19 n8 n9 n10 n15 n16 n17 | False | False |
-| n1 n9 n10 n11 q | 1 | True | n1 n14 n15 n16 n17 n18 n19 n2 n3 n4 n5 n6 n7 n1b n2b n3b n4b n5b n6b | n9 n10 n11 n1 q n14 n2 n15 n3 n4 n16 n5 n17 n6 n18 n7 n19 n8 n20 n21 n22 n12 | n18 n19 n8 n9 n10 n15 n16 n17 | False | False |
-| n2 n3 n7 q n19 | 0 | True | n19 n2 n3 n8 q n2b n3b | n7 n19 n3 n2 q n8 | n19 n8 q n2 n3 | False | True |
-| n2 n3 n7 q n19 | 1 | True | n19 n2 n3 n8 q n2b n3b | n7 n19 n3 n2 q n8 | n19 n8 q n2 n3 | False | True |
-| n2 n7 q n14 n19 | 0 | True | n14 n19 n2 n3 n8 q n2b n3b | n7 n19 n14 n2 q n8 n3 | n19 n8 q n14 n3 | False | True |
-| n2 n7 q n14 n19 | 1 | True | n14 n19 n2 n3 n8 q n2b n3b | n7 n19 n14 n2 q n8 n3 | n19 n8 q n14 n3 | False | True |
-| n2 n8 n9 n14 n19 | 0 | True | n14 n19 n3 n8 n9 n3b | n19 n8 n9 n14 n2 n3 | n19 n8 n9 n14 n3 | False | True |
-| n2 n8 n9 n14 n19 | 1 | True | n14 n19 n3 n8 n9 n3b | n19 n8 n9 n14 n2 n3 | n19 n8 n9 n14 n3 | False | True |
-| n2 n9 n14 n19 n20 | 0 | True | n14 n19 n20 n3 n9 n3b | n20 n19 n9 n14 n2 n3 | n20 n9 n14 n3 n19 | False | True |
-| n2 n9 n14 n19 n20 | 1 | True | n14 n19 n20 n3 n9 n3b | n20 n19 n9 n14 n2 n3 | n20 n9 n14 n3 n19 | False | True |
-| n2 n9 q n19 n20 | 0 | True | n14 n19 n20 n3 n9 n3b | n20 n19 n9 n2 q n14 n3 | n20 n9 n14 n3 n19 | False | True |
-| n2 n9 q n19 n20 | 1 | True | n14 n19 n20 n3 n9 n3b | n20 n19 n9 n2 q n14 n3 | n20 n9 n14 n3 n19 | False | True |
-| n3 n10 n15 n20 n21 | 0 | True | n10 n15 n20 n21 n4 n4b | n21 n20 n10 n15 n3 n4 | n21 n10 n15 n4 n20 | False | True |
-| n3 n10 n15 n20 n21 | 1 | True | n10 n15 n20 n21 n4 n4b | n21 n20 n10 n15 n3 n4 | n21 n10 n15 n4 n20 | False | True |
-| n3 n5 n10 n15 n20 | 0 | True | n10 n15 n20 n21 n4 n5 n4b n5b | n5 n20 n10 n15 n3 n21 n4 | n5 n21 n10 n15 n4 | False | True |
-| n3 n5 n10 n15 n20 | 1 | True | n10 n15 n20 n21 n4 n5 n4b n5b | n5 n20 n10 n15 n3 n21 n4 | n5 n21 n10 n15 n4 | False | True |
-| n3 n6 n9 n14 n18 | 0 | True | n14 n19 n3 n8 n9 n3b | n6 n18 n9 n14 n3 n7 n19 n8 | n19 n8 n9 n14 n3 | False | True |
-| n3 n6 n9 n14 n18 | 1 | True | n14 n19 n3 n8 n9 n3b | n6 n18 n9 n14 n3 n7 n19 n8 | n19 n8 n9 n14 n3 | False | True |
-| n3 n8 n12 n14 n18 | 0 | True | n14 n19 n3 n8 q n3b | n18 n12 n8 n14 n3 n19 q | n19 n8 q n14 n3 | False | True |
-| n3 n8 n12 n14 n18 | 1 | True | n14 n19 n3 n8 q n3b | n18 n12 n8 n14 n3 n19 q | n19 n8 q n14 n3 | False | True |
-| n3 n9 n14 n15 n18 | 0 | True | n14 n15 n19 n20 n3 n4 n9 n3b n4b | n18 n9 n15 n14 n3 n19 n4 n20 | n20 n9 n14 n3 n19 | False | True |
-| n3 n9 n14 n15 n18 | 1 | True | n14 n15 n19 n20 n3 n4 n9 n3b n4b | n18 n9 n15 n14 n3 n19 n4 n20 | n20 n9 n14 n3 n19 | False | True |
-| n3 n9 q n19 n20 | 0 | True | n14 n19 n20 n3 n9 n3b | n20 n19 n9 n3 q n14 | n20 n9 n14 n3 n19 | False | True |
-| n3 n9 q n19 n20 | 1 | True | n14 n19 n20 n3 n9 n3b | n20 n19 n9 n3 q n14 | n20 n9 n14 n3 n19 | False | True |
-| n4 n7 n10 n14 n19 | 0 | True | n10 n14 n15 n20 n4 n9 n4b | n7 n19 n4 n10 n14 n20 n8 n9 n15 | n20 n9 n10 n15 n4 | False | True |
-| n4 n7 n10 n14 n19 | 1 | True | n10 n14 n15 n20 n4 n9 n4b | n7 n19 n4 n10 n14 n20 n8 n9 n15 | n20 n9 n10 n15 n4 | False | True |
-| n4 n9 n14 n15 n20 | 0 | True | n14 n15 n20 n4 n9 n4b | n20 n9 n4 n15 n14 | n20 n9 n14 n15 n4 | True | True |
-| n4 n9 n14 n15 n20 | 1 | True | n14 n15 n20 n4 n9 n4b | n20 n9 n4 n15 n14 | n20 n9 n14 n15 n4 | True | True |
-| n4 n9 q n15 n20 | 0 | True | n14 n15 n20 n4 n9 n4b | n20 n9 n4 n15 q n14 | n20 n9 n14 n15 n4 | False | True |
-| n4 n9 q n15 n20 | 1 | True | n14 n15 n20 n4 n9 n4b | n20 n9 n4 n15 q n14 | n20 n9 n14 n15 n4 | False | True |
-| n5 n11 n12 q n17 | 0 | True | n12 n18 n2 n7 q n2b | n5 n17 n12 n11 q n6 n1 n2 n18 n7 | n18 n7 n12 n1 n17 | False | False |
-| n5 n11 n16 n17 n20 | 0 | True | n11 n16 n17 n21 n22 n5 n6 n11b n22b n5b n6b | n5 n20 n17 n16 n11 n6 n21 n22 | n5 n21 n22 n11 n16 | False | True |
-| n5 n11 n16 n17 n20 | 1 | True | n11 n16 n17 n21 n22 n5 n6 n11b n22b n5b n6b | n5 n20 n17 n16 n11 n6 n21 n22 | n5 n21 n22 n11 n16 | False | True |
-| n1 n2 n10 n14 n22 | 0 | False |  | n22 n10 n14 n2 n1 n15 n11 n3 n4 n16 n5 n17 n6 n18 n7 n12 n19 n8 q n20 n9 n21 | n18 n19 n8 n9 n10 n15 n16 n17 | - | - |
-| n1 n2 n10 n14 n22 | 1 | False |  | n22 n10 n14 n2 n1 n15 n11 n3 n4 n16 n5 n17 n6 n18 n7 n12 n19 n8 q n20 n9 n21 | n18 n19 n8 n9 n10 n15 n16 n17 | - | - |
-| n3 n7 n10 n15 n19 | 0 | False |  | n7 n19 n10 n15 n3 n8 n4 n20 n9 | n20 n9 n10 n15 n4 | - | - |
-| n3 n9 n10 q n20 | 0 | False |  | n20 n9 n10 n3 q n14 n15 n4 | n20 n9 n10 n15 n4 | - | - |
-
-## Layout spacing (shortest straight track through the drain diffusions)
-
-*(Kept from the previous docs/seu.md: the results behind this section are not in the build/seu/results of the run that regenerated this file.)*
-
-| cell | sets | minimum (um) | set | exact |
-|---|---|---|---|---|
-| enq_dice_1 | 2 | 4.940 | X1,X3 | True |
-| enq_tmr_1 | 12 | 5.086 | copy2+copy3 | True |
-| sg13g2_dlhq_1 | 1 | 0.795 | qint,qint_b | True |
-| enq_ldavpm_1 | 1606 | 5.527 | n12 n20 n21 n6 n8 | False |
-
-![layout](seu_layout_ldavpm.png)
-
 ## Not run (no results in this report unless a section above shows them)
 
 * The full sweep of every 1..4-node set (2 x 9108 strikes, `make seu-full`).
 * The slow-corner sample of the agreement check.
 * Monte Carlo mismatch of enq_ldavpm_1 (200 samples, typ_mm and slow_mm: `make seu-mc SEU_MC_CELLS=enq_ldavpm_1 SEU_MC_SAMPLES=200`).
-* The per-node flip charge of enq_ldavpm_1 (`python -m enqlatch.seu qcrit --cells enq_ldavpm_1`; not run to completion).
 
