@@ -35,13 +35,9 @@ TIE_MAX_DROP = 0.10       # ... stays within 10 % of VDD of its rail; unloaded w
 DC_LIMITS = {"fill": 1e-12, "tap": 1e-12, "decap": 5e-9}   # A: largest static supply current
 
 
-def euler_vectors(n):
-    """Vectors (tuples of bits) visiting every ordered pair (a, b), a != b, of n-bit vectors."""
-    N = 1 << n
-    if N == 1:
-        return [0]
-    succ = {v: [w for w in range(N) if w != v] for v in range(N)}
-    stack, path = [0], []
+def _walk(succ, start):
+    """Hierholzer: a closed walk from start using every edge of succ ({v: [w, ...]}) once."""
+    stack, path = [start], []
     while stack:
         v = stack[-1]
         if succ[v]:
@@ -49,6 +45,14 @@ def euler_vectors(n):
         else:
             path.append(stack.pop())
     return path[::-1]
+
+
+def euler_vectors(n):
+    """Vectors (tuples of bits) visiting every ordered pair (a, b), a != b, of n-bit vectors."""
+    N = 1 << n
+    if N == 1:
+        return [0]
+    return _walk({v: [w for w in range(N) if w != v] for v in range(N)}, 0)
 
 
 def bits(v, n):
@@ -182,15 +186,7 @@ def flip_euler(n, start):
     once, from `start`: no two inputs ever change together (a latch's D and GATE changing at the
     same instant is a setup/hold violation, not a functional case)."""
     N = 1 << n
-    succ = {v: [v ^ (1 << b) for b in range(n)] for v in range(N)}
-    stack, path = [start], []
-    while stack:
-        v = stack[-1]
-        if succ[v]:
-            stack.append(succ[v].pop())
-        else:
-            path.append(stack.pop())
-    return path[::-1]
+    return _walk({v: [v ^ (1 << b) for b in range(n)] for v in range(N)}, start)
 
 
 # A latch is exercised within its own published timing: each vector lasts LATCH_MARGIN times the

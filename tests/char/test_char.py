@@ -117,20 +117,32 @@ def test_extracted_devices_match_schematic(name):
     assert any(m == "sg13_lv_pmos" for m, _, _ in got) and any(m == "sg13_lv_nmos" for m, _, _ in got)
 
 
-def test_functional_check_catches_a_wrong_model(tmp_path):
-    _pex("enq_inv_1")
-    inv = get("enq_inv_1")
-    ok, _ = functional(inv, CORNERS["typ"], str(tmp_path / "good"))
-    assert ok
-    wrong = tmp_path / "inv.v"
-    wrong.write_text(open(inv.verilog).read().replace("~A", "A"))
-    class WrongModel(type(inv)):
+def _with_model(cell, path):
+    """The cell with its Verilog model replaced by the file at path."""
+    class WrongModel(type(cell)):
         @property
         def verilog(self):
-            return str(wrong)
+            return str(path)
+    return WrongModel(**dataclasses.asdict(cell))
 
-    ok, lines = functional(WrongModel(**dataclasses.asdict(inv)), CORNERS["typ"], str(tmp_path / "bad"))
+
+def _wrong_model_fails(tmp_path, name, old, new, good_first=True):
+    """The functional check passes the cell's own model and fails one with `old` -> `new`."""
+    _pex(name)
+    cell = get(name)
+    if good_first:
+        ok, _ = functional(cell, CORNERS["typ"], str(tmp_path / "good"))
+        assert ok
+    wrong = tmp_path / "model.v"
+    text = open(cell.verilog).read()
+    assert old in text
+    wrong.write_text(text.replace(old, new))
+    ok, lines = functional(_with_model(cell, wrong), CORNERS["typ"], str(tmp_path / "bad"))
     assert not ok and any("MISMATCH" in l for l in lines)
+
+
+def test_functional_check_catches_a_wrong_model(tmp_path):
+    _wrong_model_fails(tmp_path, "enq_inv_1", "~A", "A")
 
 
 def test_dc_check_catches_a_wrong_tie_level(tmp_path):
@@ -244,33 +256,9 @@ def test_seq_liberty_reads_clean_in_opensta(tmp_path):
 
 def test_functional_check_catches_a_wrong_latch_model(tmp_path):
     """A negative-level model for the (positive-level) TMR latch must fail; the right one passes."""
-    _pex("enq_tmr_1")
-    cell = get("enq_tmr_1")
-    ok, _ = functional(cell, CORNERS["typ"], str(tmp_path / "good"))
-    assert ok
-    wrong = tmp_path / "tmr.v"
-    wrong.write_text(open(cell.verilog).read().replace("if (GATE)", "if (!GATE)"))
-
-    class WrongModel(type(cell)):
-        @property
-        def verilog(self):
-            return str(wrong)
-
-    ok, lines = functional(WrongModel(**dataclasses.asdict(cell)), CORNERS["typ"], str(tmp_path / "bad"))
-    assert not ok and any("MISMATCH" in l for l in lines)
+    _wrong_model_fails(tmp_path, "enq_tmr_1", "if (GATE)", "if (!GATE)")
 
 
 def test_functional_check_catches_a_celem_without_hold(tmp_path):
     """A C-element model that never holds (Y = !A) must fail against the extracted cell."""
-    _pex("enq_mce2_1")
-    cell = get("enq_mce2_1")
-    wrong = tmp_path / "celem.v"
-    wrong.write_text(open(cell.verilog).read().replace("2'b01, 2'b10: ;", "2'b01, 2'b10: Y = ~A;"))
-
-    class WrongModel(type(cell)):
-        @property
-        def verilog(self):
-            return str(wrong)
-
-    ok, lines = functional(WrongModel(**dataclasses.asdict(cell)), CORNERS["typ"], str(tmp_path / "bad"))
-    assert not ok and any("MISMATCH" in l for l in lines)
+    _wrong_model_fails(tmp_path, "enq_mce2_1", "2'b01, 2'b10: ;", "2'b01, 2'b10: Y = ~A;", good_first=False)
