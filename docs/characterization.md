@@ -59,8 +59,11 @@ where it is high-Z, Y reads the weak value; Icarus gets the same weak driver as
 `assign (weak1, weak0) Y = w` beside the model, which drives `1'bz` there. Latches walk every
 single-input change of (D, GATE) twice from (D = 0, GATE = 1): writes of 0 and 1, D changing while
 transparent and while holding, GATE rising and falling with D = 0 and 1; D and GATE never change at
-the same instant (that is a setup/hold question, measured separately). Tests: a negative-level
-model of the TMR latch and a C-element model that never holds both fail.
+the same instant (that is a setup/hold question, measured separately). Each latch vector lasts 1.5x
+the largest setup or minimum GATE pulse width of the committed Liberty at that corner (at least
+2 ns): the latch is checked within its own published timing, and a constraint published too small
+fails here. Tests: a negative-level model of the TMR latch and a C-element model that never holds
+both fail.
 
 **Hold of the C-elements** (limit fixed before measuring, when the cells had no keeper; they now
 carry a weak one, docs/celement.md): with the inputs
@@ -239,24 +242,23 @@ Times (`rm -rf build/pex build/char build/sim build/resim build/liberty`, then `
 | enq_maj3_1 (3 arcs, 147 points + 8 states, one run), typ, alone | 43 s (about 2 CPUs) |
 | 8 cores, `make -j8 test-char` with enq_maj3_1 added (14 cells, full re-characterization) | 157 s |
 
-### State-holding cells: cost and status (measured on a shared, loaded machine)
+### State-holding cells: cost
 
-`make -j8 liberty` with the six new cells, all corners, full re-characterization: 35 min wall,
-159 CPU-min (user), while a colleague's SEU runs held 3-4 of the 4 ngspice slots most of the time.
-The cost is the latches: one enq_ldavpm_1 arc deck (49 instances) took 520-595 s of ngspice analysis
-time at typ (two decks per corner), enq_ldavpm_1 typ in all 1664 s, enq_tmr_1 slow 1356 s including
-waits. Estimate for 2 cores (one slot): well over the 60 min `make test` budget; to be brought down
-before this goes into `make test` (split the arc decks by slew row, shorter settle windows for the
-latch programs, validated against the current ones). `make -j8 sim` (all cells, typ and slow):
-16 min wall, 2.4 CPU-min of Python (ngspice time waiting for slots).
+Measured in a clean clone pinned to 2 cores (one ngspice slot), the whole `make test`: the stage
+"extraction, sim, Liberty" took 2227 s of its 2880 s; enq_ldavpm_1 alone about 500 s per corner
+(112 table runs of one instance each, most with two write cascades, and 18 constraint searches of
+about 10 trials). What was tried to make it cheaper, and what was kept:
 
-Status: enq_ldavpm_1 slow could not be characterized: the setup search (D rising, GATE slew
-0.04 ns, D slew 1.3 ns) found no pass/fail boundary in [-1, 2] ns; in those trials Q ended 6 ns
-after GATE fell at intermediate voltages (0.43-0.90 V of 1.08 V). Its functional simulation at slow
-also fails (Q at 0.82-0.87 V, below the 80 % threshold, 1.9 ns after GATE falls with D = Q = 1, the
-second time this case occurs; the first time 0.875 V passes). So the slow Liberty, and with it
-`make liberty` / the committed `lib/*.lib`, were not regenerated; `check-liberty` and the pytest
-"committed Liberty has every characterized cell" fail until they are.
+- kept: decks of one latch instance (7 instances in one deck cost 9x one); one ngspice session
+  per constraint search (no model loading per trial); pilot-seeded brackets; `reltol=1e-3` for
+  the searches only (pass/fail, validated above);
+- not kept: a 5 x 5 grid for latches (failed the off-grid re-simulation, see above);
+  `reltol=1e-3` for the tables (enq_ldavpm_1 typ: 1.8x faster, but a transition entry moved by
+  10.5 %, GATE->Q fall at 0.25 ns / 0.5 fF).
+
+The first version of the latch also failed here at slow (no setup boundary in [-1, 2] ns, and its
+functional check): its internal write cascade took 3.4 ns at slow. The re-sized layout takes
+1.8 ns (docs/ldavpm.md), and the latch's functional check now runs at 1.5x its published setup.
 
 bench-char: lctime could not be installed (PyPI answered 403 for `lctime` on this machine; it is
 not asked for again in any form), so the second characterizer is the nearest one PyPI serves,
