@@ -4,7 +4,7 @@ SEU_CELLS := enq_ldavpm_1 enq_dice_1 enq_tmr_1
 .PHONY: seu-test seu-full seu-report seu-spacing seu-reproduce seu-qcrit seu-qcrit-variants seu-mc
 
 seu-test: $(VENV_STAMP) $(BUILD)/pex/enq_ldavpm_1.spice
-	ENQ_BUILD=$(BUILD) $(PY) -m enqlatch.seu test
+	ENQ_BUILD=$(BUILD) $(PY) -m enqlatch.seu test --n-slow 6
 
 # >= 20 of Algorithm 1's kept 5-node sets at 75 fC per node, wrong nodes at the end vs its closure.
 seu-reproduce: $(VENV_STAMP) $(BUILD)/pex/enq_ldavpm_1.spice

@@ -42,11 +42,13 @@ METHODS = """## Method
   deck, one deck per seed, failures reported as (seed, instance).
 * `make seu-test` (the stated sample): Algorithm 1 on the extracted latch must keep no set of
   <= 4 flips; then seed 1 draws all 22 single nodes, 10 pairs, 10 triples and 16 quadruples, each
-  struck at 50 fC per node for both stored values at typical (116 strikes); any disagreement
-  (a set that does not recover, or a failed write/hold) fails it.  Alongside, the mutant check:
+  struck at 50 fC per node for both stored values at typical (116 strikes), and 6 of those sets
+  (drawn with the same seed) at slow (12 strikes); any disagreement (a set that does not recover,
+  or a failed write/hold) fails it.  Alongside, the mutant check:
   Algorithm 1's smallest kept set of tests/cases/seu/enq_ldavpm_1_mutant.cdl must stay upset in
-  ngspice on the mutant and recover on the good schematic, both stored values.  Then the unit
-  tests (tests/seu), which feed the decision rule waveforms that must be judged not recovered.
+  ngspice on the mutant and recover on the good schematic, both stored values.  The unit tests
+  (tests/seu, in make test's pytest stage) feed the decision rule waveforms that must be judged
+  not recovered.
 """
 
 

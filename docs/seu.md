@@ -37,11 +37,13 @@
   deck, one deck per seed, failures reported as (seed, instance).
 * `make seu-test` (the stated sample): Algorithm 1 on the extracted latch must keep no set of
   <= 4 flips; then seed 1 draws all 22 single nodes, 10 pairs, 10 triples and 16 quadruples, each
-  struck at 50 fC per node for both stored values at typical (116 strikes); any disagreement
-  (a set that does not recover, or a failed write/hold) fails it.  Alongside, the mutant check:
+  struck at 50 fC per node for both stored values at typical (116 strikes), and 6 of those sets
+  (drawn with the same seed) at slow (12 strikes); any disagreement (a set that does not recover,
+  or a failed write/hold) fails it.  Alongside, the mutant check:
   Algorithm 1's smallest kept set of tests/cases/seu/enq_ldavpm_1_mutant.cdl must stay upset in
-  ngspice on the mutant and recover on the good schematic, both stored values.  Then the unit
-  tests (tests/seu), which feed the decision rule waveforms that must be judged not recovered.
+  ngspice on the mutant and recover on the good schematic, both stored values.  The unit tests
+  (tests/seu, in make test's pytest stage) feed the decision rule waveforms that must be judged
+  not recovered.
 
 
 ## Algorithm 1 on the extracted latch
@@ -56,7 +58,7 @@
 
 ## Agreement, test_typ (typ, 50.0 fC per node)
 
-116 strikes, 0 disagreements, 0.07 sets/s, 1782 s.
+116 strikes, 0 disagreements, 1.63 sets/s, 71 s.
 
 | nodes | strikes | agree | max recovery (ns) | max Q excursion, Q not struck (V) |
 |---|---|---|---|---|
@@ -64,6 +66,17 @@
 | 2 | 20 | 20 | 0.87 | 0.115 |
 | 3 | 20 | 20 | 0.94 | 0.137 |
 | 4 | 32 | 32 | 0.90 | 0.088 |
+
+## Agreement, test_slow (slow, 50.0 fC per node)
+
+12 strikes, 0 disagreements, 0.68 sets/s, 18 s.
+
+| nodes | strikes | agree | max recovery (ns) | max Q excursion, Q not struck (V) |
+|---|---|---|---|---|
+| 1 | 4 | 4 | 0.80 | 0.054 |
+| 2 | 2 | 2 | 0.71 | 0.002 |
+| 3 | 4 | 4 | 1.17 | 0.057 |
+| 4 | 2 | 2 | 0.92 | 0.010 |
 
 ## Reproduction of Algorithm 1's kept 5-node sets: random sample (typical)
 
@@ -375,6 +388,5 @@ Survived a strike: `recovered` = every checked node back in its band within the 
 ## Not run (no results in this report unless a section above shows them)
 
 * The full sweep of every 1..4-node set (2 x 9108 strikes, `make seu-full`).
-* The slow-corner sample of the agreement check.
 * Monte Carlo mismatch of enq_ldavpm_1 (200 samples, typ_mm and slow_mm: `make seu-mc SEU_MC_CELLS=enq_ldavpm_1 SEU_MC_SAMPLES=200`).
 
