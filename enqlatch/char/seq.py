@@ -406,7 +406,7 @@ def _trial_deck(cell, corner, p, slot, win, netlist_source):
 SEARCH_TOL = 0.006        # ns: a search ends when its pass/fail bracket is this narrow
 PILOT_HALF = 0.25         # ns: later searches of a kind start from the pilot's result +- this
 # The searches decide pass/fail of a write, not a waveform: ngspice's default reltol (1e-3) moved
-# no result of enq_ldavpm_1 (typ, slow) by more than SEARCH_TOL against the delay tables' 1e-4,
+# no result of enq_ldavpm_1 (typ) by more than SEARCH_TOL against the delay tables' 1e-4,
 # at 0.55x the time (docs/characterization.md).
 SEARCH_RELTOL = 1e-3
 
@@ -504,8 +504,8 @@ def devices_of(cell, netlist_source="pex"):
 
 
 class DeckSet:
-    """Instances spread over decks of at most DECK_DEVICES devices; add() returns (deck index,
-    instance, metas) so that measurements are read back from the right run."""
+    """Instances spread over decks of at most DECK_DEVICES devices; add_program() returns (deck
+    index, metas) so that measurements are read back from the right run."""
 
     def __init__(self, cell, corner, netlist_source):
         self.cell, self.corner, self.source = cell, corner, netlist_source

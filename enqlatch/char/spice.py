@@ -90,15 +90,24 @@ MEAS_RE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.I)
 FAILED_RE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=?\s*failed", re.I)
 
 
-def run(deck, cell, step, workdir=None, timeout=1800):
-    """Run a deck in batch mode; return {measure name (lower case): value}.
-    Raise CellError when ngspice fails or any .meas fails."""
-    workdir = workdir or tempfile.mkdtemp(prefix="ngspice_", dir=os.path.join(BUILD, "tmp") if _mk(BUILD, "tmp") else None)
+# Text in ngspice's output that means a run did not go through.
+BAD_TEXT = ("Error", "error:", "Timestep too small", "singular matrix", "doAnalyses: ")
+
+
+def _prepare(deck, workdir):
+    """workdir with deck.cir and the kit's .spiceinit; the environment ngspice runs in."""
     os.makedirs(workdir, exist_ok=True)
     shutil.copy(SPICEINIT, os.path.join(workdir, ".spiceinit"))
     with open(os.path.join(workdir, "deck.cir"), "w") as f:
         f.write(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS="2")
+    return dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS="2")
+
+
+def run(deck, cell, step, workdir=None, timeout=1800):
+    """Run a deck in batch mode; return {measure name (lower case): value}.
+    Raise CellError when ngspice fails or any .meas fails."""
+    workdir = workdir or tempfile.mkdtemp(prefix="ngspice_", dir=os.path.join(BUILD, "tmp") if _mk(BUILD, "tmp") else None)
+    env = _prepare(deck, workdir)
     log = os.path.join(workdir, "ngspice.log")
     with ngspice_slot():
         try:
@@ -119,8 +128,7 @@ def run(deck, cell, step, workdir=None, timeout=1800):
         m = MEAS_RE.match(line)
         if m:
             values[m.group(1).lower()] = float(m.group(2))
-    bad = [w for w in ("Error", "error:", "Timestep too small", "singular matrix", "doAnalyses: ")
-           if w in text]
+    bad = [w for w in BAD_TEXT if w in text]
     if r.returncode != 0 or bad or failed:
         why = f"rc {r.returncode}" + (f", '{bad[0]}'" if bad else "") + \
               (f", {len(failed)} measurements failed (first {failed[0]})" if failed else "")
@@ -152,22 +160,17 @@ class Session:
             f = s.meas("f", "find v(q0) at=9n")
     """
     DONE = "@@enq-done@@"
-    BAD = ("Error", "error:", "Timestep too small", "singular matrix", "doAnalyses: ")
 
     def __init__(self, deck, cell, step, workdir):
         self.cell, self.step, self.workdir = cell, step, workdir
-        os.makedirs(workdir, exist_ok=True)
-        shutil.copy(SPICEINIT, os.path.join(workdir, ".spiceinit"))
-        with open(os.path.join(workdir, "deck.cir"), "w") as f:
-            f.write(deck)
+        self.env = _prepare(deck, workdir)
         self.log = open(os.path.join(workdir, "ngspice.log"), "w")
 
     def __enter__(self):
         self._slot = ngspice_slot()
         self._slot.__enter__()
-        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS="2")
         try:
-            self.proc = subprocess.Popen(["ngspice", "-p", "deck.cir"], cwd=self.workdir, env=env, text=True,
+            self.proc = subprocess.Popen(["ngspice", "-p", "deck.cir"], cwd=self.workdir, env=self.env, text=True,
                                          stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                          stderr=subprocess.STDOUT, bufsize=1)
         except FileNotFoundError:
@@ -189,7 +192,7 @@ class Session:
             if text.strip() == self.DONE:
                 break
             out.append(text)
-        bad = [w for w in self.BAD if any(w in t for t in out)]
+        bad = [w for w in BAD_TEXT if any(w in t for t in out)]
         if bad:
             raise CellError(self.cell, self.step, f"ngspice: '{bad[0]}' during '{line}'; see {self.log.name}")
         return out
