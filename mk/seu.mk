@@ -1,10 +1,18 @@
 # SEU proof (enqlatch/seu, docs/seu.md). Included by the top Makefile (PY, VENV_STAMP, BUILD, CELLS).
 # ngspice runs take the flock slots of enqlatch.char.spice (<= nproc/2 at once, machine-wide).
 SEU_CELLS := enq_ldavpm_1 enq_dice_1 enq_tmr_1
-.PHONY: seu-test seu-full seu-report seu-spacing seu-reproduce seu-qcrit seu-qcrit-variants seu-mc
+.PHONY: seu-test seu-sweep seu-qcrit5 seu-full seu-report seu-spacing seu-reproduce seu-qcrit seu-qcrit-variants seu-mc
 
 seu-test: $(VENV_STAMP) $(BUILD)/pex/enq_ldavpm_1.spice
 	ENQ_BUILD=$(BUILD) $(PY) -m enqlatch.seu test --n-slow 6
+
+# Every 1..4-node set x both stored values at typ, and the slow sample, against Algorithm 1.
+seu-sweep: $(VENV_STAMP) $(BUILD)/pex/enq_ldavpm_1.spice
+	ENQ_BUILD=$(BUILD) $(PY) -m enqlatch.seu sweep
+
+# The weakest kept 5-node set: 80 seeded sets screened at 75..300 fC, the 4 weakest bisected.
+seu-qcrit5: $(VENV_STAMP) $(BUILD)/pex/enq_ldavpm_1.spice
+	ENQ_BUILD=$(BUILD) $(PY) -m enqlatch.seu qcrit5
 
 # >= 20 of Algorithm 1's kept 5-node sets at 75 fC per node, wrong nodes at the end vs its closure.
 seu-reproduce: $(VENV_STAMP) $(BUILD)/pex/enq_ldavpm_1.spice
@@ -29,8 +37,8 @@ seu-qcrit-variants: $(VENV_STAMP)
 SEU_MC_CELLS ?= enq_dice_1 enq_tmr_1
 SEU_MC_CORNERS ?= typ_mm slow_mm
 SEU_MC_SAMPLES ?= 100
-SEU_MC_K ?= 10
-SEU_MC_N4 ?= 8
+SEU_MC_K ?= 1
+SEU_MC_N4 ?= 4
 SEU_MC_CHARGE ?= 50
 seu-mc: $(VENV_STAMP) $(SEU_MC_CELLS:%=$(BUILD)/pex/%.spice)
 	ENQ_BUILD=$(BUILD) $(PY) -m enqlatch.seu mc --cells $(SEU_MC_CELLS) --corners $(SEU_MC_CORNERS) \

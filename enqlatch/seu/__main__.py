@@ -2,7 +2,8 @@
 
 test    the make-test sample (fails, exit 1, on any disagreement with Algorithm 1, a write/hold
         failure, or a mutant that is not caught)
-full    every 1..4-node set at typical, a slow sample, 5-node screening, Qcrit, spacing, MC
+sweep   every 1..4-node set at typical and the slow sample, against Algorithm 1
+full    sweep, 5-node reproduction and screening, Qcrit, spacing, MC (FULL_STAGES)
 report  docs/seu.md and docs/seu_*.png from whatever results exist
 """
 import argparse
@@ -66,40 +67,35 @@ def cmd_test(a):
     return 0 if not bad and caught else 1
 
 
-def cmd_full(a):
+def cmd_sweep(a):
+    """Every 1..4-node set, both stored values, at typical; the stated slow sample (every single
+    node and 100 seeded 4-node sets).  Exit 1 on any disagreement with Algorithm 1."""
     from . import campaign as C
-    from .qcrit import qcrit
-    from .targets import target, STORAGE
     kept, summary, pol = C.alg1_kept()
     save("alg1", {"summary": summary, "polarity_error": pol})
-    t0 = time.time()
     items = [(s, d) for s in C.all_sets() for d in (1, 0)]
-    agreement_stage("full_typ", items, "typ", kept)
+    bad = agreement_stage("full_typ", items, "typ", kept)
     rng = random.Random(2)
     slow_sets = [frozenset([n]) for n in C.LDAVPM_NODES] + rng.sample(C.all_sets((4,)), 100)
-    agreement_stage("full_slow", [(s, d) for s in slow_sets for d in (1, 0)], "slow", kept)
-    save("screen5", {"rows": C.screen_kept(kept, n=a.n_screen)})
-    r, wave = C.mutant_check()
-    save("mutant", r)
-    # Qcrit
-    q = {}
-    pairs = qcrit_pairs()
-    for corner in ("typ", "slow"):
-        for cell in ("sg13g2_dlhq_1", "enq_dice_1", "enq_tmr_1"):
-            t = target(cell, corner=corner)
-            sets = [(n,) for n in STORAGE[cell]] + pairs.get(cell, [])
-            q[f"{cell}/{corner}"] = [vars(x) for x in qcrit(t, corner, sets, "q", hi=150.0)]
-        t = target("enq_ldavpm_1", corner=corner)
-        q[f"enq_ldavpm_1/{corner}/flip"] = [vars(x) for x in qcrit(t, corner, [(n,) for n in C.LDAVPM_NODES], "flip", hi=150.0)]
-    save("qcrit", q)
-    save_spacing(kept)
-    from .mc import run_mc
-    mc = [run_mc("enq_ldavpm_1", c, a.mc_ldavpm, a.mc_k, n4=a.mc_n4) for c in ("typ_mm", "slow_mm")]
-    mc += [run_mc(cell, c, a.mc_base, a.mc_k)
-           for cell in ("enq_dice_1", "enq_tmr_1") for c in ("typ_mm", "slow_mm")]
-    save("mc", mc)
+    bad += agreement_stage("full_slow", [(s, d) for s in slow_sets for d in (1, 0)], "slow", kept)
+    return 1 if bad else 0, kept
+
+
+FULL_STAGES = [["sweep"], ["reproduce"], ["qcrit5"], ["qcrit", "--corners", "typ", "slow"],
+               ["spacing"], ["mc", "--cells", "enq_ldavpm_1", "--samples", "200"],
+               ["mc", "--cells", "enq_dice_1", "enq_tmr_1", "--samples", "100"]]
+
+
+def cmd_full(a):
+    """Every stage with its stated size, one after the other; exit status: the worst stage's."""
+    t0, rc = time.time(), 0
+    for argv in FULL_STAGES:
+        t1 = time.time()
+        r = main(argv)
+        print(f"seu-full: {' '.join(argv)}: exit {r}, {time.time() - t1:.0f} s", flush=True)
+        rc = max(rc, r)
     print(f"seu-full: {time.time() - t0:.0f} s")
-    return 0
+    return rc
 
 
 def cmd_reproduce(a):
@@ -126,6 +122,38 @@ def cmd_reproduce(a):
           f"{sum(r['closure_matches'] for r in stay)} with wrong nodes == closure ({dt:.0f} s)")
     return 0
 
+
+
+def cmd_qcrit5(a):
+    """The weakest set Algorithm 1 says can stay: screen a.n seeded kept 5-node sets at 4 charges
+    up to a.hi fC per node (screen5.json), then the a.fine (set, stored value) strikes that stay at
+    the lowest screened charge go to the 'stay' bisection to 0.05 fC (qcrit5.json), per corner."""
+    from . import campaign as C
+    from .qcrit import qcrit
+    from .targets import target
+    kept, _, _ = C.alg1_kept()
+    t0 = time.time()
+    rows = C.screen_kept(kept, n=a.n, hi=a.hi, seed=a.seed)
+    save("screen5", {"rows": rows, "n": a.n, "seed": a.seed, "hi": a.hi, "seconds": time.time() - t0})
+    stay = sorted((r for r in rows if r["stays_at"] is not None), key=lambda r: r["stays_at"])
+    if not stay:
+        raise CellError(C.CELL, "qcrit5", f"no screened 5-node set stays at <= {a.hi} fC")
+    weakest = stay[:a.fine]
+    out = {"screened": len(rows), "seed": a.seed, "fine": []}
+    for corner in a.corners:
+        tgt = target(C.CELL, corner=corner)
+        for d in (1, 0):
+            sets = [tuple(r["set"]) for r in weakest if r["stored"] == d]
+            if not sets:
+                continue
+            hi = max(r["stays_at"] for r in weakest if r["stored"] == d)
+            res = qcrit(tgt, corner, sets, "stay", hi=hi, stored=(d,))
+            out["fine"] += [{"corner": corner, **vars(x)} for x in res]
+            for x in res:
+                print(f"qcrit5 {corner} {' '.join(x.nodes)} stored {d}: stays from {x.qcrit} fC", flush=True)
+    out["seconds"] = time.time() - t0
+    save("qcrit5", out)
+    return 0
 
 
 def qcrit_pairs():
@@ -279,18 +307,20 @@ def main(argv=None):
     t.add_argument("--n3", type=int, default=10)
     t.add_argument("--n4", type=int, default=16)
     t.add_argument("--n-slow", type=int, default=0)
-    f = sub.add_parser("full")
-    f.add_argument("--n-screen", type=int, default=200)
-    f.add_argument("--mc-ldavpm", type=int, default=200)
-    f.add_argument("--mc-base", type=int, default=100)
-    f.add_argument("--mc-k", type=int, default=10)
-    f.add_argument("--mc-n4", type=int, default=8)
+    sub.add_parser("sweep")
+    sub.add_parser("full")
     r = sub.add_parser("reproduce")
     r.add_argument("--n", type=int, default=80, help="kept 5-node sets (seeded sample), each struck for both stored values")
     r.add_argument("--charge", type=float, default=75.0, help="fC per struck node")
     r.add_argument("--seed", type=int, default=5)
     r.add_argument("--from-screen", action="store_true",
                    help="strike again the screened (set, stored) pairs that stayed at <= --charge")
+    q5 = sub.add_parser("qcrit5")
+    q5.add_argument("--n", type=int, default=80, help="kept 5-node sets screened (seeded sample)")
+    q5.add_argument("--seed", type=int, default=5)
+    q5.add_argument("--hi", type=float, default=300.0, help="highest screened charge, fC per node")
+    q5.add_argument("--fine", type=int, default=4, help="weakest (set, stored) strikes bisected")
+    q5.add_argument("--corners", nargs="+", default=["typ", "slow"])
     q = sub.add_parser("qcrit")
     q.add_argument("--corners", nargs="+", default=["typ"])
     q.add_argument("--cells", nargs="+", default=["sg13g2_dlhq_1", "enq_dice_1", "enq_tmr_1", "enq_ldavpm_1"])
@@ -305,8 +335,8 @@ def main(argv=None):
     m.add_argument("--cells", nargs="+", default=["enq_dice_1", "enq_tmr_1"])
     m.add_argument("--corners", nargs="+", default=["typ_mm", "slow_mm"])
     m.add_argument("--samples", type=int, default=100)
-    m.add_argument("--k", type=int, default=10, help="instances (samples) per deck and seed")
-    m.add_argument("--n4", type=int, default=8, help="4-node sets per sample (enq_ldavpm_1 only)")
+    m.add_argument("--k", type=int, default=1, help="instances (samples) per deck and seed")
+    m.add_argument("--n4", type=int, default=4, help="4-node sets per sample (enq_ldavpm_1 only)")
     m.add_argument("--first-seed", type=int, default=1)
     m.add_argument("--charge", type=float, default=50.0, help="fC per struck node")
     m.add_argument("--save-as", default="mc", help="results file (build/seu/results/NAME.json); "
@@ -317,12 +347,16 @@ def main(argv=None):
     try:
         if a.cmd == "test":
             return cmd_test(a)
+        if a.cmd == "sweep":
+            return cmd_sweep(a)[0]
         if a.cmd == "full":
             return cmd_full(a)
         if a.cmd == "reproduce":
             return cmd_reproduce(a)
         if a.cmd == "qcrit":
             return cmd_qcrit(a)
+        if a.cmd == "qcrit5":
+            return cmd_qcrit5(a)
         if a.cmd == "mc":
             return cmd_mc(a)
         if a.cmd == "qcrit-variants":

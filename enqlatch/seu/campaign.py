@@ -17,14 +17,19 @@ import numpy as np
 
 from .. import CellError
 from ..char import BUILD
+from ..char.spice import slots as spice_slots
 from . import netlists
 from .sim import Plan, simulate
 from .targets import LDAVPM_NODES, SCHEMATIC, extracted_path, target
 
 CELL = "enq_ldavpm_1"
 STRIKE_FC = 50.0       # fC per struck node (see docs/seu.md: > 3x every node's flip charge)
-K = 4                  # instances per deck
-WORKERS = 4            # concurrent decks (the flock slots cap ngspice machine-wide anyway)
+# Instances per deck: the device evaluations grow with K and the time points barely shrink (the
+# strikes of all instances land together, each needs its own steps): measured per strike 1.2 s
+# at K = 1, 2.0 s at K = 4, 4.1 s at K = 8 (typ, alone on the machine).
+K = 1
+S_MAX = 40             # slots per deck
+WORKERS = spice_slots()  # concurrent decks: the ngspice slots of this machine
 
 
 def alg1_kept(source=None, max_flips=5):
@@ -76,14 +81,16 @@ def _chunks(items, K, S, charge=None):
 
 
 def strike_sets(items, corner="typ", tgt=None, S=None, workers=WORKERS, reltol=1e-4):
-    """[(set, stored)] -> list of result dicts; runs decks concurrently."""
+    """[(set, stored)] -> list of result dicts; runs decks concurrently.  Each deck is a strike
+    train (Plan rewrite=False): one write per stored value, then a strike every few ns.  A set
+    struck after an unrecovered one in the same instance finds it unwritten (write_ok False) and
+    is struck again in a new round, until every set has a valid outcome (each round settles at
+    least the first slot of every instance)."""
     tgt = tgt or target(CELL, corner="slow" if corner.startswith("slow") else "typ")
-    S = S or max(1, min(25, -(-len(items) // (2 * K * workers))))
-    plans = _chunks(items, K, S)
 
     def one(p):
         slots, where = p
-        res, _ = simulate(tgt, corner, Plan.for_corner(corner, K, slots), reltol=reltol)
+        res, _ = simulate(tgt, corner, Plan.for_corner(corner, K, slots, rewrite=False), reltol=reltol)
         out = []
         for k, row in enumerate(where):
             for i, s in enumerate(row):
@@ -91,13 +98,24 @@ def strike_sets(items, corner="typ", tgt=None, S=None, workers=WORKERS, reltol=1
                 out.append({"set": sorted(s, key=LDAVPM_NODES.index), "stored": slots[k][0],
                             "write_ok": o.write_ok, "recovered": o.recovered,
                             "t_rec": o.t_rec if np.isfinite(o.t_rec) else None,
-                            "q_dev": round(o.q_dev, 4), "q_wrong_end": o.q_wrong_end})
+                            "q_dev": round(o.q_dev, 4), "q_wrong_end": o.q_wrong_end,
+                            "after_write": k > 0})
         return out
 
-    results = []
-    with cf.ThreadPoolExecutor(workers) as ex:
-        for r in ex.map(one, plans):
-            results += r
+    results, todo = [], list(items)
+    while todo:
+        S_run = S or max(1, min(S_MAX, -(-len(todo) // (2 * K * workers))))
+        with cf.ThreadPoolExecutor(workers) as ex:
+            got = [r for rs in ex.map(one, _chunks(todo, K, S_run)) for r in rs]
+        # a write slot's failure is the cell's own; a later slot's is the previous strike's
+        again = [r for r in got if not r["write_ok"] and r["after_write"]]
+        results += [r for r in got if r["write_ok"] or not r["after_write"]]
+        todo = [(frozenset(r["set"]), r["stored"]) for r in again]
+        if todo:
+            print(f"seu {corner}: {len(todo)} sets struck again (an earlier strike in their "
+                  "instance stayed)", file=sys.stderr)
+    for r in results:
+        r.pop("after_write", None)
     return results
 
 
@@ -142,7 +160,7 @@ def reproduce_kept(kept, n=24, corner="typ", rng=None, tgt=None, charge=75.0, it
         rows = []
         for k, row in enumerate(where):
             d = slots[k][0]
-            iend = np.searchsorted(t, (k + 1) * plan.T) - 1
+            iend = np.searchsorted(t, plan.timeline()[k].t_end) - 1
             for i, s in enumerate(row):
                 o = res[i][k]
                 wrong = []

@@ -12,8 +12,7 @@ single storage node struck alone with the charge `charge` (default STRIKE_FC = 5
 5x the weakest baseline single-node critical charge, sg13g2_dlhq_1 qint at D=1), then (enq_ldavpm_1
 only) a seeded sample of n4 4-node sets, all four nodes struck at once with that charge.
 A sample fails if, in any slot, the write/hold check fails (some checked node not within 10 % of
-VDD of its rail in the 0.4 ns before the strike time; each slot begins with a new write, so this
-also checks that the cell can be written again after the previous slot's strike), if the slot
+VDD of its rail in the 0.4 ns before the strike time), if the slot
 without strike does not hold every node in its band until the end of the slot, or if a strike is
 not survived.  Survived, per cell (CRITERION):
   'recovered' (DICE, our latch): every checked node back in its band by the stated limit (2.5 ns
@@ -22,6 +21,10 @@ not survived.  Survived, per cell (CRITERION):
       does not restore a struck copy: that copy keeps the wrong value until the next write (the
       vote masks it), so 'recovered' cannot hold for it; the number of strikes after which some node
       stays wrong ('unrecovered') is reported for every cell all the same.
+The slots of one stored value form a strike train (enqlatch.seu.sim.Plan, rewrite=False: written
+once, then struck every few ns) for DICE and our latch; after a strike the sample does not survive,
+its later slots fail the hold check too (the first failure listed is the cause).  TMR's plan writes
+in every slot (see 'masked').
 An ngspice failure on a seed fails all K samples of that seed.
 """
 import concurrent.futures as cf
@@ -32,6 +35,7 @@ import shutil
 import time
 
 from .. import CellError
+from ..char.spice import slots as spice_slots
 from .campaign import STRIKE_FC
 from .sim import CORNERS, Plan, build_deck, decide, read_raw, rec_limit_for, run_deck
 from .targets import LDAVPM_NODES, STORAGE, target
@@ -55,7 +59,10 @@ def plan_for(cell, corner, K, n4=0, charge=STRIKE_FC, seed4=SEED4):
         slots.append((d, [{}] * K))
         for s in sets:
             slots.append((d, [dict.fromkeys(s, charge)] * K))
-    return Plan.for_corner(corner, K, slots), sets
+    # a strike train (one write per stored value) where a struck node must come back by itself;
+    # TMR leaves a struck copy wrong until the next write, so every slot of its plan writes
+    rewrite = CRITERION.get(cell, "recovered") == "masked"
+    return Plan.for_corner(corner, K, slots, rewrite=rewrite), sets
 
 
 def judge(plan, row, i, criterion="recovered", vdd=1.2):
@@ -97,13 +104,14 @@ def run_seed(tgt, cell, corner, plan, seed):
             for i in range(plan.K)]
 
 
-def run_mc(cell, corner, samples, K=10, n4=0, first_seed=1, charge=STRIKE_FC, workers=2):
+def run_mc(cell, corner, samples, K=1, n4=0, first_seed=1, charge=STRIKE_FC, workers=None):
     """`samples` samples (rounded up to whole seeds of K instances), seeds first_seed, ...;
     decks run concurrently through the ngspice slots."""
     base = "slow" if corner.startswith("slow") else "typ"
     tgt = target(cell, corner=base)
     plan, sets = plan_for(cell, corner, K, n4, charge)
     seeds = list(range(first_seed, first_seed + -(-samples // K)))
+    workers = workers or spice_slots()
     t0 = time.time()
     out = []
     with cf.ThreadPoolExecutor(workers) as ex:
@@ -118,7 +126,8 @@ def run_mc(cell, corner, samples, K=10, n4=0, first_seed=1, charge=STRIKE_FC, wo
             "q_dev_max": max((r["q_dev_max"] for r in ok), default=None),
             "t_rec_max": max((r["t_rec_max"] for r in ok if r["t_rec_max"] is not None), default=None),
             "n4": n4, "seed4": SEED4, "samples": len(out), "slots_per_sample": len(plan.slots),
-            "strike_sets": [list(s) for s in sets], "seconds": dt, "samples_per_s": len(out) / dt,
+            "strike_sets": [list(s) for s in sets], "seconds": dt,
+            "samples_per_s": len(out) / dt, "ngspice_slots": workers,
             "failed": [{k: r[k] for k in ("seed", "instance", "fails")} for r in out if r["fails"]]}
 
 

@@ -12,14 +12,22 @@ METHODS = """## Method
   isomorphism of the device/net graphs anchored at the ports (enqlatch/seu/netlists.py); the match
   of named nets must be unique.  Algorithm 1 runs on the extracted netlist
   (`python -m enqlatch.alg1 verify --json`) and its names go through the same map.
-* Pulse: I(t) = Q/(tf-tr) (exp(-t/tf) - exp(-t/tr)), tr = 5 ps, tf = 50 ps, a PWL of 60 points
-  whose integral is exactly Q, scaled per node by a B source.  Polarity: a node at 1 loses charge
+* Pulse: I(t) = Q/(tf-tr) (exp(-t/tf) - exp(-t/tr)), tr = 5 ps, tf = 50 ps, exactly: ngspice EXP
+  sources, one per slot, in series, scaled per node by a B source.  Results from before 2026-12-16
+  (sections marked as kept from the previous report) used a 60-point PWL of the same pulse with
+  the same integral; on 40 strikes the two gave the same outcomes, recovery times within 16 ps.  Polarity: a node at 1 loses charge
   (current out of the node, NMOS drain), a node at 0 gains it (current into the node, PMOS drain).
   All nodes of a set are struck at the same instant with the same charge.
-* Many strikes per run: K = 4 instances of the cell per deck and up to 25 slots per deck; every slot
-  writes the cell (D set, GATE high 0.05-3.05 ns typ / 0.05-4.55 ns slow), checks that every node
-  holds its value in the 0.4 ns before the strike (at 4.0 ns typ, 6.0 ns slow), strikes, and leaves
-  3 ns (typ) / 4.5 ns (slow) to recover.  Decks run concurrently through the flock slots of
+* Many strikes per run: one instance of the cell per deck (several instances per deck cost more per
+  strike: 1.2 s at 1, 2.0 s at 4, 4.1 s at 8 instances) and up to 40 slots per deck, one stored
+  value per deck.  The agreement sweeps and the Monte Carlo of DICE and our latch are strike
+  trains: the first slot writes the cell (D set, GATE high 0.05-3.05 ns typ / 0.05-4.55 ns slow)
+  and strikes at 4.0 ns typ / 6.0 ns slow; every later slot checks that every node holds its value
+  in the 0.4 ns before its strike (0.5 ns into the slot), strikes, and leaves 3 ns (typ) / 4.5 ns
+  (slow) to recover.  A set struck after one that stayed upset in the same instance finds the cell
+  unwritten and is struck again in a new deck (counted once).  Qcrit, the 5-node reproductions,
+  the mutant and the TMR Monte Carlo write the cell again in every slot (T = 7 ns typ / 10.5 ns
+  slow, strike at 4.0 / 6.0 ns).  Decks run concurrently through the flock slots of
   enqlatch.char.spice (<= nproc/2 ngspice machine-wide).
 * Decision ("recovered"): a detector per instance, min over the 22 nodes and the 8 inverter outputs of
   sign*(v - VDD/2), is above 0.4 VDD (every node within 10 % of VDD of its rail) from at most
@@ -38,8 +46,8 @@ METHODS = """## Method
   instead (some checked node, not necessarily only the struck one, crosses VDD/2 after the
   strike), because
   one node cannot upset the cell.
-* Monte Carlo (`make seu-mc`, enqlatch/seu/mc.py): see its section; 10 samples (instances) per
-  deck, one deck per seed, failures reported as (seed, instance).
+* Monte Carlo (`make seu-mc`, enqlatch/seu/mc.py): see its section; K samples (instances) per
+  deck (given per row), one deck per seed, failures reported as (seed, instance).
 * `make seu-test` (the stated sample): Algorithm 1 on the extracted latch must keep no set of
   <= 4 flips; then seed 1 draws all 22 single nodes, 10 pairs, 10 triples and 16 quadruples, each
   struck at 50 fC per node for both stored values at typical (116 strikes), and 6 of those sets
@@ -97,6 +105,21 @@ def write_report(out, md, keep_missing=True):
               "| set | stored | stays from (fC, per node) |", "|---|---|---|"]
         L += [f"| {' '.join(x['set'])} | {x['stored']} | {x['stays_at']} |" for x in sorted(stay, key=lambda x: x['stays_at'])]
         L += [""]
+    q5 = _load(out, "qcrit5")
+    if q5:
+        L += ["## Weakest set Algorithm 1 says can stay (enq_ldavpm_1)", "",
+              f"Of the {q5['screened']} (set, stored value) strikes screened above (typical), the "
+              f"{len({(tuple(x['nodes']), x['stored']) for x in q5['fine']})} that stay at the lowest "
+              "screened charge, bisected to 0.05 fC with the `stay` criterion (some checked node not "
+              "back in its band by the recovery limit), the same charge on all five nodes at once.  "
+              "This is the weakest of the screened sample, not a bound over all kept 5-node sets.", "",
+              "| corner | set | stored | stays from (fC per node) | total charge (fC) |",
+              "|---|---|---|---|---|"]
+        for x in sorted(q5["fine"], key=lambda x: (x["corner"] != "typ", x["qcrit"] is None, x["qcrit"] or 0)):
+            qc = "> %g" % x["hi"] if x["qcrit"] is None else f"{x['qcrit']:.2f}"
+            tot = "-" if x["qcrit"] is None else f"{5 * x['qcrit']:.1f}"
+            L.append(f"| {x['corner']} | {' '.join(x['nodes'])} | {x['stored']} | {qc} | {tot} |")
+        L += [f"", f"({q5['seconds']:.0f} s with the screen.)", ""]
     for rname in ("reproduce5", "reproduce5_screen"):
         rp = _load(out, rname)
         if not rp:
@@ -346,10 +369,12 @@ def mc_section(mc, checks):
          "D = 0: a write and hold slot without strike (every checked node in its band in the 0.4 ns "
          "before the strike time and until the end of the slot), then every single storage node "
          "struck alone (and for enq_ldavpm_1 a seeded sample of 4-node sets), each in its own slot "
-         "after a new write; a strike must be recovered (every checked node back within 10 % of VDD "
-         "of its rail for good) within 2.5 ns (typ) / 3.75 ns (slow).  Any failed write, hold or "
-         "recovery fails the sample; an ngspice failure fails all samples of its seed.  Times are "
-         "wall clock with at most 2 ngspice at once (ENQ_NGSPICE_SLOTS=2) on a shared machine.", ""]
+         "of a strike train (no new write; for TMR a new write in every slot); a strike must be "
+         "recovered (every checked node back within 10 % of VDD of its rail for good) within 2.5 ns "
+         "(typ) / 3.75 ns (slow).  Any failed write, hold or recovery fails the sample; an ngspice "
+         "failure fails all samples of its seed.  Times are wall clock with at most "
+         f"{' / '.join(sorted({str(r.get('ngspice_slots', 2)) for r in mc}))} ngspice at once "
+         "(ENQ_NGSPICE_SLOTS) on a shared machine.", ""]
     for c in checks or []:
         L.append(f"Mismatch draw check ({c['cell']}, {c['corner']}, K = {c['K']}): the time Q falls "
                  f"through VDD/2 when 0 is written, per instance: seed 1 in a deck with seed 2 "

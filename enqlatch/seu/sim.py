@@ -1,10 +1,9 @@
 """Many strikes per ngspice run.
 
-A run is a sequence of slots of length T.  In every slot each of K instances of the cell (one deck,
-one shared D and GATE) is first written (D set, GATE pulsed high), then holds, then at the strike
-time some of its nodes receive double-exponential current pulses, each with its own charge, and
-the instance then has the rest of the slot to recover.  Instances and slots are independent: every
-slot starts with a write.  Per instance the deck computes one detector voltage
+A run is a sequence of slots (Plan.timeline).  In a slot each of K instances of the cell (one deck,
+one shared D and GATE) is written (D set, GATE pulsed high) if the plan says so, then holds, then
+at the strike time some of its nodes receive double-exponential current pulses, each with its own
+charge, and the instance then has the rest of the slot to recover.  Per instance the deck computes one detector voltage
 
     det = min over checked nodes i of  s_i * ds * (v(node_i) - VDD/2)
 
@@ -12,8 +11,10 @@ slot starts with a write.  Per instance the deck computes one detector voltage
 above 0.4 VDD exactly when every checked node is within 10 % of VDD of its correct rail.  Only the
 detectors and Q are saved, so a run of thousands of strikes writes a small raw file.
 
-Pulse: I(t) = Q / (tf - tr) * (exp(-t/tf) - exp(-t/tr)), tr = 5 ps, tf = 50 ps, sampled as a PWL
-(60 points to 10 tf, normalised so that its integral is exactly Q).  Polarity: a node at 1 loses
+Pulse: I(t) = Q / (tf - tr) * (exp(-t/tf) - exp(-t/tr)), tr = 5 ps, tf = 50 ps, exactly: one
+ngspice EXP source per slot, in series (exp_chain).  (Until 2026-12-16 it was a 60-point PWL
+normalised to Q; its breakpoints doubled the time points: on 40 strikes the EXP pulse gave the
+same outcomes with recovery times within 16 ps, 1.6x faster.)  Polarity: a node at 1 loses
 charge (current out of the node: NMOS drain collection), a node at 0 gains it (current into the
 node: PMOS drain collection).
 """
@@ -64,15 +65,17 @@ class Target:
     extra: dict = field(default_factory=dict)
 
 
-def pulse_pwl(q_total=1.0, n=60):
-    """(t ns, I uA) points of a 1 fC (q_total) double-exponential pulse, integral normalised."""
-    ts = [0.0] + [TR * 0.05 * (10 * TF / (TR * 0.05)) ** (k / (n - 2)) for k in range(n - 1)]
-    f = lambda t: math.exp(-t / TF) - math.exp(-t / TR)
-    vals = [f(t) for t in ts]
-    vals[-1] = 0.0
-    area = sum((ts[k + 1] - ts[k]) * (vals[k] + vals[k + 1]) / 2 for k in range(len(ts) - 1))
-    scale = q_total * 1e-15 / (area * 1e-9) * 1e6    # uA
-    return [(t, v * scale) for t, v in zip(ts, vals)]
+def exp_chain(node, t_strikes):
+    """v(node) (uA per fC) = the sum of one 1 fC double-exponential pulse per strike time: ngspice
+    EXP sources in series, EXP(0 A t0 TR t0 TF) = A (exp(-(t-t0)/TF) - exp(-(t-t0)/TR)) for t > t0,
+    A = 1 fC / (TF - TR)."""
+    amp = 1e-15 / ((TF - TR) * 1e-9) * 1e6
+    lines, a = [], "0"
+    for k, t0 in enumerate(t_strikes):
+        b = node if k == len(t_strikes) - 1 else f"{node}_{k}"
+        lines.append(f"VSHP{k} {b} {a} EXP(0 {amp:.6g} {t0:.6f}n {TR:g}n {t0:.6f}n {TF:g}n)")
+        a = b
+    return lines
 
 
 def _pwl(points):
@@ -95,55 +98,78 @@ def _pwl(points):
     return "PWL(" + "\n+ ".join(lines) + ")"
 
 
-def _steps(values, T, t_change):
-    """PWL points for a per-slot value that changes at t_change into each slot (EDGE ramp)."""
+def _steps(values, starts):
+    """PWL points for a per-slot value that changes at each slot's start (EDGE ramp)."""
     pts = [(0.0, values[0])]
     for k in range(1, len(values)):
         if values[k] != values[k - 1]:
-            t = k * T + t_change
-            pts += [(t, values[k - 1]), (t + EDGE, values[k])]
+            pts += [(starts[k], values[k - 1]), (starts[k] + EDGE, values[k])]
     return pts
+
+
+@dataclass(frozen=True)
+class Slot:
+    t0: float            # ns, slot start
+    write: bool          # the slot begins with a write (D set, GATE pulsed high)
+    t_strike: float      # ns, absolute
+    t_end: float         # ns, absolute
 
 
 @dataclass
 class Plan:
-    """slots[k] = (stored value 0/1, [ {node: charge fC} per instance ])"""
+    """slots[k] = (stored value 0/1, [ {node: charge fC} per instance ])
+
+    rewrite=True: every slot writes its value again (a slot of T ns, strike at t_strike), so the
+    slots are independent whatever the previous strike did.  rewrite=False (a strike train): a slot
+    writes only when the stored value changes (or first); the other slots are PRE ns of checked hold
+    followed by the same recovery window (T - t_strike), half the simulated time or less.  A strike
+    that is not recovered then leaves the following slots of that instance unwritten (write_ok
+    False): the caller strikes those sets again."""
     K: int
     slots: list
     t_gate: float = 3.05       # GATE falls (the ring needs ~2.1 ns to take a new value at typ)
     t_strike: float = 4.0
     T: float = 7.0
+    rewrite: bool = True
+    PRE = 0.5                  # ns before the strike in a slot without write (> HOLD)
 
     @classmethod
-    def for_corner(cls, corner, K, slots):
+    def for_corner(cls, corner, K, slots, rewrite=True):
         if corner.startswith("slow"):
-            return cls(K, slots, t_gate=4.55, t_strike=6.0, T=10.5)
-        return cls(K, slots)
+            return cls(K, slots, t_gate=4.55, t_strike=6.0, T=10.5, rewrite=rewrite)
+        return cls(K, slots, rewrite=rewrite)
+
+    def timeline(self):
+        out, t = [], 0.0
+        window = self.T - self.t_strike
+        for k, (d, _) in enumerate(self.slots):
+            write = self.rewrite or k == 0 or d != self.slots[k - 1][0]
+            ts = t + (self.t_strike if write else self.PRE)
+            out.append(Slot(t, write, ts, ts + window))
+            t = ts + window
+        return out
 
 
 def build_deck(target, corner, plan, seeds=None, raw="out.raw", tmax=TMAX, save_nodes=False, reltol=RELTOL):
     c = CORNERS[corner]
     h = c.vdd / 2
-    K, T, S = plan.K, plan.T, len(plan.slots)
+    K, S = plan.K, len(plan.slots)
+    line = plan.timeline()
+    starts = [sl.t0 for sl in line]
     L = [f"* SEU strikes on {target.name}, {S} slots x {K} instances, {corner}",
          f".lib cornerMOSlv.lib {c.model}", f".temp {c.temp:g}",
          f".options reltol={reltol:g} chgtol=1e-16", target.subckt,
          f"VDD vdd 0 {c.vdd:g}", "VSS vss 0 0"]
     dvals = [s[0] for s in plan.slots]
-    L.append("VD d 0 " + _pwl([(t, v * c.vdd) for t, v in _steps(dvals, T, 0.0)]))
-    L.append("VDS ds 0 " + _pwl([(t, 2 * v - 1) for t, v in _steps(dvals, T, 0.0)]))
+    L.append("VD d 0 " + _pwl([(t, v * c.vdd) for t, v in _steps(dvals, starts)]))
+    L.append("VDS ds 0 " + _pwl([(t, 2 * v - 1) for t, v in _steps(dvals, starts)]))
     g = [(0.0, 0.0)]
-    for k in range(S):
-        t0 = k * T
-        g += [(t0 + T_GATE_ON, 0), (t0 + T_GATE_ON + EDGE, c.vdd),
-              (t0 + plan.t_gate, c.vdd), (t0 + plan.t_gate + EDGE, 0)]
+    for sl in line:
+        if sl.write:
+            g += [(sl.t0 + T_GATE_ON, 0), (sl.t0 + T_GATE_ON + EDGE, c.vdd),
+                  (sl.t0 + plan.t_gate, c.vdd), (sl.t0 + plan.t_gate + EDGE, 0)]
     L.append("VGATE gate 0 " + _pwl(g))
-    shape = pulse_pwl()
-    sp = [(0.0, 0.0)]
-    for k in range(S):
-        t0 = k * T + plan.t_strike
-        sp += [(t0 + t, v) for t, v in shape]
-    L.append("VSHP shp 0 " + _pwl(sp))
+    L += exp_chain("shp", [sl.t_strike for sl in line])
     saves = []
     for i in range(K):
         conn = {p: (f"{p}{i}" if p in ("q",) or p not in ("d", "gate", "vdd", "vss") else p)
@@ -161,7 +187,7 @@ def build_deck(target, corner, plan, seeds=None, raw="out.raw", tmax=TMAX, save_
                 qc = per[i].get(n, 0.0)
                 at_one = (dval == 1) == (sign > 0)
                 vals.append(qc if at_one else -qc)
-            L.append(f"VM{i}_{n} m{i}_{n} 0 " + _pwl(_steps(vals, T, 0.0)))
+            L.append(f"VM{i}_{n} m{i}_{n} 0 " + _pwl(_steps(vals, starts)))
             L.append(f"BI{i}_{n} {ref(n)} 0 I=1e-6*v(shp)*v(m{i}_{n})")
         terms = [f"{s:+d}*v(ds)*(v({ref(n)})-{h:g})" for n, s in target.nodes.items()]
         expr = terms[0]
@@ -171,7 +197,7 @@ def build_deck(target, corner, plan, seeds=None, raw="out.raw", tmax=TMAX, save_
         saves += [f"det{i}", conn[target.q]]
         if save_nodes:
             saves += [ref(n) for n in target.nodes]
-    tstop = S * T
+    tstop = line[-1].t_end
     L.append(f".tran {tmax}n {tstop:.4f}n 0 {tmax}n")
     L.append(".control")
     L.append("set filetype=binary")
@@ -239,11 +265,10 @@ def decide(vec, plan, target, corner, rec_limit):
         qn = f"q{i}"
         qv = vec.get(f"v({qn})", vec.get(qn))
         row = []
-        for k, (dval, _) in enumerate(plan.slots):
-            t0 = k * plan.T
-            ts = t0 + plan.t_strike
+        for (dval, _), sl in zip(plan.slots, plan.timeline()):
+            ts = sl.t_strike
             hold = (t >= ts - HOLD) & (t < ts)
-            post = (t >= ts) & (t <= t0 + plan.T)
+            post = (t >= ts) & (t <= sl.t_end)
             write_ok = bool(hold.any() and (det[hold] > BAND * c.vdd).all())
             d = det[post]
             tp = t[post]

@@ -7,22 +7,31 @@ import pytest
 from enqlatch import CellError
 from enqlatch import png
 from enqlatch.seu import netlists
-from enqlatch.seu.sim import TF, TR, pulse_pwl, read_raw
+from enqlatch.seu.sim import TF, TR, exp_chain, read_raw
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 SCH = os.path.join(ROOT, "cells/ldavpm/enq_ldavpm_1.cdl")
 MUTANT = os.path.join(ROOT, "tests/cases/seu/enq_ldavpm_1_mutant.cdl")
 
 
-def test_pulse_charge_and_peak():
-    pts = pulse_pwl(10.0)
-    q = sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(pts, pts[1:]))   # ns * uA = fC
-    assert abs(q - 10.0) < 1e-9
-    peak_t = max(pts, key=lambda p: p[1])[0]
-    # analytic peak of exp(-t/tf) - exp(-t/tr)
+def test_pulse_chain_carries_one_fc_per_strike_with_the_analytic_peak(tmp_path):
+    """Two strikes from exp_chain in ngspice: 1 fC each (uA x ns), peak at
+    tr tf / (tf - tr) ln(tf / tr) after each strike time, 22.2 * 0.697 uA high."""
     import math
+    import subprocess
+    deck = "\n".join(["* pulse chain"] + exp_chain("shp", [1.0, 3.0]) + [
+        "R1 shp 0 1k", ".tran 0.1p 5n", ".control", "run",
+        "meas tran q1 integ v(shp) from=0 to=2.9n", "meas tran q2 integ v(shp) from=2.9n to=5n",
+        "meas tran pk max v(shp) from=0 to=2n", "meas tran tpk when v(shp)=pk from=1n to=1.1n",
+        ".endc", ".end"]) + "\n"
+    (tmp_path / "p.cir").write_text(deck)
+    out = subprocess.run(["ngspice", "-b", "p.cir"], cwd=tmp_path, capture_output=True, text=True).stdout
+    val = {m.split()[0]: float(m.split("=")[1].split()[0]) for m in out.splitlines()
+           if m.split() and m.split()[0] in ("q1", "q2", "pk")}
+    assert abs(val["q1"] * 1e9 - 1.0) < 1e-3 and abs(val["q2"] * 1e9 - 1.0) < 1e-3
     tp = TR * TF / (TF - TR) * math.log(TF / TR)
-    assert abs(peak_t - tp) < 0.4 * tp
+    amp = 1.0 / (TF - TR) * (math.exp(-tp / TF) - math.exp(-tp / TR))   # fC / ns = uA
+    assert abs(val["pk"] - amp) < 0.01 * amp
 
 
 def test_net_map_finds_schematic_names_in_a_renamed_copy():
@@ -266,3 +275,49 @@ def test_qcrit_flags_a_threshold_that_does_not_reproduce_and_keeps_its_bracket(m
     r = Q.qcrit(None, "typ", [("a",)], "q", hi=150.0, stored=(1,))[0]
     # run 1: 25 fC (slot 0) upsets -> [0, 25]; run 2: 4.17 .. 25 fC, none in slot 0 >= 20 -> flagged
     assert r.noisy and r.qcrit == 25.0 and r.lo == 20.833
+
+
+# --- strike trains: one write per stored value, and sets behind a stayed upset struck again --
+
+def test_strike_train_writes_only_when_the_value_changes_and_is_shorter():
+    from enqlatch.seu.sim import Plan
+    slots = [(1, [{}]), (1, [{"x": 1.0}]), (1, [{"x": 1.0}]), (0, [{"x": 1.0}]), (0, [{}])]
+    train = Plan.for_corner("typ", 1, slots, rewrite=False).timeline()
+    every = Plan.for_corner("typ", 1, slots).timeline()
+    assert [s.write for s in train] == [True, False, False, True, False]
+    assert all(s.write for s in every)
+    assert every[-1].t_end == 5 * 7.0
+    assert train[1].t_strike - train[1].t0 == Plan.PRE and train[1].t0 == train[0].t_end
+    assert train[-1].t_end == 2 * 7.0 + 3 * (Plan.PRE + 3.0)
+    assert all(s.t_end - s.t_strike == 3.0 for s in train + every)
+
+
+def test_strike_sets_strikes_again_what_followed_a_stayed_upset(monkeypatch):
+    """Instance 0 stays upset by set A: B behind it is unwritten and must be struck again (and
+    then counted once); a write failure in a write slot is the cell's own and is kept."""
+    from enqlatch.seu import campaign
+    from enqlatch.seu.sim import Outcome
+    A, B, C = frozenset(["n1"]), frozenset(["n2"]), frozenset(["n3"])
+    calls = []
+
+    def fake(tgt, corner, plan, reltol=None):
+        calls.append([[sorted(per[i]) for _, per in plan.slots] for i in range(plan.K)])
+        res = []
+        for i in range(plan.K):
+            row, stayed = [], False
+            for k, (d, per) in enumerate(plan.slots):
+                s = frozenset(per[i])
+                ok = not stayed and not (s == C and k == 0)
+                row.append(Outcome(ok, s != A, 0.1 if s != A else float("inf"), 0.0, False))
+                stayed = stayed or s == A
+            res.append(row)
+        return res, None
+    monkeypatch.setattr(campaign, "simulate", fake)
+    monkeypatch.setattr(campaign, "K", 1)              # one instance: A, B in sequence
+    out = campaign.strike_sets([(A, 1), (B, 1), (C, 0)], tgt=object(), S=2, workers=1)
+    got = {(tuple(r["set"]), r["stored"]): (r["write_ok"], r["recovered"]) for r in out}
+    assert len(out) == 3
+    assert got[(("n1",), 1)] == (True, False)
+    assert got[(("n2",), 1)] == (True, True)          # struck again after A, then valid
+    assert got[(("n3",), 0)][0] is False              # its own write failed: kept as such
+    assert calls[-1] == [[["n2"]]]                      # the second round: B alone
