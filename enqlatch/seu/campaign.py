@@ -105,8 +105,15 @@ def strike_sets(items, corner="typ", tgt=None, S=None, workers=WORKERS, reltol=1
     results, todo = [], list(items)
     while todo:
         S_run = S or max(1, min(S_MAX, -(-len(todo) // (2 * K * workers))))
+        plans, got, t0 = _chunks(todo, K, S_run), [], time.time()
         with cf.ThreadPoolExecutor(workers) as ex:
-            got = [r for rs in ex.map(one, _chunks(todo, K, S_run)) for r in rs]
+            for j, rs in enumerate(ex.map(one, plans), 1):
+                got += rs
+                if len(plans) >= 20 and j % max(1, len(plans) // 20) == 0:
+                    dt = time.time() - t0
+                    print(f"seu {corner}: {j}/{len(plans)} decks, {len(got)} strikes, "
+                          f"{len(got) / dt:.2f} sets/s, about {dt * (len(plans) - j) / j / 60:.0f} min "
+                          "to go", file=sys.stderr, flush=True)
         # a write slot's failure is the cell's own; a later slot's is the previous strike's
         again = [r for r in got if not r["write_ok"] and r["after_write"]]
         results += [r for r in got if r["write_ok"] or not r["after_write"]]
