@@ -32,6 +32,7 @@ import itertools
 import os
 import random
 import shutil
+import sys
 import time
 
 from .. import CellError
@@ -115,8 +116,13 @@ def run_mc(cell, corner, samples, K=1, n4=0, first_seed=1, charge=STRIKE_FC, wor
     t0 = time.time()
     out = []
     with cf.ThreadPoolExecutor(workers) as ex:
-        for rows in ex.map(lambda sd: run_seed(tgt, cell, corner, plan, sd), seeds):
+        for j, rows in enumerate(ex.map(lambda sd: run_seed(tgt, cell, corner, plan, sd), seeds), 1):
             out += rows
+            if len(seeds) >= 20 and j % (len(seeds) // 10) == 0:
+                dt = time.time() - t0
+                print(f"mc {cell} {corner}: {j}/{len(seeds)} seeds, {sum(bool(r['fails']) for r in out)} "
+                      f"failed samples, about {dt * (len(seeds) - j) / j / 60:.0f} min to go",
+                      file=sys.stderr, flush=True)
     dt = time.time() - t0
     ok = [r for r in out if "unrecovered" in r]
     return {"cell": cell, "corner": corner, "K": K, "seeds": seeds, "charge_fc": charge,
