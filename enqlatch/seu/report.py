@@ -184,6 +184,11 @@ def write_report(out, md, keep_missing=True):
         L += mc_section(mc, _load(out, "mc_seed_check"))
         L += throughput_lines(_load(out, "mc_ldavpm_throughput"))
     L += ["## Not run (no results in this report unless a section above shows them)", ""]
+    # sections that keep_old_sections will carry over: what they show is not listed as not run
+    new_heads = {x for x in L if x.startswith("## ")}
+    carried = {h: b for h, b in _sections(open(md).read()) if h and h not in new_heads} \
+        if keep_missing and os.path.exists(md) else {}
+    carried_text = lambda prefix: "\n".join(b for h, b in carried.items() if h.startswith(prefix))
     if not _load(out, "full_typ"):
         L.append("* The full sweep of every 1..4-node set (2 x 9108 strikes, `make seu-full`).")
     if not _load(out, "full_slow") and not _load(out, "test_slow"):
@@ -191,13 +196,14 @@ def write_report(out, md, keep_missing=True):
     have = {(r["cell"], r["corner"]) for r in mc or []}
     for cell, n in (("enq_ldavpm_1", 200), ("enq_dice_1", 100), ("enq_tmr_1", 100)):
         miss = [c for c in ("typ_mm", "slow_mm") if (cell, c) not in have]
-        if miss:
+        if miss and f"| {cell} |" not in carried_text("## Monte Carlo mismatch"):
             L.append(f"* Monte Carlo mismatch of {cell} ({n} samples, {' and '.join(miss)}: "
                      f"`make seu-mc SEU_MC_CELLS={cell} SEU_MC_SAMPLES={n}`).")
-    if not q or not any(k.startswith("enq_ldavpm_1/") for k in q):
+    old_q = carried_text("## Critical charge")
+    if (not q or not any(k.startswith("enq_ldavpm_1/") for k in q)) and "| enq_ldavpm_1 |" not in old_q:
         L.append("* The per-node flip charge of enq_ldavpm_1 (`python -m enqlatch.seu qcrit --cells enq_ldavpm_1`"
                  "; not run to completion).")
-    if not q or not any("/slow" in k for k in q):
+    if (not q or not any("/slow" in k for k in q)) and "slow" not in old_q:
         L.append("* Critical charge at the slow corner.")
     L.append("")
     text = "\n".join(L) + "\n"

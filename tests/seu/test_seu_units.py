@@ -321,3 +321,15 @@ def test_strike_sets_strikes_again_what_followed_a_stayed_upset(monkeypatch):
     assert got[(("n2",), 1)] == (True, True)          # struck again after A, then valid
     assert got[(("n3",), 0)][0] is False              # its own write failed: kept as such
     assert calls[-1] == [[["n2"]]]                      # the second round: B alone
+
+
+def test_report_does_not_call_not_run_what_a_carried_section_shows(tmp_path):
+    from enqlatch.seu.report import write_report
+    md = tmp_path / "seu.md"
+    md.write_text("# old\n\n## Monte Carlo mismatch\n\n| enq_dice_1 | typ_mm | 100 |\n\n"
+                  "## Not run\n\n* old list\n")
+    write_report(str(tmp_path / "none"), str(md))
+    not_run = md.read_text().split("## Not run")[1]
+    assert "enq_ldavpm_1" in not_run and "enq_tmr_1" in not_run
+    assert "enq_dice_1" not in not_run and "old list" not in not_run
+    assert "| enq_dice_1 | typ_mm | 100 |" in md.read_text()
