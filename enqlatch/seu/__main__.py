@@ -255,6 +255,8 @@ def cmd_mc(a):
     from .mc import run_mc, seed_check
     p = os.path.join(OUT, a.save_as + ".json")
     old = json.load(open(p)) if os.path.exists(p) else []
+    if a.rerun_failed:
+        return rerun_failed(a, old)
     checks = []
     for corner in a.corners:
         c = seed_check(a.cells[0], corner)
@@ -274,6 +276,26 @@ def cmd_mc(a):
             rc |= bool(r["failed"])
     if a.save_as == "mc":
         save("mc_seed_check", checks)
+    return 1 if rc else 0
+
+
+def rerun_failed(a, rows):
+    """The failed samples of mc.json for a.cells x a.corners, simulated again with the current
+    code (same seed, K and plan); the record keeps its failures and gets 'reruns' beside them."""
+    from .mc import run_mc
+    rc = 0
+    for r in rows:
+        if r["cell"] not in a.cells or r["corner"] not in a.corners or not r["failed"]:
+            continue
+        r["reruns"] = []
+        for seed in sorted({x["seed"] for x in r["failed"]}):
+            n = run_mc(r["cell"], r["corner"], r["K"], K=r["K"], n4=r["n4"], first_seed=seed,
+                       charge=r["charge_fc"])
+            r["reruns"].append({"seed": seed, "failed": n["failed"], "unrecovered": n["unrecovered_strikes"],
+                                "strikes": n["strikes"], "t_rec_max": n["t_rec_max"]})
+            print(f"mc rerun {r['cell']} {r['corner']} seed {seed}: {len(n['failed'])} failed", flush=True)
+            rc |= bool(n["failed"])
+        save(a.save_as, rows)
     return 1 if rc else 0
 
 
@@ -339,6 +361,8 @@ def main(argv=None):
     m.add_argument("--n4", type=int, default=4, help="4-node sets per sample (enq_ldavpm_1 only)")
     m.add_argument("--first-seed", type=int, default=1)
     m.add_argument("--charge", type=float, default=50.0, help="fC per struck node")
+    m.add_argument("--rerun-failed", action="store_true",
+                   help="simulate the failed samples of the results file again (current code)")
     m.add_argument("--save-as", default="mc", help="results file (build/seu/results/NAME.json); "
                    "the report reads mc.json")
     sub.add_parser("spacing")

@@ -182,7 +182,6 @@ def write_report(out, md, keep_missing=True):
     mc = _load(out, "mc")
     if mc:
         L += mc_section(mc, _load(out, "mc_seed_check"))
-        L += throughput_lines(_load(out, "mc_ldavpm_throughput"))
     L += ["## Not run (no results in this report unless a section above shows them)", ""]
     # sections that keep_old_sections will carry over: what they show is not listed as not run
     new_heads = {x for x in L if x.startswith("## ")}
@@ -418,25 +417,11 @@ def mc_section(mc, checks):
         for r, x in fails[:50]:
             L.append(f"- {r['cell']} {r['corner']} seed {x['seed']} instance {x['instance']}: "
                      f"{'; '.join(x['fails'][:4])}")
-    L += [""]
-    return L
-
-
-def throughput_lines(rows):
-    """The latch's MC throughput measured on a few seeds (mc_ldavpm_throughput.json, written by
-    `python -m enqlatch.seu mc --cells enq_ldavpm_1 --samples 20 --save-as mc_ldavpm_throughput`);
-    only its speed is reported here, the latch's layout being under revision."""
-    if not rows:
-        return []
-    L = ["Throughput of the same runner on enq_ldavpm_1 (a timing measurement on the current "
-         "layout, not a result): ", ""]
-    for r in rows:
-        n1 = sum(len(s) == 1 for s in r["strike_sets"])
-        n4 = sum(len(s) == 4 for s in r["strike_sets"])
-        L.append(f"* {r['corner']}: {r['samples']} samples (seeds {r['seeds'][0]}..{r['seeds'][-1]} x {r['K']}, "
-                 f"{r['slots_per_sample']} slots per sample: per stored value a hold slot, {n1} single "
-                 f"nodes and {n4} 4-node sets at {r['charge_fc']} fC) in {r['seconds']:.0f} s: "
-                 f"{r['samples_per_s']:.4f} samples/s, so 200 samples take about "
-                 f"{200 / r['samples_per_s'] / 3600:.1f} h at the same 2 ngspice at once.")
+        for r in mc:
+            for x in r.get("reruns", []):
+                L.append(f"- simulated again with the current code ({r['cell']} {r['corner']} seed "
+                         f"{x['seed']}): {'; '.join(f for y in x['failed'] for f in y['fails']) or 'passes'}, "
+                         f"{x['unrecovered']} / {x['strikes']} strikes unrecovered, max recovery "
+                         + ("-" if x["t_rec_max"] is None else f"{x['t_rec_max']:.2f} ns."))
     L += [""]
     return L
