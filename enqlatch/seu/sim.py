@@ -150,7 +150,8 @@ class Plan:
         return out
 
 
-def build_deck(target, corner, plan, seeds=None, raw="out.raw", tmax=TMAX, save_nodes=False, reltol=RELTOL):
+def build_deck(target, corner, plan, seeds=None, raw="out.raw", tmax=TMAX, save_nodes=False, reltol=RELTOL,
+               nodeset=True):
     c = CORNERS[corner]
     h = c.vdd / 2
     K, S = plan.K, len(plan.slots)
@@ -197,8 +198,9 @@ def build_deck(target, corner, plan, seeds=None, raw="out.raw", tmax=TMAX, save_
         # the first slot's value as the operating point's starting guess: a held latch is
         # bistable, and with mismatch Newton from 0 V failed (typ_mm seed 9, also with itl1=500)
         d0 = plan.slots[0][0]
-        L.append(".nodeset " + " ".join(f"v({ref(n)})={c.vdd if (d0 == 1) == (s > 0) else 0:g}"
-                                        for n, s in target.nodes.items()))
+        if nodeset:                # not while the signs are still being measured (targets.target)
+            L.append(".nodeset " + " ".join(f"v({ref(n)})={c.vdd if (d0 == 1) == (s > 0) else 0:g}"
+                                            for n, s in target.nodes.items()))
         saves += [f"det{i}", conn[target.q]]
         if save_nodes:
             saves += [ref(n) for n in target.nodes]

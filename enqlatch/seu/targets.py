@@ -66,7 +66,7 @@ def target(cell, source="pex", schematic=None, corner="typ"):
     t = Target(cell, sub, ports, {n: 1 for n in nodes})
     plan = Plan.for_corner(corner, 1, [(1, [{}])])
     plan.T = plan.t_strike
-    work = run_deck(build_deck(t, corner, plan, save_nodes=True), cell, "calibrate")
+    work = run_deck(build_deck(t, corner, plan, save_nodes=True, nodeset=False), cell, "calibrate")
     vec = read_raw(os.path.join(work, "out.raw"))
     shutil.rmtree(work, ignore_errors=True)
     tt = vec["time"] * 1e9

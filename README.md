@@ -72,3 +72,13 @@ Other cells: C-elements `enq_mce2_1`/`_2` (static, weak keeper) and the clock-ga
 (three-state, docs/celement.md); baselines `enq_dice_1`, `enq_tmr_1` with the voter `enq_maj3_1`
 (docs/baselines.md). `make compare` measures every latch and the kit's `sg13g2_dlhq_1` with one
 bench (docs/latch_comparison.md).
+
+## Upset proof (docs/seu.md)
+
+`make seu-test` (in `make test`) strikes a stated sample of 1-4-node sets of the extracted latch
+with double-exponential current pulses (ngspice EXP sources) and checks every outcome against
+Algorithm 1, plus a wiring mutant that both must catch. The long runs are separate targets:
+`make seu-sweep` (every 1-4-node set, both stored values, typ, and a slow sample; about 90 min on
+8 cores), `make seu-mc SEU_MC_CELLS=enq_ldavpm_1 SEU_MC_SAMPLES=200` (mismatch Monte Carlo, about
+45 min per corner), `make seu-qcrit`, `make seu-qcrit5`, `make seu-reproduce`, `make seu-spacing`;
+`make seu-full` runs them all and `make seu-report` writes docs/seu.md from build/seu/results.
