@@ -106,13 +106,17 @@ def write_report(out, md, keep_missing=True):
         L += [f"| {' '.join(x['set'])} | {x['stored']} | {x['stays_at']} |" for x in sorted(stay, key=lambda x: x['stays_at'])]
         L += [""]
     q5 = _load(out, "qcrit5")
-    if q5:
+    if q5 and s5:
+        low = min(x["stays_at"] for x in s5["rows"] if x["stays_at"] is not None)
+        n_low = sum(x["stays_at"] == low for x in s5["rows"])
         L += ["## Weakest set Algorithm 1 says can stay (enq_ldavpm_1)", "",
-              f"Of the {q5['screened']} (set, stored value) strikes screened above (typical), the "
-              f"{len({(tuple(x['nodes']), x['stored']) for x in q5['fine']})} that stay at the lowest "
-              "screened charge, bisected to 0.05 fC with the `stay` criterion (some checked node not "
-              "back in its band by the recovery limit), the same charge on all five nodes at once.  "
-              "This is the weakest of the screened sample, not a bound over all kept 5-node sets.", "",
+              f"Of the {q5['screened']} (set, stored value) strikes screened above (typical), "
+              f"{n_low} stay at the lowest screened charge ({low:g} fC per node); the first "
+              f"{len({(tuple(x['nodes']), x['stored']) for x in q5['fine']})} of them (ordered as "
+              "the screen lists them) bisected to 0.05 fC with the `stay` criterion (some checked "
+              "node not back in its band by the recovery limit), the same charge on all five nodes "
+              "at once.  These are examples of the weakest screened sets, not a bound over all kept "
+              "5-node sets.", "",
               "| corner | set | stored | stays from (fC per node) | total charge (fC) |",
               "|---|---|---|---|---|"]
         for x in sorted(q5["fine"], key=lambda x: (x["corner"] != "typ", x["qcrit"] is None, x["qcrit"] or 0)):

@@ -51,7 +51,10 @@ functional check runs the latch at 1.5x them (`enqlatch.char.funcsim.latch_perio
 - Algorithm 1 (`make alg1-latch`, in `make test`): on the hand schematic and on the Magic-extracted
   netlist, no set of 1-4 flipped nodes is kept; 1,606 of 26,334 five-node sets are.
 - ngspice strikes (`make seu-test`, in `make test`): a fixed sample of 1-4-node sets, both stored
-  values, agrees with Algorithm 1 (docs/seu.md).
+  values, agrees with Algorithm 1 (docs/seu.md). The full sweep (`make seu-sweep`): all 9,108
+  sets of 1-4 nodes x both stored values at typ, 50 fC on each struck node, recover (18,216
+  strikes, 0 disagreements, slowest recovery 1.43 ns against the 2.5 ns limit), and so do the 244
+  strikes of the slow sample.
 - Sensitive-node spacing from the GDS (drain diffusions of each node, nets named through the kit's
   LVS): every one of Algorithm 1's kept five-node sets spans at least 4.66 um (median 25.6 um); the
   smallest node pair is 1.08 um apart (any pair is recoverable).

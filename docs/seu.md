@@ -7,14 +7,22 @@
   isomorphism of the device/net graphs anchored at the ports (enqlatch/seu/netlists.py); the match
   of named nets must be unique.  Algorithm 1 runs on the extracted netlist
   (`python -m enqlatch.alg1 verify --json`) and its names go through the same map.
-* Pulse: I(t) = Q/(tf-tr) (exp(-t/tf) - exp(-t/tr)), tr = 5 ps, tf = 50 ps, a PWL of 60 points
-  whose integral is exactly Q, scaled per node by a B source.  Polarity: a node at 1 loses charge
+* Pulse: I(t) = Q/(tf-tr) (exp(-t/tf) - exp(-t/tr)), tr = 5 ps, tf = 50 ps, exactly: ngspice EXP
+  sources, one per slot, in series, scaled per node by a B source.  Results from before 2026-12-16
+  (sections marked as kept from the previous report) used a 60-point PWL of the same pulse with
+  the same integral; on 40 strikes the two gave the same outcomes, recovery times within 16 ps.  Polarity: a node at 1 loses charge
   (current out of the node, NMOS drain), a node at 0 gains it (current into the node, PMOS drain).
   All nodes of a set are struck at the same instant with the same charge.
-* Many strikes per run: K = 4 instances of the cell per deck and up to 25 slots per deck; every slot
-  writes the cell (D set, GATE high 0.05-3.05 ns typ / 0.05-4.55 ns slow), checks that every node
-  holds its value in the 0.4 ns before the strike (at 4.0 ns typ, 6.0 ns slow), strikes, and leaves
-  3 ns (typ) / 4.5 ns (slow) to recover.  Decks run concurrently through the flock slots of
+* Many strikes per run: one instance of the cell per deck (several instances per deck cost more per
+  strike: 1.2 s at 1, 2.0 s at 4, 4.1 s at 8 instances) and up to 40 slots per deck, one stored
+  value per deck.  The agreement sweeps and the Monte Carlo of DICE and our latch are strike
+  trains: the first slot writes the cell (D set, GATE high 0.05-3.05 ns typ / 0.05-4.55 ns slow)
+  and strikes at 4.0 ns typ / 6.0 ns slow; every later slot checks that every node holds its value
+  in the 0.4 ns before its strike (0.5 ns into the slot), strikes, and leaves 3 ns (typ) / 4.5 ns
+  (slow) to recover.  A set struck after one that stayed upset in the same instance finds the cell
+  unwritten and is struck again in a new deck (counted once).  Qcrit, the 5-node reproductions,
+  the mutant and the TMR Monte Carlo write the cell again in every slot (T = 7 ns typ / 10.5 ns
+  slow, strike at 4.0 / 6.0 ns).  Decks run concurrently through the flock slots of
   enqlatch.char.spice (<= nproc/2 ngspice machine-wide).
 * Decision ("recovered"): a detector per instance, min over the 22 nodes and the 8 inverter outputs of
   sign*(v - VDD/2), is above 0.4 VDD (every node within 10 % of VDD of its rail) from at most
@@ -33,8 +41,8 @@
   instead (some checked node, not necessarily only the struck one, crosses VDD/2 after the
   strike), because
   one node cannot upset the cell.
-* Monte Carlo (`make seu-mc`, enqlatch/seu/mc.py): see its section; 10 samples (instances) per
-  deck, one deck per seed, failures reported as (seed, instance).
+* Monte Carlo (`make seu-mc`, enqlatch/seu/mc.py): see its section; K samples (instances) per
+  deck (given per row), one deck per seed, failures reported as (seed, instance).
 * `make seu-test` (the stated sample): Algorithm 1 on the extracted latch must keep no set of
   <= 4 flips; then seed 1 draws all 22 single nodes, 10 pairs, 10 triples and 16 quadruples, each
   struck at 50 fC per node for both stored values at typical (116 strikes), and 6 of those sets
@@ -58,27 +66,191 @@
 
 ## Agreement, test_typ (typ, 50.0 fC per node)
 
-116 strikes, 0 disagreements, 1.63 sets/s, 71 s.
+116 strikes, 0 disagreements, 2.14 sets/s, 54 s.
 
 | nodes | strikes | agree | max recovery (ns) | max Q excursion, Q not struck (V) |
 |---|---|---|---|---|
-| 1 | 44 | 44 | 0.69 | 0.092 |
-| 2 | 20 | 20 | 0.87 | 0.115 |
-| 3 | 20 | 20 | 0.94 | 0.137 |
-| 4 | 32 | 32 | 0.90 | 0.088 |
+| 1 | 44 | 44 | 0.71 | 0.092 |
+| 2 | 20 | 20 | 0.86 | 0.114 |
+| 3 | 20 | 20 | 0.94 | 0.131 |
+| 4 | 32 | 32 | 0.90 | 0.081 |
 
 ## Agreement, test_slow (slow, 50.0 fC per node)
 
-12 strikes, 0 disagreements, 0.68 sets/s, 18 s.
+12 strikes, 0 disagreements, 0.56 sets/s, 21 s.
 
 | nodes | strikes | agree | max recovery (ns) | max Q excursion, Q not struck (V) |
 |---|---|---|---|---|
-| 1 | 4 | 4 | 0.80 | 0.054 |
+| 1 | 4 | 4 | 0.80 | 0.055 |
 | 2 | 2 | 2 | 0.71 | 0.002 |
-| 3 | 4 | 4 | 1.17 | 0.057 |
-| 4 | 2 | 2 | 0.92 | 0.010 |
+| 3 | 4 | 4 | 1.21 | 0.059 |
+| 4 | 2 | 2 | 0.91 | 0.010 |
+
+## Agreement, full_typ (typ, 50.0 fC per node)
+
+18216 strikes, 0 disagreements, 3.40 sets/s, 5351 s.
+
+| nodes | strikes | agree | max recovery (ns) | max Q excursion, Q not struck (V) |
+|---|---|---|---|---|
+| 1 | 44 | 44 | 0.71 | 0.092 |
+| 2 | 462 | 462 | 0.87 | 0.927 |
+| 3 | 3080 | 3080 | 1.21 | 1.317 |
+| 4 | 14630 | 14630 | 1.43 | 1.338 |
+
+## Agreement, full_slow (slow, 50.0 fC per node)
+
+244 strikes, 0 disagreements, 1.06 sets/s, 231 s.
+
+| nodes | strikes | agree | max recovery (ns) | max Q excursion, Q not struck (V) |
+|---|---|---|---|---|
+| 1 | 44 | 44 | 1.08 | 0.112 |
+| 4 | 200 | 200 | 1.88 | 1.080 |
+
+## Algorithm 1's kept 5-node sets in ngspice
+
+160 (set, stored value) strikes tried at 75/150/225/300 fC per node: 87 stay upset at some charge up to 300 fC.
+
+| set | stored | stays from (fC, per node) |
+|---|---|---|
+| n1 n3 n6 q n18 | 0 | 75.0 |
+| n1 n3 n6 q n18 | 1 | 75.0 |
+| n4 n7 n10 n14 n19 | 0 | 75.0 |
+| n4 n7 n10 n14 n19 | 1 | 75.0 |
+| n1 n11 q n14 n15 | 0 | 75.0 |
+| n1 n11 q n14 n15 | 1 | 75.0 |
+| n5 n11 n16 n17 n20 | 0 | 75.0 |
+| n5 n11 n16 n17 n20 | 1 | 75.0 |
+| n2 n7 q n14 n19 | 0 | 75.0 |
+| n2 n7 q n14 n19 | 1 | 75.0 |
+| n1 n7 q n16 n22 | 0 | 75.0 |
+| n1 n7 q n16 n22 | 1 | 75.0 |
+| n4 n9 q n15 n20 | 0 | 75.0 |
+| n4 n9 q n15 n20 | 1 | 75.0 |
+| n6 n11 n12 n15 n21 | 0 | 75.0 |
+| n1 n4 n7 n16 n22 | 0 | 75.0 |
+| n1 n4 n7 n16 n22 | 1 | 75.0 |
+| n3 n9 n14 n15 n18 | 0 | 75.0 |
+| n3 n9 n14 n15 n18 | 1 | 75.0 |
+| n1 n6 n11 n16 n22 | 0 | 75.0 |
+| n1 n6 n11 n16 n22 | 1 | 75.0 |
+| n1 n5 n12 n16 n18 | 0 | 75.0 |
+| n3 n8 n12 n14 n18 | 0 | 75.0 |
+| n3 n8 n12 n14 n18 | 1 | 75.0 |
+| n1 n2 n3 n15 n16 | 1 | 75.0 |
+| n2 n3 n7 q n19 | 0 | 75.0 |
+| n2 n3 n7 q n19 | 1 | 75.0 |
+| n3 n10 n15 n20 n21 | 0 | 75.0 |
+| n3 n10 n15 n20 n21 | 1 | 75.0 |
+| n2 n8 n9 n14 n19 | 0 | 75.0 |
+| n2 n8 n9 n14 n19 | 1 | 75.0 |
+| n3 n6 n9 n14 n18 | 0 | 75.0 |
+| n3 n6 n9 n14 n18 | 1 | 75.0 |
+| n1 n7 n8 q n16 | 0 | 75.0 |
+| n1 n7 n8 q n16 | 1 | 75.0 |
+| n1 n6 q n18 n21 | 0 | 75.0 |
+| n1 n6 q n18 n21 | 1 | 75.0 |
+| n1 n9 n10 n11 q | 0 | 75.0 |
+| n1 n9 n10 n11 q | 1 | 75.0 |
+| n4 n9 n14 n15 n20 | 0 | 75.0 |
+| n4 n9 n14 n15 n20 | 1 | 75.0 |
+| n2 n9 q n19 n20 | 0 | 75.0 |
+| n2 n9 q n19 n20 | 1 | 75.0 |
+| n1 n6 n7 n17 n21 | 0 | 75.0 |
+| n1 n6 n7 n17 n21 | 1 | 75.0 |
+| n1 n8 n9 q n19 | 0 | 75.0 |
+| n1 n8 n9 q n19 | 1 | 75.0 |
+| n1 n7 n12 q n18 | 0 | 75.0 |
+| n1 n7 n12 q n18 | 1 | 75.0 |
+| n2 n7 n17 n19 n22 | 0 | 75.0 |
+| n5 n9 n16 n17 n21 | 0 | 75.0 |
+| n3 n5 n10 n15 n20 | 0 | 75.0 |
+| n3 n5 n10 n15 n20 | 1 | 75.0 |
+| n3 n7 n10 n15 n19 | 0 | 75.0 |
+| n3 n7 n10 n15 n19 | 1 | 75.0 |
+| n2 n9 n14 n19 n20 | 0 | 75.0 |
+| n2 n9 n14 n19 n20 | 1 | 75.0 |
+| n1 n2 n10 n14 n22 | 0 | 75.0 |
+| n1 n2 n10 n14 n22 | 1 | 75.0 |
+| n3 n9 q n19 n20 | 0 | 75.0 |
+| n3 n9 q n19 n20 | 1 | 75.0 |
+| n5 n7 n11 n12 n16 | 1 | 150.0 |
+| n6 n11 n12 n15 n21 | 1 | 150.0 |
+| n3 n9 n10 q n20 | 0 | 150.0 |
+| n3 n9 n10 q n20 | 1 | 150.0 |
+| n1 n5 n12 n16 n18 | 1 | 150.0 |
+| n1 n3 n11 n15 n19 | 1 | 150.0 |
+| n5 n7 n11 n17 n22 | 1 | 150.0 |
+| n2 n6 n10 n14 n22 | 0 | 150.0 |
+| n2 n6 n10 n14 n22 | 1 | 150.0 |
+| n4 n6 n10 n14 n22 | 0 | 150.0 |
+| n4 n6 n10 n14 n22 | 1 | 150.0 |
+| n1 n2 n6 n12 n16 | 0 | 150.0 |
+| n2 n7 n17 n19 n22 | 1 | 150.0 |
+| n5 n9 n16 n17 n21 | 1 | 150.0 |
+| n5 n7 n11 n12 n16 | 0 | 225.0 |
+| n5 n11 n12 n15 n22 | 0 | 225.0 |
+| n5 n7 n11 n17 n22 | 0 | 225.0 |
+| n1 n2 n6 n12 n16 | 1 | 225.0 |
+| n6 n9 n14 n17 n21 | 1 | 300.0 |
+| n5 n11 n12 n15 n22 | 1 | 300.0 |
+| n2 n4 n8 n12 n20 | 1 | 300.0 |
+| n3 n11 n12 n15 n22 | 0 | 300.0 |
+| n3 n11 n12 n15 n22 | 1 | 300.0 |
+| n3 n5 n10 n14 n19 | 0 | 300.0 |
+| n3 n5 n10 n14 n19 | 1 | 300.0 |
+| n1 n5 n10 n17 n20 | 1 | 300.0 |
+
+## Fault that must be caught (tests/cases/seu/enq_ldavpm_1_mutant.cdl)
+
+Algorithm 1 on the mutant: [{'flips': 1, 'tried': 22, 'kept': 0}, {'flips': 2, 'tried': 231, 'kept': 3}, {'flips': 3, 'tried': 1540, 'kept': 60}, {'flips': 4, 'tried': 7315, 'kept': 577}]; smallest kept set ['n2', 'n14'], closure ['n2', 'n14', 'n3'], loop ['n3', 'n14'].
+
+| netlist | stored | written and held | recovered |
+|---|---|---|---|
+| mutant | 1 | True | False |
+| mutant | 0 | True | False |
+| good | 1 | True | True |
+| good | 0 | True | True |
+
+![mutant strike](seu_mutant.png)
+
+## Layout spacing (shortest straight track through the drain diffusions)
+
+| cell | sets | minimum (um) | set | exact |
+|---|---|---|---|---|
+| enq_dice_1 | 2 | 4.940 | X1,X3 | True |
+| enq_tmr_1 | 12 | 5.086 | copy2+copy3 | True |
+| sg13g2_dlhq_1 | 1 | 0.795 | qint,qint_b | True |
+| enq_ldavpm_1 | 1606 | 4.655 | n1 n11 n14 n15 q | False |
+
+![layout](seu_layout_ldavpm.png)
+
+## Monte Carlo mismatch
+
+The kit's mismatch corners: typ_mm = mos_tt_mismatch 1.20 V 25 C, slow_mm = mos_ss_mismatch 1.08 V 125 C.  The kit draws every device's mismatch parameters per instance, so the K cells of one deck are K samples, and each seed (`setseed N; reset; run`, one deck per seed) draws a new set; a sample is (seed, instance) of the stated plan.  Per sample, for D = 1 and then D = 0: a write and hold slot without strike (every checked node in its band in the 0.4 ns before the strike time and until the end of the slot), then every single storage node struck alone (and for enq_ldavpm_1 a seeded sample of 4-node sets), each in its own slot of a strike train (no new write; for TMR a new write in every slot); a strike must be recovered (every checked node back within 10 % of VDD of its rail for good) within 2.5 ns (typ) / 3.75 ns (slow).  Any failed write, hold or recovery fails the sample; an ngspice failure fails all samples of its seed.  Times are wall clock with at most 4 ngspice at once (ENQ_NGSPICE_SLOTS) on a shared machine.
+
+Mismatch draw check (enq_dice_1, typ_mm, K = 3): the time Q falls through VDD/2 when 0 is written, per instance: seed 1 in a deck with seed 2 7.2458, 7.2451, 7.2506 ns; seed 1 alone 7.2458, 7.2451, 7.2506 ns; seed 2 7.2507, 7.2464, 7.2479 ns: reproduced per seed, different per instance and seed.
+
+Mismatch draw check (enq_dice_1, slow_mm, K = 3): the time Q falls through VDD/2 when 0 is written, per instance: seed 1 in a deck with seed 2 10.8647, 10.8631, 10.8730 ns; seed 1 alone 10.8647, 10.8631, 10.8730 ns; seed 2 10.8755, 10.8666, 10.8696 ns: reproduced per seed, different per instance and seed.
+
+Survived a strike: `recovered` = every checked node back in its band within the limit and for good (DICE, our latch); `masked` = Q never crosses VDD/2 after the strike and is right at the end of the slot (TMR, which never restores a struck copy: that copy keeps the wrong value until the next write, which every following slot checks).  `unrecovered` counts the strikes after which some checked node was still wrong at the end of the slot, for every cell.
+
+| cell | corner | samples (seeds x K) | charge per node (fC) | strike sets per stored value | criterion | failed samples (seed/instance) | unrecovered / strikes | max recovery (ns) | max Q excursion (V) | time (s) | samples/s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| enq_ldavpm_1 | typ_mm | 200 (seeds 1..200 x 1) | 50.0 | 22 single + 4 4-node (seed 7) | recovered | 9/0 | 0 / 10348 | 0.94 | 1.892 | 2614 | 0.077 |
+| enq_ldavpm_1 | slow_mm | 200 (seeds 1..200 x 1) | 50.0 | 22 single + 4 4-node (seed 7) | recovered | none | 0 / 10400 | 1.47 | 1.807 | 2143 | 0.093 |
+| enq_dice_1 | typ_mm | 100 (seeds 1..100 x 1) | 50.0 | 4 single | recovered | none | 0 / 800 | 0.32 | 1.233 | 32 | 3.118 |
+| enq_dice_1 | slow_mm | 100 (seeds 1..100 x 1) | 50.0 | 4 single | recovered | none | 0 / 800 | 0.45 | 1.113 | 25 | 4.001 |
+| enq_tmr_1 | typ_mm | 100 (seeds 1..100 x 1) | 50.0 | 6 single | masked | none | 1200 / 1200 | - | 0.012 | 106 | 0.941 |
+| enq_tmr_1 | slow_mm | 100 (seeds 1..100 x 1) | 50.0 | 6 single | masked | none | 1200 / 1200 | - | 0.016 | 106 | 0.941 |
+
+Failures:
+
+- enq_ldavpm_1 typ_mm seed 9 instance 0: ngspice failed: [enq_ldavpm_1] mc seed 9: ngspice did not converge or measure (rc 0, 'Error'); see build/tmp/seu_ahid1rkb/ngspice.log
+- simulated again with the current code (enq_ldavpm_1 typ_mm seed 9): passes, 0 / 52 strikes unrecovered, max recovery 0.93 ns.
 
 ## Reproduction of Algorithm 1's kept 5-node sets: random sample (typical)
+
+*(Kept from the previous docs/seu.md: the results behind this section are not in the build/seu/results of the run that regenerated this file.)*
 
 80 of Algorithm 1's kept 5-node sets drawn at random (seed 5), both stored values.
 
@@ -247,20 +419,9 @@
 | n8 n11 n12 n19 n20 | 0 | False |  | n12 n8 n11 n19 n20 n9 n1 q n14 n2 n3 | n9 n14 n3 n19 n8 | - | - |
 | n8 n11 n12 n19 n20 | 1 | False |  | n12 n8 n11 n19 n20 n9 n1 q n14 n2 n3 | n9 n14 n3 n19 n8 | - | - |
 
-## Fault that must be caught (tests/cases/seu/enq_ldavpm_1_mutant.cdl)
-
-Algorithm 1 on the mutant: [{'flips': 1, 'tried': 22, 'kept': 0}, {'flips': 2, 'tried': 231, 'kept': 3}, {'flips': 3, 'tried': 1540, 'kept': 60}, {'flips': 4, 'tried': 7315, 'kept': 577}]; smallest kept set ['n2', 'n14'], closure ['n2', 'n14', 'n3'], loop ['n3', 'n14'].
-
-| netlist | stored | written and held | recovered |
-|---|---|---|---|
-| mutant | 1 | True | False |
-| mutant | 0 | True | False |
-| good | 1 | True | True |
-| good | 0 | True | True |
-
-![mutant strike](seu_mutant.png)
-
 ## Critical charge (fC, 5/50 ps pulses, bisection to 0.05 fC)
+
+*(Kept from the previous docs/seu.md: the results behind this section are not in the build/seu/results of the run that regenerated this file.)*
 
 Pulse I(t) = Q/(tf-tr) (exp(-t/tf) - exp(-t/tr)), tr = 5 ps, tf = 50 ps, its integral exactly Q.  Polarity rule: a node at 1 loses the charge (current drawn out of the node: the collection of an NMOS drain), a node at 0 gains it (current into the node: a PMOS drain); the struck nodes' levels are given per entry in brackets.  Upset (criterion `q`): Q on the wrong side of VDD/2 at the end of the slot, 3 ns (typ) / 4.5 ns (slow) after the strike (the cell holds, GATE low, D at the stored value); enq_ldavpm_1 rows (criterion `flip`) give the charge at which some checked node crosses VDD/2.  The value is the upper end of the final interval (width <= 0.05 fC); `> 150`: no charge up to 150 fC upset it.  Typical = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; Magic C extractions.
 
@@ -357,36 +518,6 @@ The same search on the kit latch with one thing changed at a time: netlist `pex`
 
 Finding (qint at 1, D = 1, charge removed: the weakest node and state in every variant): typ: issue 8.6 fC, kit CDL 8.58 fC, extraction 10.09 fC (extraction with the `flip` criterion 8.20 fC); slow: issue 6.8 fC, kit CDL 6.85 fC, extraction 8.16 fC (extraction with the `flip` criterion 6.13 fC).  The quoted numbers are those of the kit's CDL netlist, which has no wiring capacitance, with the same pulse, node, state and criterion; this bench strikes the Magic C extraction of the kit's GDS, whose wiring capacitance on qint raises the critical charge.  The criterion `stay` gives the `q` values, and a 0.01 ns maximum step changes nothing.
 
-## Layout spacing (shortest straight track through the drain diffusions)
-
-| cell | sets | minimum (um) | set | exact |
-|---|---|---|---|---|
-| enq_dice_1 | 2 | 4.940 | X1,X3 | True |
-| enq_tmr_1 | 12 | 5.086 | copy2+copy3 | True |
-| sg13g2_dlhq_1 | 1 | 0.795 | qint,qint_b | True |
-| enq_ldavpm_1 | 1606 | 4.655 | n1 n11 n14 n15 q | False |
-
-![layout](seu_layout_ldavpm.png)
-
-## Monte Carlo mismatch
-
-The kit's mismatch corners: typ_mm = mos_tt_mismatch 1.20 V 25 C, slow_mm = mos_ss_mismatch 1.08 V 125 C.  The kit draws every device's mismatch parameters per instance, so the K cells of one deck are K samples, and each seed (`setseed N; reset; run`, one deck per seed) draws a new set; a sample is (seed, instance) of the stated plan.  Per sample, for D = 1 and then D = 0: a write and hold slot without strike (every checked node in its band in the 0.4 ns before the strike time and until the end of the slot), then every single storage node struck alone (and for enq_ldavpm_1 a seeded sample of 4-node sets), each in its own slot after a new write; a strike must be recovered (every checked node back within 10 % of VDD of its rail for good) within 2.5 ns (typ) / 3.75 ns (slow).  Any failed write, hold or recovery fails the sample; an ngspice failure fails all samples of its seed.  Times are wall clock with at most 2 ngspice at once (ENQ_NGSPICE_SLOTS=2) on a shared machine.
-
-Mismatch draw check (enq_dice_1, typ_mm, K = 3): the time Q falls through VDD/2 when 0 is written, per instance: seed 1 in a deck with seed 2 7.2458, 7.2451, 7.2506 ns; seed 1 alone 7.2458, 7.2451, 7.2506 ns; seed 2 7.2507, 7.2464, 7.2479 ns: reproduced per seed, different per instance and seed.
-
-Mismatch draw check (enq_dice_1, slow_mm, K = 3): the time Q falls through VDD/2 when 0 is written, per instance: seed 1 in a deck with seed 2 10.8647, 10.8631, 10.8730 ns; seed 1 alone 10.8647, 10.8631, 10.8730 ns; seed 2 10.8755, 10.8666, 10.8696 ns: reproduced per seed, different per instance and seed.
-
-Survived a strike: `recovered` = every checked node back in its band within the limit and for good (DICE, our latch); `masked` = Q never crosses VDD/2 after the strike and is right at the end of the slot (TMR, which never restores a struck copy: that copy keeps the wrong value until the next write, which every following slot checks).  `unrecovered` counts the strikes after which some checked node was still wrong at the end of the slot, for every cell.
-
-| cell | corner | samples (seeds x K) | charge per node (fC) | strike sets per stored value | criterion | failed samples (seed/instance) | unrecovered / strikes | max recovery (ns) | max Q excursion (V) | time (s) | samples/s |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| enq_dice_1 | typ_mm | 100 (seeds 1..10 x 10) | 50.0 | 4 single | recovered | none | 0 / 800 | 0.32 | 1.234 | 324 | 0.309 |
-| enq_dice_1 | slow_mm | 100 (seeds 1..10 x 10) | 50.0 | 4 single | recovered | none | 0 / 800 | 0.45 | 1.114 | 194 | 0.515 |
-| enq_tmr_1 | typ_mm | 100 (seeds 1..10 x 10) | 50.0 | 6 single | masked | none | 1200 / 1200 | - | 0.011 | 169 | 0.590 |
-| enq_tmr_1 | slow_mm | 100 (seeds 1..10 x 10) | 50.0 | 6 single | masked | none | 1200 / 1200 | - | 0.016 | 208 | 0.481 |
-
 ## Not run (no results in this report unless a section above shows them)
 
-* The full sweep of every 1..4-node set (2 x 9108 strikes, `make seu-full`).
-* Monte Carlo mismatch of enq_ldavpm_1 (200 samples, typ_mm and slow_mm: `make seu-mc SEU_MC_CELLS=enq_ldavpm_1 SEU_MC_SAMPLES=200`).
 
