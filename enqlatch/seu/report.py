@@ -208,6 +208,10 @@ def write_report(out, md, keep_missing=True):
                  "; not run to completion).")
     if (not q or not any("/slow" in k for k in q)) and "slow" not in old_q:
         L.append("* Critical charge at the slow corner.")
+    if not q5 and "## Weakest set" not in "".join(carried):
+        L.append("* The critical charge of the weakest kept 5-node sets (`make seu-qcrit5`).")
+    if L[-1] == "":
+        L.append("Nothing: every stage has results in a section above.")
     L.append("")
     text = "\n".join(L) + "\n"
     if keep_missing and os.path.exists(md):

@@ -520,4 +520,5 @@ Finding (qint at 1, D = 1, charge removed: the weakest node and state in every v
 
 ## Not run (no results in this report unless a section above shows them)
 
+* The critical charge of the weakest kept 5-node sets (`make seu-qcrit5`).
 
