@@ -200,6 +200,23 @@
 | n3 n5 n10 n14 n19 | 1 | 300.0 |
 | n1 n5 n10 n17 n20 | 1 | 300.0 |
 
+## Weakest set Algorithm 1 says can stay (enq_ldavpm_1)
+
+Of the 160 (set, stored value) strikes screened above (typical), 61 stay at the lowest screened charge (75 fC per node); the first 4 of them (ordered as the screen lists them) bisected to 0.05 fC with the `stay` criterion (some checked node not back in its band by the recovery limit), the same charge on all five nodes at once.  These are examples of the weakest screened sets, not a bound over all kept 5-node sets.
+
+| corner | set | stored | stays from (fC per node) | total charge (fC) |
+|---|---|---|---|---|
+| typ | n1 n3 n6 q n18 | 1 | 38.27 | 191.4 |
+| typ | n1 n3 n6 q n18 | 0 | 41.68 | 208.4 |
+| typ | n4 n7 n10 n14 n19 | 0 | 41.68 | 208.4 |
+| typ | n4 n7 n10 n14 n19 | 1 | 42.96 | 214.8 |
+| slow | n1 n3 n6 q n18 | 1 | 31.26 | 156.3 |
+| slow | n1 n3 n6 q n18 | 0 | 32.50 | 162.5 |
+| slow | n4 n7 n10 n14 n19 | 0 | 32.64 | 163.2 |
+| slow | n4 n7 n10 n14 n19 | 1 | 33.34 | 166.7 |
+
+(1636 s with the screen.)
+
 ## Fault that must be caught (tests/cases/seu/enq_ldavpm_1_mutant.cdl)
 
 Algorithm 1 on the mutant: [{'flips': 1, 'tried': 22, 'kept': 0}, {'flips': 2, 'tried': 231, 'kept': 3}, {'flips': 3, 'tried': 1540, 'kept': 60}, {'flips': 4, 'tried': 7315, 'kept': 577}]; smallest kept set ['n2', 'n14'], closure ['n2', 'n14', 'n3'], loop ['n3', 'n14'].
@@ -520,5 +537,5 @@ Finding (qint at 1, D = 1, charge removed: the weakest node and state in every v
 
 ## Not run (no results in this report unless a section above shows them)
 
-* The critical charge of the weakest kept 5-node sets (`make seu-qcrit5`).
+Nothing: every stage has results in a section above.
 
