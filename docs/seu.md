@@ -217,74 +217,24 @@ Of the 160 (set, stored value) strikes screened above (typical), 61 stay at the 
 
 (1636 s with the screen.)
 
-## Fault that must be caught (tests/cases/seu/enq_ldavpm_1_mutant.cdl)
-
-Algorithm 1 on the mutant: [{'flips': 1, 'tried': 22, 'kept': 0}, {'flips': 2, 'tried': 231, 'kept': 3}, {'flips': 3, 'tried': 1540, 'kept': 60}, {'flips': 4, 'tried': 7315, 'kept': 577}]; smallest kept set ['n2', 'n14'], closure ['n2', 'n14', 'n3'], loop ['n3', 'n14'].
-
-| netlist | stored | written and held | recovered |
-|---|---|---|---|
-| mutant | 1 | True | False |
-| mutant | 0 | True | False |
-| good | 1 | True | True |
-| good | 0 | True | True |
-
-![mutant strike](seu_mutant.png)
-
-## Layout spacing (shortest straight track through the drain diffusions)
-
-| cell | sets | minimum (um) | set | exact |
-|---|---|---|---|---|
-| enq_dice_1 | 2 | 4.940 | X1,X3 | True |
-| enq_tmr_1 | 12 | 5.086 | copy2+copy3 | True |
-| sg13g2_dlhq_1 | 1 | 0.795 | qint,qint_b | True |
-| enq_ldavpm_1 | 1606 | 4.655 | n1 n11 n14 n15 q | False |
-
-![layout](seu_layout_ldavpm.png)
-
-## Monte Carlo mismatch
-
-The kit's mismatch corners: typ_mm = mos_tt_mismatch 1.20 V 25 C, slow_mm = mos_ss_mismatch 1.08 V 125 C.  The kit draws every device's mismatch parameters per instance, so the K cells of one deck are K samples, and each seed (`setseed N; reset; run`, one deck per seed) draws a new set; a sample is (seed, instance) of the stated plan.  Per sample, for D = 1 and then D = 0: a write and hold slot without strike (every checked node in its band in the 0.4 ns before the strike time and until the end of the slot), then every single storage node struck alone (and for enq_ldavpm_1 a seeded sample of 4-node sets), each in its own slot of a strike train (no new write; for TMR a new write in every slot); a strike must be recovered (every checked node back within 10 % of VDD of its rail for good) within 2.5 ns (typ) / 3.75 ns (slow).  Any failed write, hold or recovery fails the sample; an ngspice failure fails all samples of its seed.  Times are wall clock with at most 4 ngspice at once (ENQ_NGSPICE_SLOTS) on a shared machine.
-
-Mismatch draw check (enq_dice_1, typ_mm, K = 3): the time Q falls through VDD/2 when 0 is written, per instance: seed 1 in a deck with seed 2 7.2458, 7.2451, 7.2506 ns; seed 1 alone 7.2458, 7.2451, 7.2506 ns; seed 2 7.2507, 7.2464, 7.2479 ns: reproduced per seed, different per instance and seed.
-
-Mismatch draw check (enq_dice_1, slow_mm, K = 3): the time Q falls through VDD/2 when 0 is written, per instance: seed 1 in a deck with seed 2 10.8647, 10.8631, 10.8730 ns; seed 1 alone 10.8647, 10.8631, 10.8730 ns; seed 2 10.8755, 10.8666, 10.8696 ns: reproduced per seed, different per instance and seed.
-
-Survived a strike: `recovered` = every checked node back in its band within the limit and for good (DICE, our latch); `masked` = Q never crosses VDD/2 after the strike and is right at the end of the slot (TMR, which never restores a struck copy: that copy keeps the wrong value until the next write, which every following slot checks).  `unrecovered` counts the strikes after which some checked node was still wrong at the end of the slot, for every cell.
-
-| cell | corner | samples (seeds x K) | charge per node (fC) | strike sets per stored value | criterion | failed samples (seed/instance) | unrecovered / strikes | max recovery (ns) | max Q excursion (V) | time (s) | samples/s |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| enq_ldavpm_1 | typ_mm | 200 (seeds 1..200 x 1) | 50.0 | 22 single + 4 4-node (seed 7) | recovered | 9/0 | 0 / 10348 | 0.94 | 1.892 | 2614 | 0.077 |
-| enq_ldavpm_1 | slow_mm | 200 (seeds 1..200 x 1) | 50.0 | 22 single + 4 4-node (seed 7) | recovered | none | 0 / 10400 | 1.47 | 1.807 | 2143 | 0.093 |
-| enq_dice_1 | typ_mm | 100 (seeds 1..100 x 1) | 50.0 | 4 single | recovered | none | 0 / 800 | 0.32 | 1.233 | 32 | 3.118 |
-| enq_dice_1 | slow_mm | 100 (seeds 1..100 x 1) | 50.0 | 4 single | recovered | none | 0 / 800 | 0.45 | 1.113 | 25 | 4.001 |
-| enq_tmr_1 | typ_mm | 100 (seeds 1..100 x 1) | 50.0 | 6 single | masked | none | 1200 / 1200 | - | 0.012 | 106 | 0.941 |
-| enq_tmr_1 | slow_mm | 100 (seeds 1..100 x 1) | 50.0 | 6 single | masked | none | 1200 / 1200 | - | 0.016 | 106 | 0.941 |
-
-Failures:
-
-- enq_ldavpm_1 typ_mm seed 9 instance 0: ngspice failed: [enq_ldavpm_1] mc seed 9: ngspice did not converge or measure (rc 0, 'Error'); see build/tmp/seu_ahid1rkb/ngspice.log
-- simulated again with the current code (enq_ldavpm_1 typ_mm seed 9): passes, 0 / 52 strikes unrecovered, max recovery 0.93 ns.
-
 ## Reproduction of Algorithm 1's kept 5-node sets: random sample (typical)
-
-*(Kept from the previous docs/seu.md: the results behind this section are not in the build/seu/results of the run that regenerated this file.)*
 
 80 of Algorithm 1's kept 5-node sets drawn at random (seed 5), both stored values.
 
-75.0 fC on each struck node, all at once: 160 strikes, **61 stay upset** (some node never returns to its band before the slot ends, 3 ns after the strike), 99 recover (428 s).  Of the 61 that stay, the nodes of N1..N22 still on the wrong side of VDD/2 at the end of the slot equal Algorithm 1's closure exactly in 11; in 58 they contain Algorithm 1's loop and lie inside its closure.
+75.0 fC on each struck node, all at once: 160 strikes, **61 stay upset** (some node never returns to its band before the slot ends, 3 ns after the strike), 99 recover (84 s).  Of the 61 that stay, the nodes of N1..N22 still on the wrong side of VDD/2 at the end of the slot equal Algorithm 1's closure exactly in 11; in 57 they contain Algorithm 1's loop and lie inside its closure.
 
 | set | stored | stays | wrong at end (N1..N22, Q, inverter outputs) | Alg. 1 closure | Alg. 1 loop | = closure | loop <= wrong <= closure |
 |---|---|---|---|---|---|---|---|
 | n1 n11 q n14 n15 | 0 | True | n1 n10 n11 n12 n14 n15 n16 n17 n18 n19 n2 n20 n21 n22 n3 n4 n5 n6 n7 n8 n9 q n11b n1b n22b n2b n3b n4b n5b n6b | n1 n15 n11 n14 q n2 n3 n16 n4 n17 n5 n18 n6 n19 n20 n21 n7 n22 n12 n8 n9 n10 | n1 n2 n18 n19 n20 n21 n22 n12 | True | True |
 | n1 n11 q n14 n15 | 1 | True | n1 n10 n11 n12 n14 n15 n16 n17 n18 n19 n2 n20 n21 n22 n3 n4 n5 n6 n7 n8 n9 q n11b n1b n22b n2b n3b n4b n5b n6b | n1 n15 n11 n14 q n2 n3 n16 n4 n17 n5 n18 n6 n19 n20 n21 n7 n22 n12 n8 n9 n10 | n1 n2 n18 n19 n20 n21 n22 n12 | True | True |
-| n1 n2 n10 n14 n22 | 0 | True | n10 n11 n12 n14 n22 n8 n9 q n22b | n1 n14 n2 n10 n22 n15 n11 n3 n16 n4 n17 n5 n18 n6 n19 n20 n21 n7 n12 n8 q n9 | n1 n2 n18 n19 n20 n21 n22 n12 | False | False |
+| n1 n2 n10 n14 n22 | 0 | True | n10 n11 n12 n14 n22 n7 n8 n9 q n22b | n1 n14 n2 n10 n22 n15 n11 n3 n16 n4 n17 n5 n18 n6 n19 n20 n21 n7 n12 n8 q n9 | n1 n2 n18 n19 n20 n21 n22 n12 | False | False |
 | n1 n2 n10 n14 n22 | 1 | True | n1 n10 n11 n12 n14 n15 n16 n17 n18 n19 n2 n20 n21 n22 n3 n4 n5 n6 n7 n8 n9 q n11b n1b n22b n2b n3b n4b n5b n6b | n1 n14 n2 n10 n22 n15 n11 n3 n16 n4 n17 n5 n18 n6 n19 n20 n21 n7 n12 n8 q n9 | n1 n2 n18 n19 n20 n21 n22 n12 | True | True |
-| n1 n2 n3 n15 n16 | 1 | True | n1 n10 n11 n12 n14 n15 n16 n17 n2 n3 n8 n9 q n11b n1b n2b n3b | n1 n15 n2 n3 n16 n4 n17 n5 n18 n6 n19 n20 n21 n7 n22 n12 n8 q n9 n14 n10 n11 | n1 n2 n18 n19 n20 n21 n22 n12 | False | False |
+| n1 n2 n3 n15 n16 | 1 | True | n1 n10 n11 n12 n14 n15 n16 n17 n18 n2 n3 n4 n8 n9 q n11b n1b n22b n2b n3b | n1 n15 n2 n3 n16 n4 n17 n5 n18 n6 n19 n20 n21 n7 n22 n12 n8 q n9 n14 n10 n11 | n1 n2 n18 n19 n20 n21 n22 n12 | False | False |
 | n1 n3 n6 q n18 | 0 | True | n18 n19 n2 n3 n7 n8 q n2b n3b | n1 n3 n18 n6 q n2 n7 n19 n8 | n8 q n2 n18 n7 | False | True |
 | n1 n3 n6 q n18 | 1 | True | n18 n19 n2 n3 n7 n8 q n2b n3b | n1 n3 n18 n6 q n2 n7 n19 n8 | n8 q n2 n18 n7 | False | True |
 | n1 n4 n7 n16 n22 | 0 | True | n1 n12 n17 n22 n6 n7 n1b n22b n6b | n1 n7 n22 n16 n4 n12 n17 n5 n6 | n1 n17 n6 n22 n12 | False | True |
 | n1 n4 n7 n16 n22 | 1 | True | n1 n12 n17 n22 n6 n7 n1b n22b n6b | n1 n7 n22 n16 n4 n12 n17 n5 n6 | n1 n17 n6 n22 n12 | False | True |
-| n1 n5 n12 n16 n18 | 0 | True | n1 n12 n17 n18 n6 n7 n1b n6b | n1 n12 n16 n5 n18 n17 n6 n7 | n1 n17 n18 n7 n12 | False | True |
+| n1 n5 n12 n16 n18 | 0 | True | n12 n17 n18 n6 n7 n6b | n1 n12 n16 n5 n18 n17 n6 n7 | n1 n17 n18 n7 n12 | False | False |
 | n1 n6 n11 n16 n22 | 0 | True | n1 n11 n16 n17 n22 n6 n11b n1b n22b n6b | n1 n11 n22 n16 n6 n17 | n1 n17 n6 n22 n11 | True | True |
 | n1 n6 n11 n16 n22 | 1 | True | n1 n11 n16 n17 n22 n6 n11b n1b n22b n6b | n1 n11 n22 n16 n6 n17 | n1 n17 n6 n22 n11 | True | True |
 | n1 n6 n7 n17 n21 | 0 | True | n1 n12 n17 n22 n6 n7 n1b n22b n6b | n1 n7 n17 n6 n21 n22 n12 | n1 n17 n6 n22 n12 | False | True |
@@ -435,6 +385,54 @@ Failures:
 | n8 n11 n12 n16 n20 | 1 | False |  | n12 n8 n11 n16 n20 n9 n1 n17 q n14 n2 n3 n18 n19 | n8 q n2 n18 n19 | - | - |
 | n8 n11 n12 n19 n20 | 0 | False |  | n12 n8 n11 n19 n20 n9 n1 q n14 n2 n3 | n9 n14 n3 n19 n8 | - | - |
 | n8 n11 n12 n19 n20 | 1 | False |  | n12 n8 n11 n19 n20 n9 n1 q n14 n2 n3 | n9 n14 n3 n19 n8 | - | - |
+
+## Fault that must be caught (tests/cases/seu/enq_ldavpm_1_mutant.cdl)
+
+Algorithm 1 on the mutant: [{'flips': 1, 'tried': 22, 'kept': 0}, {'flips': 2, 'tried': 231, 'kept': 3}, {'flips': 3, 'tried': 1540, 'kept': 60}, {'flips': 4, 'tried': 7315, 'kept': 577}]; smallest kept set ['n2', 'n14'], closure ['n2', 'n14', 'n3'], loop ['n3', 'n14'].
+
+| netlist | stored | written and held | recovered |
+|---|---|---|---|
+| mutant | 1 | True | False |
+| mutant | 0 | True | False |
+| good | 1 | True | True |
+| good | 0 | True | True |
+
+![mutant strike](seu_mutant.png)
+
+## Layout spacing (shortest straight track through the drain diffusions)
+
+| cell | sets | minimum (um) | set | exact |
+|---|---|---|---|---|
+| enq_dice_1 | 2 | 4.940 | X1,X3 | True |
+| enq_tmr_1 | 12 | 5.086 | copy2+copy3 | True |
+| sg13g2_dlhq_1 | 1 | 0.795 | qint,qint_b | True |
+| enq_ldavpm_1 | 1606 | 4.655 | n1 n11 n14 n15 q | False |
+
+![layout](seu_layout_ldavpm.png)
+
+## Monte Carlo mismatch
+
+The kit's mismatch corners: typ_mm = mos_tt_mismatch 1.20 V 25 C, slow_mm = mos_ss_mismatch 1.08 V 125 C.  The kit draws every device's mismatch parameters per instance, so the K cells of one deck are K samples, and each seed (`setseed N; reset; run`, one deck per seed) draws a new set; a sample is (seed, instance) of the stated plan.  Per sample, for D = 1 and then D = 0: a write and hold slot without strike (every checked node in its band in the 0.4 ns before the strike time and until the end of the slot), then every single storage node struck alone (and for enq_ldavpm_1 a seeded sample of 4-node sets), each in its own slot of a strike train (no new write; for TMR a new write in every slot); a strike must be recovered (every checked node back within 10 % of VDD of its rail for good) within 2.5 ns (typ) / 3.75 ns (slow).  Any failed write, hold or recovery fails the sample; an ngspice failure fails all samples of its seed.  Times are wall clock with at most 4 ngspice at once (ENQ_NGSPICE_SLOTS) on a shared machine.
+
+Mismatch draw check (enq_dice_1, typ_mm, K = 3): the time Q falls through VDD/2 when 0 is written, per instance: seed 1 in a deck with seed 2 7.2458, 7.2451, 7.2506 ns; seed 1 alone 7.2458, 7.2451, 7.2506 ns; seed 2 7.2507, 7.2464, 7.2479 ns: reproduced per seed, different per instance and seed.
+
+Mismatch draw check (enq_dice_1, slow_mm, K = 3): the time Q falls through VDD/2 when 0 is written, per instance: seed 1 in a deck with seed 2 10.8647, 10.8631, 10.8730 ns; seed 1 alone 10.8647, 10.8631, 10.8730 ns; seed 2 10.8755, 10.8666, 10.8696 ns: reproduced per seed, different per instance and seed.
+
+Survived a strike: `recovered` = every checked node back in its band within the limit and for good (DICE, our latch); `masked` = Q never crosses VDD/2 after the strike and is right at the end of the slot (TMR, which never restores a struck copy: that copy keeps the wrong value until the next write, which every following slot checks).  `unrecovered` counts the strikes after which some checked node was still wrong at the end of the slot, for every cell.
+
+| cell | corner | samples (seeds x K) | charge per node (fC) | strike sets per stored value | criterion | failed samples (seed/instance) | unrecovered / strikes | max recovery (ns) | max Q excursion (V) | time (s) | samples/s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| enq_ldavpm_1 | typ_mm | 200 (seeds 1..200 x 1) | 50.0 | 22 single + 4 4-node (seed 7) | recovered | 9/0 | 0 / 10348 | 0.94 | 1.892 | 2614 | 0.077 |
+| enq_ldavpm_1 | slow_mm | 200 (seeds 1..200 x 1) | 50.0 | 22 single + 4 4-node (seed 7) | recovered | none | 0 / 10400 | 1.47 | 1.807 | 2143 | 0.093 |
+| enq_dice_1 | typ_mm | 100 (seeds 1..100 x 1) | 50.0 | 4 single | recovered | none | 0 / 800 | 0.32 | 1.233 | 32 | 3.118 |
+| enq_dice_1 | slow_mm | 100 (seeds 1..100 x 1) | 50.0 | 4 single | recovered | none | 0 / 800 | 0.45 | 1.113 | 25 | 4.001 |
+| enq_tmr_1 | typ_mm | 100 (seeds 1..100 x 1) | 50.0 | 6 single | masked | none | 1200 / 1200 | - | 0.012 | 106 | 0.941 |
+| enq_tmr_1 | slow_mm | 100 (seeds 1..100 x 1) | 50.0 | 6 single | masked | none | 1200 / 1200 | - | 0.016 | 106 | 0.941 |
+
+Failures:
+
+- enq_ldavpm_1 typ_mm seed 9 instance 0: ngspice failed: [enq_ldavpm_1] mc seed 9: ngspice did not converge or measure (rc 0, 'Error'); see build/tmp/seu_ahid1rkb/ngspice.log
+- simulated again with the current code (enq_ldavpm_1 typ_mm seed 9): passes, 0 / 52 strikes unrecovered, max recovery 0.93 ns.
 
 ## Critical charge (fC, 5/50 ps pulses, bisection to 0.05 fC)
 
