@@ -19,7 +19,7 @@ from .. import CellError
 from ..char import BUILD
 from ..char.spice import slots as spice_slots
 from . import netlists
-from .sim import Plan, simulate
+from .sim import Plan, progress, simulate
 from .targets import LDAVPM_NODES, SCHEMATIC, extracted_path, target
 
 CELL = "enq_ldavpm_1"
@@ -90,7 +90,9 @@ def strike_sets(items, corner="typ", tgt=None, S=None, workers=WORKERS, reltol=1
 
     def one(p):
         slots, where = p
-        res, _ = simulate(tgt, corner, Plan.for_corner(corner, K, slots, rewrite=False), reltol=reltol)
+        plan = Plan.for_corner(corner, K, slots, rewrite=False)
+        res, _ = simulate(tgt, corner, plan, reltol=reltol)
+        line = plan.timeline()
         out = []
         for k, row in enumerate(where):
             for i, s in enumerate(row):
@@ -99,7 +101,7 @@ def strike_sets(items, corner="typ", tgt=None, S=None, workers=WORKERS, reltol=1
                             "write_ok": o.write_ok, "recovered": o.recovered,
                             "t_rec": o.t_rec if np.isfinite(o.t_rec) else None,
                             "q_dev": round(o.q_dev, 4), "q_wrong_end": o.q_wrong_end,
-                            "after_write": k > 0})
+                            "after_write": not line[k].write})
         return out
 
     results, todo = [], list(items)
@@ -109,11 +111,9 @@ def strike_sets(items, corner="typ", tgt=None, S=None, workers=WORKERS, reltol=1
         with cf.ThreadPoolExecutor(workers) as ex:
             for j, rs in enumerate(ex.map(one, plans), 1):
                 got += rs
-                if len(plans) >= 20 and j % max(1, len(plans) // 20) == 0:
-                    dt = time.time() - t0
-                    print(f"seu {corner}: {j}/{len(plans)} decks, {len(got)} strikes, "
-                          f"{len(got) / dt:.2f} sets/s, about {dt * (len(plans) - j) / j / 60:.0f} min "
-                          "to go", file=sys.stderr, flush=True)
+                if len(plans) >= 20 and j % (len(plans) // 20) == 0:
+                    progress(f"seu {corner}", j, len(plans), t0, f"decks, {len(got)} strikes, "
+                             f"{len(got) / (time.time() - t0):.2f} sets/s")
         # a write slot's failure is the cell's own; a later slot's is the previous strike's
         again = [r for r in got if not r["write_ok"] and r["after_write"]]
         results += [r for r in got if r["write_ok"] or not r["after_write"]]

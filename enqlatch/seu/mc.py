@@ -32,13 +32,12 @@ import itertools
 import os
 import random
 import shutil
-import sys
 import time
 
 from .. import CellError
 from ..char.spice import slots as spice_slots
 from .campaign import STRIKE_FC
-from .sim import CORNERS, Plan, build_deck, decide, read_raw, rec_limit_for, run_deck
+from .sim import CORNERS, Plan, build_deck, decide, progress, read_raw, rec_limit_for, run_deck
 from .targets import LDAVPM_NODES, STORAGE, target
 
 SEED4 = 7      # seed of the 4-node sample (enq_ldavpm_1)
@@ -119,10 +118,8 @@ def run_mc(cell, corner, samples, K=1, n4=0, first_seed=1, charge=STRIKE_FC, wor
         for j, rows in enumerate(ex.map(lambda sd: run_seed(tgt, cell, corner, plan, sd), seeds), 1):
             out += rows
             if len(seeds) >= 20 and j % (len(seeds) // 10) == 0:
-                dt = time.time() - t0
-                print(f"mc {cell} {corner}: {j}/{len(seeds)} seeds, {sum(bool(r['fails']) for r in out)} "
-                      f"failed samples, about {dt * (len(seeds) - j) / j / 60:.0f} min to go",
-                      file=sys.stderr, flush=True)
+                progress(f"mc {cell} {corner}", j, len(seeds), t0,
+                         f"seeds, {sum(bool(r['fails']) for r in out)} failed samples")
     dt = time.time() - t0
     ok = [r for r in out if "unrecovered" in r]
     return {"cell": cell, "corner": corner, "K": K, "seeds": seeds, "charge_fc": charge,

@@ -21,7 +21,9 @@ node: PMOS drain collection).
 import math
 import os
 import shutil
+import sys
 import tempfile
+import time
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -63,6 +65,13 @@ class Target:
     nodes: dict                    # node (lower case) -> +1 / -1
     q: str = "q"
     extra: dict = field(default_factory=dict)
+
+
+def progress(label, done, total, t0, what):
+    """A progress line on stderr for a long run of decks: done/total, what, minutes to go."""
+    dt = time.time() - t0
+    print(f"{label}: {done}/{total} {what}, about {dt * (total - done) / done / 60:.0f} min to go",
+          file=sys.stderr, flush=True)
 
 
 def exp_chain(node, t_strikes):
@@ -172,6 +181,9 @@ def build_deck(target, corner, plan, seeds=None, raw="out.raw", tmax=TMAX, save_
     L.append("VGATE gate 0 " + _pwl(g))
     L += exp_chain("shp", [sl.t_strike for sl in line])
     saves = []
+    # the first slot's value as the operating point's starting guess: a held latch is bistable,
+    # and with mismatch Newton from 0 V failed (typ_mm seed 9, also with itl1=500)
+    d0 = plan.slots[0][0]
     for i in range(K):
         conn = {p: (f"{p}{i}" if p in ("q",) or p not in ("d", "gate", "vdd", "vss") else p)
                 for p in target.ports}
@@ -195,9 +207,6 @@ def build_deck(target, corner, plan, seeds=None, raw="out.raw", tmax=TMAX, save_
         for t in terms[1:]:
             expr = f"min({expr},{t})"
         L.append(f"BDET{i} det{i} 0 V={expr}")
-        # the first slot's value as the operating point's starting guess: a held latch is
-        # bistable, and with mismatch Newton from 0 V failed (typ_mm seed 9, also with itl1=500)
-        d0 = plan.slots[0][0]
         if nodeset:                # not while the signs are still being measured (targets.target)
             L.append(".nodeset " + " ".join(f"v({ref(n)})={c.vdd if (d0 == 1) == (s > 0) else 0:g}"
                                             for n, s in target.nodes.items()))
@@ -267,12 +276,13 @@ def decide(vec, plan, target, corner, rec_limit):
     t = vec["time"] * 1e9
     out = []
     h = c.vdd / 2
+    line = plan.timeline()
     for i in range(plan.K):
         det = vec[f"v(det{i})"] if f"v(det{i})" in vec else vec[f"det{i}"]
         qn = f"q{i}"
         qv = vec.get(f"v({qn})", vec.get(qn))
         row = []
-        for (dval, _), sl in zip(plan.slots, plan.timeline()):
+        for (dval, _), sl in zip(plan.slots, line):
             ts = sl.t_strike
             hold = (t >= ts - HOLD) & (t < ts)
             post = (t >= ts) & (t <= sl.t_end)
