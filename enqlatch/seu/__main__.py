@@ -82,7 +82,7 @@ def cmd_sweep(a):
 
 
 FULL_STAGES = [["sweep"], ["reproduce"], ["qcrit5"], ["qcrit", "--corners", "typ", "slow"],
-               ["spacing"], ["mc", "--cells", "enq_ldavpm_1", "--samples", "200"],
+               ["qcrit-variants"], ["spacing"], ["mc", "--cells", "enq_ldavpm_1", "--samples", "200"],
                ["mc", "--cells", "enq_dice_1", "enq_tmr_1", "--samples", "100"]]
 
 
@@ -190,12 +190,13 @@ def cmd_qcrit(a):
     def one(j):
         key, cell, corner, sets, crit = j
         t0 = time.time()
-        t = target(cell, corner=corner)
-        r = [vars(x) for x in qcrit(t, corner, sets, crit, hi=a.hi)]
+        r = [vars(x) for x in qcrit(target(cell, corner=corner), corner, sets, crit, hi=a.hi)]
         dt = time.time() - t0
         print(f"qcrit {key}: {dt:.0f} s", flush=True)
         return key, r, dt
 
+    for _, cell, corner, _, _ in jobs:     # one after the other (the kit cell is extracted once)
+        target(cell, corner=corner)
     tp = os.path.join(OUT, "qcrit_seconds.json")
     times = json.load(open(tp)) if os.path.exists(tp) else {}
     with cf.ThreadPoolExecutor(4) as ex:
@@ -215,27 +216,32 @@ DLHQ_VARIANTS = ["pex:q:0.1", "pex:flip:0.1", "pex:stay:0.1", "sch:q:0.1", "sch:
 def cmd_qcrit_variants(a):
     """sg13g2_dlhq_1's qint/qint_b critical charge with one thing changed at a time: netlist
     (pex/sch), criterion (q/flip/stay), maximum time step (ns).  Results in qcrit_dlhq_variants.json
-    as {corner: {"src:criterion:tmax": rows}}."""
-    import functools
-    from . import qcrit as Q
+    as {corner: {"src:criterion:tmax": rows}}; the variants run concurrently."""
+    import concurrent.futures as cf
+    from .qcrit import qcrit
     from .targets import target
     p = os.path.join(OUT, "qcrit_dlhq_variants.json")
     out = json.load(open(p)) if os.path.exists(p) else {}
-    orig = Q.simulate
-    try:
-        for corner in a.corners:
-            for v in a.variants:
-                src, crit, tmax = v.split(":")
-                Q.simulate = functools.partial(orig, tmax=float(tmax))
-                t0 = time.time()
-                t = target("sg13g2_dlhq_1", source=src, corner=corner)
-                rows = [vars(x) for x in Q.qcrit(t, corner, [("qint",), ("qint_b",)], crit, hi=a.hi)]
-                out.setdefault(corner, {})[v] = rows
-                save("qcrit_dlhq_variants", out)
-                print(f"{corner} {v}: {[(r['nodes'][0], r['stored'], r['qcrit']) for r in rows]} "
-                      f"{time.time() - t0:.0f} s", flush=True)
-    finally:
-        Q.simulate = orig
+
+    def one(job):
+        corner, v = job
+        src, crit, tmax = v.split(":")
+        t0 = time.time()
+        rows = qcrit(targets[(src, corner)], corner, [("qint",), ("qint_b",)], crit, hi=a.hi,
+                     tmax=float(tmax))
+        return corner, v, [vars(x) for x in rows], time.time() - t0
+
+    jobs = [(c, v) for c in a.corners for v in a.variants]
+    # made one after the other: the first one extracts the kit cell into build/seu/pex
+    targets = {(v.split(":")[0], c): None for c, v in jobs}
+    for src, c in targets:
+        targets[(src, c)] = target("sg13g2_dlhq_1", source=src, corner=c)
+    with cf.ThreadPoolExecutor(len(jobs)) as ex:
+        for corner, v, rows, dt in ex.map(one, jobs):
+            out.setdefault(corner, {})[v] = rows
+            save("qcrit_dlhq_variants", out)
+            print(f"{corner} {v}: {[(r['nodes'][0], r['stored'], r['qcrit']) for r in rows]} {dt:.0f} s",
+                  flush=True)
     return 0
 
 

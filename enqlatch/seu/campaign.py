@@ -199,20 +199,14 @@ def tgt_vdd(corner):
     return CORNERS[corner].vdd
 
 
-def screen_kept(kept, n=80, hi=300.0, m=4, groups=4, seed=5):
+def screen_kept(kept, n=80, hi=300.0, m=4, seed=5):
     """Charges (hi*j/m, j=1..m, per node) at which n random kept 5-node sets stay upset, per
-    stored value: one multi-section round of qcrit('stay'), decks run concurrently."""
+    stored value: one multi-section round of qcrit('stay')."""
     from .qcrit import qcrit
     rng = random.Random(seed)
     fives = sorted(sorted(s, key=LDAVPM_NODES.index) for s in kept if len(s) == 5)
-    chosen = rng.sample(fives, n)
-    tgt = target(CELL)
-    parts = [chosen[g::groups] for g in range(groups)]
-    out = []
-    with cf.ThreadPoolExecutor(groups) as ex:
-        for res in ex.map(lambda p: qcrit(tgt, "typ", p, "stay", hi=hi, tol=hi / m, m=m), parts):
-            out += [{"set": list(r.nodes), "stored": r.stored, "stays_at": r.qcrit} for r in res]
-    return out
+    res = qcrit(target(CELL), "typ", rng.sample(fives, n), "stay", hi=hi, tol=hi / m, m=m)
+    return [{"set": list(r.nodes), "stored": r.stored, "stays_at": r.qcrit} for r in res]
 
 
 MUTANT = os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))),

@@ -12,15 +12,19 @@ METHODS = """## Method
   isomorphism of the device/net graphs anchored at the ports (enqlatch/seu/netlists.py); the match
   of named nets must be unique.  Algorithm 1 runs on the extracted netlist
   (`python -m enqlatch.alg1 verify --json`) and its names go through the same map.
-* Pulse: I(t) = Q/(tf-tr) (exp(-t/tf) - exp(-t/tr)), tr = 5 ps, tf = 50 ps, exactly: ngspice EXP
-  sources, one per slot, in series, scaled per node by a B source.  Results from before 2026-12-16
-  (sections marked as kept from the previous report) used a 60-point PWL of the same pulse with
-  the same integral; on 40 strikes the two gave the same outcomes, recovery times within 16 ps.  Polarity: a node at 1 loses charge
+* Pulse: I(t) = Q/(tf-tr) (exp(-t/tf) - exp(-t/tr)), tr = 5 ps, tf = 50 ps, each strike delivering
+  exactly Q: the pulse's integral (ngspice EXP sources in series) drives a 1 fF capacitor whose
+  current, scaled per node by a B source, is the strike; a PWL source forces time points 0, 1, 2,
+  4 ... 128 ps after each strike (enqlatch/seu/sim.py, strike_chain).  An EXP current source,
+  used for part of 2026-12-16, had no breakpoint at its start in ngspice 45: 1.06-1.07 fC per fC
+  at the 0.1 ns step and outcomes near the threshold that changed from slot to slot.  Results
+  here come from the exact-charge pulse, but for a section marked as kept from an earlier report.
+  Polarity: a node at 1 loses charge
   (current out of the node, NMOS drain), a node at 0 gains it (current into the node, PMOS drain).
   All nodes of a set are struck at the same instant with the same charge.
 * Many strikes per run: one instance of the cell per deck (several instances per deck cost more per
-  strike: 1.2 s at 1, 2.0 s at 4, 4.1 s at 8 instances) and up to 40 slots per deck, one stored
-  value per deck.  The agreement sweeps and the Monte Carlo of DICE and our latch are strike
+  strike: 1.2 s at 1, 2.0 s at 4, 4.1 s at 8 instances) and up to 40 slots per deck (one stored
+  value per deck in the strike trains).  The agreement sweeps and the Monte Carlo of DICE and our latch are strike
   trains: the first slot writes the cell (D set, GATE high 0.05-3.05 ns typ / 0.05-4.55 ns slow)
   and strikes at 4.0 ns typ / 6.0 ns slow; every later slot checks that every node holds its value
   in the 0.4 ns before its strike (0.5 ns into the slot), strikes, and leaves 3 ns (typ) / 4.5 ns
@@ -37,7 +41,7 @@ METHODS = """## Method
   mos_ss_mismatch (1.08 V 125 C); .options reltol=1e-4 chgtol=1e-16, max step 0.1 ns (pulse
   points are breakpoints); Q loaded with 5 fF.
 * Qcrit: multi-section search (a bisection that tries 6 charges per run per (set, stored value),
-  0..150 fC) to a final interval of at most 0.05 fC; the upper end is given.  Sets: every storage
+  0..150 fC; each set in decks of its own, one instance, a new write in every slot) to a final interval of at most 0.05 fC; the upper end is given.  Sets: every storage
   node alone, both stored values; for DICE every pair of its 4 nodes, for TMR every pair of nodes
   from two different copies (one node cannot upset them).  `make seu-qcrit
   SEU_QCRIT_CORNERS="typ slow" SEU_QCRIT_CELLS="..."`.  It assumes one threshold (no upset window

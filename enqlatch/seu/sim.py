@@ -11,10 +11,11 @@ charge, and the instance then has the rest of the slot to recover.  Per instance
 above 0.4 VDD exactly when every checked node is within 10 % of VDD of its correct rail.  Only the
 detectors and Q are saved, so a run of thousands of strikes writes a small raw file.
 
-Pulse: I(t) = Q / (tf - tr) * (exp(-t/tf) - exp(-t/tr)), tr = 5 ps, tf = 50 ps, exactly: one
-ngspice EXP source per slot, in series (exp_chain).  (Until 2026-12-16 it was a 60-point PWL
-normalised to Q; its breakpoints doubled the time points: on 40 strikes the EXP pulse gave the
-same outcomes with recovery times within 16 ps, 1.6x faster.)  Polarity: a node at 1 loses
+Pulse: I(t) = Q / (tf - tr) * (exp(-t/tf) - exp(-t/tr)), tr = 5 ps, tf = 50 ps, with exactly Q
+delivered per strike (strike_chain: the derivative of its integral through a capacitor, forced
+time points after each strike).  History: a 60-point PWL until the morning of 2026-12-16, then
+EXP current sources that ngspice sampled without a breakpoint (1.06-1.07 fC per fC asked at a
+0.1 ns step, and outcomes that depended on the slot), replaced the same day.  Polarity: a node at 1 loses
 charge (current out of the node: NMOS drain collection), a node at 0 gains it (current into the
 node: PMOS drain collection).
 """
@@ -74,16 +75,35 @@ def progress(label, done, total, t0, what):
           file=sys.stderr, flush=True)
 
 
-def exp_chain(node, t_strikes):
-    """v(node) (uA per fC) = the sum of one 1 fC double-exponential pulse per strike time: ngspice
-    EXP sources in series, EXP(0 A t0 TR t0 TF) = A (exp(-(t-t0)/TF) - exp(-(t-t0)/TR)) for t > t0,
-    A = 1 fC / (TF - TR)."""
-    amp = 1e-15 / ((TF - TR) * 1e-9) * 1e6
+# Forced time points after each strike start (ps): the strike current between two of them is
+# their interval's mean (exact charge, see strike_chain), so these set how finely its shape is kept.
+STRIKE_POINTS_PS = (0, 1, 2, 4, 8, 16, 32, 64, 128)
+
+
+def strike_chain(name, t_strikes, t_stop):
+    """Deck lines whose current i(V<name>) (A) is the sum of one 1 fC double-exponential pulse per
+    strike time, I(t) = 1 fC / (TF - TR) (exp(-(t-t0)/TF) - exp(-(t-t0)/TR)).
+
+    The pulse's integral, 1 - (TF exp(-t/TF) - TR exp(-t/TR)) / (TF - TR) V, is built from ngspice
+    EXP sources in series (two per strike, each a single exponential rise) and drives a 1 fF
+    capacitor into the 0 V source V<name>: the simulator's own integration then delivers exactly
+    1 fC per strike whatever its time steps, because each step carries C times the step's change
+    of that voltage.  ngspice 45 sets no breakpoint at an EXP source's start; a current source
+    sampled at its time points gave 1.06-1.07 fC per strike at a 0.1 ns maximum step, and the
+    first time point after a strike fell up to 8 ps late (the same charge upset a latch in one
+    slot and not in the next).  A PWL source with corners at STRIKE_POINTS_PS after each strike
+    forces those time points."""
+    rise_f, rise_r = TF / (TF - TR), -TR / (TF - TR)
+    never = 2 * t_stop + 1.0    # ns: the EXP's second delay, after the run's end (a single rise)
     lines, a = [], "0"
     for k, t0 in enumerate(t_strikes):
-        b = node if k == len(t_strikes) - 1 else f"{node}_{k}"
-        lines.append(f"VSHP{k} {b} {a} EXP(0 {amp:.6g} {t0:.6f}n {TR:g}n {t0:.6f}n {TF:g}n)")
-        a = b
+        lines.append(f"V{name}F{k} {name}_f{k} {a} EXP(0 {rise_f:.9g} {t0:.6f}n {TF:g}n {never:g}n 1n)")
+        lines.append(f"V{name}R{k} {name}_r{k} {name}_f{k} EXP(0 {rise_r:.9g} {t0:.6f}n {TR:g}n {never:g}n 1n)")
+        a = f"{name}_r{k}"
+    lines += [f"C{name} {a} {name}_i 1f", f"V{name} {name}_i 0 0"]
+    corners = [(0.0, 0.0)] + [(t0 + p * 1e-3, float(j % 2)) for t0 in t_strikes
+                              for j, p in enumerate(STRIKE_POINTS_PS)]
+    lines += [f"V{name}BRK {name}_brk 0 " + _pwl(corners), f"R{name}BRK {name}_brk 0 1k"]
     return lines
 
 
@@ -179,7 +199,7 @@ def build_deck(target, corner, plan, seeds=None, raw="out.raw", tmax=TMAX, save_
             g += [(sl.t0 + T_GATE_ON, 0), (sl.t0 + T_GATE_ON + EDGE, c.vdd),
                   (sl.t0 + plan.t_gate, c.vdd), (sl.t0 + plan.t_gate + EDGE, 0)]
     L.append("VGATE gate 0 " + _pwl(g))
-    L += exp_chain("shp", [sl.t_strike for sl in line])
+    L += strike_chain("strike", [sl.t_strike for sl in line], line[-1].t_end)
     saves = []
     # the first slot's value as the operating point's starting guess: a held latch is bistable,
     # and with mismatch Newton from 0 V failed (typ_mm seed 9, also with itl1=500)
@@ -201,7 +221,7 @@ def build_deck(target, corner, plan, seeds=None, raw="out.raw", tmax=TMAX, save_
                 at_one = (dval == 1) == (sign > 0)
                 vals.append(qc if at_one else -qc)
             L.append(f"VM{i}_{n} m{i}_{n} 0 " + _pwl(_steps(vals, starts)))
-            L.append(f"BI{i}_{n} {ref(n)} 0 I=1e-6*v(shp)*v(m{i}_{n})")
+            L.append(f"BI{i}_{n} {ref(n)} 0 I=i(vstrike)*v(m{i}_{n})")
         terms = [f"{s:+d}*v(ds)*(v({ref(n)})-{h:g})" for n, s in target.nodes.items()]
         expr = terms[0]
         for t in terms[1:]:

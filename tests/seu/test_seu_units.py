@@ -7,31 +7,51 @@ import pytest
 from enqlatch import CellError
 from enqlatch import png
 from enqlatch.seu import netlists
-from enqlatch.seu.sim import TF, TR, exp_chain, read_raw
+from enqlatch.seu.sim import TF, TR, read_raw, strike_chain
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 SCH = os.path.join(ROOT, "cells/ldavpm/enq_ldavpm_1.cdl")
 MUTANT = os.path.join(ROOT, "tests/cases/seu/enq_ldavpm_1_mutant.cdl")
 
 
-def test_pulse_chain_carries_one_fc_per_strike_with_the_analytic_peak(tmp_path):
-    """Two strikes from exp_chain in ngspice: 1 fC each (uA x ns), peak at
-    tr tf / (tf - tr) ln(tf / tr) after each strike time, 22.2 * 0.697 uA high."""
-    import math
+def _run_chain(tmp_path, strikes, t_stop, tmax, meas):
+    """ngspice on strike_chain's lines with the current of V<name> into a 10 fF capacitor c;
+    {measure name: value}."""
     import subprocess
-    deck = "\n".join(["* pulse chain"] + exp_chain("shp", [1.0, 3.0]) + [
-        "R1 shp 0 1k", ".tran 0.1p 5n", ".control", "run",
-        "meas tran q1 integ v(shp) from=0 to=2.9n", "meas tran q2 integ v(shp) from=2.9n to=5n",
-        "meas tran pk max v(shp) from=0 to=2n", "meas tran tpk when v(shp)=pk from=1n to=1.1n",
-        ".endc", ".end"]) + "\n"
+    deck = "\n".join(["* strike chain into a capacitor"] + strike_chain("s", strikes, t_stop) + [
+        "B1 0 c I=i(vs)", "C1 c 0 10f", "R2 c 0 1e12",
+        f".tran {tmax}n {t_stop:.4f}n 0 {tmax}n", ".control", "run"] + meas + [".endc", ".end"]) + "\n"
     (tmp_path / "p.cir").write_text(deck)
     out = subprocess.run(["ngspice", "-b", "p.cir"], cwd=tmp_path, capture_output=True, text=True).stdout
-    val = {m.split()[0]: float(m.split("=")[1].split()[0]) for m in out.splitlines()
-           if m.split() and m.split()[0] in ("q1", "q2", "pk")}
-    assert abs(val["q1"] * 1e9 - 1.0) < 1e-3 and abs(val["q2"] * 1e9 - 1.0) < 1e-3
+    return {m.split()[0]: float(m.split("=")[1].split()[0]) for m in out.splitlines()
+            if len(m.split()) > 2 and m.split()[1] == "="}
+
+
+def test_pulse_chain_carries_one_fc_per_strike_with_the_analytic_peak(tmp_path):
+    """Two strikes at a fine step: 1 fC each, peak at tr tf / (tf - tr) ln(tf / tr) after each
+    strike time, 22.2 * 0.697 uA high."""
+    import math
+    val = _run_chain(tmp_path, [1.0, 3.0], 5.0, 1e-4, [
+        "meas tran q1 integ i(vs) from=0 to=2.9n", "meas tran q2 integ i(vs) from=2.9n to=5n",
+        "meas tran pk max i(vs) from=0 to=2n"])
+    assert abs(val["q1"] * 1e15 - 1.0) < 1e-3 and abs(val["q2"] * 1e15 - 1.0) < 1e-3
     tp = TR * TF / (TF - TR) * math.log(TF / TR)
     amp = 1.0 / (TF - TR) * (math.exp(-tp / TF) - math.exp(-tp / TR))   # fC / ns = uA
-    assert abs(val["pk"] - amp) < 0.01 * amp
+    assert abs(val["pk"] * 1e6 - amp) < 0.01 * amp
+
+
+def test_every_strike_of_a_chain_delivers_its_charge_at_the_decks_time_step(tmp_path):
+    """The chain at the decks' own maximum step (TMAX), strikes at a real plan's times: each must
+    move 1 fC (0.1 V on 10 fF) within 0.3 %.  A sampled EXP current source gave 1.06-1.07 fC."""
+    from enqlatch.seu.sim import TMAX, Plan
+    line = Plan.for_corner("typ", 1, [(1, [{}])] * 8).timeline()
+    strikes = [sl.t_strike for sl in line]
+    meas = []
+    for k, t in enumerate(strikes):
+        meas += [f"meas tran a{k} find v(c) at={t - 0.01:.4f}n", f"meas tran b{k} find v(c) at={t + 1.0:.4f}n"]
+    val = _run_chain(tmp_path, strikes, line[-1].t_end, TMAX, meas)
+    dq = [(val[f"b{k}"] - val[f"a{k}"]) * 10.0 for k in range(len(strikes))]     # fC
+    assert all(abs(q - 1.0) < 3e-3 for q in dq), dq
 
 
 def test_net_map_finds_schematic_names_in_a_renamed_copy():
@@ -120,18 +140,21 @@ def test_agreement_flags_both_kinds_of_disagreement():
 
 def test_qcrit_search_brackets_a_threshold_to_tol(monkeypatch):
     """Multi-section search against a synthetic cell that upsets from 12.3456 fC (D=1) and
-    31.0 fC (D=0), and never for the second set."""
+    31.0 fC (D=0), and never for the second set; every deck strikes one set in one instance."""
     from enqlatch.seu import qcrit as Q
     from enqlatch.seu.sim import Outcome
     thr = {1: 12.3456, 0: 31.0}
 
-    def fake(target, corner, plan, reltol=None):
+    decks = []
+
+    def fake(target, corner, plan, reltol=None, tmax=None):
+        decks.append({n for _, per in plan.slots for n in per[0]})
         res = []
         for i in range(plan.K):
             row = []
             for d, per in plan.slots:
                 qv = max(per[i].values()) if per[i] else 0.0
-                up = i == 0 and qv >= thr[d]
+                up = "a" in per[i] and qv >= thr[d]
                 row.append(Outcome(True, not up, 0.0, 0.0, up, -0.1 if up else 0.5))
             res.append(row)
         return res, None
@@ -142,6 +165,8 @@ def test_qcrit_search_brackets_a_threshold_to_tol(monkeypatch):
         r = out[(("a",), d)]
         assert r.lo < t <= r.qcrit and r.qcrit - r.lo <= Q.TOL and not r.noisy
     assert out[(("b",), 1)].qcrit is None and out[(("b",), 0)].qcrit is None
+    # one set per deck, one instance per deck
+    assert all(len(nodes) == 1 for nodes in decks) and {"a"} in decks and {"b"} in decks
 
 
 # --- Monte Carlo decisions must be able to fail ------------------------------------------------
@@ -260,7 +285,7 @@ def test_qcrit_flags_a_threshold_that_does_not_reproduce_and_keeps_its_bracket(m
     from enqlatch.seu import qcrit as Q
     from enqlatch.seu.sim import Outcome
 
-    def fake(target, corner, plan, reltol=None):
+    def fake(target, corner, plan, reltol=None, tmax=None):
         res = []
         for i in range(plan.K):
             row = []

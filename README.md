@@ -76,7 +76,8 @@ bench (docs/latch_comparison.md).
 ## Upset proof (docs/seu.md)
 
 `make seu-test` (in `make test`) strikes a stated sample of 1-4-node sets of the extracted latch
-with double-exponential current pulses (ngspice EXP sources) and checks every outcome against
+with double-exponential current pulses (exactly the stated charge per strike, whatever the time
+step: enqlatch/seu/sim.py) and checks every outcome against
 Algorithm 1, plus a wiring mutant that both must catch. The long runs are separate targets:
 `make seu-sweep` (every 1-4-node set, both stored values, typ, and a slow sample; about 90 min on
 8 cores), `make seu-mc SEU_MC_CELLS=enq_ldavpm_1 SEU_MC_SAMPLES=200` (mismatch Monte Carlo, about
