@@ -2,9 +2,10 @@
 
 Concurrency: make -j may start many characterization rules at once; each ngspice (with the
 OSDI PSP models) uses about two CPUs and oversubscription made runs 9x slower.  Every run takes
-one of N slots, N = $ENQ_NGSPICE_SLOTS or max(1, nproc // 2), as an flock()ed file under
-build/.ngspice-slots: a machine-wide cap that works across independent make recipes and
-releases itself when a process dies.
+one of N slots, N = $ENQ_NGSPICE_SLOTS or max(1, nproc // 2), as an flock()ed file in one
+folder per user outside the checkout (SLOT_DIR): a machine-wide cap that works across
+independent make recipes and checkouts (two clones once ran 8 ngspice on 8 cores) and releases
+itself when a process dies.
 """
 import fcntl
 import os
@@ -23,6 +24,9 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 SPICEINIT = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
 
 
+SLOT_DIR = os.path.join(tempfile.gettempdir(), f"enqlatch-ngspice-slots-{os.getuid()}")
+
+
 def slots():
     env = os.environ.get("ENQ_NGSPICE_SLOTS")
     return max(1, int(env)) if env else max(1, len(os.sched_getaffinity(0)) // 2)
@@ -30,7 +34,7 @@ def slots():
 
 @contextmanager
 def ngspice_slot():
-    d = os.path.join(BUILD, ".ngspice-slots")
+    d = SLOT_DIR
     os.makedirs(d, exist_ok=True)
     n = slots()
     while True:

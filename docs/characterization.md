@@ -115,7 +115,7 @@ an output not within 2 % of its rail at the end of the window is an error, not a
   up to 14 % off.
 
 Concurrency: every ngspice run holds one of max(1, nproc/2) slots (an `flock`ed file under
-`build/.ngspice-slots`, override with `ENQ_NGSPICE_SLOTS`), so any `make -j` is safe.
+one folder per user in /tmp, shared by every checkout, override with `ENQ_NGSPICE_SLOTS`), so any `make -j` is safe.
 
 Arcs are data (`enqlatch/char/logic.py`, `Arc(kind, related, pin, sense, side)`), derived from the
 registry's Liberty function: for each output and input, the first side-input assignment that
