@@ -147,6 +147,29 @@ def closure(latch: Latch, flipped: Iterable[str]) -> list[str]:
     return [latch.nodes[i] for i in real]
 
 
+def _row(latch: Latch, names: Iterable[str]) -> np.ndarray:
+    x = np.zeros((1, len(latch.nodes)), dtype=bool)
+    x[0, latch.index(names)] = True
+    return x
+
+
+def sustained(latch: Latch, wrong: Iterable[str]) -> list[str]:
+    """The largest part of `wrong` in which every node keeps a wrong input (the loop core of
+    Alg. 1 without closure): the nodes that stay wrong when nothing else flips."""
+    core = _Batch(latch).loop_core(_row(latch, wrong))[0]
+    return [latch.nodes[i] for i in np.flatnonzero(core)]
+
+
+def holds(latch: Latch, wrong: Iterable[str]) -> bool:
+    """Whether the C-element model holds `wrong` as a state: no node outside it has both inputs
+    in it (closed under lines 6-15) and every node in it keeps an input in it (a C-element whose
+    inputs disagree keeps its output).  A kept set's closure need not be the only such state
+    inside it; a simulation may settle in any of them."""
+    x = _row(latch, wrong)
+    b = _Batch(latch)
+    return bool(x.any() and np.array_equal(b.close(x), x) and np.array_equal(b.loop_core(x), x))
+
+
 def find_loop(latch: Latch, nodes: Iterable[str]) -> list[str] | None:
     """One feedback loop inside the sub-matrix of `nodes`, rotated to start at its first node."""
     sub = latch.graph().subgraph(latch.index(nodes))

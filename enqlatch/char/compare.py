@@ -104,12 +104,13 @@ def fmt_ratio(a, b):
 
 
 QCRIT = os.path.join(BUILD, "seu", "results", "qcrit.json")
+QCRIT5 = os.path.join(BUILD, "seu", "results", "qcrit5.json")
 
 
 def upset_hardness(cell, corner_name):
-    """(weakest upsetting charge in fC or None, text) from the SEU critical-charge results."""
+    """(weakest upsetting charge per struck node in fC or None, text) from the SEU results."""
     if cell == "enq_ldavpm_1":
-        return None, "no 1-4 node set stays (Alg. 1 + ngspice sample)"
+        return weakest_kept_set(corner_name)
     rows = json.load(open(QCRIT)).get(f"{cell}/{corner_name}") if os.path.exists(QCRIT) else None
     if not rows:
         return None, "not measured (make seu-qcrit)"
@@ -120,6 +121,18 @@ def upset_hardness(cell, corner_name):
             return w["qcrit"], (f"{'node' if size == 1 else 'pair'} {'+'.join(w['nodes'])} "
                                 f"(D={w['stored']}): {w['qcrit']:.2f} fC")
     return None, "no single node or pair upsets it below 150 fC"
+
+
+def weakest_kept_set(corner_name):
+    """Our latch: no set of 1-4 nodes stays upset, so its hardness is the charge per node at which
+    the weakest bisected 5-node set of Algorithm 1 stays (`make seu-qcrit5`, a screened sample)."""
+    fine = json.load(open(QCRIT5))["fine"] if os.path.exists(QCRIT5) else []
+    hit = [r for r in fine if r["corner"] == corner_name and r["qcrit"] is not None]
+    if not hit:
+        return None, "no 1-4 node set stays; 5-node sets not measured (make seu-qcrit5)"
+    w = min(hit, key=lambda r: r["qcrit"])
+    return w["qcrit"], (f"no 1-4 node set stays; 5 nodes {'+'.join(w['nodes'])} (D={w['stored']}): "
+                        f"{w['qcrit']:.2f} fC each (weakest of a screened sample)")
 
 
 def write(results, md, png, seconds):
@@ -145,8 +158,10 @@ def write(results, md, png, seconds):
          "0.05 fC) of the weakest single node and, where no single node upsets the cell below 150 fC, "
          "of the weakest node pair, from `make seu-qcrit` (build/seu/results/qcrit.json; docs/seu.md). "
          "enq_ldavpm_1: no set of 1 to 4 nodes stays upset (Algorithm 1 on the extracted netlist, and "
-         "the ngspice sample of `make seu-test` at 50 fC per node); its weakest sets are the 5-node "
-         "sets Algorithm 1 names (docs/seu.md). Ratio: weakest upsetting charge over the kit latch's.",
+         "every such set struck at 50 fC per node in ngspice, docs/seu.md); its entry is the charge "
+         "on each of five nodes struck at once at which the weakest of the bisected kept 5-node sets "
+         "stays upset (`make seu-qcrit5`: a screened sample of Algorithm 1's kept sets, not a bound "
+         "over all of them). Ratio: weakest upsetting charge per struck node over the kit latch's.",
          ""]
     for cn in CORNER_NAMES:
         corner = CORNERS[cn]

@@ -120,6 +120,12 @@ def cmd_reproduce(a):
     stay = [r for r in rows if r["stays"]]
     print(f"{name}: {len(rows)} strikes at {a.charge} fC, {len(stay)} stay upset, "
           f"{sum(r['closure_matches'] for r in stay)} with wrong nodes == closure ({dt:.0f} s)")
+    # the ones that stay in a state the C-element model does not hold: still moving at 3 ns?
+    odd = [r for r in stay if not C.held_in_closure(r)]
+    if odd:
+        save(name + "_settle", C.settle(odd))
+        print(f"{name}: {len(odd)} stay in a state Algorithm 1's model does not hold; struck again "
+              f"with a {C.SETTLE_NS[-1]:g} ns window", flush=True)
     return 0
 
 
@@ -306,7 +312,7 @@ def rerun_failed(a, rows):
 
 
 def save_spacing(kept):
-    from .layout import spacing_table, picture
+    from .layout import spacing_table, picture, picture_sets
     from .targets import LDAVPM_NODES, STORAGE
     out = {}
     dice = [("X1,X3", ("x1", "x3")), ("X2,X4", ("x2", "x4"))]
@@ -319,9 +325,9 @@ def save_spacing(kept):
     fives = [(" ".join(sorted(s)), tuple(sorted(s))) for s in kept if len(s) == 5]
     rows, regions, dbu = spacing_table("enq_ldavpm_1", fives, LDAVPM_NODES)
     out["enq_ldavpm_1"] = rows
-    best = sorted(rows, key=lambda r: r["track_um"])[:2]
     os.makedirs("docs", exist_ok=True)
-    picture("enq_ldavpm_1", regions, [tuple(b["set"]) for b in best], "docs/seu_layout_ldavpm.png")
+    picture("enq_ldavpm_1", regions, [tuple(r["set"]) for r in picture_sets(rows)],
+            "docs/seu_layout_ldavpm.png")
     save("spacing", out)
 
 

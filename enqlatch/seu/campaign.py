@@ -16,6 +16,7 @@ import time
 import numpy as np
 
 from .. import CellError
+from ..alg1 import holds
 from ..char import BUILD
 from ..char.spice import slots as spice_slots
 from . import netlists
@@ -170,13 +171,7 @@ def reproduce_kept(kept, n=24, corner="typ", rng=None, tgt=None, charge=75.0, it
             iend = np.searchsorted(t, plan.timeline()[k].t_end) - 1
             for i, s in enumerate(row):
                 o = res[i][k]
-                wrong = []
-                for node, sign in tgt.nodes.items():
-                    key = f"v({node}{i})" if node in tgt.ports else f"v(x{i}.{node})"
-                    v = vec[key][iend]
-                    want_hi = (d == 1) == (sign > 0)
-                    if (v > tgt_vdd(corner) / 2) != want_hi:
-                        wrong.append(node)
+                wrong = wrong_nodes(vec, tgt, corner, d, iend, i)
                 cl, loop = kept[frozenset(s)]
                 rows.append({"set": sorted(s, key=LDAVPM_NODES.index), "stored": d,
                              "charge_fc": charge, "write_ok": o.write_ok,
@@ -194,9 +189,59 @@ def reproduce_kept(kept, n=24, corner="typ", rng=None, tgt=None, charge=75.0, it
     return out
 
 
-def tgt_vdd(corner):
+def _node_key(tgt, node, i=0):
+    return f"v({node}{i})" if node in tgt.ports else f"v(x{i}.{node})"
+
+
+def wrong_nodes(vec, tgt, corner, stored, index, i=0):
+    """Checked nodes of instance i on the wrong side of VDD/2 at time point `index`."""
     from .sim import CORNERS
-    return CORNERS[corner].vdd
+    h = CORNERS[corner].vdd / 2
+    return [n for n, sign in tgt.nodes.items()
+            if (vec[_node_key(tgt, n, i)][index] > h) != ((stored == 1) == (sign > 0))]
+
+
+def model_latch():
+    """Algorithm 1's model of the latch, from its schematic (nodes N1..N22, Q)."""
+    from ..alg1 import read_netlist
+    return read_netlist(open(SCHEMATIC[CELL]).read(), CELL).latch
+
+
+def held_in_closure(row, latch=None):
+    """Whether a reproduction row's nodes of N1..N22 wrong at the end of its slot are a state that
+    Algorithm 1's model holds (enqlatch.alg1.holds) inside Algorithm 1's closure."""
+    wrong = [w for w in row["wrong_at_end"] if w in LDAVPM_NODES]
+    return holds(latch or model_latch(), wrong) and set(wrong) <= set(row["alg1_closure"])
+
+
+SETTLE_NS = (3.0, 6.0, 10.0, 20.0)   # ns after the strike; the reproduction's window is the first
+
+
+def settle(rows, corner="typ", tgt=None):
+    """Reproduction strikes (rows of reproduce_kept) struck again, each alone in a deck, with a
+    window of SETTLE_NS[-1] ns instead of 3 ns: the nodes on the wrong side of VDD/2 at each of
+    SETTLE_NS after the strike (is the cell still moving when the 3 ns window ends?), and the
+    waveforms of the nodes wrong at some of those times."""
+    tgt = tgt or target(CELL)
+
+    def one(r):
+        plan = Plan.for_corner(corner, 1, [(r["stored"], [dict.fromkeys(r["set"], r["charge_fc"])])])
+        plan.T = plan.t_strike + SETTLE_NS[-1]
+        res, vec = simulate(tgt, corner, plan, save_nodes=True)
+        t = vec["time"] * 1e9
+        at = {w: sorted(wrong_nodes(vec, tgt, corner, r["stored"],
+                                    min(np.searchsorted(t, plan.t_strike + w), len(t) - 1)),
+                        key=lambda x: (x.endswith("b"), x)) for w in SETTLE_NS}
+        shown = sorted({n for w in at.values() for n in w}, key=lambda x: (x.endswith("b"), x))
+        step = max(1, len(t) // 1500)
+        wave = {"time_ns": (t[::step] - plan.t_strike).tolist(),
+                **{n: vec[_node_key(tgt, n)][::step].tolist() for n in shown}}
+        return {"set": r["set"], "stored": r["stored"], "charge_fc": r["charge_fc"],
+                "alg1_closure": r["alg1_closure"], "wrong_at_ns": {f"{w:g}": at[w] for w in SETTLE_NS},
+                "t_rec": res[0][0].t_rec if np.isfinite(res[0][0].t_rec) else None, "wave": wave}
+
+    with cf.ThreadPoolExecutor(WORKERS) as ex:
+        return list(ex.map(one, rows))
 
 
 def screen_kept(kept, n=80, hi=300.0, m=4, seed=5):

@@ -2,7 +2,9 @@
 import json
 import os
 
+from ..alg1 import sustained
 from ..png import bars, plot
+from .campaign import SETTLE_NS, held_in_closure, model_latch
 
 
 METHODS = """## Method
@@ -64,6 +66,42 @@ METHODS = """## Method
 """
 
 
+def settle_section(rows, png):
+    """The strikes that stayed in a state the C-element model does not hold, struck again with a
+    longer window (campaign.settle): wrong nodes at each probe time, one waveform picture."""
+    if not rows:
+        return []
+    L = [f"Struck again, each alone, with {SETTLE_NS[-1]:g} ns after the strike instead of "
+         f"{SETTLE_NS[0]:g}: the nodes on the wrong side of VDD/2 at each time; 'back' = every "
+         "checked node in its band for good from then on (ns after the strike).", "",
+         "| set | stored | " + " | ".join(f"wrong at {w:g} ns" for w in SETTLE_NS) + " | back |",
+         "|---|---|" + "---|" * (len(SETTLE_NS) + 1)]
+    for r in rows:
+        at = r["wrong_at_ns"]
+        back = "never" if r["t_rec"] is None else f"{r['t_rec']:.2f}"
+        L.append(f"| {' '.join(r['set'])} | {r['stored']} | " +
+                 " | ".join(" ".join(at[f"{w:g}"]) or "none" for w in SETTLE_NS) + f" | {back} |")
+    last = f"{SETTLE_NS[-1]:g}"
+    back = [r for r in rows if r["t_rec"] is not None]
+    held = [r for r in rows if held_in_closure({"wrong_at_end": r["wrong_at_ns"][last],
+                                                "alg1_closure": r["alg1_closure"]})]
+    times = ", ".join(f"{r['t_rec']:.2f}" for r in back)
+    L += ["", f"Of these {len(rows)}: {len(back)} recover"
+          + (f" (at {times} ns after the strike: slow "
+             f"recoveries past the stated limit, which the {SETTLE_NS[0]:g} ns slot counts as "
+             "staying)" if back else "")
+          + f"; {len(held)} end, at {last} ns, in a state the C-element model holds inside "
+          "Algorithm 1's closure (the cell was still moving when the slot ended); "
+          f"{len(rows) - len(back) - len(held)} neither."]
+    w = rows[0]["wave"]
+    t = w["time_ns"]
+    plot(os.path.join("docs", png), [(n, t, w[n]) for n in w if n != "time_ns"][:8],
+         (-0.5, SETTLE_NS[1] + 2), (-0.1, 1.3),
+         f"{' '.join(rows[0]['set'])} struck at 0 ns, {rows[0]['charge_fc']:g} fC each "
+         f"(D={rows[0]['stored']})", xlabel="ns")
+    return L + ["", f"![settle]({png})", ""]
+
+
 def _load(out, name):
     p = os.path.join(out, name + ".json")
     return json.load(open(p)) if os.path.exists(p) else None
@@ -103,11 +141,27 @@ def write_report(out, md, keep_missing=True):
     if s5:
         rows = s5["rows"]
         stay = [x for x in rows if x["stays_at"] is not None]
+        latch = model_latch()
+        alone = lambda x: bool(sustained(latch, x["set"]))
+        charges = sorted({x["stays_at"] for x in stay})
         L += ["## Algorithm 1's kept 5-node sets in ngspice", "",
               f"{len(rows)} (set, stored value) strikes tried at 75/150/225/300 fC per node: "
               f"{len(stay)} stay upset at some charge up to 300 fC.", "",
-              "| set | stored | stays from (fC, per node) |", "|---|---|---|"]
-        L += [f"| {' '.join(x['set'])} | {x['stored']} | {x['stays_at']} |" for x in sorted(stay, key=lambda x: x['stays_at'])]
+              "Algorithm 1 keeps a set when its closure holds a loop; it has no time.  Split by "
+              "whether the struck nodes hold a loop by themselves (every node of some loop struck) "
+              "or need nodes that only the closure flips later, through C-elements whose both inputs "
+              "went wrong, while the struck nodes off the loop are being restored:", "",
+              "| struck nodes | strikes | " + " | ".join(f"stay at <= {c:g} fC" for c in charges) +
+              " | recover up to 300 fC |", "|---|---|" + "---|" * (len(charges) + 1)]
+        for label, grp in (("hold a loop by themselves", [x for x in rows if alone(x)]),
+                           ("need the closure for a loop", [x for x in rows if not alone(x)])):
+            L.append(f"| {label} | {len(grp)} | " +
+                     " | ".join(str(sum(x["stays_at"] is not None and x["stays_at"] <= c for x in grp))
+                                for c in charges) +
+                     f" | {sum(x['stays_at'] is None for x in grp)} |")
+        L += ["", "| set | stored | stays from (fC, per node) | struck nodes hold a loop |", "|---|---|---|---|"]
+        L += [f"| {' '.join(x['set'])} | {x['stored']} | {x['stays_at']} | {alone(x)} |"
+              for x in sorted(stay, key=lambda x: x['stays_at'])]
         L += [""]
     q5 = _load(out, "qcrit5")
     if q5 and s5:
@@ -136,6 +190,8 @@ def write_report(out, md, keep_missing=True):
         stay = [x for x in rows if x["stays"]]
         eq = [x for x in stay if x["closure_matches"]]
         sub = [x for x in stay if x["loop_in_wrong_in_closure"]]
+        latch = model_latch()
+        n_held = sum(held_in_closure(x, latch) for x in stay)
         if rname == "reproduce5":
             L += ["## Reproduction of Algorithm 1's kept 5-node sets: random sample (typical)", "",
                   f"{rp['n_sets']} of Algorithm 1's kept 5-node sets drawn at random (seed {rp['seed']}), "
@@ -150,15 +206,24 @@ def write_report(out, md, keep_missing=True):
               f"before the slot ends, 3 ns after the strike), {len(rows) - len(stay)} recover "
               f"({rp['seconds']:.0f} s).  Of the {len(stay)} that stay, the nodes of N1..N22 still on "
               f"the wrong side of VDD/2 at the end of the slot equal Algorithm 1's closure exactly in "
-              f"{len(eq)}; in {len(sub)} they contain Algorithm 1's loop and lie inside its closure.", "",
+              f"{len(eq)}; in {len(sub)} they contain Algorithm 1's loop and lie inside its closure; "
+              f"in {n_held} they are a state that the C-element model holds (closed: no other node "
+              "has both inputs wrong; every wrong node keeps a wrong input) inside the closure.  "
+              "Algorithm 1 names one loop of the closure and the closure as a whole; the circuit "
+              "restores the struck nodes that keep no wrong input and settles in one held state "
+              "inside the closure, which need not be the whole closure nor contain the named loop "
+              "(the closure may hold several loops).", "",
               "| set | stored | stays | wrong at end (N1..N22, Q, inverter outputs) | Alg. 1 closure | "
-              "Alg. 1 loop | = closure | loop <= wrong <= closure |", "|---|---|---|---|---|---|---|---|"]
+              "Alg. 1 loop | = closure | loop <= wrong <= closure | held state inside the closure |",
+              "|---|---|---|---|---|---|---|---|---|"]
         for x in sorted(rows, key=lambda x: (not x["stays"], x["set"], x["stored"])):
             L.append(f"| {' '.join(x['set'])} | {x['stored']} | {x['stays']} | {' '.join(x['wrong_at_end'])} | "
                      f"{' '.join(x['alg1_closure'])} | {' '.join(x['alg1_loop'])} | "
                      f"{x['closure_matches'] if x['stays'] else '-'} | "
-                     f"{x['loop_in_wrong_in_closure'] if x['stays'] else '-'} |")
+                     f"{x['loop_in_wrong_in_closure'] if x['stays'] else '-'} | "
+                     f"{held_in_closure(x, latch) if x['stays'] else '-'} |")
         L += [""]
+        L += settle_section(_load(out, rname + "_settle"), f"seu_{rname}_settle.png")
     mu = _load(out, "mutant")
     if mu:
         L += ["## Fault that must be caught (tests/cases/seu/enq_ldavpm_1_mutant.cdl)", "",
@@ -181,12 +246,51 @@ def write_report(out, md, keep_missing=True):
         L += qcrit_section(q, _load(out, "qcrit_seconds") or {}, _load(out, "qcrit_dlhq_variants"))
     sp = _load(out, "spacing")
     if sp:
-        L += ["## Layout spacing (shortest straight track through the drain diffusions)", "",
-              "| cell | sets | minimum (um) | set | exact |", "|---|---|---|---|---|"]
+        from .layout import TOL_UM, picture_sets
+        L += ["## Layout spacing (straight particle tracks through the drain diffusions)", "",
+              "| cell | dangerous sets | closest approach (um) | its set | searched | pruned | "
+              "searched, no straight track | shortest straight track (um) | its set | "
+              "lower bound (um) | exact |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+        notes = []
         for cell, rows in sp.items():
-            b = min(rows, key=lambda r: r["track_um"])
-            L.append(f"| {cell} | {len(rows)} | {b['track_um']:.3f} | {b['label']} | {b['exact']} |")
-        L += ["", "![layout](seu_layout_ldavpm.png)", ""]
+            close = min(rows, key=lambda r: r["lower_um"])
+            pruned = [r for r in rows if r["pruned"]]
+            tracks = [r for r in rows if r["track_um"] is not None]
+            t = min(tracks, key=lambda r: r["track_um"]) if tracks else None
+            best = (f"{t['track_um']:.3f} | {' '.join(t['set'])} | {t['bound_um']:.3f} | {t['exact']}"
+                    if t else "none | - | - | -")
+            L.append(f"| {cell} | {len(rows)} | {close['lower_um']:.3f} | {' '.join(close['set'])} | "
+                     f"{len(rows) - len(pruned)} | {len(pruned)} | "
+                     f"{sum(r['straight'] is False for r in rows)} | {best} |")
+            below = [r for r in pruned if t is None or r["lower_um"] < t["track_um"]]
+            if below:
+                notes.append(f"* {cell}: {len(below)} of the {len(pruned)} pruned sets have a closest "
+                             "approach below the shortest straight track; their tracks are unknown.")
+            elif pruned:
+                notes.append(f"* {cell}: each of the {len(pruned)} pruned sets has a closest approach "
+                             f">= {t['track_um']:.3f} um, the shortest straight track, so none has a "
+                             "shorter one.")
+        L += ["", "A straight track must intersect (or touch) the drain diffusion of every node of "
+              "a set; its shortest length lies between the lower bound (the largest distance "
+              "between pieces of two nodes that some line through every node meets) and the "
+              f"track found, and is exact when they are within {TOL_UM} um.  A set with no "
+              "straight track cannot be upset by one straight track without lateral charge "
+              "diffusion.  The closest approach of a set is the largest distance between the "
+              "diffusions of two of its nodes, what charge spreading laterally has to bridge; the "
+              "table gives its minimum over the cell's sets.  Sets of three or more nodes are "
+              "searched in increasing closest approach, and one whose closest approach is already "
+              ">= the shortest track found is pruned (pairs are never pruned: their track is their "
+              "distance).", ""] + notes + ([""] if notes else [])
+        shown = picture_sets(sp["enq_ldavpm_1"])
+        roles = (["shortest straight track", "closest approach among the other sets"]
+                 if shown[0]["track_um"] is not None else ["closest approach"])
+        # picture() draws the second set over the first
+        both = sorted(set(shown[0]["set"]) & set(shown[1]["set"])) if len(shown) == 2 else []
+        L += ["![layout](seu_layout_ldavpm.png)", "",
+              "enq_ldavpm_1, drain diffusions marked: " + "; ".join(
+                  f"{colour}: {' '.join(r['set'])} ({role})"
+                  for colour, r, role in zip(("red", "blue"), shown, roles)) +
+              (f"; {' '.join(both)}, in both sets, show in blue" if both else "") + ".", ""]
     mc = _load(out, "mc")
     if mc:
         L += mc_section(mc, _load(out, "mc_seed_check"))

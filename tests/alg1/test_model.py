@@ -5,7 +5,7 @@ import itertools
 import networkx as nx
 import pytest
 
-from enqlatch.alg1 import (Latch, LatchError, closure, format_matrix, parse_matrix,
+from enqlatch.alg1 import (Latch, LatchError, closure, format_matrix, holds, parse_matrix, sustained,
                            single_rewirings, verify)
 
 
@@ -78,3 +78,21 @@ def test_batch_equals_scalar_on_a_weak_mutant(ldavpm):
     mutant = next(m for m in single_rewirings(ldavpm) if m.mce == "N2" and m.now == "N3")
     report = check_batch_against_scalar(mutant.latch, [1, 2, 3])
     assert report.kept
+
+
+def test_holds_a_self_sustaining_closed_set_only(ldavpm):
+    loop = ["N1", "N17", "N6", "N22", "N12"]                # each fed by the one before it
+    assert holds(ldavpm, loop)
+    assert not holds(ldavpm, ["N1"])                       # both inputs of N1 correct: restored
+    assert not holds(ldavpm, [])                           # the correct state is no upset
+    # the loop plus N2 keeps a wrong input everywhere, but N18 (inputs N2, N17) would flip too:
+    # not closed, not held; its closure (N18, then what N18 completes) is held
+    assert not holds(ldavpm, loop + ["N2"])
+    grown = closure(ldavpm, loop + ["N2"])
+    assert "N18" in grown and holds(ldavpm, grown)
+
+
+def test_sustained_keeps_the_loop_and_drops_what_the_loop_does_not_feed(ldavpm):
+    loop = ["N1", "N17", "N6", "N22", "N12"]
+    assert sorted(sustained(ldavpm, loop + ["N3", "N9"])) == sorted(loop)
+    assert sustained(ldavpm, ["N1", "N3", "N9"]) == []
