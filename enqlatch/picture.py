@@ -9,10 +9,17 @@ LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech
 
 def layout_png(gds, cell, png, width_px=1200, markers=()):
     """markers: [(layer source such as "250/0@1", colour 0xRRGGBB)] drawn solid on top of the
-    kit's layers (3 px frame)."""
+    kit's layers (3 px frame), which are then drawn as grey outlines."""
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.load_layer_props(LYP)
+    if markers:        # the kit's layers as grey outlines, so that the markers stand out
+        it = view.begin_layers()
+        while not it.at_end():
+            lp = it.current()
+            lp.fill_color = lp.frame_color = 0xc0c0c0
+            lp.dither_pattern = 1      # hollow
+            it.next()
     for source, colour in markers:
         lp = lay.LayerPropertiesNode()
         lp.source = source

@@ -1,7 +1,7 @@
 # SEU proof (enqlatch/seu, docs/seu.md). Included by the top Makefile (PY, VENV_STAMP, BUILD, CELLS).
 # ngspice runs take the flock slots of enqlatch.char.spice (<= nproc/2 at once, machine-wide).
 SEU_CELLS := enq_ldavpm_1 enq_dice_1 enq_tmr_1
-.PHONY: seu-test seu-sweep seu-qcrit5 seu-full seu-report seu-spacing seu-reproduce seu-qcrit seu-qcrit-variants seu-mc
+.PHONY: seu-test seu-sweep seu-qcrit5 seu-qcrit5-all seu-full seu-report seu-spacing seu-reproduce seu-qcrit seu-qcrit-variants seu-mc
 
 seu-test: $(VENV_STAMP) $(BUILD)/pex/enq_ldavpm_1.spice
 	ENQ_BUILD=$(BUILD) $(PY) -m enqlatch.seu test --n-slow 6
@@ -13,6 +13,13 @@ seu-sweep: $(VENV_STAMP) $(BUILD)/pex/enq_ldavpm_1.spice
 # The weakest kept 5-node set: 80 seeded sets screened at 75..300 fC, the 4 weakest bisected.
 seu-qcrit5: $(VENV_STAMP) $(BUILD)/pex/enq_ldavpm_1.spice
 	ENQ_BUILD=$(BUILD) $(PY) -m enqlatch.seu qcrit5
+
+# The weakest of all of Algorithm 1's kept 5-node sets: all 1606 x 2 struck at SEU_Q5_CHARGE fC per
+# node (at or above the staying charge seu-qcrit5 found), those that stay bisected to 0.05 fC.
+SEU_Q5_CORNER ?= typ
+SEU_Q5_CHARGE ?= 40
+seu-qcrit5-all: $(VENV_STAMP) $(BUILD)/pex/enq_ldavpm_1.spice
+	ENQ_BUILD=$(BUILD) $(PY) -m enqlatch.seu qcrit5-all --corner $(SEU_Q5_CORNER) --charge $(SEU_Q5_CHARGE)
 
 # >= 20 of Algorithm 1's kept 5-node sets at 75 fC per node, wrong nodes at the end vs its closure.
 seu-reproduce: $(VENV_STAMP) $(BUILD)/pex/enq_ldavpm_1.spice

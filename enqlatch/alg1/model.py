@@ -153,11 +153,16 @@ def _row(latch: Latch, names: Iterable[str]) -> np.ndarray:
     return x
 
 
-def sustained(latch: Latch, wrong: Iterable[str]) -> list[str]:
-    """The largest part of `wrong` in which every node keeps a wrong input (the loop core of
-    Alg. 1 without closure): the nodes that stay wrong when nothing else flips."""
-    core = _Batch(latch).loop_core(_row(latch, wrong))[0]
-    return [latch.nodes[i] for i in np.flatnonzero(core)]
+def closure_rounds(latch: Latch, flipped: Iterable[str]) -> int:
+    """How many rounds of lines 6-15 add nodes before the closure is complete (each round: every
+    C-element whose two inputs are both wrong flips); in the circuit each round is a C-element
+    delay, racing the restoration of the struck nodes that keep no wrong input."""
+    x, b, rounds = _row(latch, flipped), _Batch(latch), 0
+    while True:
+        y = x | (x[:, b.a] & x[:, b.b])
+        if np.array_equal(x, y):
+            return rounds
+        x, rounds = y, rounds + 1
 
 
 def holds(latch: Latch, wrong: Iterable[str]) -> bool:

@@ -105,6 +105,7 @@ def fmt_ratio(a, b):
 
 QCRIT = os.path.join(BUILD, "seu", "results", "qcrit.json")
 QCRIT5 = os.path.join(BUILD, "seu", "results", "qcrit5.json")
+QCRIT5_ALL = os.path.join(BUILD, "seu", "results", "qcrit5_all_{}.json")
 
 
 def upset_hardness(cell, corner_name):
@@ -125,14 +126,20 @@ def upset_hardness(cell, corner_name):
 
 def weakest_kept_set(corner_name):
     """Our latch: no set of 1-4 nodes stays upset, so its hardness is the charge per node at which
-    the weakest bisected 5-node set of Algorithm 1 stays (`make seu-qcrit5`, a screened sample)."""
-    fine = json.load(open(QCRIT5))["fine"] if os.path.exists(QCRIT5) else []
-    hit = [r for r in fine if r["corner"] == corner_name and r["qcrit"] is not None]
+    the weakest 5-node set of Algorithm 1 stays: of all kept sets where `make seu-qcrit5-all` ran
+    at this corner, else of the bisected ones of `make seu-qcrit5` (a screened sample)."""
+    every = QCRIT5_ALL.format(corner_name)
+    if os.path.exists(every):
+        fine, which = json.load(open(every))["fine"], "weakest of all kept 5-node sets"
+    else:
+        fine = json.load(open(QCRIT5))["fine"] if os.path.exists(QCRIT5) else []
+        fine, which = [r for r in fine if r["corner"] == corner_name], "weakest of a screened sample"
+    hit = [r for r in fine if r["qcrit"] is not None]
     if not hit:
         return None, "no 1-4 node set stays; 5-node sets not measured (make seu-qcrit5)"
     w = min(hit, key=lambda r: r["qcrit"])
     return w["qcrit"], (f"no 1-4 node set stays; 5 nodes {'+'.join(w['nodes'])} (D={w['stored']}): "
-                        f"{w['qcrit']:.2f} fC each (weakest of a screened sample)")
+                        f"{w['qcrit']:.2f} fC each ({which})")
 
 
 def write(results, md, png, seconds):
@@ -159,9 +166,10 @@ def write(results, md, png, seconds):
          "of the weakest node pair, from `make seu-qcrit` (build/seu/results/qcrit.json; docs/seu.md). "
          "enq_ldavpm_1: no set of 1 to 4 nodes stays upset (Algorithm 1 on the extracted netlist, and "
          "every such set struck at 50 fC per node in ngspice, docs/seu.md); its entry is the charge "
-         "on each of five nodes struck at once at which the weakest of the bisected kept 5-node sets "
-         "stays upset (`make seu-qcrit5`: a screened sample of Algorithm 1's kept sets, not a bound "
-         "over all of them). Ratio: weakest upsetting charge per struck node over the kit latch's.",
+         "on each of five nodes struck at once at which the weakest kept 5-node set stays upset "
+         "(`make seu-qcrit5-all`: all of Algorithm 1's kept sets, where it ran at that corner; "
+         "else `make seu-qcrit5`: a screened sample, not a bound over all of them). Ratio: weakest "
+         "upsetting charge per struck node over the kit latch's.",
          ""]
     for cn in CORNER_NAMES:
         corner = CORNERS[cn]

@@ -4,10 +4,12 @@ test    the make-test sample (fails, exit 1, on any disagreement with Algorithm 
         failure, or a mutant that is not caught)
 sweep   every 1..4-node set at typical and the slow sample, against Algorithm 1
 full    sweep, 5-node reproduction and screening, Qcrit, spacing, MC (FULL_STAGES)
+qcrit5-all  every kept 5-node set at one charge, the ones that stay bisected (the weakest of all)
 report  docs/seu.md and docs/seu_*.png from whatever results exist
 """
 import argparse
 import json
+import math
 import os
 import random
 import sys
@@ -81,7 +83,8 @@ def cmd_sweep(a):
     return 1 if bad else 0, kept
 
 
-FULL_STAGES = [["sweep"], ["reproduce"], ["qcrit5"], ["qcrit", "--corners", "typ", "slow"],
+FULL_STAGES = [["sweep"], ["reproduce"], ["qcrit5"], ["qcrit5-all", "--corner", "typ", "--charge", "40"],
+               ["qcrit", "--corners", "typ", "slow"],
                ["qcrit-variants"], ["spacing"], ["mc", "--cells", "enq_ldavpm_1", "--samples", "200"],
                ["mc", "--cells", "enq_dice_1", "enq_tmr_1", "--samples", "100"]]
 
@@ -159,6 +162,38 @@ def cmd_qcrit5(a):
                 print(f"qcrit5 {corner} {' '.join(x.nodes)} stored {d}: stays from {x.qcrit} fC", flush=True)
     out["seconds"] = time.time() - t0
     save("qcrit5", out)
+    return 0
+
+
+def cmd_qcrit5_all(a):
+    """The weakest of all of Algorithm 1's kept 5-node sets at one corner: every kept set, both
+    stored values, struck at a.charge fC per node (strike trains); the strikes not recovered are
+    the sets whose charge to stay is <= a.charge (one threshold assumed, as in qcrit), and go to
+    the 'stay' bisection to 0.05 fC.  Choose a.charge at or above a known staying charge (qcrit5)
+    so that the weakest set is among them.  Results in qcrit5_all_<corner>.json."""
+    from . import campaign as C
+    from .qcrit import qcrit
+    from .targets import target
+    kept, _, _ = C.alg1_kept()
+    fives = [s for s in kept if len(s) == 5]
+    t0 = time.time()
+    res = C.strike_sets([(s, d) for s in fives for d in (1, 0)], a.corner, charge=a.charge)
+    t_screen = time.time() - t0
+    stay = [r for r in res if r["write_ok"] and not r["recovered"]]
+    print(f"qcrit5-all {a.corner}: {len(res)} strikes at {a.charge} fC, {len(stay)} not recovered "
+          f"({t_screen:.0f} s)", flush=True)
+    tgt = target(C.CELL, corner=a.corner)
+    fine = []
+    for d in (1, 0):
+        sets = [tuple(r["set"]) for r in stay if r["stored"] == d]
+        fine += [vars(x) for x in qcrit(tgt, a.corner, sets, "stay", hi=a.charge, stored=(d,))]
+    save(f"qcrit5_all_{a.corner}", {"corner": a.corner, "charge_fc": a.charge, "kept_sets": len(fives),
+                                    "strikes": len(res), "failed_writes": sum(not r["write_ok"] for r in res),
+                                    "screen_seconds": t_screen, "sets_per_s": len(res) / t_screen,
+                                    "seconds": time.time() - t0, "fine": fine})
+    for x in sorted(fine, key=lambda x: x["qcrit"] if x["qcrit"] is not None else math.inf)[:5]:
+        print(f"qcrit5-all {a.corner} {' '.join(x['nodes'])} stored {x['stored']}: stays from "
+              f"{x['qcrit']} fC", flush=True)
     return 0
 
 
@@ -355,6 +390,10 @@ def main(argv=None):
     q5.add_argument("--hi", type=float, default=300.0, help="highest screened charge, fC per node")
     q5.add_argument("--fine", type=int, default=4, help="weakest (set, stored) strikes bisected")
     q5.add_argument("--corners", nargs="+", default=["typ", "slow"])
+    qa = sub.add_parser("qcrit5-all")
+    qa.add_argument("--corner", default="typ")
+    qa.add_argument("--charge", type=float, default=40.0,
+                    help="fC per node of the screen (at or above a known staying charge)")
     q = sub.add_parser("qcrit")
     q.add_argument("--corners", nargs="+", default=["typ"])
     q.add_argument("--cells", nargs="+", default=["sg13g2_dlhq_1", "enq_dice_1", "enq_tmr_1", "enq_ldavpm_1"])
@@ -393,6 +432,8 @@ def main(argv=None):
             return cmd_qcrit(a)
         if a.cmd == "qcrit5":
             return cmd_qcrit5(a)
+        if a.cmd == "qcrit5-all":
+            return cmd_qcrit5_all(a)
         if a.cmd == "mc":
             return cmd_mc(a)
         if a.cmd == "qcrit-variants":

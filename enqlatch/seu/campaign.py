@@ -81,8 +81,9 @@ def _chunks(items, K, S, charge=None):
     return plans
 
 
-def strike_sets(items, corner="typ", tgt=None, S=None, workers=WORKERS, reltol=1e-4):
-    """[(set, stored)] -> list of result dicts; runs decks concurrently.  Each deck is a strike
+def strike_sets(items, corner="typ", tgt=None, S=None, workers=WORKERS, reltol=1e-4, charge=STRIKE_FC):
+    """[(set, stored)] -> list of result dicts (charge fC on each struck node); runs decks
+    concurrently.  Each deck is a strike
     train (Plan rewrite=False): one write per stored value, then a strike every few ns.  A set
     struck after an unrecovered one in the same instance finds it unwritten (write_ok False) and
     is struck again in a new round, until every set has a valid outcome (each round settles at
@@ -108,7 +109,7 @@ def strike_sets(items, corner="typ", tgt=None, S=None, workers=WORKERS, reltol=1
     results, todo = [], list(items)
     while todo:
         S_run = S or max(1, min(S_MAX, -(-len(todo) // (2 * K * workers))))
-        plans, got, t0 = _chunks(todo, K, S_run), [], time.time()
+        plans, got, t0 = _chunks(todo, K, S_run, charge), [], time.time()
         with cf.ThreadPoolExecutor(workers) as ex:
             for j, rs in enumerate(ex.map(one, plans), 1):
                 got += rs

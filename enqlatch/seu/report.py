@@ -2,7 +2,7 @@
 import json
 import os
 
-from ..alg1 import sustained
+from ..alg1 import closure_rounds
 from ..png import bars, plot
 from .campaign import SETTLE_NS, held_in_closure, model_latch
 
@@ -52,6 +52,12 @@ METHODS = """## Method
   instead (some checked node, not necessarily only the struck one, crosses VDD/2 after the
   strike), because
   one node cannot upset the cell.
+* Algorithm 1's kept 5-node sets: `make seu-reproduce` strikes a seeded sample at 75 fC per node
+  (a new write in every slot, 3 ns after the strike): "stays" = some checked node not back in its
+  band when the slot ends; those that stay in a state the C-element model does not hold are struck
+  again alone with 20 ns after the strike.  `make seu-qcrit5` screens a seeded sample at
+  75/150/225/300 fC and bisects the weakest; `make seu-qcrit5-all` strikes every kept set at one
+  charge and bisects the ones that stay (the weakest of all).
 * Monte Carlo (`make seu-mc`, enqlatch/seu/mc.py): see its section; K samples (instances) per
   deck (given per row), one deck per seed, failures reported as (seed, instance).
 * `make seu-test` (the stated sample): Algorithm 1 on the extracted latch must keep no set of
@@ -64,6 +70,30 @@ METHODS = """## Method
   (tests/seu, in make test's pytest stage) feed the decision rule waveforms that must be judged
   not recovered.
 """
+
+
+def qcrit5_all_section(r):
+    """The weakest of all of Algorithm 1's kept 5-node sets at one corner (qcrit5-all)."""
+    if not r:
+        return []
+    fine = sorted(r["fine"], key=lambda x: (x["qcrit"] is None, x["qcrit"] or 0))
+    L = [f"## Weakest of all of Algorithm 1's kept 5-node sets (enq_ldavpm_1, {r['corner']})", "",
+         f"Every one of the {r['kept_sets']} kept 5-node sets, both stored values ({r['strikes']} "
+         f"strikes in strike trains), struck at {r['charge_fc']:g} fC on each of its five nodes: "
+         f"{len(fine)} not recovered, {r['failed_writes']} failed writes "
+         f"({r['screen_seconds']:.0f} s, {r['sets_per_s']:.2f} sets/s).  Assuming one threshold per "
+         "(set, stored value), as the Qcrit search does, these are all the strikes whose charge to "
+         f"stay is at most {r['charge_fc']:g} fC per node, so the weakest of them, bisected to "
+         "0.05 fC (`stay` criterion), is the weakest of all kept 5-node sets at this corner.", "",
+         "| set | stored | stays from (fC per node) | total charge (fC) |", "|---|---|---|---|"]
+    for x in fine:
+        qc = f"> {x['hi']:g} (*)" if x["qcrit"] is None else f"{x['qcrit']:.2f}"
+        tot = "-" if x["qcrit"] is None else f"{5 * x['qcrit']:.1f}"
+        L.append(f"| {' '.join(x['nodes'])} | {x['stored']} | {qc} | {tot} |")
+    if any(x["qcrit"] is None for x in fine):
+        L += ["", "(*) not recovered in the screen but no charge up to the screen's upset it in the "
+              "bisection's decks: a threshold within the numerical sensitivity of the transient."]
+    return L + ["", f"({r['seconds']:.0f} s with the screen.)", ""]
 
 
 def settle_section(rows, png):
@@ -142,25 +172,25 @@ def write_report(out, md, keep_missing=True):
         rows = s5["rows"]
         stay = [x for x in rows if x["stays_at"] is not None]
         latch = model_latch()
-        alone = lambda x: bool(sustained(latch, x["set"]))
+        rounds = lambda x: closure_rounds(latch, x["set"])
         charges = sorted({x["stays_at"] for x in stay})
         L += ["## Algorithm 1's kept 5-node sets in ngspice", "",
               f"{len(rows)} (set, stored value) strikes tried at 75/150/225/300 fC per node: "
               f"{len(stay)} stay upset at some charge up to 300 fC.", "",
-              "Algorithm 1 keeps a set when its closure holds a loop; it has no time.  Split by "
-              "whether the struck nodes hold a loop by themselves (every node of some loop struck) "
-              "or need nodes that only the closure flips later, through C-elements whose both inputs "
-              "went wrong, while the struck nodes off the loop are being restored:", "",
-              "| struck nodes | strikes | " + " | ".join(f"stay at <= {c:g} fC" for c in charges) +
+              "Algorithm 1 keeps a set when its closure holds a loop, and has no time.  In the "
+              "circuit each round of the closure (every C-element whose two inputs are wrong flips) "
+              "takes a C-element delay, while the struck nodes that keep no wrong input are being "
+              "restored; by the rounds the closure needs:", "",
+              "| closure rounds | strikes | " + " | ".join(f"stay at <= {c:g} fC" for c in charges) +
               " | recover up to 300 fC |", "|---|---|" + "---|" * (len(charges) + 1)]
-        for label, grp in (("hold a loop by themselves", [x for x in rows if alone(x)]),
-                           ("need the closure for a loop", [x for x in rows if not alone(x)])):
-            L.append(f"| {label} | {len(grp)} | " +
+        for k in sorted({rounds(x) for x in rows}):
+            grp = [x for x in rows if rounds(x) == k]
+            L.append(f"| {k} | {len(grp)} | " +
                      " | ".join(str(sum(x["stays_at"] is not None and x["stays_at"] <= c for x in grp))
                                 for c in charges) +
                      f" | {sum(x['stays_at'] is None for x in grp)} |")
-        L += ["", "| set | stored | stays from (fC, per node) | struck nodes hold a loop |", "|---|---|---|---|"]
-        L += [f"| {' '.join(x['set'])} | {x['stored']} | {x['stays_at']} | {alone(x)} |"
+        L += ["", "| set | stored | stays from (fC, per node) | closure rounds |", "|---|---|---|---|"]
+        L += [f"| {' '.join(x['set'])} | {x['stored']} | {x['stays_at']} | {rounds(x)} |"
               for x in sorted(stay, key=lambda x: x['stays_at'])]
         L += [""]
     q5 = _load(out, "qcrit5")
@@ -182,6 +212,8 @@ def write_report(out, md, keep_missing=True):
             tot = "-" if x["qcrit"] is None else f"{5 * x['qcrit']:.1f}"
             L.append(f"| {x['corner']} | {' '.join(x['nodes'])} | {x['stored']} | {qc} | {tot} |")
         L += [f"", f"({q5['seconds']:.0f} s with the screen.)", ""]
+    for corner in ("typ", "slow"):
+        L += qcrit5_all_section(_load(out, f"qcrit5_all_{corner}"))
     for rname in ("reproduce5", "reproduce5_screen"):
         rp = _load(out, rname)
         if not rp:

@@ -5,7 +5,7 @@ import itertools
 import networkx as nx
 import pytest
 
-from enqlatch.alg1 import (Latch, LatchError, closure, format_matrix, holds, parse_matrix, sustained,
+from enqlatch.alg1 import (Latch, LatchError, closure, closure_rounds, format_matrix, holds, parse_matrix,
                            single_rewirings, verify)
 
 
@@ -92,7 +92,10 @@ def test_holds_a_self_sustaining_closed_set_only(ldavpm):
     assert "N18" in grown and holds(ldavpm, grown)
 
 
-def test_sustained_keeps_the_loop_and_drops_what_the_loop_does_not_feed(ldavpm):
+def test_closure_rounds_counts_the_c_element_stages(ldavpm):
     loop = ["N1", "N17", "N6", "N22", "N12"]
-    assert sorted(sustained(ldavpm, loop + ["N3", "N9"])) == sorted(loop)
-    assert sustained(ldavpm, ["N1", "N3", "N9"]) == []
+    assert closure_rounds(ldavpm, loop) == 0                # closed already
+    assert closure_rounds(ldavpm, ["N1"]) == 0              # nothing has two wrong inputs
+    # round 1: N18 (inputs N2, N17); round 2: N7 (inputs N6, N18); then nothing more
+    assert closure(ldavpm, loop + ["N2"])[-2:] == ["N18", "N7"]
+    assert closure_rounds(ldavpm, loop + ["N2"]) == 2
