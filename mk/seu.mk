@@ -14,12 +14,12 @@ seu-sweep: $(VENV_STAMP) $(BUILD)/pex/enq_ldavpm_1.spice
 seu-qcrit5: $(VENV_STAMP) $(BUILD)/pex/enq_ldavpm_1.spice
 	ENQ_BUILD=$(BUILD) $(PY) -m enqlatch.seu qcrit5
 
-# The weakest of all of Algorithm 1's kept 5-node sets: all 1606 x 2 struck at SEU_Q5_CHARGE fC per
-# node (at or above the staying charge seu-qcrit5 found), those that stay bisected to 0.05 fC.
+# The weakest of all of Algorithm 1's kept 5-node sets: all 1606 x 2 struck down a ladder of charges
+# per node (the strikes that stay go on to the next charge), the last to stay bisected to 0.05 fC.
 SEU_Q5_CORNER ?= typ
-SEU_Q5_CHARGE ?= 40
+SEU_Q5_CHARGES ?= 40 30 25 20 15
 seu-qcrit5-all: $(VENV_STAMP) $(BUILD)/pex/enq_ldavpm_1.spice
-	ENQ_BUILD=$(BUILD) $(PY) -m enqlatch.seu qcrit5-all --corner $(SEU_Q5_CORNER) --charge $(SEU_Q5_CHARGE)
+	ENQ_BUILD=$(BUILD) $(PY) -m enqlatch.seu qcrit5-all --corner $(SEU_Q5_CORNER) --charges $(SEU_Q5_CHARGES)
 
 # >= 20 of Algorithm 1's kept 5-node sets at 75 fC per node, wrong nodes at the end vs its closure.
 seu-reproduce: $(VENV_STAMP) $(BUILD)/pex/enq_ldavpm_1.spice

@@ -4,7 +4,7 @@ test    the make-test sample (fails, exit 1, on any disagreement with Algorithm 
         failure, or a mutant that is not caught)
 sweep   every 1..4-node set at typical and the slow sample, against Algorithm 1
 full    sweep, 5-node reproduction and screening, Qcrit, spacing, MC (FULL_STAGES)
-qcrit5-all  every kept 5-node set at one charge, the ones that stay bisected (the weakest of all)
+qcrit5-all  every kept 5-node set down a ladder of charges, the last to stay bisected (the weakest of all)
 report  docs/seu.md and docs/seu_*.png from whatever results exist
 """
 import argparse
@@ -83,7 +83,7 @@ def cmd_sweep(a):
     return 1 if bad else 0, kept
 
 
-FULL_STAGES = [["sweep"], ["reproduce"], ["qcrit5"], ["qcrit5-all", "--corner", "typ", "--charge", "40"],
+FULL_STAGES = [["sweep"], ["reproduce"], ["qcrit5"], ["qcrit5-all", "--corner", "typ"],
                ["qcrit", "--corners", "typ", "slow"],
                ["qcrit-variants"], ["spacing"], ["mc", "--cells", "enq_ldavpm_1", "--samples", "200"],
                ["mc", "--cells", "enq_dice_1", "enq_tmr_1", "--samples", "100"]]
@@ -166,31 +166,40 @@ def cmd_qcrit5(a):
 
 
 def cmd_qcrit5_all(a):
-    """The weakest of all of Algorithm 1's kept 5-node sets at one corner: every kept set, both
-    stored values, struck at a.charge fC per node (strike trains); the strikes not recovered are
-    the sets whose charge to stay is <= a.charge (one threshold assumed, as in qcrit), and go to
-    the 'stay' bisection to 0.05 fC.  Choose a.charge at or above a known staying charge (qcrit5)
-    so that the weakest set is among them.  Results in qcrit5_all_<corner>.json."""
+    """The weakest of all of Algorithm 1's kept 5-node sets at one corner, by a descending ladder:
+    every kept set, both stored values, struck at the first charge of a.charges (fC per node, a
+    new write in every slot); the strikes that stay go on to the next, lower charge, until none
+    stays; the last ones that stayed, bisected below their charge to 0.05 fC ('stay' criterion),
+    hold the weakest of all (one threshold per (set, stored value) assumed, as in qcrit: a strike
+    that recovered at a charge has its threshold above it).  Results in qcrit5_all_<corner>.json."""
     from . import campaign as C
     from .qcrit import qcrit
     from .targets import target
     kept, _, _ = C.alg1_kept()
-    fives = [s for s in kept if len(s) == 5]
-    t0 = time.time()
-    res = C.strike_sets([(s, d) for s in fives for d in (1, 0)], a.corner, charge=a.charge)
-    t_screen = time.time() - t0
-    stay = [r for r in res if r["write_ok"] and not r["recovered"]]
-    print(f"qcrit5-all {a.corner}: {len(res)} strikes at {a.charge} fC, {len(stay)} not recovered "
-          f"({t_screen:.0f} s)", flush=True)
+    items = [(s, d) for s in kept if len(s) == 5 for d in (1, 0)]
+    t0, ladder, last = time.time(), [], None
+    for charge in sorted(a.charges, reverse=True):
+        t1 = time.time()
+        res = C.strike_sets(items, a.corner, charge=charge, train=False)
+        if not all(r["write_ok"] for r in res):
+            raise CellError(C.CELL, "qcrit5-all", f"a write failed at {a.corner} ({charge} fC screen)")
+        stay = [(frozenset(r["set"]), r["stored"]) for r in res if not r["recovered"]]
+        ladder.append({"charge_fc": charge, "strikes": len(res), "stay": len(stay),
+                       "seconds": time.time() - t1})
+        print(f"qcrit5-all {a.corner}: {len(res)} strikes at {charge} fC, {len(stay)} stay "
+              f"({time.time() - t1:.0f} s)", flush=True)
+        if not stay:
+            break
+        items, last = stay, charge
+    if last is None:
+        raise CellError(C.CELL, "qcrit5-all", f"no kept 5-node set stays at {max(a.charges)} fC")
     tgt = target(C.CELL, corner=a.corner)
     fine = []
     for d in (1, 0):
-        sets = [tuple(r["set"]) for r in stay if r["stored"] == d]
-        fine += [vars(x) for x in qcrit(tgt, a.corner, sets, "stay", hi=a.charge, stored=(d,))]
-    save(f"qcrit5_all_{a.corner}", {"corner": a.corner, "charge_fc": a.charge, "kept_sets": len(fives),
-                                    "strikes": len(res), "failed_writes": sum(not r["write_ok"] for r in res),
-                                    "screen_seconds": t_screen, "sets_per_s": len(res) / t_screen,
-                                    "seconds": time.time() - t0, "fine": fine})
+        sets = [tuple(sorted(s, key=C.LDAVPM_NODES.index)) for s, dd in items if dd == d]
+        fine += [vars(x) for x in qcrit(tgt, a.corner, sets, "stay", hi=last, stored=(d,))]
+    save(f"qcrit5_all_{a.corner}", {"corner": a.corner, "kept_sets": sum(len(s) == 5 for s in kept),
+                                    "ladder": ladder, "seconds": time.time() - t0, "fine": fine})
     for x in sorted(fine, key=lambda x: x["qcrit"] if x["qcrit"] is not None else math.inf)[:5]:
         print(f"qcrit5-all {a.corner} {' '.join(x['nodes'])} stored {x['stored']}: stays from "
               f"{x['qcrit']} fC", flush=True)
@@ -392,8 +401,8 @@ def main(argv=None):
     q5.add_argument("--corners", nargs="+", default=["typ", "slow"])
     qa = sub.add_parser("qcrit5-all")
     qa.add_argument("--corner", default="typ")
-    qa.add_argument("--charge", type=float, default=40.0,
-                    help="fC per node of the screen (at or above a known staying charge)")
+    qa.add_argument("--charges", type=float, nargs="+", default=[40.0, 30.0, 25.0, 20.0, 15.0],
+                    help="the ladder, fC per node (the highest at or above a known staying charge)")
     q = sub.add_parser("qcrit")
     q.add_argument("--corners", nargs="+", default=["typ"])
     q.add_argument("--cells", nargs="+", default=["sg13g2_dlhq_1", "enq_dice_1", "enq_tmr_1", "enq_ldavpm_1"])

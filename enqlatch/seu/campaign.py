@@ -81,9 +81,11 @@ def _chunks(items, K, S, charge=None):
     return plans
 
 
-def strike_sets(items, corner="typ", tgt=None, S=None, workers=WORKERS, reltol=1e-4, charge=STRIKE_FC):
+def strike_sets(items, corner="typ", tgt=None, S=None, workers=WORKERS, reltol=1e-4, charge=STRIKE_FC,
+                train=True):
     """[(set, stored)] -> list of result dicts (charge fC on each struck node); runs decks
-    concurrently.  Each deck is a strike
+    concurrently.  train=False: every slot writes the cell again (twice the simulated time per
+    strike, for strikes many of which stay).  Otherwise each deck is a strike
     train (Plan rewrite=False): one write per stored value, then a strike every few ns.  A set
     struck after an unrecovered one in the same instance finds it unwritten (write_ok False) and
     is struck again in a new round, until every set has a valid outcome (each round settles at
@@ -92,7 +94,7 @@ def strike_sets(items, corner="typ", tgt=None, S=None, workers=WORKERS, reltol=1
 
     def one(p):
         slots, where = p
-        plan = Plan.for_corner(corner, K, slots, rewrite=False)
+        plan = Plan.for_corner(corner, K, slots, rewrite=not train)
         res, _ = simulate(tgt, corner, plan, reltol=reltol)
         line = plan.timeline()
         out = []

@@ -21,43 +21,44 @@ METHODS = """## Method
   used for part of 2026-12-16, had no breakpoint at its start in ngspice 45: 1.06-1.07 fC per fC
   at the 0.1 ns step and outcomes near the threshold that changed from slot to slot.  Results
   here come from the exact-charge pulse, but for a section marked as kept from an earlier report.
-  Polarity: a node at 1 loses charge
-  (current out of the node, NMOS drain), a node at 0 gains it (current into the node, PMOS drain).
-  All nodes of a set are struck at the same instant with the same charge.
+  Polarity: a node at 1 loses charge (current out of the node, NMOS drain), a node at 0 gains it
+  (current into the node, PMOS drain).  All nodes of a set are struck at the same instant with
+  the same charge.
 * Many strikes per run: one instance of the cell per deck (several instances per deck cost more per
   strike: 1.2 s at 1, 2.0 s at 4, 4.1 s at 8 instances) and up to 40 slots per deck (one stored
-  value per deck in the strike trains).  The agreement sweeps and the Monte Carlo of DICE and our latch are strike
-  trains: the first slot writes the cell (D set, GATE high 0.05-3.05 ns typ / 0.05-4.55 ns slow)
+  value per deck in the strike trains).  The agreement sweeps and the Monte Carlo of DICE and our
+  latch are strike trains: the first slot writes the cell (D set, GATE high 0.05-3.05 ns typ / 0.05-4.55 ns slow)
   and strikes at 4.0 ns typ / 6.0 ns slow; every later slot checks that every node holds its value
   in the 0.4 ns before its strike (0.5 ns into the slot), strikes, and leaves 3 ns (typ) / 4.5 ns
   (slow) to recover.  A set struck after one that stayed upset in the same instance finds the cell
-  unwritten and is struck again in a new deck (counted once).  Qcrit, the 5-node reproductions,
-  the mutant and the TMR Monte Carlo write the cell again in every slot (T = 7 ns typ / 10.5 ns
+  unwritten and is struck again in a new deck (counted once).  Qcrit, the 5-node reproductions
+  and ladder, the mutant and the TMR Monte Carlo write the cell again in every slot (T = 7 ns typ / 10.5 ns
   slow, strike at 4.0 / 6.0 ns).  Decks run concurrently through the flock slots of
   enqlatch.char.spice (<= nproc/2 ngspice machine-wide).
-* Decision ("recovered"): a detector per instance, min over the 22 nodes and the 8 inverter outputs of
-  sign*(v - VDD/2), is above 0.4 VDD (every node within 10 % of VDD of its rail) from at most
+* Decision ("recovered"): a detector per instance, min over the 22 nodes and the 8 inverter
+  outputs of sign*(v - VDD/2), is above 0.4 VDD (every node within 10 % of VDD of its rail) from at most
   2.5 ns (typ) / 3.75 ns (slow) after the strike until the end of the slot.  Q may be disturbed
   (it is node N13); the largest Q excursion for sets without Q is reported.
 * Corners: typical mos_tt 1.20 V 25 C; slow mos_ss 1.08 V 125 C; mismatch mos_tt_mismatch and
   mos_ss_mismatch (1.08 V 125 C); .options reltol=1e-4 chgtol=1e-16, max step 0.1 ns (pulse
   points are breakpoints); Q loaded with 5 fF.
 * Qcrit: multi-section search (a bisection that tries 6 charges per run per (set, stored value),
-  0..150 fC; each set in decks of its own, one instance, a new write in every slot) to a final interval of at most 0.05 fC; the upper end is given.  Sets: every storage
-  node alone, both stored values; for DICE every pair of its 4 nodes, for TMR every pair of nodes
-  from two different copies (one node cannot upset them).  `make seu-qcrit
-  SEU_QCRIT_CORNERS="typ slow" SEU_QCRIT_CELLS="..."`.  It assumes one threshold (no upset window
-  below a charge that upsets); "> 150" = no upset at any charge tried up to 150 fC.  Upset = Q on
-  the wrong side of VDD/2 at the end of the slot; for our latch's nodes the "flip" charge is given
-  instead (some checked node, not necessarily only the struck one, crosses VDD/2 after the
-  strike), because
-  one node cannot upset the cell.
+  0..150 fC; each set in decks of its own, one instance, a new write in every slot) to a final
+  interval of at most 0.05 fC; the upper end is given.  Sets: every storage node alone, both
+  stored values; for DICE every pair of its 4 nodes, for TMR every pair of nodes from two
+  different copies (one node cannot upset them).  `make seu-qcrit SEU_QCRIT_CORNERS="typ slow"
+  SEU_QCRIT_CELLS="..."`.  It assumes one threshold (no upset window below a charge that upsets);
+  "> 150" = no upset at any charge tried up to 150 fC.  Upset = Q on the wrong side of VDD/2 at
+  the end of the slot; for our latch's nodes the "flip" charge is given instead (some checked
+  node, not necessarily only the struck one, crosses VDD/2 after the strike), because one node
+  cannot upset the cell.
 * Algorithm 1's kept 5-node sets: `make seu-reproduce` strikes a seeded sample at 75 fC per node
   (a new write in every slot, 3 ns after the strike): "stays" = some checked node not back in its
   band when the slot ends; those that stay in a state the C-element model does not hold are struck
   again alone with 20 ns after the strike.  `make seu-qcrit5` screens a seeded sample at
-  75/150/225/300 fC and bisects the weakest; `make seu-qcrit5-all` strikes every kept set at one
-  charge and bisects the ones that stay (the weakest of all).
+  75/150/225/300 fC and bisects the weakest; `make seu-qcrit5-all` strikes every kept set down a
+  ladder of charges (those that stay go on to the next, lower one) and bisects the last to stay
+  (the weakest of all).
 * Monte Carlo (`make seu-mc`, enqlatch/seu/mc.py): see its section; K samples (instances) per
   deck (given per row), one deck per seed, failures reported as (seed, instance).
 * `make seu-test` (the stated sample): Algorithm 1 on the extracted latch must keep no set of
@@ -77,23 +78,30 @@ def qcrit5_all_section(r):
     if not r:
         return []
     fine = sorted(r["fine"], key=lambda x: (x["qcrit"] is None, x["qcrit"] or 0))
+    lad = r["ladder"]
     L = [f"## Weakest of all of Algorithm 1's kept 5-node sets (enq_ldavpm_1, {r['corner']})", "",
-         f"Every one of the {r['kept_sets']} kept 5-node sets, both stored values ({r['strikes']} "
-         f"strikes in strike trains), struck at {r['charge_fc']:g} fC on each of its five nodes: "
-         f"{len(fine)} not recovered, {r['failed_writes']} failed writes "
-         f"({r['screen_seconds']:.0f} s, {r['sets_per_s']:.2f} sets/s).  Assuming one threshold per "
-         "(set, stored value), as the Qcrit search does, these are all the strikes whose charge to "
-         f"stay is at most {r['charge_fc']:g} fC per node, so the weakest of them, bisected to "
-         "0.05 fC (`stay` criterion), is the weakest of all kept 5-node sets at this corner.", "",
-         "| set | stored | stays from (fC per node) | total charge (fC) |", "|---|---|---|---|"]
+         f"Every one of the {r['kept_sets']} kept 5-node sets, both stored values, struck with the "
+         "same charge on each of its five nodes (a new write in every slot); the strikes that stay "
+         "go on to the next, lower charge:", "",
+         "| charge per node (fC) | strikes | stay | time (s) | strikes/s |", "|---|---|---|---|---|"]
+    L += [f"| {x['charge_fc']:g} | {x['strikes']} | {x['stay']} | {x['seconds']:.0f} | "
+          f"{x['strikes'] / x['seconds']:.2f} |" for x in lad]
+    last = [x for x in lad if x["stay"]][-1]
+    L += ["", f"The {last['stay']} strikes that stay at {last['charge_fc']:g} fC"
+          + (f" (none stays at {lad[-1]['charge_fc']:g} fC)" if not lad[-1]["stay"] else "")
+          + ", bisected to 0.05 fC (`stay` criterion).  Assuming one threshold per (set, stored "
+          "value), as the Qcrit search does, every other strike recovered at a charge above "
+          "these thresholds, so the weakest of them is the weakest of all kept 5-node sets at "
+          "this corner.", "",
+          "| set | stored | stays from (fC per node) | total charge (fC) |", "|---|---|---|---|"]
     for x in fine:
         qc = f"> {x['hi']:g} (*)" if x["qcrit"] is None else f"{x['qcrit']:.2f}"
         tot = "-" if x["qcrit"] is None else f"{5 * x['qcrit']:.1f}"
         L.append(f"| {' '.join(x['nodes'])} | {x['stored']} | {qc} | {tot} |")
     if any(x["qcrit"] is None for x in fine):
-        L += ["", "(*) not recovered in the screen but no charge up to the screen's upset it in the "
-              "bisection's decks: a threshold within the numerical sensitivity of the transient."]
-    return L + ["", f"({r['seconds']:.0f} s with the screen.)", ""]
+        L += ["", "(*) stayed in the ladder but no charge up to it upset it in the bisection's "
+              "decks: a threshold within the numerical sensitivity of the transient."]
+    return L + ["", f"({r['seconds']:.0f} s in all.)", ""]
 
 
 def settle_section(rows, png):
