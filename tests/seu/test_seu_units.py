@@ -358,3 +358,62 @@ def test_report_does_not_call_not_run_what_a_carried_section_shows(tmp_path):
     assert "enq_ldavpm_1" in not_run and "enq_tmr_1" in not_run
     assert "enq_dice_1" not in not_run and "old list" not in not_run
     assert "| enq_dice_1 | typ_mm | 100 |" in md.read_text()
+
+
+def test_qcrit5_all_ladder_narrows_to_the_last_that_stay_and_bisects_below_them(monkeypatch, tmp_path):
+    """Fake thresholds per (set, stored): the ladder passes on only the strikes that stay, stops at
+    the first charge where none stays, and bisects the last ones to stay with that charge as hi."""
+    import json
+    from enqlatch.seu import __main__ as M, campaign, qcrit as Q, targets
+    A, B, C = (frozenset(f"n{i} n{i + 1} n{i + 2} n{i + 3} n{i + 4}".split()) for i in (1, 6, 11))
+    thr = {(A, 1): 22.0, (A, 0): 33.0, (B, 1): 27.0, (B, 0): 50.0, (C, 1): 80.0, (C, 0): 35.0}
+    struck = []
+
+    def fake_strike(items, corner, charge, train):
+        assert train is False
+        struck.append((charge, sorted((sorted(s), d) for s, d in items)))
+        return [{"set": sorted(s), "stored": d, "write_ok": True, "recovered": charge < thr[s, d]}
+                for s, d in items]
+
+    def fake_qcrit(tgt, corner, sets, criterion, hi, stored):
+        assert criterion == "stay"
+        return [Q.QcritResult(tuple(s), stored[0], thr[frozenset(s), stored[0]], 0, hi, 1) for s in sets]
+    monkeypatch.setattr(campaign, "alg1_kept", lambda: ({A: 0, B: 0, C: 0, frozenset(["n1"]): 0}, [], None))
+    monkeypatch.setattr(campaign, "strike_sets", fake_strike)
+    monkeypatch.setattr(Q, "qcrit", fake_qcrit)
+    monkeypatch.setattr(targets, "target", lambda cell, corner: None)
+    monkeypatch.setattr(M, "OUT", str(tmp_path))
+    assert M.main(["qcrit5-all", "--charges", "20", "40", "30", "25"]) == 0
+    assert [c for c, _ in struck] == [40, 30, 25, 20]          # descending, stops at no stay
+    assert len(struck[0][1]) == 6 and len(struck[1][1]) == 4   # 40: A1 A0 B1 C0 stay (thr <= 40)
+    assert len(struck[2][1]) == 2 and len(struck[3][1]) == 1   # 30: A1 B1; 25: A1; 20: none
+    out = json.load(open(tmp_path / "qcrit5_all_typ.json"))
+    assert [x["stay"] for x in out["ladder"]] == [4, 2, 1, 0] and out["kept_sets"] == 3
+    assert [(x["nodes"], x["stored"], x["qcrit"], x["hi"]) for x in out["fine"]] == \
+        [(sorted(A, key=lambda n: int(n[1:])), 1, 22.0, 25.0)]
+
+
+def test_report_judges_reproduced_upsets_against_the_states_the_model_holds(tmp_path, monkeypatch):
+    """A row whose wrong nodes are a held loop inside the closure counts as held; one whose wrong
+    nodes are a lone node (restored in the model) does not; the settle table follows."""
+    import json
+    from enqlatch.seu import report
+    out = tmp_path / "results"
+    out.mkdir()
+    loop = ["n1", "n17", "n6", "n22", "n12"]
+    row = lambda wrong: {"set": loop, "stored": 1, "stays": True, "wrong_at_end": wrong,
+                         "alg1_closure": loop, "alg1_loop": loop, "closure_matches": wrong == loop,
+                         "loop_in_wrong_in_closure": set(loop) <= set(wrong)}
+    json.dump({"rows": [row(loop + ["n1b"]), row(["n11"])], "n_sets": 1, "seed": 5, "charge_fc": 75.0,
+               "seconds": 1.0}, open(out / "reproduce5.json", "w"))
+    wave = {"time_ns": [0.0, 1.0], "n11": [0.0, 1.2]}
+    json.dump([{"set": loop, "stored": 1, "charge_fc": 75.0, "alg1_closure": loop, "t_rec": 3.5,
+                "wrong_at_ns": {"3": ["n11"], "6": [], "10": [], "20": []}, "wave": wave}],
+              open(out / "reproduce5_settle.json", "w"))
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "docs").mkdir()
+    report.write_report(str(out), "docs/seu.md", keep_missing=False)
+    text = (tmp_path / "docs/seu.md").read_text()
+    assert "in 1 they are a state that the C-element model holds" in text
+    assert "| n1 n17 n6 n22 n12 | 1 | True | n11 | n1 n17 n6 n22 n12 | n1 n17 n6 n22 n12 | False | False | False |" in text
+    assert "Of these 1: 1 recover (at 3.50 ns" in text and (tmp_path / "docs/seu_reproduce5_settle.png").exists()
