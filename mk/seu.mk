@@ -1,7 +1,7 @@
 # SEU proof (enqlatch/seu, docs/seu.md). Included by the top Makefile (PY, VENV_STAMP, BUILD, CELLS).
 # ngspice runs take the flock slots of enqlatch.char.spice (<= nproc/2 at once, machine-wide).
 SEU_CELLS := enq_ldavpm_1 enq_dice_1 enq_tmr_1
-.PHONY: seu-test seu-sweep seu-qcrit5 seu-qcrit5-all seu-full seu-report seu-spacing seu-reproduce seu-qcrit seu-qcrit-variants seu-mc
+.PHONY: seu-test seu-sweep seu-qcrit5 seu-qcrit5-all seu-qcrit5-at seu-full seu-report seu-spacing seu-reproduce seu-qcrit seu-qcrit-variants seu-mc
 
 seu-test: $(VENV_STAMP) $(BUILD)/pex/enq_ldavpm_1.spice
 	ENQ_BUILD=$(BUILD) $(PY) -m enqlatch.seu test --n-slow 6
@@ -20,6 +20,10 @@ SEU_Q5_CORNER ?= typ
 SEU_Q5_CHARGES ?= 40 30 25 20 15
 seu-qcrit5-all: $(VENV_STAMP) $(BUILD)/pex/enq_ldavpm_1.spice
 	ENQ_BUILD=$(BUILD) $(PY) -m enqlatch.seu qcrit5-all --corner $(SEU_Q5_CORNER) --charges $(SEU_Q5_CHARGES)
+
+# The sets that typ's ladder left, bisected at slow: an upper bound on the weakest there.
+seu-qcrit5-at: $(VENV_STAMP) $(BUILD)/pex/enq_ldavpm_1.spice
+	ENQ_BUILD=$(BUILD) $(PY) -m enqlatch.seu qcrit5-at --corner slow --source typ
 
 # >= 20 of Algorithm 1's kept 5-node sets at 75 fC per node, wrong nodes at the end vs its closure.
 seu-reproduce: $(VENV_STAMP) $(BUILD)/pex/enq_ldavpm_1.spice

@@ -106,6 +106,7 @@ def fmt_ratio(a, b):
 QCRIT = os.path.join(BUILD, "seu", "results", "qcrit.json")
 QCRIT5 = os.path.join(BUILD, "seu", "results", "qcrit5.json")
 QCRIT5_ALL = os.path.join(BUILD, "seu", "results", "qcrit5_all_{}.json")
+QCRIT5_WEAK = os.path.join(BUILD, "seu", "results", "qcrit5_weak_{}.json")
 
 
 def upset_hardness(cell, corner_name):
@@ -128,9 +129,18 @@ def weakest_kept_set(corner_name):
     """Our latch: no set of 1-4 nodes stays upset, so its hardness is the charge per node at which
     the weakest 5-node set of Algorithm 1 stays: of all kept sets where `make seu-qcrit5-all` ran
     at this corner, else of the bisected ones of `make seu-qcrit5` (a screened sample)."""
-    every = QCRIT5_ALL.format(corner_name)
+    every, weak = QCRIT5_ALL.format(corner_name), QCRIT5_WEAK.format(corner_name)
     if os.path.exists(every):
         fine, which = json.load(open(every))["fine"], "weakest of all kept 5-node sets"
+    elif os.path.exists(weak):
+        # another corner's weakest sets bisected here: an upper bound, so no ratio
+        hit = [r for r in json.load(open(weak))["fine"] if r["qcrit"] is not None]
+        if hit:
+            w = min(hit, key=lambda r: r["qcrit"])
+            return None, (f"no 1-4 node set stays; 5 nodes {'+'.join(w['nodes'])} (D={w['stored']}): "
+                          f"at most {w['qcrit']:.2f} fC each (the typ-weakest sets struck here: an "
+                          "upper bound on the weakest)")
+        fine, which = [], ""
     else:
         fine = json.load(open(QCRIT5))["fine"] if os.path.exists(QCRIT5) else []
         fine, which = [r for r in fine if r["corner"] == corner_name], "weakest of a screened sample"
@@ -167,9 +177,10 @@ def write(results, md, png, seconds):
          "enq_ldavpm_1: no set of 1 to 4 nodes stays upset (Algorithm 1 on the extracted netlist, and "
          "every such set struck at 50 fC per node in ngspice, docs/seu.md); its entry is the charge "
          "on each of five nodes struck at once at which the weakest kept 5-node set stays upset "
-         "(`make seu-qcrit5-all`: all of Algorithm 1's kept sets, where it ran at that corner; "
-         "else `make seu-qcrit5`: a screened sample, not a bound over all of them). Ratio: weakest "
-         "upsetting charge per struck node over the kit latch's.",
+         "(`make seu-qcrit5-all`: all of Algorithm 1's kept sets, where it ran at that corner; else "
+         "`make seu-qcrit5-at`: the weakest sets of typ struck at that corner, an upper bound, no "
+         "ratio; else `make seu-qcrit5`: a screened sample, not a bound). Ratio: weakest upsetting "
+         "charge per struck node over the kit latch's.",
          ""]
     for cn in CORNER_NAMES:
         corner = CORNERS[cn]

@@ -5,6 +5,7 @@ test    the make-test sample (fails, exit 1, on any disagreement with Algorithm 
 sweep   every 1..4-node set at typical and the slow sample, against Algorithm 1
 full    sweep, 5-node reproduction and screening, Qcrit, spacing, MC (FULL_STAGES)
 qcrit5-all  every kept 5-node set down a ladder of charges, the last to stay bisected (the weakest of all)
+qcrit5-at   those last sets bisected at another corner (an upper bound on the weakest there)
 report  docs/seu.md and docs/seu_*.png from whatever results exist
 """
 import argparse
@@ -84,6 +85,7 @@ def cmd_sweep(a):
 
 
 FULL_STAGES = [["sweep"], ["reproduce"], ["qcrit5"], ["qcrit5-all", "--corner", "typ"],
+               ["qcrit5-at", "--corner", "slow", "--source", "typ"],
                ["qcrit", "--corners", "typ", "slow"],
                ["qcrit-variants"], ["spacing"], ["mc", "--cells", "enq_ldavpm_1", "--samples", "200"],
                ["mc", "--cells", "enq_dice_1", "enq_tmr_1", "--samples", "100"]]
@@ -203,6 +205,26 @@ def cmd_qcrit5_all(a):
     for x in sorted(fine, key=lambda x: x["qcrit"] if x["qcrit"] is not None else math.inf)[:5]:
         print(f"qcrit5-all {a.corner} {' '.join(x['nodes'])} stored {x['stored']}: stays from "
               f"{x['qcrit']} fC", flush=True)
+    return 0
+
+
+def cmd_qcrit5_at(a):
+    """The sets that a.source's qcrit5-all ladder left (the weakest of all there), bisected at
+    a.corner ('stay', 0..a.hi fC per node): the smallest is an upper bound on the weakest of all
+    kept 5-node sets at a.corner (another set may be weaker there).  qcrit5_weak_<corner>.json."""
+    from . import campaign as C
+    from .qcrit import qcrit
+    from .targets import target
+    p = os.path.join(OUT, f"qcrit5_all_{a.source}.json")
+    if not os.path.exists(p):
+        raise CellError(C.CELL, "qcrit5-at", f"no {p}: run qcrit5-all --corner {a.source} first")
+    src = json.load(open(p))["fine"]
+    t0, tgt, fine = time.time(), target(C.CELL, corner=a.corner), []
+    for d in (1, 0):
+        sets = [tuple(x["nodes"]) for x in src if x["stored"] == d]
+        fine += [vars(x) for x in qcrit(tgt, a.corner, sets, "stay", hi=a.hi, stored=(d,))]
+    save(f"qcrit5_weak_{a.corner}", {"corner": a.corner, "source": a.source, "hi": a.hi,
+                                     "seconds": time.time() - t0, "fine": fine})
     return 0
 
 
@@ -330,8 +352,11 @@ def cmd_mc(a):
                   f"{[(x['seed'], x['instance']) for x in r['failed']]}, {r['seconds']:.0f} s, "
                   f"{r['samples_per_s']:.3f} samples/s", flush=True)
             rc |= bool(r["failed"])
-    if a.save_as == "mc":
-        save("mc_seed_check", checks)
+    if a.save_as == "mc":          # merged by (cell, corner), like the results
+        p = os.path.join(OUT, "mc_seed_check.json")
+        keep = json.load(open(p)) if os.path.exists(p) else []
+        save("mc_seed_check", [c for c in keep if all((c["cell"], c["corner"]) != (n["cell"], n["corner"])
+                                                    for n in checks)] + checks)
     return 1 if rc else 0
 
 
@@ -403,6 +428,10 @@ def main(argv=None):
     qa.add_argument("--corner", default="typ")
     qa.add_argument("--charges", type=float, nargs="+", default=[40.0, 30.0, 25.0, 20.0, 15.0],
                     help="the ladder, fC per node (the highest at or above a known staying charge)")
+    qw = sub.add_parser("qcrit5-at")
+    qw.add_argument("--corner", default="slow")
+    qw.add_argument("--source", default="typ", help="the corner whose qcrit5-all sets are bisected")
+    qw.add_argument("--hi", type=float, default=40.0, help="highest charge searched, fC per node")
     q = sub.add_parser("qcrit")
     q.add_argument("--corners", nargs="+", default=["typ"])
     q.add_argument("--cells", nargs="+", default=["sg13g2_dlhq_1", "enq_dice_1", "enq_tmr_1", "enq_ldavpm_1"])
@@ -443,6 +472,8 @@ def main(argv=None):
             return cmd_qcrit5(a)
         if a.cmd == "qcrit5-all":
             return cmd_qcrit5_all(a)
+        if a.cmd == "qcrit5-at":
+            return cmd_qcrit5_at(a)
         if a.cmd == "mc":
             return cmd_mc(a)
         if a.cmd == "qcrit-variants":

@@ -73,10 +73,12 @@ METHODS = """## Method
 """
 
 
-def qcrit5_all_section(r):
-    """The weakest of all of Algorithm 1's kept 5-node sets at one corner (qcrit5-all)."""
+def qcrit5_all_section(r, spacing=None):
+    """The weakest of all of Algorithm 1's kept 5-node sets at one corner (qcrit5-all), with each
+    set's closest approach in the layout where the spacing stage ran."""
     if not r:
         return []
+    apart = {frozenset(x["set"]): x["lower_um"] for x in (spacing or {}).get("enq_ldavpm_1", [])}
     fine = sorted(r["fine"], key=lambda x: (x["qcrit"] is None, x["qcrit"] or 0))
     lad = r["ladder"]
     L = [f"## Weakest of all of Algorithm 1's kept 5-node sets (enq_ldavpm_1, {r['corner']})", "",
@@ -93,15 +95,36 @@ def qcrit5_all_section(r):
           "value), as the Qcrit search does, every other strike recovered at a charge above "
           "these thresholds, so the weakest of them is the weakest of all kept 5-node sets at "
           "this corner.", "",
-          "| set | stored | stays from (fC per node) | total charge (fC) |", "|---|---|---|---|"]
+          "| set | stored | stays from (fC per node) | total charge (fC) | closest approach (um) |",
+          "|---|---|---|---|---|"]
     for x in fine:
         qc = f"> {x['hi']:g} (*)" if x["qcrit"] is None else f"{x['qcrit']:.2f}"
         tot = "-" if x["qcrit"] is None else f"{5 * x['qcrit']:.1f}"
-        L.append(f"| {' '.join(x['nodes'])} | {x['stored']} | {qc} | {tot} |")
+        um = apart.get(frozenset(x["nodes"]))
+        L.append(f"| {' '.join(x['nodes'])} | {x['stored']} | {qc} | {tot} | "
+                 f"{'-' if um is None else f'{um:.2f}'} |")
     if any(x["qcrit"] is None for x in fine):
         L += ["", "(*) stayed in the ladder but no charge up to it upset it in the bisection's "
               "decks: a threshold within the numerical sensitivity of the transient."]
     return L + ["", f"({r['seconds']:.0f} s in all.)", ""]
+
+
+def qcrit5_weak_section(r):
+    """Another corner's weakest 5-node sets bisected at this one (qcrit5-at): an upper bound."""
+    if not r:
+        return []
+    fine = sorted(r["fine"], key=lambda x: (x["qcrit"] is None, x["qcrit"] or 0))
+    L = [f"## The weakest 5-node sets of {r['source']} at {r['corner']} (enq_ldavpm_1)", "",
+         f"The {len(fine)} (set, stored value) strikes bisected above at {r['source']}, bisected at "
+         f"{r['corner']} (`stay`, 0..{r['hi']:g} fC per node, 0.05 fC): the smallest is an upper "
+         f"bound on the weakest of all kept 5-node sets at {r['corner']}, which were not all struck "
+         "there (another set may be weaker).", "",
+         "| set | stored | stays from (fC per node) | total charge (fC) |", "|---|---|---|---|"]
+    for x in fine[:10]:
+        qc = f"> {x['hi']:g}" if x["qcrit"] is None else f"{x['qcrit']:.2f}"
+        tot = "-" if x["qcrit"] is None else f"{5 * x['qcrit']:.1f}"
+        L.append(f"| {' '.join(x['nodes'])} | {x['stored']} | {qc} | {tot} |")
+    return L + ["", f"(the 10 weakest of {len(fine)}; {r['seconds']:.0f} s.)", ""]
 
 
 def settle_section(rows, png):
@@ -221,7 +244,8 @@ def write_report(out, md, keep_missing=True):
             L.append(f"| {x['corner']} | {' '.join(x['nodes'])} | {x['stored']} | {qc} | {tot} |")
         L += [f"", f"({q5['seconds']:.0f} s with the screen.)", ""]
     for corner in ("typ", "slow"):
-        L += qcrit5_all_section(_load(out, f"qcrit5_all_{corner}"))
+        L += qcrit5_all_section(_load(out, f"qcrit5_all_{corner}"), _load(out, "spacing"))
+        L += qcrit5_weak_section(_load(out, f"qcrit5_weak_{corner}"))
     for rname in ("reproduce5", "reproduce5_screen"):
         rp = _load(out, rname)
         if not rp:
@@ -358,6 +382,11 @@ def write_report(out, md, keep_missing=True):
         L.append("* Critical charge at the slow corner.")
     if not q5 and "## Weakest set" not in "".join(carried):
         L.append("* The critical charge of the weakest kept 5-node sets (`make seu-qcrit5`).")
+    for corner in ("typ", "slow"):
+        head = f"## Weakest of all of Algorithm 1's kept 5-node sets (enq_ldavpm_1, {corner})"
+        if not _load(out, f"qcrit5_all_{corner}") and head not in carried:
+            L.append(f"* The weakest of all kept 5-node sets at {corner} (`make seu-qcrit5-all "
+                     f"SEU_Q5_CORNER={corner}`).")
     if L[-1] == "":
         L.append("Nothing: every stage has results in a section above.")
     L.append("")

@@ -56,8 +56,13 @@ functional check runs the latch at 1.5x them (`enqlatch.char.funcsim.latch_perio
   strikes, 0 disagreements, slowest recovery 1.43 ns against the 2.5 ns limit), and so do the 244
   strikes of the slow sample.
 - Sensitive-node spacing from the GDS (drain diffusions of each node, nets named through the kit's
-  LVS): every one of Algorithm 1's kept five-node sets spans at least 4.66 um (median 25.6 um); the
-  smallest node pair is 1.08 um apart (any pair is recoverable).
+  LVS; `make seu-spacing`, docs/seu.md): the closest approach of a kept five-node set (the largest
+  distance between the diffusions of two of its nodes, what laterally spreading charge must
+  bridge) is at least 4.655 um (median 25.6 um); a straight particle track that reaches all five
+  diffusions of a kept set is at least 10.19 um long (exact: the lower bound over the diffusion
+  pieces that some line through all five meets equals the track found), and only 1 of the 18 sets
+  that could be shorter has a straight track at all. The smallest node pair is 1.08 um apart (any
+  pair is recoverable).
 
 ## Against the kit latch and the paper
 
