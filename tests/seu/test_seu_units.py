@@ -417,3 +417,24 @@ def test_report_judges_reproduced_upsets_against_the_states_the_model_holds(tmp_
     assert "in 1 they are a state that the C-element model holds" in text
     assert "| n1 n17 n6 n22 n12 | 1 | True | n11 | n1 n17 n6 n22 n12 | n1 n17 n6 n22 n12 | False | False | False |" in text
     assert "Of these 1: 1 recover (at 3.50 ns" in text and (tmp_path / "docs/seu_reproduce5_settle.png").exists()
+
+
+def test_latch_comparison_takes_our_latch_hardness_from_the_best_5_node_evidence(tmp_path, monkeypatch):
+    """All kept sets (a value and a ratio) before an upper bound from another corner's sets (text
+    only) before a screened sample."""
+    import json
+    from enqlatch.char import compare
+    row = lambda q, nodes="n1 n2 n3 n4 n5": {"nodes": nodes.split(), "stored": 1, "qcrit": q, "corner": "typ"}
+    every, weak, sample = tmp_path / "all_{}.json", tmp_path / "weak_{}.json", tmp_path / "q5.json"
+    monkeypatch.setattr(compare, "QCRIT5_ALL", str(every))
+    monkeypatch.setattr(compare, "QCRIT5_WEAK", str(weak))
+    monkeypatch.setattr(compare, "QCRIT5", str(sample))
+    json.dump({"fine": [row(38.0)]}, open(sample, "w"))
+    q, text = compare.upset_hardness("enq_ldavpm_1", "typ")
+    assert q == 38.0 and "screened sample" in text
+    json.dump({"fine": [row(21.0), row(None)]}, open(str(weak).format("typ"), "w"))
+    q, text = compare.upset_hardness("enq_ldavpm_1", "typ")
+    assert q is None and "at most 21.00 fC" in text
+    json.dump({"fine": [row(17.0, "n5 n10 n15 n16 n21"), row(18.0)]}, open(str(every).format("typ"), "w"))
+    q, text = compare.upset_hardness("enq_ldavpm_1", "typ")
+    assert q == 17.0 and "n5+n10+n15+n16+n21" in text and "weakest of all" in text

@@ -81,5 +81,5 @@ step: enqlatch/seu/sim.py) and checks every outcome against
 Algorithm 1, plus a wiring mutant that both must catch. The long runs are separate targets:
 `make seu-sweep` (every 1-4-node set, both stored values, typ, and a slow sample; about 90 min on
 8 cores), `make seu-mc SEU_MC_CELLS=enq_ldavpm_1 SEU_MC_SAMPLES=200` (mismatch Monte Carlo, about
-45 min per corner), `make seu-qcrit`, `make seu-qcrit5`, `make seu-qcrit5-all`, `make seu-reproduce`, `make seu-spacing`;
+45 min per corner), `make seu-qcrit`, `make seu-qcrit5`, `make seu-qcrit5-all`, `make seu-qcrit5-at`, `make seu-reproduce`, `make seu-spacing`;
 `make seu-full` runs them all and `make seu-report` writes docs/seu.md from build/seu/results.
