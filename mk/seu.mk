@@ -17,7 +17,7 @@ seu-qcrit5: $(VENV_STAMP) $(BUILD)/pex/enq_ldavpm_1.spice
 # The weakest of all of Algorithm 1's kept 5-node sets: all 1606 x 2 struck down a ladder of charges
 # per node (the strikes that stay go on to the next charge), the last to stay bisected to 0.05 fC.
 SEU_Q5_CORNER ?= typ
-SEU_Q5_CHARGES ?= 40 30 25 20 15
+SEU_Q5_CHARGES ?= $(if $(filter slow,$(SEU_Q5_CORNER)),30 20 15 12 10,40 30 25 20 15)
 seu-qcrit5-all: $(VENV_STAMP) $(BUILD)/pex/enq_ldavpm_1.spice
 	ENQ_BUILD=$(BUILD) $(PY) -m enqlatch.seu qcrit5-all --corner $(SEU_Q5_CORNER) --charges $(SEU_Q5_CHARGES)
 

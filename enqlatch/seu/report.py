@@ -307,7 +307,13 @@ def write_report(out, md, keep_missing=True):
             L += ["![mutant strike](seu_mutant.png)", ""]
     q = _load(out, "qcrit")
     if q:
-        L += qcrit_section(q, _load(out, "qcrit_seconds") or {}, _load(out, "qcrit_dlhq_variants"))
+        five = {}
+        for corner in ("typ", "slow"):
+            src = _load(out, f"qcrit5_all_{corner}") or _load(out, f"qcrit5_weak_{corner}")
+            vals = [x["qcrit"] for x in (src or {}).get("fine", []) if x["qcrit"] is not None]
+            if vals:
+                five[corner] = min(vals)
+        L += qcrit_section(q, _load(out, "qcrit_seconds") or {}, _load(out, "qcrit_dlhq_variants"), five)
     sp = _load(out, "spacing")
     if sp:
         from .layout import TOL_UM, picture_sets
@@ -443,7 +449,9 @@ def _q(r):
     return txt
 
 
-def qcrit_section(q, seconds, variants=None):
+def qcrit_section(q, seconds, variants=None, five=None):
+    """five: {corner: the weakest 5-node set's charge per node of our latch}, for the bars."""
+    five = five or {}
     L = ["## Critical charge (fC, 5/50 ps pulses, bisection to 0.05 fC)", "",
          "Pulse I(t) = Q/(tf-tr) (exp(-t/tf) - exp(-t/tr)), tr = 5 ps, tf = 50 ps, its integral exactly Q.  "
          "Polarity rule: a node at 1 loses the charge (current drawn out of the node: the collection "
@@ -500,12 +508,19 @@ def qcrit_section(q, seconds, variants=None):
         L.append(f"| {key} | {low(singles)} | {low(pairs) if pairs else '-'} | "
                  f"{'%.0f' % sec if sec is not None else '-'} |")
         ok = [r for r in rows if r["qcrit"] is not None]
-        if ok:
-            b = min(ok, key=lambda r: r["qcrit"])
-            items.append((f"{key.split('/')[0].split('_')[1][:6]} {key.split('/')[1]}", b["qcrit"], len(items)))
+        cell, corner = key.split("/")[:2]
+        # our latch's flip charge is no upset: its bar is the weakest 5-node set that stays
+        best = five.get(corner) if key.endswith("/flip") else \
+            (min(r["qcrit"] for r in ok) if ok else None)
+        if best is not None:
+            items.append((f"{cell.split('_')[1][:6]} {corner}", best, len(items)))
     if items:
-        bars("docs/seu_qcrit.png", items[:40], "weakest Qcrit fC: single node (dlhq), pair (dice, tmr)")
-        L += ["", "![Qcrit](seu_qcrit.png)", ""]
+        bars("docs/seu_qcrit.png", items[:40], "weakest upset, fC per struck node: 1 node (dlhq), "
+             "2 (dice, tmr), 5 (ldavpm)")
+        L += ["", "![Qcrit](seu_qcrit.png)", "",
+              "The bars: the weakest upsetting charge per struck node; for enq_ldavpm_1 the weakest "
+              "of all kept 5-node sets (typ; at slow the upper bound of the section above where "
+              "the all-sets ladder did not run there), since no 1-4 node set upsets it.", ""]
     if variants:
         L += variants_section(variants)
     return L

@@ -7,40 +7,51 @@
   isomorphism of the device/net graphs anchored at the ports (enqlatch/seu/netlists.py); the match
   of named nets must be unique.  Algorithm 1 runs on the extracted netlist
   (`python -m enqlatch.alg1 verify --json`) and its names go through the same map.
-* Pulse: I(t) = Q/(tf-tr) (exp(-t/tf) - exp(-t/tr)), tr = 5 ps, tf = 50 ps, exactly: ngspice EXP
-  sources, one per slot, in series, scaled per node by a B source.  Results from before 2026-12-16
-  (sections marked as kept from the previous report) used a 60-point PWL of the same pulse with
-  the same integral; on 40 strikes the two gave the same outcomes, recovery times within 16 ps.  Polarity: a node at 1 loses charge
-  (current out of the node, NMOS drain), a node at 0 gains it (current into the node, PMOS drain).
-  All nodes of a set are struck at the same instant with the same charge.
+* Pulse: I(t) = Q/(tf-tr) (exp(-t/tf) - exp(-t/tr)), tr = 5 ps, tf = 50 ps, each strike delivering
+  exactly Q: the pulse's integral (ngspice EXP sources in series) drives a 1 fF capacitor whose
+  current, scaled per node by a B source, is the strike; a PWL source forces time points 0, 1, 2,
+  4 ... 128 ps after each strike (enqlatch/seu/sim.py, strike_chain).  An EXP current source,
+  used for part of 2026-12-16, had no breakpoint at its start in ngspice 45: 1.06-1.07 fC per fC
+  at the 0.1 ns step and outcomes near the threshold that changed from slot to slot.  Results
+  here come from the exact-charge pulse, but for a section marked as kept from an earlier report.
+  Polarity: a node at 1 loses charge (current out of the node, NMOS drain), a node at 0 gains it
+  (current into the node, PMOS drain).  All nodes of a set are struck at the same instant with
+  the same charge.
 * Many strikes per run: one instance of the cell per deck (several instances per deck cost more per
-  strike: 1.2 s at 1, 2.0 s at 4, 4.1 s at 8 instances) and up to 40 slots per deck, one stored
-  value per deck.  The agreement sweeps and the Monte Carlo of DICE and our latch are strike
-  trains: the first slot writes the cell (D set, GATE high 0.05-3.05 ns typ / 0.05-4.55 ns slow)
+  strike: 1.2 s at 1, 2.0 s at 4, 4.1 s at 8 instances) and up to 40 slots per deck (one stored
+  value per deck in the strike trains).  The agreement sweeps and the Monte Carlo of DICE and our
+  latch are strike trains: the first slot writes the cell (D set, GATE high 0.05-3.05 ns typ / 0.05-4.55 ns slow)
   and strikes at 4.0 ns typ / 6.0 ns slow; every later slot checks that every node holds its value
   in the 0.4 ns before its strike (0.5 ns into the slot), strikes, and leaves 3 ns (typ) / 4.5 ns
   (slow) to recover.  A set struck after one that stayed upset in the same instance finds the cell
-  unwritten and is struck again in a new deck (counted once).  Qcrit, the 5-node reproductions,
-  the mutant and the TMR Monte Carlo write the cell again in every slot (T = 7 ns typ / 10.5 ns
+  unwritten and is struck again in a new deck (counted once).  Qcrit, the 5-node reproductions
+  and ladder, the mutant and the TMR Monte Carlo write the cell again in every slot (T = 7 ns typ / 10.5 ns
   slow, strike at 4.0 / 6.0 ns).  Decks run concurrently through the flock slots of
   enqlatch.char.spice (<= nproc/2 ngspice machine-wide).
-* Decision ("recovered"): a detector per instance, min over the 22 nodes and the 8 inverter outputs of
-  sign*(v - VDD/2), is above 0.4 VDD (every node within 10 % of VDD of its rail) from at most
+* Decision ("recovered"): a detector per instance, min over the 22 nodes and the 8 inverter
+  outputs of sign*(v - VDD/2), is above 0.4 VDD (every node within 10 % of VDD of its rail) from at most
   2.5 ns (typ) / 3.75 ns (slow) after the strike until the end of the slot.  Q may be disturbed
   (it is node N13); the largest Q excursion for sets without Q is reported.
 * Corners: typical mos_tt 1.20 V 25 C; slow mos_ss 1.08 V 125 C; mismatch mos_tt_mismatch and
   mos_ss_mismatch (1.08 V 125 C); .options reltol=1e-4 chgtol=1e-16, max step 0.1 ns (pulse
   points are breakpoints); Q loaded with 5 fF.
 * Qcrit: multi-section search (a bisection that tries 6 charges per run per (set, stored value),
-  0..150 fC) to a final interval of at most 0.05 fC; the upper end is given.  Sets: every storage
-  node alone, both stored values; for DICE every pair of its 4 nodes, for TMR every pair of nodes
-  from two different copies (one node cannot upset them).  `make seu-qcrit
-  SEU_QCRIT_CORNERS="typ slow" SEU_QCRIT_CELLS="..."`.  It assumes one threshold (no upset window
-  below a charge that upsets); "> 150" = no upset at any charge tried up to 150 fC.  Upset = Q on
-  the wrong side of VDD/2 at the end of the slot; for our latch's nodes the "flip" charge is given
-  instead (some checked node, not necessarily only the struck one, crosses VDD/2 after the
-  strike), because
-  one node cannot upset the cell.
+  0..150 fC; each set in decks of its own, one instance, a new write in every slot) to a final
+  interval of at most 0.05 fC; the upper end is given.  Sets: every storage node alone, both
+  stored values; for DICE every pair of its 4 nodes, for TMR every pair of nodes from two
+  different copies (one node cannot upset them).  `make seu-qcrit SEU_QCRIT_CORNERS="typ slow"
+  SEU_QCRIT_CELLS="..."`.  It assumes one threshold (no upset window below a charge that upsets);
+  "> 150" = no upset at any charge tried up to 150 fC.  Upset = Q on the wrong side of VDD/2 at
+  the end of the slot; for our latch's nodes the "flip" charge is given instead (some checked
+  node, not necessarily only the struck one, crosses VDD/2 after the strike), because one node
+  cannot upset the cell.
+* Algorithm 1's kept 5-node sets: `make seu-reproduce` strikes a seeded sample at 75 fC per node
+  (a new write in every slot, 3 ns after the strike): "stays" = some checked node not back in its
+  band when the slot ends; those that stay in a state the C-element model does not hold are struck
+  again alone with 20 ns after the strike.  `make seu-qcrit5` screens a seeded sample at
+  75/150/225/300 fC and bisects the weakest; `make seu-qcrit5-all` strikes every kept set down a
+  ladder of charges (those that stay go on to the next, lower one) and bisects the last to stay
+  (the weakest of all).
 * Monte Carlo (`make seu-mc`, enqlatch/seu/mc.py): see its section; K samples (instances) per
   deck (given per row), one deck per seed, failures reported as (seed, instance).
 * `make seu-test` (the stated sample): Algorithm 1 on the extracted latch must keep no set of
@@ -66,139 +77,150 @@
 
 ## Agreement, test_typ (typ, 50.0 fC per node)
 
-116 strikes, 0 disagreements, 2.14 sets/s, 54 s.
+116 strikes, 0 disagreements, 0.28 sets/s, 411 s.
 
 | nodes | strikes | agree | max recovery (ns) | max Q excursion, Q not struck (V) |
 |---|---|---|---|---|
-| 1 | 44 | 44 | 0.71 | 0.092 |
-| 2 | 20 | 20 | 0.86 | 0.114 |
+| 1 | 44 | 44 | 0.72 | 0.092 |
+| 2 | 20 | 20 | 0.87 | 0.114 |
 | 3 | 20 | 20 | 0.94 | 0.131 |
 | 4 | 32 | 32 | 0.90 | 0.081 |
 
 ## Agreement, test_slow (slow, 50.0 fC per node)
 
-12 strikes, 0 disagreements, 0.56 sets/s, 21 s.
+12 strikes, 0 disagreements, 0.04 sets/s, 286 s.
 
 | nodes | strikes | agree | max recovery (ns) | max Q excursion, Q not struck (V) |
 |---|---|---|---|---|
-| 1 | 4 | 4 | 0.80 | 0.055 |
+| 1 | 4 | 4 | 0.81 | 0.054 |
 | 2 | 2 | 2 | 0.71 | 0.002 |
-| 3 | 4 | 4 | 1.21 | 0.059 |
+| 3 | 4 | 4 | 1.18 | 0.057 |
 | 4 | 2 | 2 | 0.91 | 0.010 |
 
 ## Agreement, full_typ (typ, 50.0 fC per node)
 
-18216 strikes, 0 disagreements, 3.40 sets/s, 5351 s.
+18216 strikes, 0 disagreements, 4.48 sets/s, 4066 s.
 
 | nodes | strikes | agree | max recovery (ns) | max Q excursion, Q not struck (V) |
 |---|---|---|---|---|
-| 1 | 44 | 44 | 0.71 | 0.092 |
-| 2 | 462 | 462 | 0.87 | 0.927 |
-| 3 | 3080 | 3080 | 1.21 | 1.317 |
+| 1 | 44 | 44 | 0.72 | 0.092 |
+| 2 | 462 | 462 | 0.88 | 0.926 |
+| 3 | 3080 | 3080 | 1.24 | 1.317 |
 | 4 | 14630 | 14630 | 1.43 | 1.338 |
 
 ## Agreement, full_slow (slow, 50.0 fC per node)
 
-244 strikes, 0 disagreements, 1.06 sets/s, 231 s.
+244 strikes, 0 disagreements, 5.48 sets/s, 45 s.
 
 | nodes | strikes | agree | max recovery (ns) | max Q excursion, Q not struck (V) |
 |---|---|---|---|---|
-| 1 | 44 | 44 | 1.08 | 0.112 |
-| 4 | 200 | 200 | 1.88 | 1.080 |
+| 1 | 44 | 44 | 1.07 | 0.112 |
+| 4 | 200 | 200 | 1.90 | 1.080 |
 
 ## Algorithm 1's kept 5-node sets in ngspice
 
-160 (set, stored value) strikes tried at 75/150/225/300 fC per node: 87 stay upset at some charge up to 300 fC.
+160 (set, stored value) strikes tried at 75/150/225/300 fC per node: 84 stay upset at some charge up to 300 fC.
 
-| set | stored | stays from (fC, per node) |
-|---|---|---|
-| n1 n3 n6 q n18 | 0 | 75.0 |
-| n1 n3 n6 q n18 | 1 | 75.0 |
-| n4 n7 n10 n14 n19 | 0 | 75.0 |
-| n4 n7 n10 n14 n19 | 1 | 75.0 |
-| n1 n11 q n14 n15 | 0 | 75.0 |
-| n1 n11 q n14 n15 | 1 | 75.0 |
-| n5 n11 n16 n17 n20 | 0 | 75.0 |
-| n5 n11 n16 n17 n20 | 1 | 75.0 |
-| n2 n7 q n14 n19 | 0 | 75.0 |
-| n2 n7 q n14 n19 | 1 | 75.0 |
-| n1 n7 q n16 n22 | 0 | 75.0 |
-| n1 n7 q n16 n22 | 1 | 75.0 |
-| n4 n9 q n15 n20 | 0 | 75.0 |
-| n4 n9 q n15 n20 | 1 | 75.0 |
-| n6 n11 n12 n15 n21 | 0 | 75.0 |
-| n1 n4 n7 n16 n22 | 0 | 75.0 |
-| n1 n4 n7 n16 n22 | 1 | 75.0 |
-| n3 n9 n14 n15 n18 | 0 | 75.0 |
-| n3 n9 n14 n15 n18 | 1 | 75.0 |
-| n1 n6 n11 n16 n22 | 0 | 75.0 |
-| n1 n6 n11 n16 n22 | 1 | 75.0 |
-| n1 n5 n12 n16 n18 | 0 | 75.0 |
-| n3 n8 n12 n14 n18 | 0 | 75.0 |
-| n3 n8 n12 n14 n18 | 1 | 75.0 |
-| n1 n2 n3 n15 n16 | 1 | 75.0 |
-| n2 n3 n7 q n19 | 0 | 75.0 |
-| n2 n3 n7 q n19 | 1 | 75.0 |
-| n3 n10 n15 n20 n21 | 0 | 75.0 |
-| n3 n10 n15 n20 n21 | 1 | 75.0 |
-| n2 n8 n9 n14 n19 | 0 | 75.0 |
-| n2 n8 n9 n14 n19 | 1 | 75.0 |
-| n3 n6 n9 n14 n18 | 0 | 75.0 |
-| n3 n6 n9 n14 n18 | 1 | 75.0 |
-| n1 n7 n8 q n16 | 0 | 75.0 |
-| n1 n7 n8 q n16 | 1 | 75.0 |
-| n1 n6 q n18 n21 | 0 | 75.0 |
-| n1 n6 q n18 n21 | 1 | 75.0 |
-| n1 n9 n10 n11 q | 0 | 75.0 |
-| n1 n9 n10 n11 q | 1 | 75.0 |
-| n4 n9 n14 n15 n20 | 0 | 75.0 |
-| n4 n9 n14 n15 n20 | 1 | 75.0 |
-| n2 n9 q n19 n20 | 0 | 75.0 |
-| n2 n9 q n19 n20 | 1 | 75.0 |
-| n1 n6 n7 n17 n21 | 0 | 75.0 |
-| n1 n6 n7 n17 n21 | 1 | 75.0 |
-| n1 n8 n9 q n19 | 0 | 75.0 |
-| n1 n8 n9 q n19 | 1 | 75.0 |
-| n1 n7 n12 q n18 | 0 | 75.0 |
-| n1 n7 n12 q n18 | 1 | 75.0 |
-| n2 n7 n17 n19 n22 | 0 | 75.0 |
-| n5 n9 n16 n17 n21 | 0 | 75.0 |
-| n3 n5 n10 n15 n20 | 0 | 75.0 |
-| n3 n5 n10 n15 n20 | 1 | 75.0 |
-| n3 n7 n10 n15 n19 | 0 | 75.0 |
-| n3 n7 n10 n15 n19 | 1 | 75.0 |
-| n2 n9 n14 n19 n20 | 0 | 75.0 |
-| n2 n9 n14 n19 n20 | 1 | 75.0 |
-| n1 n2 n10 n14 n22 | 0 | 75.0 |
-| n1 n2 n10 n14 n22 | 1 | 75.0 |
-| n3 n9 q n19 n20 | 0 | 75.0 |
-| n3 n9 q n19 n20 | 1 | 75.0 |
-| n5 n7 n11 n12 n16 | 1 | 150.0 |
-| n6 n11 n12 n15 n21 | 1 | 150.0 |
-| n3 n9 n10 q n20 | 0 | 150.0 |
-| n3 n9 n10 q n20 | 1 | 150.0 |
-| n1 n5 n12 n16 n18 | 1 | 150.0 |
-| n1 n3 n11 n15 n19 | 1 | 150.0 |
-| n5 n7 n11 n17 n22 | 1 | 150.0 |
-| n2 n6 n10 n14 n22 | 0 | 150.0 |
-| n2 n6 n10 n14 n22 | 1 | 150.0 |
-| n4 n6 n10 n14 n22 | 0 | 150.0 |
-| n4 n6 n10 n14 n22 | 1 | 150.0 |
-| n1 n2 n6 n12 n16 | 0 | 150.0 |
-| n2 n7 n17 n19 n22 | 1 | 150.0 |
-| n5 n9 n16 n17 n21 | 1 | 150.0 |
-| n5 n7 n11 n12 n16 | 0 | 225.0 |
-| n5 n11 n12 n15 n22 | 0 | 225.0 |
-| n5 n7 n11 n17 n22 | 0 | 225.0 |
-| n1 n2 n6 n12 n16 | 1 | 225.0 |
-| n6 n9 n14 n17 n21 | 1 | 300.0 |
-| n5 n11 n12 n15 n22 | 1 | 300.0 |
-| n2 n4 n8 n12 n20 | 1 | 300.0 |
-| n3 n11 n12 n15 n22 | 0 | 300.0 |
-| n3 n11 n12 n15 n22 | 1 | 300.0 |
-| n3 n5 n10 n14 n19 | 0 | 300.0 |
-| n3 n5 n10 n14 n19 | 1 | 300.0 |
-| n1 n5 n10 n17 n20 | 1 | 300.0 |
+Algorithm 1 keeps a set when its closure holds a loop, and has no time.  In the circuit each round of the closure (every C-element whose two inputs are wrong flips) takes a C-element delay, while the struck nodes that keep no wrong input are being restored; by the rounds the closure needs:
+
+| closure rounds | strikes | stay at <= 75 fC | stay at <= 150 fC | stay at <= 225 fC | stay at <= 300 fC | recover up to 300 fC |
+|---|---|---|---|---|---|---|
+| 0 | 2 | 2 | 2 | 2 | 2 | 0 |
+| 1 | 22 | 22 | 22 | 22 | 22 | 0 |
+| 2 | 30 | 26 | 29 | 30 | 30 | 0 |
+| 3 | 34 | 4 | 14 | 17 | 20 | 14 |
+| 4 | 62 | 0 | 1 | 1 | 3 | 59 |
+| 7 | 2 | 2 | 2 | 2 | 2 | 0 |
+| 8 | 2 | 0 | 0 | 0 | 0 | 2 |
+| 9 | 4 | 3 | 3 | 3 | 3 | 1 |
+| 10 | 2 | 2 | 2 | 2 | 2 | 0 |
+
+| set | stored | stays from (fC, per node) | closure rounds |
+|---|---|---|---|
+| n1 n3 n6 q n18 | 0 | 75.0 | 2 |
+| n1 n3 n6 q n18 | 1 | 75.0 | 2 |
+| n1 n4 n7 n16 n22 | 0 | 75.0 | 2 |
+| n1 n4 n7 n16 n22 | 1 | 75.0 | 2 |
+| n1 n6 n7 n17 n21 | 0 | 75.0 | 2 |
+| n1 n6 n7 n17 n21 | 1 | 75.0 | 2 |
+| n3 n9 n14 n15 n18 | 0 | 75.0 | 2 |
+| n3 n9 n14 n15 n18 | 1 | 75.0 | 2 |
+| n4 n7 n10 n14 n19 | 0 | 75.0 | 2 |
+| n4 n7 n10 n14 n19 | 1 | 75.0 | 2 |
+| n1 n6 n11 n16 n22 | 0 | 75.0 | 1 |
+| n1 n6 n11 n16 n22 | 1 | 75.0 | 1 |
+| n3 n6 n9 n14 n18 | 0 | 75.0 | 2 |
+| n3 n6 n9 n14 n18 | 1 | 75.0 | 2 |
+| n1 n8 n9 q n19 | 0 | 75.0 | 2 |
+| n1 n8 n9 q n19 | 1 | 75.0 | 2 |
+| n1 n5 n12 n16 n18 | 0 | 75.0 | 3 |
+| n1 n7 n8 q n16 | 0 | 75.0 | 2 |
+| n1 n7 n8 q n16 | 1 | 75.0 | 2 |
+| n3 n8 n12 n14 n18 | 0 | 75.0 | 1 |
+| n3 n8 n12 n14 n18 | 1 | 75.0 | 1 |
+| n1 n6 q n18 n21 | 0 | 75.0 | 2 |
+| n1 n6 q n18 n21 | 1 | 75.0 | 2 |
+| n1 n7 n12 q n18 | 0 | 75.0 | 1 |
+| n1 n7 n12 q n18 | 1 | 75.0 | 1 |
+| n1 n11 q n14 n15 | 0 | 75.0 | 9 |
+| n1 n11 q n14 n15 | 1 | 75.0 | 9 |
+| n1 n2 n3 n15 n16 | 1 | 75.0 | 9 |
+| n1 n9 n10 n11 q | 0 | 75.0 | 10 |
+| n1 n9 n10 n11 q | 1 | 75.0 | 10 |
+| n2 n7 n17 n19 n22 | 0 | 75.0 | 2 |
+| n5 n9 n16 n17 n21 | 0 | 75.0 | 3 |
+| n5 n11 n16 n17 n20 | 0 | 75.0 | 2 |
+| n5 n11 n16 n17 n20 | 1 | 75.0 | 2 |
+| n2 n3 n7 q n19 | 0 | 75.0 | 1 |
+| n2 n3 n7 q n19 | 1 | 75.0 | 1 |
+| n3 n5 n10 n15 n20 | 0 | 75.0 | 1 |
+| n3 n5 n10 n15 n20 | 1 | 75.0 | 1 |
+| n2 n7 q n14 n19 | 0 | 75.0 | 1 |
+| n2 n7 q n14 n19 | 1 | 75.0 | 1 |
+| n3 n7 n10 n15 n19 | 0 | 75.0 | 3 |
+| n3 n7 n10 n15 n19 | 1 | 75.0 | 3 |
+| n1 n7 q n16 n22 | 0 | 75.0 | 2 |
+| n1 n7 q n16 n22 | 1 | 75.0 | 2 |
+| n2 n9 n14 n19 n20 | 0 | 75.0 | 1 |
+| n2 n9 n14 n19 n20 | 1 | 75.0 | 1 |
+| n4 n9 n14 n15 n20 | 0 | 75.0 | 0 |
+| n4 n9 n14 n15 n20 | 1 | 75.0 | 0 |
+| n1 n2 n10 n14 n22 | 0 | 75.0 | 7 |
+| n1 n2 n10 n14 n22 | 1 | 75.0 | 7 |
+| n4 n9 q n15 n20 | 0 | 75.0 | 1 |
+| n4 n9 q n15 n20 | 1 | 75.0 | 1 |
+| n2 n9 q n19 n20 | 0 | 75.0 | 2 |
+| n2 n9 q n19 n20 | 1 | 75.0 | 2 |
+| n3 n10 n15 n20 n21 | 0 | 75.0 | 1 |
+| n3 n10 n15 n20 n21 | 1 | 75.0 | 1 |
+| n3 n9 q n19 n20 | 0 | 75.0 | 1 |
+| n3 n9 q n19 n20 | 1 | 75.0 | 1 |
+| n6 n11 n12 n15 n21 | 0 | 75.0 | 2 |
+| n2 n8 n9 n14 n19 | 0 | 75.0 | 1 |
+| n2 n8 n9 n14 n19 | 1 | 75.0 | 1 |
+| n5 n7 n11 n17 n22 | 1 | 150.0 | 2 |
+| n4 n6 n10 n14 n22 | 0 | 150.0 | 3 |
+| n4 n6 n10 n14 n22 | 1 | 150.0 | 3 |
+| n3 n9 n10 q n20 | 0 | 150.0 | 3 |
+| n3 n9 n10 q n20 | 1 | 150.0 | 3 |
+| n5 n7 n11 n12 n16 | 1 | 150.0 | 3 |
+| n2 n6 n10 n14 n22 | 0 | 150.0 | 3 |
+| n2 n6 n10 n14 n22 | 1 | 150.0 | 3 |
+| n1 n2 n6 n12 n16 | 0 | 150.0 | 3 |
+| n1 n5 n12 n16 n18 | 1 | 150.0 | 3 |
+| n2 n7 n17 n19 n22 | 1 | 150.0 | 2 |
+| n5 n9 n16 n17 n21 | 1 | 150.0 | 3 |
+| n1 n3 n11 n15 n19 | 1 | 150.0 | 4 |
+| n6 n11 n12 n15 n21 | 1 | 150.0 | 2 |
+| n5 n7 n11 n17 n22 | 0 | 225.0 | 2 |
+| n5 n7 n11 n12 n16 | 0 | 225.0 | 3 |
+| n1 n2 n6 n12 n16 | 1 | 225.0 | 3 |
+| n5 n11 n12 n15 n22 | 0 | 225.0 | 3 |
+| n3 n11 n12 n15 n22 | 0 | 300.0 | 3 |
+| n3 n11 n12 n15 n22 | 1 | 300.0 | 3 |
+| n3 n5 n10 n14 n19 | 0 | 300.0 | 4 |
+| n3 n5 n10 n14 n19 | 1 | 300.0 | 4 |
+| n5 n11 n12 n15 n22 | 1 | 300.0 | 3 |
 
 ## Weakest set Algorithm 1 says can stay (enq_ldavpm_1)
 
@@ -206,185 +228,271 @@ Of the 160 (set, stored value) strikes screened above (typical), 61 stay at the 
 
 | corner | set | stored | stays from (fC per node) | total charge (fC) |
 |---|---|---|---|---|
-| typ | n1 n3 n6 q n18 | 1 | 38.27 | 191.4 |
-| typ | n1 n3 n6 q n18 | 0 | 41.68 | 208.4 |
-| typ | n4 n7 n10 n14 n19 | 0 | 41.68 | 208.4 |
-| typ | n4 n7 n10 n14 n19 | 1 | 42.96 | 214.8 |
-| slow | n1 n3 n6 q n18 | 1 | 31.26 | 156.3 |
-| slow | n1 n3 n6 q n18 | 0 | 32.50 | 162.5 |
-| slow | n4 n7 n10 n14 n19 | 0 | 32.64 | 163.2 |
-| slow | n4 n7 n10 n14 n19 | 1 | 33.34 | 166.7 |
+| typ | n1 n3 n6 q n18 | 1 | 37.92 | 189.6 |
+| typ | n1 n3 n6 q n18 | 0 | 42.09 | 210.5 |
+| typ | n1 n4 n7 n16 n22 | 0 | 43.13 | 215.7 |
+| typ | n1 n4 n7 n16 n22 | 1 | 43.75 | 218.8 |
+| slow | n1 n3 n6 q n18 | 1 | 32.02 | 160.1 |
+| slow | n1 n3 n6 q n18 | 0 | 34.95 | 174.8 |
+| slow | n1 n4 n7 n16 n22 | 0 | 35.49 | 177.5 |
+| slow | n1 n4 n7 n16 n22 | 1 | 36.63 | 183.2 |
 
-(1636 s with the screen.)
+(621 s with the screen.)
+
+## Weakest of all of Algorithm 1's kept 5-node sets (enq_ldavpm_1, typ)
+
+Every one of the 1606 kept 5-node sets, both stored values, struck with the same charge on each of its five nodes (a new write in every slot); the strikes that stay go on to the next, lower charge:
+
+| charge per node (fC) | strikes | stay | time (s) | strikes/s |
+|---|---|---|---|---|
+| 40 | 3212 | 630 | 2681 | 1.20 |
+| 30 | 630 | 166 | 358 | 1.76 |
+| 25 | 166 | 59 | 288 | 0.58 |
+| 20 | 59 | 34 | 91 | 0.65 |
+| 15 | 34 | 0 | 108 | 0.32 |
+
+The 34 strikes that stay at 20 fC (none stays at 15 fC), bisected to 0.05 fC (`stay` criterion).  Assuming one threshold per (set, stored value), as the Qcrit search does, every other strike recovered at a charge above these thresholds, so the weakest of them is the weakest of all kept 5-node sets at this corner.
+
+| set | stored | stays from (fC per node) | total charge (fC) | closest approach (um) |
+|---|---|---|---|---|
+| n5 n10 n15 n16 n21 | 1 | 16.94 | 84.7 | 25.58 |
+| n5 n10 n11 n16 n21 | 1 | 16.96 | 84.8 | 19.85 |
+| n4 n5 n10 n15 n21 | 1 | 17.42 | 87.1 | 25.58 |
+| n5 n11 n16 n21 n22 | 1 | 17.47 | 87.3 | 21.29 |
+| n1 n2 n7 n12 n18 | 0 | 17.70 | 88.5 | 19.82 |
+| n5 n10 n15 n16 n21 | 0 | 17.84 | 89.2 | 25.58 |
+| n5 n10 n11 n16 n21 | 0 | 17.86 | 89.3 | 19.85 |
+| n4 n5 n10 n15 n21 | 0 | 18.16 | 90.8 | 25.58 |
+| n1 n2 n7 n12 n18 | 1 | 18.23 | 91.1 | 19.82 |
+| n4 n10 n15 n20 n21 | 0 | 18.35 | 91.7 | 25.58 |
+| n1 n7 n12 n17 n18 | 1 | 18.47 | 92.4 | 19.82 |
+| n4 n9 n14 n15 n20 | 0 | 18.50 | 92.5 | 25.60 |
+| n4 n9 n10 n15 n20 | 0 | 18.57 | 92.8 | 24.16 |
+| n5 n11 n16 n21 n22 | 0 | 18.57 | 92.8 | 21.29 |
+| n3 n8 q n14 n19 | 1 | 18.73 | 93.7 | 27.72 |
+| n1 n6 n7 n12 n17 | 1 | 18.81 | 94.1 | 19.85 |
+| n2 n7 n12 q n18 | 0 | 18.89 | 94.4 | 23.40 |
+| n3 n8 n9 n14 n19 | 1 | 18.93 | 94.7 | 22.73 |
+| n3 n9 n14 n19 n20 | 1 | 18.97 | 94.8 | 25.60 |
+| n4 n9 n10 n15 n20 | 1 | 19.09 | 95.5 | 24.16 |
+| n2 n7 n12 q n18 | 1 | 19.11 | 95.5 | 23.40 |
+| n3 n4 n9 n14 n20 | 0 | 19.12 | 95.6 | 25.60 |
+| n4 n9 n14 n15 n20 | 1 | 19.15 | 95.8 | 25.60 |
+| n3 n8 q n14 n19 | 0 | 19.35 | 96.8 | 27.72 |
+| n4 n10 n15 n20 n21 | 1 | 19.37 | 96.8 | 25.58 |
+| n3 n9 n14 n19 n20 | 0 | 19.46 | 97.3 | 25.60 |
+| n3 n4 n9 n14 n20 | 1 | 19.54 | 97.7 | 25.60 |
+| n3 n8 n9 n14 n19 | 0 | 19.60 | 98.0 | 22.73 |
+| n2 n3 n8 q n19 | 1 | 19.72 | 98.6 | 27.72 |
+| n2 n7 n8 q n18 | 1 | 19.77 | 98.8 | 27.72 |
+| n2 n7 n8 q n18 | 0 | 19.82 | 99.1 | 27.72 |
+| n2 n8 q n18 n19 | 1 | > 20 (*) | - | 27.72 |
+| n1 n6 n7 n12 n17 | 0 | > 20 (*) | - | 19.85 |
+| n2 n3 n8 q n19 | 0 | > 20 (*) | - | 27.72 |
+
+(*) stayed in the ladder but no charge up to it upset it in the bisection's decks: a threshold within the numerical sensitivity of the transient.
+
+(4191 s in all.)
+
+## The weakest 5-node sets of typ at slow (enq_ldavpm_1)
+
+The 34 (set, stored value) strikes bisected above at typ, bisected at slow (`stay`, 0..40 fC per node, 0.05 fC): the smallest is an upper bound on the weakest of all kept 5-node sets at slow, which were not all struck there (another set may be weaker).
+
+| set | stored | stays from (fC per node) | total charge (fC) |
+|---|---|---|---|
+| n5 n10 n15 n16 n21 | 1 | 13.98 | 69.9 |
+| n5 n10 n11 n16 n21 | 1 | 14.07 | 70.4 |
+| n4 n5 n10 n15 n21 | 1 | 14.38 | 71.9 |
+| n1 n2 n7 n12 n18 | 0 | 14.41 | 72.1 |
+| n5 n11 n16 n21 n22 | 1 | 14.44 | 72.2 |
+| n5 n10 n15 n16 n21 | 0 | 14.44 | 72.2 |
+| n5 n10 n11 n16 n21 | 0 | 14.47 | 72.4 |
+| n1 n2 n7 n12 n18 | 1 | 14.63 | 73.2 |
+| n4 n5 n10 n15 n21 | 0 | 14.66 | 73.3 |
+| n5 n11 n16 n21 n22 | 0 | 15.03 | 75.2 |
+
+(the 10 weakest of 34; 642 s.)
 
 ## Reproduction of Algorithm 1's kept 5-node sets: random sample (typical)
 
 80 of Algorithm 1's kept 5-node sets drawn at random (seed 5), both stored values.
 
-75.0 fC on each struck node, all at once: 160 strikes, **61 stay upset** (some node never returns to its band before the slot ends, 3 ns after the strike), 99 recover (84 s).  Of the 61 that stay, the nodes of N1..N22 still on the wrong side of VDD/2 at the end of the slot equal Algorithm 1's closure exactly in 11; in 57 they contain Algorithm 1's loop and lie inside its closure.
+75.0 fC on each struck node, all at once: 160 strikes, **61 stay upset** (some node never returns to its band before the slot ends, 3 ns after the strike), 99 recover (154 s).  Of the 61 that stay, the nodes of N1..N22 still on the wrong side of VDD/2 at the end of the slot equal Algorithm 1's closure exactly in 11; in 58 they contain Algorithm 1's loop and lie inside its closure; in 58 they are a state that the C-element model holds (closed: no other node has both inputs wrong; every wrong node keeps a wrong input) inside the closure.  Algorithm 1 names one loop of the closure and the closure as a whole; the circuit restores the struck nodes that keep no wrong input and settles in one held state inside the closure, which need not be the whole closure nor contain the named loop (the closure may hold several loops).
 
-| set | stored | stays | wrong at end (N1..N22, Q, inverter outputs) | Alg. 1 closure | Alg. 1 loop | = closure | loop <= wrong <= closure |
-|---|---|---|---|---|---|---|---|
-| n1 n11 q n14 n15 | 0 | True | n1 n10 n11 n12 n14 n15 n16 n17 n18 n19 n2 n20 n21 n22 n3 n4 n5 n6 n7 n8 n9 q n11b n1b n22b n2b n3b n4b n5b n6b | n1 n15 n11 n14 q n2 n3 n16 n4 n17 n5 n18 n6 n19 n20 n21 n7 n22 n12 n8 n9 n10 | n1 n2 n18 n19 n20 n21 n22 n12 | True | True |
-| n1 n11 q n14 n15 | 1 | True | n1 n10 n11 n12 n14 n15 n16 n17 n18 n19 n2 n20 n21 n22 n3 n4 n5 n6 n7 n8 n9 q n11b n1b n22b n2b n3b n4b n5b n6b | n1 n15 n11 n14 q n2 n3 n16 n4 n17 n5 n18 n6 n19 n20 n21 n7 n22 n12 n8 n9 n10 | n1 n2 n18 n19 n20 n21 n22 n12 | True | True |
-| n1 n2 n10 n14 n22 | 0 | True | n10 n11 n12 n14 n22 n7 n8 n9 q n22b | n1 n14 n2 n10 n22 n15 n11 n3 n16 n4 n17 n5 n18 n6 n19 n20 n21 n7 n12 n8 q n9 | n1 n2 n18 n19 n20 n21 n22 n12 | False | False |
-| n1 n2 n10 n14 n22 | 1 | True | n1 n10 n11 n12 n14 n15 n16 n17 n18 n19 n2 n20 n21 n22 n3 n4 n5 n6 n7 n8 n9 q n11b n1b n22b n2b n3b n4b n5b n6b | n1 n14 n2 n10 n22 n15 n11 n3 n16 n4 n17 n5 n18 n6 n19 n20 n21 n7 n12 n8 q n9 | n1 n2 n18 n19 n20 n21 n22 n12 | True | True |
-| n1 n2 n3 n15 n16 | 1 | True | n1 n10 n11 n12 n14 n15 n16 n17 n18 n2 n3 n4 n8 n9 q n11b n1b n22b n2b n3b | n1 n15 n2 n3 n16 n4 n17 n5 n18 n6 n19 n20 n21 n7 n22 n12 n8 q n9 n14 n10 n11 | n1 n2 n18 n19 n20 n21 n22 n12 | False | False |
-| n1 n3 n6 q n18 | 0 | True | n18 n19 n2 n3 n7 n8 q n2b n3b | n1 n3 n18 n6 q n2 n7 n19 n8 | n8 q n2 n18 n7 | False | True |
-| n1 n3 n6 q n18 | 1 | True | n18 n19 n2 n3 n7 n8 q n2b n3b | n1 n3 n18 n6 q n2 n7 n19 n8 | n8 q n2 n18 n7 | False | True |
-| n1 n4 n7 n16 n22 | 0 | True | n1 n12 n17 n22 n6 n7 n1b n22b n6b | n1 n7 n22 n16 n4 n12 n17 n5 n6 | n1 n17 n6 n22 n12 | False | True |
-| n1 n4 n7 n16 n22 | 1 | True | n1 n12 n17 n22 n6 n7 n1b n22b n6b | n1 n7 n22 n16 n4 n12 n17 n5 n6 | n1 n17 n6 n22 n12 | False | True |
-| n1 n5 n12 n16 n18 | 0 | True | n12 n17 n18 n6 n7 n6b | n1 n12 n16 n5 n18 n17 n6 n7 | n1 n17 n18 n7 n12 | False | False |
-| n1 n6 n11 n16 n22 | 0 | True | n1 n11 n16 n17 n22 n6 n11b n1b n22b n6b | n1 n11 n22 n16 n6 n17 | n1 n17 n6 n22 n11 | True | True |
-| n1 n6 n11 n16 n22 | 1 | True | n1 n11 n16 n17 n22 n6 n11b n1b n22b n6b | n1 n11 n22 n16 n6 n17 | n1 n17 n6 n22 n11 | True | True |
-| n1 n6 n7 n17 n21 | 0 | True | n1 n12 n17 n22 n6 n7 n1b n22b n6b | n1 n7 n17 n6 n21 n22 n12 | n1 n17 n6 n22 n12 | False | True |
-| n1 n6 n7 n17 n21 | 1 | True | n1 n12 n17 n22 n6 n7 n1b n22b n6b | n1 n7 n17 n6 n21 n22 n12 | n1 n17 n6 n22 n12 | False | True |
-| n1 n6 q n18 n21 | 0 | True | n1 n12 n18 n2 n7 q n1b n2b | n1 n18 n6 n21 q n2 n7 n22 n12 | n1 n2 n18 n7 n12 | False | True |
-| n1 n6 q n18 n21 | 1 | True | n1 n12 n18 n2 n7 q n1b n2b | n1 n18 n6 n21 q n2 n7 n22 n12 | n1 n2 n18 n7 n12 | False | True |
-| n1 n7 n12 q n18 | 0 | True | n1 n12 n18 n2 n7 q n1b n2b | n1 n12 n7 n18 q n2 | n1 n2 n18 n7 n12 | True | True |
-| n1 n7 n12 q n18 | 1 | True | n1 n12 n18 n2 n7 q n1b n2b | n1 n12 n7 n18 q n2 | n1 n2 n18 n7 n12 | True | True |
-| n1 n7 n8 q n16 | 0 | True | n18 n2 n7 n8 q n2b | n1 n8 n7 n16 q n2 n17 n18 | n8 q n2 n18 n7 | False | True |
-| n1 n7 n8 q n16 | 1 | True | n18 n2 n7 n8 q n2b | n1 n8 n7 n16 q n2 n17 n18 | n8 q n2 n18 n7 | False | True |
-| n1 n7 q n16 n22 | 0 | True | n1 n12 n17 n18 n2 n7 q n1b n2b | n1 n7 n22 n16 q n12 n2 n17 n18 | n1 n2 n18 n7 n12 | False | True |
-| n1 n7 q n16 n22 | 1 | True | n1 n12 n17 n18 n2 n7 q n1b n2b | n1 n7 n22 n16 q n12 n2 n17 n18 | n1 n2 n18 n7 n12 | False | True |
-| n1 n8 n9 q n19 | 0 | True | n14 n19 n2 n3 n8 n9 q n2b n3b | n9 n1 n8 n19 q n14 n2 n3 | n9 n14 n3 n19 n8 | False | True |
-| n1 n8 n9 q n19 | 1 | True | n14 n19 n2 n3 n8 n9 q n2b n3b | n9 n1 n8 n19 q n14 n2 n3 | n9 n14 n3 n19 n8 | False | True |
-| n1 n9 n10 n11 q | 0 | True | n1 n10 n11 n12 n14 n15 n16 n17 n18 n19 n2 n20 n21 n22 n3 n4 n5 n6 n7 n8 n9 q n11b n1b n22b n2b n3b n4b n5b n6b | n9 n1 n11 n10 q n14 n2 n3 n15 n16 n4 n17 n5 n18 n6 n19 n20 n21 n7 n22 n12 n8 | n1 n2 n18 n19 n20 n21 n22 n12 | True | True |
-| n1 n9 n10 n11 q | 1 | True | n1 n10 n11 n12 n14 n15 n16 n17 n18 n19 n2 n20 n21 n22 n3 n4 n5 n6 n7 n8 n9 q n11b n1b n22b n2b n3b n4b n5b n6b | n9 n1 n11 n10 q n14 n2 n3 n15 n16 n4 n17 n5 n18 n6 n19 n20 n21 n7 n22 n12 n8 | n1 n2 n18 n19 n20 n21 n22 n12 | True | True |
-| n2 n3 n7 q n19 | 0 | True | n19 n2 n3 n8 q n2b n3b | n2 n3 n7 n19 q n8 | n8 q n2 n3 n19 | False | True |
-| n2 n3 n7 q n19 | 1 | True | n19 n2 n3 n8 q n2b n3b | n2 n3 n7 n19 q n8 | n8 q n2 n3 n19 | False | True |
-| n2 n7 n17 n19 n22 | 0 | True | n12 n18 n19 n2 n7 n8 q n2b | n2 n7 n22 n17 n19 n12 n8 n18 q | n12 q n2 n18 n7 | False | True |
-| n2 n7 q n14 n19 | 0 | True | n14 n19 n2 n3 n8 q n2b n3b | n14 n2 n7 n19 q n8 n3 | n8 q n14 n3 n19 | False | True |
-| n2 n7 q n14 n19 | 1 | True | n14 n19 n2 n3 n8 q n2b n3b | n14 n2 n7 n19 q n8 n3 | n8 q n14 n3 n19 | False | True |
-| n2 n8 n9 n14 n19 | 0 | True | n14 n19 n3 n8 n9 n3b | n9 n8 n14 n2 n19 n3 | n9 n14 n3 n19 n8 | False | True |
-| n2 n8 n9 n14 n19 | 1 | True | n14 n19 n3 n8 n9 n3b | n9 n8 n14 n2 n19 n3 | n9 n14 n3 n19 n8 | False | True |
-| n2 n9 n14 n19 n20 | 0 | True | n14 n19 n20 n3 n9 n3b | n9 n14 n2 n19 n20 n3 | n9 n14 n3 n19 n20 | False | True |
-| n2 n9 n14 n19 n20 | 1 | True | n14 n19 n20 n3 n9 n3b | n9 n14 n2 n19 n20 n3 | n9 n14 n3 n19 n20 | False | True |
-| n2 n9 q n19 n20 | 0 | True | n14 n19 n20 n3 n9 n3b | n9 n2 n19 n20 q n14 n3 | n9 n14 n3 n19 n20 | False | True |
-| n2 n9 q n19 n20 | 1 | True | n14 n19 n20 n3 n9 n3b | n9 n2 n19 n20 q n14 n3 | n9 n14 n3 n19 n20 | False | True |
-| n3 n10 n15 n20 n21 | 0 | True | n10 n15 n20 n21 n4 n4b | n15 n10 n3 n20 n21 n4 | n15 n4 n20 n21 n10 | False | True |
-| n3 n10 n15 n20 n21 | 1 | True | n10 n15 n20 n21 n4 n4b | n15 n10 n3 n20 n21 n4 | n15 n4 n20 n21 n10 | False | True |
-| n3 n5 n10 n15 n20 | 0 | True | n10 n15 n20 n21 n4 n5 n4b n5b | n15 n10 n3 n5 n20 n4 n21 | n15 n4 n20 n21 n10 | False | True |
-| n3 n5 n10 n15 n20 | 1 | True | n10 n15 n20 n21 n4 n5 n4b n5b | n15 n10 n3 n5 n20 n4 n21 | n15 n4 n20 n21 n10 | False | True |
-| n3 n6 n9 n14 n18 | 0 | True | n14 n19 n3 n8 n9 n3b | n9 n14 n3 n18 n6 n7 n19 n8 | n9 n14 n3 n19 n8 | False | True |
-| n3 n6 n9 n14 n18 | 1 | True | n14 n19 n3 n8 n9 n3b | n9 n14 n3 n18 n6 n7 n19 n8 | n9 n14 n3 n19 n8 | False | True |
-| n3 n7 n10 n15 n19 | 0 | True | n10 n15 n20 n4 n9 n4b | n15 n10 n3 n7 n19 n8 n4 n20 n9 | n9 n10 n15 n4 n20 | False | True |
-| n3 n7 n10 n15 n19 | 1 | True | n10 n15 n20 n4 n9 n4b | n15 n10 n3 n7 n19 n8 n4 n20 n9 | n9 n10 n15 n4 n20 | False | True |
-| n3 n8 n12 n14 n18 | 0 | True | n14 n19 n3 n8 q n3b | n12 n8 n14 n3 n18 n19 q | n8 q n14 n3 n19 | False | True |
-| n3 n8 n12 n14 n18 | 1 | True | n14 n19 n3 n8 q n3b | n12 n8 n14 n3 n18 n19 q | n8 q n14 n3 n19 | False | True |
-| n3 n9 n14 n15 n18 | 0 | True | n14 n15 n19 n20 n3 n4 n9 n3b n4b | n9 n15 n14 n3 n18 n4 n19 n20 | n9 n14 n3 n19 n20 | False | True |
-| n3 n9 n14 n15 n18 | 1 | True | n14 n15 n19 n20 n3 n4 n9 n3b n4b | n9 n15 n14 n3 n18 n4 n19 n20 | n9 n14 n3 n19 n20 | False | True |
-| n3 n9 q n19 n20 | 0 | True | n14 n19 n20 n3 n9 n3b | n9 n3 n19 n20 q n14 | n9 n14 n3 n19 n20 | False | True |
-| n3 n9 q n19 n20 | 1 | True | n14 n19 n20 n3 n9 n3b | n9 n3 n19 n20 q n14 | n9 n14 n3 n19 n20 | False | True |
-| n4 n7 n10 n14 n19 | 0 | True | n10 n14 n15 n20 n4 n9 n4b | n14 n10 n7 n4 n19 n15 n8 n20 n9 | n9 n14 n15 n4 n20 | False | True |
-| n4 n7 n10 n14 n19 | 1 | True | n10 n14 n15 n20 n4 n9 n4b | n14 n10 n7 n4 n19 n15 n8 n20 n9 | n9 n14 n15 n4 n20 | False | True |
-| n4 n9 n14 n15 n20 | 0 | True | n14 n15 n20 n4 n9 n4b | n9 n15 n14 n4 n20 | n9 n14 n15 n4 n20 | True | True |
-| n4 n9 n14 n15 n20 | 1 | True | n14 n15 n20 n4 n9 n4b | n9 n15 n14 n4 n20 | n9 n14 n15 n4 n20 | True | True |
-| n4 n9 q n15 n20 | 0 | True | n14 n15 n20 n4 n9 n4b | n9 n15 n4 n20 q n14 | n9 n14 n15 n4 n20 | False | True |
-| n4 n9 q n15 n20 | 1 | True | n14 n15 n20 n4 n9 n4b | n9 n15 n4 n20 q n14 | n9 n14 n15 n4 n20 | False | True |
-| n5 n11 n16 n17 n20 | 0 | True | n11 n16 n17 n21 n22 n5 n6 n11b n22b n5b n6b | n11 n16 n17 n5 n20 n6 n21 n22 | n11 n16 n5 n21 n22 | False | True |
-| n5 n11 n16 n17 n20 | 1 | True | n11 n16 n17 n21 n22 n5 n6 n11b n22b n5b n6b | n11 n16 n17 n5 n20 n6 n21 n22 | n11 n16 n5 n21 n22 | False | True |
-| n5 n9 n16 n17 n21 | 0 | True | n10 n11 n16 n21 n22 n6 n11b n22b n5b n6b | n9 n16 n17 n5 n21 n10 n6 n22 n11 | n11 n16 n5 n21 n10 | False | False |
-| n6 n11 n12 n15 n21 | 0 | True | n1 n11 n12 n16 n17 n22 n6 n11b n1b n22b n6b | n12 n15 n11 n6 n21 n1 n22 n16 n17 | n1 n17 n6 n22 n12 | False | True |
-| n1 n2 n3 n15 n16 | 0 | False |  | n1 n15 n2 n3 n16 n4 n17 n5 n18 n6 n19 n20 n21 n7 n22 n12 n8 q n9 n14 n10 n11 | n1 n2 n18 n19 n20 n21 n22 n12 | - | - |
-| n1 n2 n6 n12 n16 | 0 | False |  | n1 n12 n2 n16 n6 n17 n18 n7 | n1 n2 n18 n7 n12 | - | - |
-| n1 n2 n6 n12 n16 | 1 | False |  | n1 n12 n2 n16 n6 n17 n18 n7 | n1 n2 n18 n7 n12 | - | - |
-| n1 n3 n11 n15 n19 | 0 | False |  | n1 n15 n11 n3 n19 n16 n4 n17 n5 n6 n20 n21 n22 | n11 n16 n5 n21 n22 | - | - |
-| n1 n3 n11 n15 n19 | 1 | False |  | n1 n15 n11 n3 n19 n16 n4 n17 n5 n6 n20 n21 n22 | n11 n16 n5 n21 n22 | - | - |
-| n1 n5 n10 n16 n21 | 0 | False |  | n1 n10 n16 n5 n21 n17 n6 n22 n11 | n11 n16 n5 n21 n10 | - | - |
-| n1 n5 n10 n16 n21 | 1 | False |  | n1 n10 n16 n5 n21 n17 n6 n22 n11 | n11 n16 n5 n21 n10 | - | - |
-| n1 n5 n10 n17 n20 | 0 | False |  | n1 n10 n17 n5 n20 n6 n21 n22 n11 | n1 n17 n6 n22 n11 | - | - |
-| n1 n5 n10 n17 n20 | 1 | False |  | n1 n10 n17 n5 n20 n6 n21 n22 n11 | n1 n17 n6 n22 n11 | - | - |
-| n1 n5 n12 n16 n18 | 1 | False |  | n1 n12 n16 n5 n18 n17 n6 n7 | n1 n17 n18 n7 n12 | - | - |
-| n1 n8 n9 n12 n18 | 0 | False |  | n9 n1 n12 n8 n18 q n14 n2 n3 n19 | n8 q n2 n18 n19 | - | - |
-| n1 n8 n9 n12 n18 | 1 | False |  | n9 n1 n12 n8 n18 q n14 n2 n3 n19 | n8 q n2 n18 n19 | - | - |
-| n1 n8 q n20 n21 | 0 | False |  | n1 n8 n20 n21 q n9 n14 n2 n10 n3 n15 n4 | n9 n14 n15 n4 n20 | - | - |
-| n1 n8 q n20 n21 | 1 | False |  | n1 n8 n20 n21 q n9 n14 n2 n10 n3 n15 n4 | n9 n14 n15 n4 n20 | - | - |
-| n2 n10 n11 n14 n20 | 0 | False |  | n11 n14 n2 n10 n20 n15 n3 n16 n4 n5 n21 | n15 n4 n20 n21 n10 | - | - |
-| n2 n10 n11 n14 n20 | 1 | False |  | n11 n14 n2 n10 n20 n15 n3 n16 n4 n5 n21 | n15 n4 n20 n21 n10 | - | - |
-| n2 n10 n14 n16 n20 | 0 | False |  | n14 n2 n10 n16 n20 n15 n3 n4 n5 n21 | n15 n4 n20 n21 n10 | - | - |
-| n2 n10 n14 n16 n20 | 1 | False |  | n14 n2 n10 n16 n20 n15 n3 n4 n5 n21 | n15 n4 n20 n21 n10 | - | - |
-| n2 n3 n6 n12 n17 | 0 | False |  | n12 n2 n3 n17 n6 n18 n19 n7 n8 q | n12 q n2 n18 n7 | - | - |
-| n2 n3 n6 n12 n17 | 1 | False |  | n12 n2 n3 n17 n6 n18 n19 n7 n8 q | n12 q n2 n18 n7 | - | - |
-| n2 n3 n6 n18 n21 | 0 | False |  | n2 n3 n18 n6 n21 n7 n22 n19 n12 n8 q | n12 q n2 n18 n7 | - | - |
-| n2 n3 n6 n18 n21 | 1 | False |  | n2 n3 n18 n6 n21 n7 n22 n19 n12 n8 q | n12 q n2 n18 n7 | - | - |
-| n2 n4 n14 n16 n17 | 0 | False |  | n14 n2 n16 n4 n17 n3 n5 n18 n6 n19 n20 n21 n7 n22 n12 n8 q n9 n10 n15 n11 n1 | n1 n2 n18 n19 n20 n21 n22 n12 | - | - |
-| n2 n4 n14 n16 n17 | 1 | False |  | n14 n2 n16 n4 n17 n3 n5 n18 n6 n19 n20 n21 n7 n22 n12 n8 q n9 n10 n15 n11 n1 | n1 n2 n18 n19 n20 n21 n22 n12 | - | - |
-| n2 n4 n8 n12 n20 | 0 | False |  | n12 n8 n2 n4 n20 n9 q n14 n3 | n9 n14 n3 n4 n20 | - | - |
-| n2 n4 n8 n12 n20 | 1 | False |  | n12 n8 n2 n4 n20 n9 q n14 n3 | n9 n14 n3 n4 n20 | - | - |
-| n2 n4 n8 n14 n18 | 0 | False |  | n8 n14 n2 n4 n18 n3 n19 n20 n9 | n9 n14 n3 n19 n8 | - | - |
-| n2 n4 n8 n14 n18 | 1 | False |  | n8 n14 n2 n4 n18 n3 n19 n20 n9 | n9 n14 n3 n19 n8 | - | - |
-| n2 n6 n10 n14 n22 | 0 | False |  | n14 n2 n10 n22 n6 n15 n11 n3 n16 n4 n5 | n11 n16 n5 n6 n22 | - | - |
-| n2 n6 n10 n14 n22 | 1 | False |  | n14 n2 n10 n22 n6 n15 n11 n3 n16 n4 n5 | n11 n16 n5 n6 n22 | - | - |
-| n2 n6 n11 n12 n16 | 0 | False |  | n12 n11 n2 n16 n6 n1 n17 n18 n7 | n1 n2 n18 n7 n12 | - | - |
-| n2 n6 n11 n12 n16 | 1 | False |  | n12 n11 n2 n16 n6 n1 n17 n18 n7 | n1 n2 n18 n7 n12 | - | - |
-| n2 n6 n14 n15 n17 | 0 | False |  | n15 n14 n2 n17 n6 n3 n4 n18 n19 n20 n7 n8 n9 | n9 n14 n3 n19 n8 | - | - |
-| n2 n6 n14 n15 n17 | 1 | False |  | n15 n14 n2 n17 n6 n3 n4 n18 n19 n20 n7 n8 n9 | n9 n14 n3 n19 n8 | - | - |
-| n2 n6 n8 n18 n22 | 0 | False |  | n8 n2 n22 n18 n6 n7 n12 q | n12 q n2 n18 n7 | - | - |
-| n2 n6 n8 n18 n22 | 1 | False |  | n8 n2 n22 n18 n6 n7 n12 q | n12 q n2 n18 n7 | - | - |
-| n2 n7 n11 n16 n22 | 0 | False |  | n11 n2 n7 n22 n16 n12 n1 n17 n18 | n1 n2 n18 n7 n12 | - | - |
-| n2 n7 n11 n16 n22 | 1 | False |  | n11 n2 n7 n22 n16 n12 n1 n17 n18 | n1 n2 n18 n7 n12 | - | - |
-| n2 n7 n17 n19 n22 | 1 | False |  | n2 n7 n22 n17 n19 n12 n8 n18 q | n12 q n2 n18 n7 | - | - |
-| n2 n8 n10 n12 n20 | 0 | False |  | n12 n8 n2 n10 n20 n9 q n14 n3 n15 n4 | n9 n14 n15 n4 n20 | - | - |
-| n2 n8 n10 n12 n20 | 1 | False |  | n12 n8 n2 n10 n20 n9 q n14 n3 n15 n4 | n9 n14 n15 n4 n20 | - | - |
-| n2 n8 n12 n15 n20 | 0 | False |  | n12 n15 n8 n2 n20 n9 q n14 n3 n4 | n9 n14 n15 n4 n20 | - | - |
-| n2 n8 n12 n15 n20 | 1 | False |  | n12 n15 n8 n2 n20 n9 q n14 n3 n4 | n9 n14 n15 n4 n20 | - | - |
-| n2 n8 n14 n15 n18 | 0 | False |  | n15 n8 n14 n2 n18 n3 n4 n19 n20 n9 | n9 n14 n3 n19 n8 | - | - |
-| n2 n8 n14 n15 n18 | 1 | False |  | n15 n8 n14 n2 n18 n3 n4 n19 n20 n9 | n9 n14 n3 n19 n8 | - | - |
-| n2 n8 n9 n12 n18 | 0 | False |  | n9 n12 n8 n2 n18 q n14 n3 n19 | n8 q n2 n18 n19 | - | - |
-| n2 n8 n9 n12 n18 | 1 | False |  | n9 n12 n8 n2 n18 q n14 n3 n19 | n8 q n2 n18 n19 | - | - |
-| n3 n11 n12 n15 n22 | 0 | False |  | n12 n15 n11 n3 n22 n1 n16 n4 n17 n5 n6 | n1 n17 n6 n22 n12 | - | - |
-| n3 n11 n12 n15 n22 | 1 | False |  | n12 n15 n11 n3 n22 n1 n16 n4 n17 n5 n6 | n1 n17 n6 n22 n12 | - | - |
-| n3 n11 n15 n17 n21 | 0 | False |  | n15 n11 n3 n17 n21 n16 n4 n5 n6 n22 | n11 n16 n5 n21 n22 | - | - |
-| n3 n11 n15 n17 n21 | 1 | False |  | n15 n11 n3 n17 n21 n16 n4 n5 n6 n22 | n11 n16 n5 n21 n22 | - | - |
-| n3 n4 n7 q n18 | 0 | False |  | n3 n7 n4 n18 q n19 n20 n8 n9 n14 | n9 n14 n3 n19 n8 | - | - |
-| n3 n4 n7 q n18 | 1 | False |  | n3 n7 n4 n18 q n19 n20 n8 n9 n14 | n9 n14 n3 n19 n8 | - | - |
-| n3 n5 n10 n14 n19 | 0 | False |  | n14 n10 n3 n5 n19 n15 n4 n20 n21 | n15 n4 n20 n21 n10 | - | - |
-| n3 n5 n10 n14 n19 | 1 | False |  | n14 n10 n3 n5 n19 n15 n4 n20 n21 | n15 n4 n20 n21 n10 | - | - |
-| n3 n5 n8 q n20 | 0 | False |  | n8 n3 n5 n20 q n9 n14 n21 n10 n15 n4 | n9 n14 n15 n4 n20 | - | - |
-| n3 n5 n8 q n20 | 1 | False |  | n8 n3 n5 n20 q n9 n14 n21 n10 n15 n4 | n9 n14 n15 n4 n20 | - | - |
-| n3 n9 n10 q n20 | 0 | False |  | n9 n10 n3 n20 q n14 n15 n4 | n9 n14 n15 n4 n20 | - | - |
-| n3 n9 n10 q n20 | 1 | False |  | n9 n10 n3 n20 q n14 n15 n4 | n9 n14 n15 n4 n20 | - | - |
-| n3 n9 q n19 n21 | 0 | False |  | n9 n3 n19 n21 q n14 n10 n15 n4 n20 | n9 n14 n3 n19 n20 | - | - |
-| n3 n9 q n19 n21 | 1 | False |  | n9 n3 n19 n21 q n14 n10 n15 n4 n20 | n9 n14 n3 n19 n20 | - | - |
-| n4 n6 n10 n14 n22 | 0 | False |  | n14 n10 n22 n4 n6 n15 n11 n16 n5 | n11 n16 n5 n6 n22 | - | - |
-| n4 n6 n10 n14 n22 | 1 | False |  | n14 n10 n22 n4 n6 n15 n11 n16 n5 | n11 n16 n5 n6 n22 | - | - |
-| n4 n6 n8 n16 n19 | 0 | False |  | n8 n16 n4 n6 n19 n5 n20 n21 n9 n10 n22 n11 | n11 n16 n5 n21 n10 | - | - |
-| n4 n6 n8 n16 n19 | 1 | False |  | n8 n16 n4 n6 n19 n5 n20 n21 n9 n10 n22 n11 | n11 n16 n5 n21 n10 | - | - |
-| n4 n8 n16 n17 n19 | 0 | False |  | n8 n16 n4 n17 n19 n5 n6 n20 n21 n9 n10 n22 n11 | n11 n16 n5 n21 n10 | - | - |
-| n4 n8 n16 n17 n19 | 1 | False |  | n8 n16 n4 n17 n19 n5 n6 n20 n21 n9 n10 n22 n11 | n11 n16 n5 n21 n10 | - | - |
-| n5 n10 n12 n16 n22 | 0 | False |  | n12 n10 n22 n16 n5 n11 n1 n17 n6 | n1 n17 n6 n22 n12 | - | - |
-| n5 n10 n12 n16 n22 | 1 | False |  | n12 n10 n22 n16 n5 n11 n1 n17 n6 | n1 n17 n6 n22 n12 | - | - |
-| n5 n11 n12 n15 n22 | 0 | False |  | n12 n15 n11 n22 n5 n1 n16 n17 n6 | n1 n17 n6 n22 n12 | - | - |
-| n5 n11 n12 n15 n22 | 1 | False |  | n12 n15 n11 n22 n5 n1 n16 n17 n6 | n1 n17 n6 n22 n12 | - | - |
-| n5 n11 n12 n16 n18 | 0 | False |  | n12 n11 n16 n5 n18 n1 n17 n6 n7 | n1 n17 n18 n7 n12 | - | - |
-| n5 n11 n12 n16 n18 | 1 | False |  | n12 n11 n16 n5 n18 n1 n17 n6 n7 | n1 n17 n18 n7 n12 | - | - |
-| n5 n11 n12 q n17 | 0 | False |  | n12 n11 n17 n5 q n1 n2 n18 n6 n7 | n1 n2 n18 n7 n12 | - | - |
-| n5 n11 n12 q n17 | 1 | False |  | n12 n11 n17 n5 q n1 n2 n18 n6 n7 | n1 n2 n18 n7 n12 | - | - |
-| n5 n7 n11 n12 n16 | 0 | False |  | n12 n11 n7 n16 n5 n1 n17 n6 | n1 n17 n6 n7 n12 | - | - |
-| n5 n7 n11 n12 n16 | 1 | False |  | n12 n11 n7 n16 n5 n1 n17 n6 | n1 n17 n6 n7 n12 | - | - |
-| n5 n7 n11 n17 n22 | 0 | False |  | n11 n7 n22 n17 n5 n12 n6 n1 | n1 n17 n6 n22 n12 | - | - |
-| n5 n7 n11 n17 n22 | 1 | False |  | n11 n7 n22 n17 n5 n12 n6 n1 | n1 n17 n6 n22 n12 | - | - |
-| n5 n9 n16 n17 n21 | 1 | False |  | n9 n16 n17 n5 n21 n10 n6 n22 n11 | n11 n16 n5 n21 n10 | - | - |
-| n6 n10 n15 n18 n22 | 0 | False |  | n15 n10 n22 n18 n6 n11 n7 n16 n12 n1 n17 | n1 n17 n6 n22 n12 | - | - |
-| n6 n10 n15 n18 n22 | 1 | False |  | n15 n10 n22 n18 n6 n11 n7 n16 n12 n1 n17 | n1 n17 n6 n22 n12 | - | - |
-| n6 n11 n12 n15 n21 | 1 | False |  | n12 n15 n11 n6 n21 n1 n22 n16 n17 | n1 n17 n6 n22 n12 | - | - |
-| n6 n11 n18 n19 n21 | 0 | False |  | n11 n18 n6 n19 n21 n7 n22 n12 n8 q n1 n2 | n1 n2 n18 n7 n12 | - | - |
-| n6 n11 n18 n19 n21 | 1 | False |  | n11 n18 n6 n19 n21 n7 n22 n12 n8 q n1 n2 | n1 n2 n18 n7 n12 | - | - |
-| n6 n9 n14 n17 n21 | 0 | False |  | n9 n14 n17 n6 n21 n10 n22 n15 n11 n16 | n11 n16 n17 n6 n22 | - | - |
-| n6 n9 n14 n17 n21 | 1 | False |  | n9 n14 n17 n6 n21 n10 n22 n15 n11 n16 | n11 n16 n17 n6 n22 | - | - |
-| n7 n10 n18 n19 n22 | 0 | False |  | n10 n7 n22 n18 n19 n12 n8 n11 q n1 n2 | n1 n2 n18 n7 n12 | - | - |
-| n7 n10 n18 n19 n22 | 1 | False |  | n10 n7 n22 n18 n19 n12 n8 n11 q n1 n2 | n1 n2 n18 n7 n12 | - | - |
-| n7 n10 q n16 n22 | 0 | False |  | n10 n7 n22 n16 q n12 n11 n1 n2 n17 n18 | n1 n2 n18 n7 n12 | - | - |
-| n7 n10 q n16 n22 | 1 | False |  | n10 n7 n22 n16 q n12 n11 n1 n2 n17 n18 | n1 n2 n18 n7 n12 | - | - |
-| n7 n8 n11 n16 n22 | 0 | False |  | n8 n11 n7 n22 n16 n12 q n1 n2 n17 n18 | n1 n2 n18 n7 n12 | - | - |
-| n7 n8 n11 n16 n22 | 1 | False |  | n8 n11 n7 n22 n16 n12 q n1 n2 n17 n18 | n1 n2 n18 n7 n12 | - | - |
-| n7 n9 n11 n12 n19 | 0 | False |  | n9 n12 n11 n7 n19 n1 n8 q n14 n2 n3 | n9 n14 n3 n19 n8 | - | - |
-| n7 n9 n11 n12 n19 | 1 | False |  | n9 n12 n11 n7 n19 n1 n8 q n14 n2 n3 | n9 n14 n3 n19 n8 | - | - |
-| n8 n11 n12 n16 n20 | 0 | False |  | n12 n8 n11 n16 n20 n9 n1 n17 q n14 n2 n3 n18 n19 | n8 q n2 n18 n19 | - | - |
-| n8 n11 n12 n16 n20 | 1 | False |  | n12 n8 n11 n16 n20 n9 n1 n17 q n14 n2 n3 n18 n19 | n8 q n2 n18 n19 | - | - |
-| n8 n11 n12 n19 n20 | 0 | False |  | n12 n8 n11 n19 n20 n9 n1 q n14 n2 n3 | n9 n14 n3 n19 n8 | - | - |
-| n8 n11 n12 n19 n20 | 1 | False |  | n12 n8 n11 n19 n20 n9 n1 q n14 n2 n3 | n9 n14 n3 n19 n8 | - | - |
+| set | stored | stays | wrong at end (N1..N22, Q, inverter outputs) | Alg. 1 closure | Alg. 1 loop | = closure | loop <= wrong <= closure | held state inside the closure |
+|---|---|---|---|---|---|---|---|---|
+| n1 n11 q n14 n15 | 0 | True | n1 n10 n11 n12 n14 n15 n16 n17 n18 n19 n2 n20 n21 n22 n3 n4 n5 n6 n7 n8 n9 q n11b n1b n22b n2b n3b n4b n5b n6b | n1 n15 n11 n14 q n2 n3 n16 n4 n17 n5 n18 n6 n19 n20 n21 n7 n22 n12 n8 n9 n10 | n1 n2 n18 n19 n20 n21 n22 n12 | True | True | True |
+| n1 n11 q n14 n15 | 1 | True | n1 n10 n11 n12 n14 n15 n16 n17 n18 n19 n2 n20 n21 n22 n3 n4 n5 n6 n7 n8 n9 q n11b n1b n22b n2b n3b n4b n5b n6b | n1 n15 n11 n14 q n2 n3 n16 n4 n17 n5 n18 n6 n19 n20 n21 n7 n22 n12 n8 n9 n10 | n1 n2 n18 n19 n20 n21 n22 n12 | True | True | True |
+| n1 n2 n10 n14 n22 | 0 | True | n10 n11 n12 n14 n22 n7 n8 n9 q n22b | n1 n14 n2 n10 n22 n15 n11 n3 n16 n4 n17 n5 n18 n6 n19 n20 n21 n7 n12 n8 q n9 | n1 n2 n18 n19 n20 n21 n22 n12 | False | False | False |
+| n1 n2 n10 n14 n22 | 1 | True | n1 n10 n11 n12 n14 n15 n16 n17 n18 n19 n2 n20 n21 n22 n3 n4 n5 n6 n7 n8 n9 q n11b n1b n22b n2b n3b n4b n5b n6b | n1 n14 n2 n10 n22 n15 n11 n3 n16 n4 n17 n5 n18 n6 n19 n20 n21 n7 n12 n8 q n9 | n1 n2 n18 n19 n20 n21 n22 n12 | True | True | True |
+| n1 n2 n3 n15 n16 | 1 | True | n1 n10 n11 n12 n14 n15 n16 n17 n18 n2 n3 n4 n8 n9 q n11b n1b n22b n2b n3b | n1 n15 n2 n3 n16 n4 n17 n5 n18 n6 n19 n20 n21 n7 n22 n12 n8 q n9 n14 n10 n11 | n1 n2 n18 n19 n20 n21 n22 n12 | False | False | False |
+| n1 n3 n6 q n18 | 0 | True | n18 n19 n2 n3 n7 n8 q n2b n3b | n1 n3 n18 n6 q n2 n7 n19 n8 | n8 q n2 n18 n7 | False | True | True |
+| n1 n3 n6 q n18 | 1 | True | n18 n19 n2 n3 n7 n8 q n2b n3b | n1 n3 n18 n6 q n2 n7 n19 n8 | n8 q n2 n18 n7 | False | True | True |
+| n1 n4 n7 n16 n22 | 0 | True | n1 n12 n17 n22 n6 n7 n1b n22b n6b | n1 n7 n22 n16 n4 n12 n17 n5 n6 | n1 n17 n6 n22 n12 | False | True | True |
+| n1 n4 n7 n16 n22 | 1 | True | n1 n12 n17 n22 n6 n7 n1b n22b n6b | n1 n7 n22 n16 n4 n12 n17 n5 n6 | n1 n17 n6 n22 n12 | False | True | True |
+| n1 n5 n12 n16 n18 | 0 | True | n1 n12 n17 n18 n6 n7 n1b n6b | n1 n12 n16 n5 n18 n17 n6 n7 | n1 n17 n18 n7 n12 | False | True | True |
+| n1 n6 n11 n16 n22 | 0 | True | n1 n11 n16 n17 n22 n6 n11b n1b n22b n6b | n1 n11 n22 n16 n6 n17 | n1 n17 n6 n22 n11 | True | True | True |
+| n1 n6 n11 n16 n22 | 1 | True | n1 n11 n16 n17 n22 n6 n11b n1b n22b n6b | n1 n11 n22 n16 n6 n17 | n1 n17 n6 n22 n11 | True | True | True |
+| n1 n6 n7 n17 n21 | 0 | True | n1 n12 n17 n22 n6 n7 n1b n22b n6b | n1 n7 n17 n6 n21 n22 n12 | n1 n17 n6 n22 n12 | False | True | True |
+| n1 n6 n7 n17 n21 | 1 | True | n1 n12 n17 n22 n6 n7 n1b n22b n6b | n1 n7 n17 n6 n21 n22 n12 | n1 n17 n6 n22 n12 | False | True | True |
+| n1 n6 q n18 n21 | 0 | True | n1 n12 n18 n2 n7 q n1b n2b | n1 n18 n6 n21 q n2 n7 n22 n12 | n1 n2 n18 n7 n12 | False | True | True |
+| n1 n6 q n18 n21 | 1 | True | n1 n12 n18 n2 n7 q n1b n2b | n1 n18 n6 n21 q n2 n7 n22 n12 | n1 n2 n18 n7 n12 | False | True | True |
+| n1 n7 n12 q n18 | 0 | True | n1 n12 n18 n2 n7 q n1b n2b | n1 n12 n7 n18 q n2 | n1 n2 n18 n7 n12 | True | True | True |
+| n1 n7 n12 q n18 | 1 | True | n1 n12 n18 n2 n7 q n1b n2b | n1 n12 n7 n18 q n2 | n1 n2 n18 n7 n12 | True | True | True |
+| n1 n7 n8 q n16 | 0 | True | n18 n2 n7 n8 q n2b | n1 n8 n7 n16 q n2 n17 n18 | n8 q n2 n18 n7 | False | True | True |
+| n1 n7 n8 q n16 | 1 | True | n18 n2 n7 n8 q n2b | n1 n8 n7 n16 q n2 n17 n18 | n8 q n2 n18 n7 | False | True | True |
+| n1 n7 q n16 n22 | 0 | True | n1 n12 n17 n18 n2 n7 q n1b n2b | n1 n7 n22 n16 q n12 n2 n17 n18 | n1 n2 n18 n7 n12 | False | True | True |
+| n1 n7 q n16 n22 | 1 | True | n1 n12 n17 n18 n2 n7 q n1b n2b | n1 n7 n22 n16 q n12 n2 n17 n18 | n1 n2 n18 n7 n12 | False | True | True |
+| n1 n8 n9 q n19 | 0 | True | n14 n19 n2 n3 n8 n9 q n2b n3b | n9 n1 n8 n19 q n14 n2 n3 | n9 n14 n3 n19 n8 | False | True | True |
+| n1 n8 n9 q n19 | 1 | True | n14 n19 n2 n3 n8 n9 q n2b n3b | n9 n1 n8 n19 q n14 n2 n3 | n9 n14 n3 n19 n8 | False | True | True |
+| n1 n9 n10 n11 q | 0 | True | n1 n10 n11 n12 n14 n15 n16 n17 n18 n19 n2 n20 n21 n22 n3 n4 n5 n6 n7 n8 n9 q n11b n1b n22b n2b n3b n4b n5b n6b | n9 n1 n11 n10 q n14 n2 n3 n15 n16 n4 n17 n5 n18 n6 n19 n20 n21 n7 n22 n12 n8 | n1 n2 n18 n19 n20 n21 n22 n12 | True | True | True |
+| n1 n9 n10 n11 q | 1 | True | n1 n10 n11 n12 n14 n15 n16 n17 n18 n19 n2 n20 n21 n22 n3 n4 n5 n6 n7 n8 n9 q n11b n1b n22b n2b n3b n4b n5b n6b | n9 n1 n11 n10 q n14 n2 n3 n15 n16 n4 n17 n5 n18 n6 n19 n20 n21 n7 n22 n12 n8 | n1 n2 n18 n19 n20 n21 n22 n12 | True | True | True |
+| n2 n3 n7 q n19 | 0 | True | n19 n2 n3 n8 q n2b n3b | n2 n3 n7 n19 q n8 | n8 q n2 n3 n19 | False | True | True |
+| n2 n3 n7 q n19 | 1 | True | n19 n2 n3 n8 q n2b n3b | n2 n3 n7 n19 q n8 | n8 q n2 n3 n19 | False | True | True |
+| n2 n7 n17 n19 n22 | 0 | True | n12 n18 n19 n2 n7 n8 q n2b | n2 n7 n22 n17 n19 n12 n8 n18 q | n12 q n2 n18 n7 | False | True | True |
+| n2 n7 q n14 n19 | 0 | True | n14 n19 n2 n3 n8 q n2b n3b | n14 n2 n7 n19 q n8 n3 | n8 q n14 n3 n19 | False | True | True |
+| n2 n7 q n14 n19 | 1 | True | n14 n19 n2 n3 n8 q n2b n3b | n14 n2 n7 n19 q n8 n3 | n8 q n14 n3 n19 | False | True | True |
+| n2 n8 n9 n14 n19 | 0 | True | n14 n19 n3 n8 n9 n3b | n9 n8 n14 n2 n19 n3 | n9 n14 n3 n19 n8 | False | True | True |
+| n2 n8 n9 n14 n19 | 1 | True | n14 n19 n3 n8 n9 n3b | n9 n8 n14 n2 n19 n3 | n9 n14 n3 n19 n8 | False | True | True |
+| n2 n9 n14 n19 n20 | 0 | True | n14 n19 n20 n3 n9 n3b | n9 n14 n2 n19 n20 n3 | n9 n14 n3 n19 n20 | False | True | True |
+| n2 n9 n14 n19 n20 | 1 | True | n14 n19 n20 n3 n9 n3b | n9 n14 n2 n19 n20 n3 | n9 n14 n3 n19 n20 | False | True | True |
+| n2 n9 q n19 n20 | 0 | True | n14 n19 n20 n3 n9 n3b | n9 n2 n19 n20 q n14 n3 | n9 n14 n3 n19 n20 | False | True | True |
+| n2 n9 q n19 n20 | 1 | True | n14 n19 n20 n3 n9 n3b | n9 n2 n19 n20 q n14 n3 | n9 n14 n3 n19 n20 | False | True | True |
+| n3 n10 n15 n20 n21 | 0 | True | n10 n15 n20 n21 n4 n4b | n15 n10 n3 n20 n21 n4 | n15 n4 n20 n21 n10 | False | True | True |
+| n3 n10 n15 n20 n21 | 1 | True | n10 n15 n20 n21 n4 n4b | n15 n10 n3 n20 n21 n4 | n15 n4 n20 n21 n10 | False | True | True |
+| n3 n5 n10 n15 n20 | 0 | True | n10 n15 n20 n21 n4 n5 n4b n5b | n15 n10 n3 n5 n20 n4 n21 | n15 n4 n20 n21 n10 | False | True | True |
+| n3 n5 n10 n15 n20 | 1 | True | n10 n15 n20 n21 n4 n5 n4b n5b | n15 n10 n3 n5 n20 n4 n21 | n15 n4 n20 n21 n10 | False | True | True |
+| n3 n6 n9 n14 n18 | 0 | True | n14 n19 n3 n8 n9 n3b | n9 n14 n3 n18 n6 n7 n19 n8 | n9 n14 n3 n19 n8 | False | True | True |
+| n3 n6 n9 n14 n18 | 1 | True | n14 n19 n3 n8 n9 n3b | n9 n14 n3 n18 n6 n7 n19 n8 | n9 n14 n3 n19 n8 | False | True | True |
+| n3 n7 n10 n15 n19 | 0 | True | n10 n15 n20 n4 n9 n4b | n15 n10 n3 n7 n19 n8 n4 n20 n9 | n9 n10 n15 n4 n20 | False | True | True |
+| n3 n7 n10 n15 n19 | 1 | True | n10 n15 n20 n4 n9 n4b | n15 n10 n3 n7 n19 n8 n4 n20 n9 | n9 n10 n15 n4 n20 | False | True | True |
+| n3 n8 n12 n14 n18 | 0 | True | n14 n19 n3 n8 q n3b | n12 n8 n14 n3 n18 n19 q | n8 q n14 n3 n19 | False | True | True |
+| n3 n8 n12 n14 n18 | 1 | True | n14 n19 n3 n8 q n3b | n12 n8 n14 n3 n18 n19 q | n8 q n14 n3 n19 | False | True | True |
+| n3 n9 n14 n15 n18 | 0 | True | n14 n15 n19 n20 n3 n4 n9 n3b n4b | n9 n15 n14 n3 n18 n4 n19 n20 | n9 n14 n3 n19 n20 | False | True | True |
+| n3 n9 n14 n15 n18 | 1 | True | n14 n15 n19 n20 n3 n4 n9 n3b n4b | n9 n15 n14 n3 n18 n4 n19 n20 | n9 n14 n3 n19 n20 | False | True | True |
+| n3 n9 q n19 n20 | 0 | True | n14 n19 n20 n3 n9 n3b | n9 n3 n19 n20 q n14 | n9 n14 n3 n19 n20 | False | True | True |
+| n3 n9 q n19 n20 | 1 | True | n14 n19 n20 n3 n9 n3b | n9 n3 n19 n20 q n14 | n9 n14 n3 n19 n20 | False | True | True |
+| n4 n7 n10 n14 n19 | 0 | True | n10 n14 n15 n20 n4 n9 n4b | n14 n10 n7 n4 n19 n15 n8 n20 n9 | n9 n14 n15 n4 n20 | False | True | True |
+| n4 n7 n10 n14 n19 | 1 | True | n10 n14 n15 n20 n4 n9 n4b | n14 n10 n7 n4 n19 n15 n8 n20 n9 | n9 n14 n15 n4 n20 | False | True | True |
+| n4 n9 n14 n15 n20 | 0 | True | n14 n15 n20 n4 n9 n4b | n9 n15 n14 n4 n20 | n9 n14 n15 n4 n20 | True | True | True |
+| n4 n9 n14 n15 n20 | 1 | True | n14 n15 n20 n4 n9 n4b | n9 n15 n14 n4 n20 | n9 n14 n15 n4 n20 | True | True | True |
+| n4 n9 q n15 n20 | 0 | True | n14 n15 n20 n4 n9 n4b | n9 n15 n4 n20 q n14 | n9 n14 n15 n4 n20 | False | True | True |
+| n4 n9 q n15 n20 | 1 | True | n14 n15 n20 n4 n9 n4b | n9 n15 n4 n20 q n14 | n9 n14 n15 n4 n20 | False | True | True |
+| n5 n11 n16 n17 n20 | 0 | True | n11 n16 n17 n21 n22 n5 n6 n11b n22b n5b n6b | n11 n16 n17 n5 n20 n6 n21 n22 | n11 n16 n5 n21 n22 | False | True | True |
+| n5 n11 n16 n17 n20 | 1 | True | n11 n16 n17 n21 n22 n5 n6 n11b n22b n5b n6b | n11 n16 n17 n5 n20 n6 n21 n22 | n11 n16 n5 n21 n22 | False | True | True |
+| n5 n9 n16 n17 n21 | 0 | True | n11b | n9 n16 n17 n5 n21 n10 n6 n22 n11 | n11 n16 n5 n21 n10 | False | False | False |
+| n6 n11 n12 n15 n21 | 0 | True | n1 n11 n12 n16 n17 n22 n6 n11b n1b n22b n6b | n12 n15 n11 n6 n21 n1 n22 n16 n17 | n1 n17 n6 n22 n12 | False | True | True |
+| n1 n2 n3 n15 n16 | 0 | False |  | n1 n15 n2 n3 n16 n4 n17 n5 n18 n6 n19 n20 n21 n7 n22 n12 n8 q n9 n14 n10 n11 | n1 n2 n18 n19 n20 n21 n22 n12 | - | - | - |
+| n1 n2 n6 n12 n16 | 0 | False |  | n1 n12 n2 n16 n6 n17 n18 n7 | n1 n2 n18 n7 n12 | - | - | - |
+| n1 n2 n6 n12 n16 | 1 | False |  | n1 n12 n2 n16 n6 n17 n18 n7 | n1 n2 n18 n7 n12 | - | - | - |
+| n1 n3 n11 n15 n19 | 0 | False |  | n1 n15 n11 n3 n19 n16 n4 n17 n5 n6 n20 n21 n22 | n11 n16 n5 n21 n22 | - | - | - |
+| n1 n3 n11 n15 n19 | 1 | False |  | n1 n15 n11 n3 n19 n16 n4 n17 n5 n6 n20 n21 n22 | n11 n16 n5 n21 n22 | - | - | - |
+| n1 n5 n10 n16 n21 | 0 | False |  | n1 n10 n16 n5 n21 n17 n6 n22 n11 | n11 n16 n5 n21 n10 | - | - | - |
+| n1 n5 n10 n16 n21 | 1 | False |  | n1 n10 n16 n5 n21 n17 n6 n22 n11 | n11 n16 n5 n21 n10 | - | - | - |
+| n1 n5 n10 n17 n20 | 0 | False |  | n1 n10 n17 n5 n20 n6 n21 n22 n11 | n1 n17 n6 n22 n11 | - | - | - |
+| n1 n5 n10 n17 n20 | 1 | False |  | n1 n10 n17 n5 n20 n6 n21 n22 n11 | n1 n17 n6 n22 n11 | - | - | - |
+| n1 n5 n12 n16 n18 | 1 | False |  | n1 n12 n16 n5 n18 n17 n6 n7 | n1 n17 n18 n7 n12 | - | - | - |
+| n1 n8 n9 n12 n18 | 0 | False |  | n9 n1 n12 n8 n18 q n14 n2 n3 n19 | n8 q n2 n18 n19 | - | - | - |
+| n1 n8 n9 n12 n18 | 1 | False |  | n9 n1 n12 n8 n18 q n14 n2 n3 n19 | n8 q n2 n18 n19 | - | - | - |
+| n1 n8 q n20 n21 | 0 | False |  | n1 n8 n20 n21 q n9 n14 n2 n10 n3 n15 n4 | n9 n14 n15 n4 n20 | - | - | - |
+| n1 n8 q n20 n21 | 1 | False |  | n1 n8 n20 n21 q n9 n14 n2 n10 n3 n15 n4 | n9 n14 n15 n4 n20 | - | - | - |
+| n2 n10 n11 n14 n20 | 0 | False |  | n11 n14 n2 n10 n20 n15 n3 n16 n4 n5 n21 | n15 n4 n20 n21 n10 | - | - | - |
+| n2 n10 n11 n14 n20 | 1 | False |  | n11 n14 n2 n10 n20 n15 n3 n16 n4 n5 n21 | n15 n4 n20 n21 n10 | - | - | - |
+| n2 n10 n14 n16 n20 | 0 | False |  | n14 n2 n10 n16 n20 n15 n3 n4 n5 n21 | n15 n4 n20 n21 n10 | - | - | - |
+| n2 n10 n14 n16 n20 | 1 | False |  | n14 n2 n10 n16 n20 n15 n3 n4 n5 n21 | n15 n4 n20 n21 n10 | - | - | - |
+| n2 n3 n6 n12 n17 | 0 | False |  | n12 n2 n3 n17 n6 n18 n19 n7 n8 q | n12 q n2 n18 n7 | - | - | - |
+| n2 n3 n6 n12 n17 | 1 | False |  | n12 n2 n3 n17 n6 n18 n19 n7 n8 q | n12 q n2 n18 n7 | - | - | - |
+| n2 n3 n6 n18 n21 | 0 | False |  | n2 n3 n18 n6 n21 n7 n22 n19 n12 n8 q | n12 q n2 n18 n7 | - | - | - |
+| n2 n3 n6 n18 n21 | 1 | False |  | n2 n3 n18 n6 n21 n7 n22 n19 n12 n8 q | n12 q n2 n18 n7 | - | - | - |
+| n2 n4 n14 n16 n17 | 0 | False |  | n14 n2 n16 n4 n17 n3 n5 n18 n6 n19 n20 n21 n7 n22 n12 n8 q n9 n10 n15 n11 n1 | n1 n2 n18 n19 n20 n21 n22 n12 | - | - | - |
+| n2 n4 n14 n16 n17 | 1 | False |  | n14 n2 n16 n4 n17 n3 n5 n18 n6 n19 n20 n21 n7 n22 n12 n8 q n9 n10 n15 n11 n1 | n1 n2 n18 n19 n20 n21 n22 n12 | - | - | - |
+| n2 n4 n8 n12 n20 | 0 | False |  | n12 n8 n2 n4 n20 n9 q n14 n3 | n9 n14 n3 n4 n20 | - | - | - |
+| n2 n4 n8 n12 n20 | 1 | False |  | n12 n8 n2 n4 n20 n9 q n14 n3 | n9 n14 n3 n4 n20 | - | - | - |
+| n2 n4 n8 n14 n18 | 0 | False |  | n8 n14 n2 n4 n18 n3 n19 n20 n9 | n9 n14 n3 n19 n8 | - | - | - |
+| n2 n4 n8 n14 n18 | 1 | False |  | n8 n14 n2 n4 n18 n3 n19 n20 n9 | n9 n14 n3 n19 n8 | - | - | - |
+| n2 n6 n10 n14 n22 | 0 | False |  | n14 n2 n10 n22 n6 n15 n11 n3 n16 n4 n5 | n11 n16 n5 n6 n22 | - | - | - |
+| n2 n6 n10 n14 n22 | 1 | False |  | n14 n2 n10 n22 n6 n15 n11 n3 n16 n4 n5 | n11 n16 n5 n6 n22 | - | - | - |
+| n2 n6 n11 n12 n16 | 0 | False |  | n12 n11 n2 n16 n6 n1 n17 n18 n7 | n1 n2 n18 n7 n12 | - | - | - |
+| n2 n6 n11 n12 n16 | 1 | False |  | n12 n11 n2 n16 n6 n1 n17 n18 n7 | n1 n2 n18 n7 n12 | - | - | - |
+| n2 n6 n14 n15 n17 | 0 | False |  | n15 n14 n2 n17 n6 n3 n4 n18 n19 n20 n7 n8 n9 | n9 n14 n3 n19 n8 | - | - | - |
+| n2 n6 n14 n15 n17 | 1 | False |  | n15 n14 n2 n17 n6 n3 n4 n18 n19 n20 n7 n8 n9 | n9 n14 n3 n19 n8 | - | - | - |
+| n2 n6 n8 n18 n22 | 0 | False |  | n8 n2 n22 n18 n6 n7 n12 q | n12 q n2 n18 n7 | - | - | - |
+| n2 n6 n8 n18 n22 | 1 | False |  | n8 n2 n22 n18 n6 n7 n12 q | n12 q n2 n18 n7 | - | - | - |
+| n2 n7 n11 n16 n22 | 0 | False |  | n11 n2 n7 n22 n16 n12 n1 n17 n18 | n1 n2 n18 n7 n12 | - | - | - |
+| n2 n7 n11 n16 n22 | 1 | False |  | n11 n2 n7 n22 n16 n12 n1 n17 n18 | n1 n2 n18 n7 n12 | - | - | - |
+| n2 n7 n17 n19 n22 | 1 | False |  | n2 n7 n22 n17 n19 n12 n8 n18 q | n12 q n2 n18 n7 | - | - | - |
+| n2 n8 n10 n12 n20 | 0 | False |  | n12 n8 n2 n10 n20 n9 q n14 n3 n15 n4 | n9 n14 n15 n4 n20 | - | - | - |
+| n2 n8 n10 n12 n20 | 1 | False |  | n12 n8 n2 n10 n20 n9 q n14 n3 n15 n4 | n9 n14 n15 n4 n20 | - | - | - |
+| n2 n8 n12 n15 n20 | 0 | False |  | n12 n15 n8 n2 n20 n9 q n14 n3 n4 | n9 n14 n15 n4 n20 | - | - | - |
+| n2 n8 n12 n15 n20 | 1 | False |  | n12 n15 n8 n2 n20 n9 q n14 n3 n4 | n9 n14 n15 n4 n20 | - | - | - |
+| n2 n8 n14 n15 n18 | 0 | False |  | n15 n8 n14 n2 n18 n3 n4 n19 n20 n9 | n9 n14 n3 n19 n8 | - | - | - |
+| n2 n8 n14 n15 n18 | 1 | False |  | n15 n8 n14 n2 n18 n3 n4 n19 n20 n9 | n9 n14 n3 n19 n8 | - | - | - |
+| n2 n8 n9 n12 n18 | 0 | False |  | n9 n12 n8 n2 n18 q n14 n3 n19 | n8 q n2 n18 n19 | - | - | - |
+| n2 n8 n9 n12 n18 | 1 | False |  | n9 n12 n8 n2 n18 q n14 n3 n19 | n8 q n2 n18 n19 | - | - | - |
+| n3 n11 n12 n15 n22 | 0 | False |  | n12 n15 n11 n3 n22 n1 n16 n4 n17 n5 n6 | n1 n17 n6 n22 n12 | - | - | - |
+| n3 n11 n12 n15 n22 | 1 | False |  | n12 n15 n11 n3 n22 n1 n16 n4 n17 n5 n6 | n1 n17 n6 n22 n12 | - | - | - |
+| n3 n11 n15 n17 n21 | 0 | False |  | n15 n11 n3 n17 n21 n16 n4 n5 n6 n22 | n11 n16 n5 n21 n22 | - | - | - |
+| n3 n11 n15 n17 n21 | 1 | False |  | n15 n11 n3 n17 n21 n16 n4 n5 n6 n22 | n11 n16 n5 n21 n22 | - | - | - |
+| n3 n4 n7 q n18 | 0 | False |  | n3 n7 n4 n18 q n19 n20 n8 n9 n14 | n9 n14 n3 n19 n8 | - | - | - |
+| n3 n4 n7 q n18 | 1 | False |  | n3 n7 n4 n18 q n19 n20 n8 n9 n14 | n9 n14 n3 n19 n8 | - | - | - |
+| n3 n5 n10 n14 n19 | 0 | False |  | n14 n10 n3 n5 n19 n15 n4 n20 n21 | n15 n4 n20 n21 n10 | - | - | - |
+| n3 n5 n10 n14 n19 | 1 | False |  | n14 n10 n3 n5 n19 n15 n4 n20 n21 | n15 n4 n20 n21 n10 | - | - | - |
+| n3 n5 n8 q n20 | 0 | False |  | n8 n3 n5 n20 q n9 n14 n21 n10 n15 n4 | n9 n14 n15 n4 n20 | - | - | - |
+| n3 n5 n8 q n20 | 1 | False |  | n8 n3 n5 n20 q n9 n14 n21 n10 n15 n4 | n9 n14 n15 n4 n20 | - | - | - |
+| n3 n9 n10 q n20 | 0 | False |  | n9 n10 n3 n20 q n14 n15 n4 | n9 n14 n15 n4 n20 | - | - | - |
+| n3 n9 n10 q n20 | 1 | False |  | n9 n10 n3 n20 q n14 n15 n4 | n9 n14 n15 n4 n20 | - | - | - |
+| n3 n9 q n19 n21 | 0 | False |  | n9 n3 n19 n21 q n14 n10 n15 n4 n20 | n9 n14 n3 n19 n20 | - | - | - |
+| n3 n9 q n19 n21 | 1 | False |  | n9 n3 n19 n21 q n14 n10 n15 n4 n20 | n9 n14 n3 n19 n20 | - | - | - |
+| n4 n6 n10 n14 n22 | 0 | False |  | n14 n10 n22 n4 n6 n15 n11 n16 n5 | n11 n16 n5 n6 n22 | - | - | - |
+| n4 n6 n10 n14 n22 | 1 | False |  | n14 n10 n22 n4 n6 n15 n11 n16 n5 | n11 n16 n5 n6 n22 | - | - | - |
+| n4 n6 n8 n16 n19 | 0 | False |  | n8 n16 n4 n6 n19 n5 n20 n21 n9 n10 n22 n11 | n11 n16 n5 n21 n10 | - | - | - |
+| n4 n6 n8 n16 n19 | 1 | False |  | n8 n16 n4 n6 n19 n5 n20 n21 n9 n10 n22 n11 | n11 n16 n5 n21 n10 | - | - | - |
+| n4 n8 n16 n17 n19 | 0 | False |  | n8 n16 n4 n17 n19 n5 n6 n20 n21 n9 n10 n22 n11 | n11 n16 n5 n21 n10 | - | - | - |
+| n4 n8 n16 n17 n19 | 1 | False |  | n8 n16 n4 n17 n19 n5 n6 n20 n21 n9 n10 n22 n11 | n11 n16 n5 n21 n10 | - | - | - |
+| n5 n10 n12 n16 n22 | 0 | False |  | n12 n10 n22 n16 n5 n11 n1 n17 n6 | n1 n17 n6 n22 n12 | - | - | - |
+| n5 n10 n12 n16 n22 | 1 | False |  | n12 n10 n22 n16 n5 n11 n1 n17 n6 | n1 n17 n6 n22 n12 | - | - | - |
+| n5 n11 n12 n15 n22 | 0 | False |  | n12 n15 n11 n22 n5 n1 n16 n17 n6 | n1 n17 n6 n22 n12 | - | - | - |
+| n5 n11 n12 n15 n22 | 1 | False |  | n12 n15 n11 n22 n5 n1 n16 n17 n6 | n1 n17 n6 n22 n12 | - | - | - |
+| n5 n11 n12 n16 n18 | 0 | False |  | n12 n11 n16 n5 n18 n1 n17 n6 n7 | n1 n17 n18 n7 n12 | - | - | - |
+| n5 n11 n12 n16 n18 | 1 | False |  | n12 n11 n16 n5 n18 n1 n17 n6 n7 | n1 n17 n18 n7 n12 | - | - | - |
+| n5 n11 n12 q n17 | 0 | False |  | n12 n11 n17 n5 q n1 n2 n18 n6 n7 | n1 n2 n18 n7 n12 | - | - | - |
+| n5 n11 n12 q n17 | 1 | False |  | n12 n11 n17 n5 q n1 n2 n18 n6 n7 | n1 n2 n18 n7 n12 | - | - | - |
+| n5 n7 n11 n12 n16 | 0 | False |  | n12 n11 n7 n16 n5 n1 n17 n6 | n1 n17 n6 n7 n12 | - | - | - |
+| n5 n7 n11 n12 n16 | 1 | False |  | n12 n11 n7 n16 n5 n1 n17 n6 | n1 n17 n6 n7 n12 | - | - | - |
+| n5 n7 n11 n17 n22 | 0 | False |  | n11 n7 n22 n17 n5 n12 n6 n1 | n1 n17 n6 n22 n12 | - | - | - |
+| n5 n7 n11 n17 n22 | 1 | False |  | n11 n7 n22 n17 n5 n12 n6 n1 | n1 n17 n6 n22 n12 | - | - | - |
+| n5 n9 n16 n17 n21 | 1 | False |  | n9 n16 n17 n5 n21 n10 n6 n22 n11 | n11 n16 n5 n21 n10 | - | - | - |
+| n6 n10 n15 n18 n22 | 0 | False |  | n15 n10 n22 n18 n6 n11 n7 n16 n12 n1 n17 | n1 n17 n6 n22 n12 | - | - | - |
+| n6 n10 n15 n18 n22 | 1 | False |  | n15 n10 n22 n18 n6 n11 n7 n16 n12 n1 n17 | n1 n17 n6 n22 n12 | - | - | - |
+| n6 n11 n12 n15 n21 | 1 | False |  | n12 n15 n11 n6 n21 n1 n22 n16 n17 | n1 n17 n6 n22 n12 | - | - | - |
+| n6 n11 n18 n19 n21 | 0 | False |  | n11 n18 n6 n19 n21 n7 n22 n12 n8 q n1 n2 | n1 n2 n18 n7 n12 | - | - | - |
+| n6 n11 n18 n19 n21 | 1 | False |  | n11 n18 n6 n19 n21 n7 n22 n12 n8 q n1 n2 | n1 n2 n18 n7 n12 | - | - | - |
+| n6 n9 n14 n17 n21 | 0 | False |  | n9 n14 n17 n6 n21 n10 n22 n15 n11 n16 | n11 n16 n17 n6 n22 | - | - | - |
+| n6 n9 n14 n17 n21 | 1 | False |  | n9 n14 n17 n6 n21 n10 n22 n15 n11 n16 | n11 n16 n17 n6 n22 | - | - | - |
+| n7 n10 n18 n19 n22 | 0 | False |  | n10 n7 n22 n18 n19 n12 n8 n11 q n1 n2 | n1 n2 n18 n7 n12 | - | - | - |
+| n7 n10 n18 n19 n22 | 1 | False |  | n10 n7 n22 n18 n19 n12 n8 n11 q n1 n2 | n1 n2 n18 n7 n12 | - | - | - |
+| n7 n10 q n16 n22 | 0 | False |  | n10 n7 n22 n16 q n12 n11 n1 n2 n17 n18 | n1 n2 n18 n7 n12 | - | - | - |
+| n7 n10 q n16 n22 | 1 | False |  | n10 n7 n22 n16 q n12 n11 n1 n2 n17 n18 | n1 n2 n18 n7 n12 | - | - | - |
+| n7 n8 n11 n16 n22 | 0 | False |  | n8 n11 n7 n22 n16 n12 q n1 n2 n17 n18 | n1 n2 n18 n7 n12 | - | - | - |
+| n7 n8 n11 n16 n22 | 1 | False |  | n8 n11 n7 n22 n16 n12 q n1 n2 n17 n18 | n1 n2 n18 n7 n12 | - | - | - |
+| n7 n9 n11 n12 n19 | 0 | False |  | n9 n12 n11 n7 n19 n1 n8 q n14 n2 n3 | n9 n14 n3 n19 n8 | - | - | - |
+| n7 n9 n11 n12 n19 | 1 | False |  | n9 n12 n11 n7 n19 n1 n8 q n14 n2 n3 | n9 n14 n3 n19 n8 | - | - | - |
+| n8 n11 n12 n16 n20 | 0 | False |  | n12 n8 n11 n16 n20 n9 n1 n17 q n14 n2 n3 n18 n19 | n8 q n2 n18 n19 | - | - | - |
+| n8 n11 n12 n16 n20 | 1 | False |  | n12 n8 n11 n16 n20 n9 n1 n17 q n14 n2 n3 n18 n19 | n8 q n2 n18 n19 | - | - | - |
+| n8 n11 n12 n19 n20 | 0 | False |  | n12 n8 n11 n19 n20 n9 n1 q n14 n2 n3 | n9 n14 n3 n19 n8 | - | - | - |
+| n8 n11 n12 n19 n20 | 1 | False |  | n12 n8 n11 n19 n20 n9 n1 q n14 n2 n3 | n9 n14 n3 n19 n8 | - | - | - |
+
+Struck again, each alone, with 20 ns after the strike instead of 3: the nodes on the wrong side of VDD/2 at each time; 'back' = every checked node in its band for good from then on (ns after the strike).
+
+| set | stored | wrong at 3 ns | wrong at 6 ns | wrong at 10 ns | wrong at 20 ns | back |
+|---|---|---|---|---|---|---|
+| n1 n2 n3 n15 n16 | 1 | n1 n10 n11 n12 n14 n15 n16 n17 n2 n3 n9 q n11b n1b n2b | n1 n10 n11 n12 n14 n15 n16 n17 n18 n19 n2 n20 n21 n22 n3 n4 n5 n6 n7 n8 n9 q n11b n1b n22b n2b n3b n4b n5b n6b | n1 n10 n11 n12 n14 n15 n16 n17 n18 n19 n2 n20 n21 n22 n3 n4 n5 n6 n7 n8 n9 q n11b n1b n22b n2b n3b n4b n5b n6b | n1 n10 n11 n12 n14 n15 n16 n17 n18 n19 n2 n20 n21 n22 n3 n4 n5 n6 n7 n8 n9 q n11b n1b n22b n2b n3b n4b n5b n6b | never |
+| n5 n9 n16 n17 n21 | 0 | n10 n11 n16 n21 n22 n6 n11b n22b n6b | none | none | none | 3.74 |
+| n1 n2 n10 n14 n22 | 0 | n10 n11 n12 n14 n22 n8 n9 q n22b | none | none | none | 3.75 |
+
+Of these 3: 2 recover (at 3.74, 3.75 ns after the strike: slow recoveries past the stated limit, which the 3 ns slot counts as staying); 1 end, at 20 ns, in a state the C-element model holds inside Algorithm 1's closure (the cell was still moving when the slot ended); 0 neither.
+
+![settle](seu_reproduce5_settle.png)
 
 ## Fault that must be caught (tests/cases/seu/enq_ldavpm_1_mutant.cdl)
 
@@ -399,101 +507,64 @@ Algorithm 1 on the mutant: [{'flips': 1, 'tried': 22, 'kept': 0}, {'flips': 2, '
 
 ![mutant strike](seu_mutant.png)
 
-## Layout spacing (shortest straight track through the drain diffusions)
-
-| cell | sets | minimum (um) | set | exact |
-|---|---|---|---|---|
-| enq_dice_1 | 2 | 4.940 | X1,X3 | True |
-| enq_tmr_1 | 12 | 5.086 | copy2+copy3 | True |
-| sg13g2_dlhq_1 | 1 | 0.795 | qint,qint_b | True |
-| enq_ldavpm_1 | 1606 | 4.655 | n1 n11 n14 n15 q | False |
-
-![layout](seu_layout_ldavpm.png)
-
-## Monte Carlo mismatch
-
-The kit's mismatch corners: typ_mm = mos_tt_mismatch 1.20 V 25 C, slow_mm = mos_ss_mismatch 1.08 V 125 C.  The kit draws every device's mismatch parameters per instance, so the K cells of one deck are K samples, and each seed (`setseed N; reset; run`, one deck per seed) draws a new set; a sample is (seed, instance) of the stated plan.  Per sample, for D = 1 and then D = 0: a write and hold slot without strike (every checked node in its band in the 0.4 ns before the strike time and until the end of the slot), then every single storage node struck alone (and for enq_ldavpm_1 a seeded sample of 4-node sets), each in its own slot of a strike train (no new write; for TMR a new write in every slot); a strike must be recovered (every checked node back within 10 % of VDD of its rail for good) within 2.5 ns (typ) / 3.75 ns (slow).  Any failed write, hold or recovery fails the sample; an ngspice failure fails all samples of its seed.  Times are wall clock with at most 4 ngspice at once (ENQ_NGSPICE_SLOTS) on a shared machine.
-
-Mismatch draw check (enq_dice_1, typ_mm, K = 3): the time Q falls through VDD/2 when 0 is written, per instance: seed 1 in a deck with seed 2 7.2458, 7.2451, 7.2506 ns; seed 1 alone 7.2458, 7.2451, 7.2506 ns; seed 2 7.2507, 7.2464, 7.2479 ns: reproduced per seed, different per instance and seed.
-
-Mismatch draw check (enq_dice_1, slow_mm, K = 3): the time Q falls through VDD/2 when 0 is written, per instance: seed 1 in a deck with seed 2 10.8647, 10.8631, 10.8730 ns; seed 1 alone 10.8647, 10.8631, 10.8730 ns; seed 2 10.8755, 10.8666, 10.8696 ns: reproduced per seed, different per instance and seed.
-
-Survived a strike: `recovered` = every checked node back in its band within the limit and for good (DICE, our latch); `masked` = Q never crosses VDD/2 after the strike and is right at the end of the slot (TMR, which never restores a struck copy: that copy keeps the wrong value until the next write, which every following slot checks).  `unrecovered` counts the strikes after which some checked node was still wrong at the end of the slot, for every cell.
-
-| cell | corner | samples (seeds x K) | charge per node (fC) | strike sets per stored value | criterion | failed samples (seed/instance) | unrecovered / strikes | max recovery (ns) | max Q excursion (V) | time (s) | samples/s |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| enq_ldavpm_1 | typ_mm | 200 (seeds 1..200 x 1) | 50.0 | 22 single + 4 4-node (seed 7) | recovered | 9/0 | 0 / 10348 | 0.94 | 1.892 | 2614 | 0.077 |
-| enq_ldavpm_1 | slow_mm | 200 (seeds 1..200 x 1) | 50.0 | 22 single + 4 4-node (seed 7) | recovered | none | 0 / 10400 | 1.47 | 1.807 | 2143 | 0.093 |
-| enq_dice_1 | typ_mm | 100 (seeds 1..100 x 1) | 50.0 | 4 single | recovered | none | 0 / 800 | 0.32 | 1.233 | 32 | 3.118 |
-| enq_dice_1 | slow_mm | 100 (seeds 1..100 x 1) | 50.0 | 4 single | recovered | none | 0 / 800 | 0.45 | 1.113 | 25 | 4.001 |
-| enq_tmr_1 | typ_mm | 100 (seeds 1..100 x 1) | 50.0 | 6 single | masked | none | 1200 / 1200 | - | 0.012 | 106 | 0.941 |
-| enq_tmr_1 | slow_mm | 100 (seeds 1..100 x 1) | 50.0 | 6 single | masked | none | 1200 / 1200 | - | 0.016 | 106 | 0.941 |
-
-Failures:
-
-- enq_ldavpm_1 typ_mm seed 9 instance 0: ngspice failed: [enq_ldavpm_1] mc seed 9: ngspice did not converge or measure (rc 0, 'Error'); see build/tmp/seu_ahid1rkb/ngspice.log
-- simulated again with the current code (enq_ldavpm_1 typ_mm seed 9): passes, 0 / 52 strikes unrecovered, max recovery 0.93 ns.
-
 ## Critical charge (fC, 5/50 ps pulses, bisection to 0.05 fC)
-
-*(Kept from the previous docs/seu.md: the results behind this section are not in the build/seu/results of the run that regenerated this file.)*
 
 Pulse I(t) = Q/(tf-tr) (exp(-t/tf) - exp(-t/tr)), tr = 5 ps, tf = 50 ps, its integral exactly Q.  Polarity rule: a node at 1 loses the charge (current drawn out of the node: the collection of an NMOS drain), a node at 0 gains it (current into the node: a PMOS drain); the struck nodes' levels are given per entry in brackets.  Upset (criterion `q`): Q on the wrong side of VDD/2 at the end of the slot, 3 ns (typ) / 4.5 ns (slow) after the strike (the cell holds, GATE low, D at the stored value); enq_ldavpm_1 rows (criterion `flip`) give the charge at which some checked node crosses VDD/2.  The value is the upper end of the final interval (width <= 0.05 fC); `> 150`: no charge up to 150 fC upset it.  Typical = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; Magic C extractions.
 
 | cell | struck nodes | typ D=1 | typ D=0 | slow D=1 | slow D=0 |
 |---|---|---|---|---|---|
-| sg13g2_dlhq_1 | qint | 10.09 [1] | 14.29 [0] | 8.16 [1] | 10.69 [0] |
-| sg13g2_dlhq_1 | qint_b | 40.07 [0] | 41.13 [1] | 29.32 [0] | 33.76 [1] |
+| sg13g2_dlhq_1 | qint | 10.11 [1] | 14.28 [0] | 8.14 [1] | 10.65 [0] |
+| sg13g2_dlhq_1 | qint_b | 39.97 [0] | 41.13 [1] | 29.32 [0] | 33.76 [1] |
 | enq_dice_1 | x1 | > 150 [1] | > 150 [0] | > 150 [1] | > 150 [0] |
 | enq_dice_1 | x2 | > 150 [0] | > 150 [1] | > 150 [0] | > 150 [1] |
 | enq_dice_1 | x3 | > 150 [1] | > 150 [0] | > 150 [1] | > 150 [0] |
 | enq_dice_1 | x4 | > 150 [0] | > 150 [1] | > 150 [0] | > 150 [1] |
-| enq_dice_1 | x1+x3 | 23.13 [11] | 26.12 [00] | 18.61 [11] | 19.75 [00] |
-| enq_dice_1 | x2+x4 | 27.47 [00] | 24.77 [11] | 20.97 [00] | 20.18 [11] |
-| enq_dice_1 | x1+x2 | > 150 [10] | 12.90 [01] | > 150 [10] | 10.55 [01] |
+| enq_dice_1 | x1+x3 | 23.07 [11] | 26.04 [00] | 18.58 [11] | 19.71 [00] |
+| enq_dice_1 | x2+x4 | 27.41 [00] | 24.73 [11] | 20.93 [00] | 20.14 [11] |
+| enq_dice_1 | x1+x2 | > 150 [10] | 12.89 [01] | > 150 [10] | 10.55 [01] |
 | enq_dice_1 | x2+x3 | 13.54 [01] | > 150 [10] | 11.19 [01] | > 150 [10] |
-| enq_dice_1 | x3+x4 | > 150 [10] | 10.55 [01] | > 150 [10] | 8.68 [01] |
-| enq_dice_1 | x1+x4 | 10.90 [10] | > 150 [01] | 9.01 [10] | > 150 [01] |
+| enq_dice_1 | x3+x4 | > 150 [10] | 10.53 [01] | > 150 [10] | 8.68 [01] |
+| enq_dice_1 | x1+x4 | 10.90 [10] | > 150 [01] | 8.99 [10] | > 150 [01] |
 | enq_tmr_1 | s1 | > 150 [1] | > 150 [0] | > 150 [1] | > 150 [0] |
 | enq_tmr_1 | sb1 | > 150 [0] | > 150 [1] | > 150 [0] | > 150 [1] |
 | enq_tmr_1 | s2 | > 150 [1] | > 150 [0] | > 150 [1] | > 150 [0] |
 | enq_tmr_1 | sb2 | > 150 [0] | > 150 [1] | > 150 [0] | > 150 [1] |
 | enq_tmr_1 | s3 | > 150 [1] | > 150 [0] | > 150 [1] | > 150 [0] |
 | enq_tmr_1 | sb3 | > 150 [0] | > 150 [1] | > 150 [0] | > 150 [1] |
-| enq_tmr_1 | s1+s2 | 19.46 [11] | 23.07 [00] | 15.93 [11] | 18.21 [00] |
-| enq_tmr_1 | s1+sb2 | 20.50 [10] | 22.14 [01] | 15.66 [10] | 17.34 [01] |
-| enq_tmr_1 | s1+s3 | 19.93 [11] | 23.65 [00] | 16.38 [11] | 18.67 [00] |
-| enq_tmr_1 | s1+sb3 | 22.47 [10] | 22.38 [01] | 16.86 [10] | 17.54 [01] |
-| enq_tmr_1 | sb1+s2 | 22.13 [01] | 22.49 [10] | 16.43 [01] | 17.67 [10] |
-| enq_tmr_1 | sb1+sb2 | 22.34 (*, 22.32) [00] | 20.95 [11] | 16.49 [00] | 16.73 [11] |
-| enq_tmr_1 | sb1+s3 | 22.13 [01] | 23.11 [10] | 16.42 [01] | 18.23 [10] |
-| enq_tmr_1 | sb1+sb3 | 22.70 [00] | 21.30 [11] | 16.88 [00] | 17.00 [11] |
-| enq_tmr_1 | s2+s3 | 19.56 (*, 19.54) [11] | 23.28 [00] | 16.13 [11] | 18.36 [00] |
-| enq_tmr_1 | s2+sb3 | 22.11 [10] | 23.03 (*, 23.01) [01] | 16.43 [10] | 18.17 (*, 18.15) [01] |
-| enq_tmr_1 | sb2+s3 | 19.81 [01] | 22.98 [10] | 16.38 [01] | 18.13 [10] |
-| enq_tmr_1 | sb2+sb3 | 22.59 [00] | 21.24 [11] | 16.82 [00] | 16.94 [11] |
-| enq_ldavpm_1 | n1 | 15.22 [1] | 17.80 [0] | 11.61 [1] | 12.90 [0] |
-| enq_ldavpm_1 | n2 | 17.21 [0] | 15.22 [1] | 11.84 [0] | 10.99 [1] |
-| enq_ldavpm_1 | n3 | 17.09 [1] | 19.27 [0] | 12.58 [1] | 13.54 [0] |
-| enq_ldavpm_1 | n4 | 19.60 [0] | 17.44 [1] | 13.81 [0] | 12.85 [1] |
-| enq_ldavpm_1 | n5 | 17.07 [1] | 19.27 [0] | 12.56 [1] | 13.54 [0] |
-| enq_ldavpm_1 | n6 | 20.18 [0] | 17.92 [1] | 14.29 [0] | 13.29 [1] |
-| enq_ldavpm_1 | n7 | 19.31 [1] | 21.76 [0] | 14.51 [1] | 15.62 [0] |
-| enq_ldavpm_1 | n8 | 24.09 [0] | 21.49 [1] | 17.59 [0] | 16.38 [1] |
-| enq_ldavpm_1 | n9 | 21.35 [1] | 24.42 [0] | 16.88 [1] | 18.48 [0] |
-| enq_ldavpm_1 | n10 | 23.11 [0] | 20.60 [1] | 16.73 [0] | 15.57 [1] |
-| enq_ldavpm_1 | n11 | 17.30 [1] | 20.12 [0] | 13.39 [1] | 14.83 [0] |
-| enq_ldavpm_1 | n12 | 19.71 [0] | 17.55 [1] | 13.97 [0] | 12.98 [1] |
-| enq_ldavpm_1 | q | 20.50 [1] | 22.59 [0] | 16.15 [1] | 17.15 [0] |
-| enq_ldavpm_1 | n14 | 17.92 [0] | 15.72 [1] | 12.44 [0] | 11.44 [1] |
-| enq_ldavpm_1 | n15 | 18.69 [1] | 21.61 [0] | 14.62 [1] | 16.09 (*, 16.07) [0] |
-| enq_ldavpm_1 | n16 | 19.66 [0] | 17.32 [1] | 13.85 [0] | 12.77 [1] |
-| enq_ldavpm_1 | n17 | 15.86 [1] | 18.25 [0] | 11.57 [1] | 12.69 [0] |
-| enq_ldavpm_1 | n18 | 19.12 [0] | 16.73 [1] | 13.43 [0] | 12.31 [1] |
-| enq_ldavpm_1 | n19 | 15.95 [1] | 18.31 [0] | 11.65 [1] | 12.79 [0] |
-| enq_ldavpm_1 | n20 | 17.96 [0] | 15.64 [1] | 12.50 [0] | 11.44 [1] |
-| enq_ldavpm_1 | n21 | 14.89 [1] | 17.25 [0] | 10.78 [1] | 11.88 [0] |
-| enq_ldavpm_1 | n22 | 23.36 [0] | 20.74 [1] | 16.90 [0] | 15.64 [1] |
+| enq_tmr_1 | s1+s2 | 19.43 [11] | 23.07 [00] | 15.89 [11] | 18.06 [00] |
+| enq_tmr_1 | s1+sb2 | 20.54 [10] | 22.11 [01] | 15.62 [10] | 17.30 [01] |
+| enq_tmr_1 | s1+s3 | 19.95 [11] | 23.61 [00] | 16.36 [11] | 18.65 [00] |
+| enq_tmr_1 | s1+sb3 | 22.49 [10] | 22.30 [01] | 16.82 [10] | 17.52 [01] |
+| enq_tmr_1 | sb1+s2 | 22.14 [01] | 22.43 [10] | 16.42 [01] | 17.65 [10] |
+| enq_tmr_1 | sb1+sb2 | 22.38 [00] | 20.91 [11] | 16.47 [00] | 16.73 [11] |
+| enq_tmr_1 | sb1+s3 | 22.14 [01] | 23.03 (*, 23.01) [10] | 16.40 [01] | 18.17 (*, 18.15) [10] |
+| enq_tmr_1 | sb1+sb3 | 22.68 [00] | 21.26 [11] | 16.86 [00] | 16.98 [11] |
+| enq_tmr_1 | s2+s3 | 19.62 [11] | 23.23 [00] | 16.13 [11] | 18.34 [00] |
+| enq_tmr_1 | s2+sb3 | 22.05 [10] | 23.03 (*, 23.01) [01] | 16.42 [10] | 18.17 (*, 18.15) [01] |
+| enq_tmr_1 | sb2+s3 | 19.85 [01] | 22.94 [10] | 16.36 [01] | 18.11 [10] |
+| enq_tmr_1 | sb2+sb3 | 22.63 [00] | 21.22 [11] | 16.82 [00] | 16.94 [11] |
+| enq_ldavpm_1 | n1 | 15.20 [1] | 17.73 [0] | 11.61 [1] | 12.87 [0] |
+| enq_ldavpm_1 | n2 | 17.17 [0] | 15.16 [1] | 11.81 [0] | 10.96 [1] |
+| enq_ldavpm_1 | n3 | 17.01 [1] | 19.23 [0] | 12.54 [1] | 13.50 [0] |
+| enq_ldavpm_1 | n4 | 19.60 [0] | 17.40 [1] | 13.77 [0] | 12.83 [1] |
+| enq_ldavpm_1 | n5 | 17.01 [1] | 19.23 [0] | 12.54 [1] | 13.48 [0] |
+| enq_ldavpm_1 | n6 | 20.12 [0] | 17.86 [1] | 14.28 [0] | 13.27 [1] |
+| enq_ldavpm_1 | n7 | 19.25 [1] | 21.68 [0] | 14.45 [1] | 15.59 [0] |
+| enq_ldavpm_1 | n8 | 24.02 [0] | 21.45 [1] | 17.54 [0] | 16.34 [1] |
+| enq_ldavpm_1 | n9 | 21.30 [1] | 24.36 [0] | 16.84 [1] | 18.42 [0] |
+| enq_ldavpm_1 | n10 | 23.07 [0] | 20.54 [1] | 16.70 [0] | 15.53 [1] |
+| enq_ldavpm_1 | n11 | 17.27 [1] | 20.04 [0] | 13.37 [1] | 14.81 [0] |
+| enq_ldavpm_1 | n12 | 19.68 [0] | 17.50 [1] | 13.93 [0] | 12.96 [1] |
+| enq_ldavpm_1 | q | 20.47 [1] | 22.57 (*, 22.55) [0] | 16.13 [1] | 17.15 [0] |
+| enq_ldavpm_1 | n14 | 17.86 [0] | 15.68 [1] | 12.40 [0] | 11.42 [1] |
+| enq_ldavpm_1 | n15 | 18.67 [1] | 21.53 (*, 21.41) [0] | 14.58 [1] | 16.09 [0] |
+| enq_ldavpm_1 | n16 | 19.64 [0] | 17.25 [1] | 13.81 [0] | 12.73 [1] |
+| enq_ldavpm_1 | n17 | 15.80 [1] | 18.19 [0] | 11.54 [1] | 12.63 [0] |
+| enq_ldavpm_1 | n18 | 19.10 [0] | 16.65 [1] | 13.39 [0] | 12.27 [1] |
+| enq_ldavpm_1 | n19 | 15.89 [1] | 18.29 [0] | 11.63 [1] | 12.75 [0] |
+| enq_ldavpm_1 | n20 | 17.94 [0] | 15.61 [1] | 12.46 [0] | 11.40 [1] |
+| enq_ldavpm_1 | n21 | 14.85 [1] | 17.15 [0] | 10.74 [1] | 11.82 [0] |
+| enq_ldavpm_1 | n22 | 23.28 [0] | 20.72 [1] | 16.88 [0] | 15.61 [1] |
 
 [levels]: the struck nodes' values when struck, in the order of the nodes (1: charge removed, 0: charge added).  (*, lo) the last run of the search did not upset at the upper end that had upset in the run before (the same charge in another slot of a deck: a threshold within the numerical sensitivity of the transient, not resolvable further by this search); the value is that upper end, lo the highest charge that did not upset in the last run.
 
@@ -501,16 +572,18 @@ Weakest per cell and corner (single node; the pair where pairs were struck):
 
 | cell / corner | weakest single node (fC) | weakest pair (fC) | search time (s) |
 |---|---|---|---|
-| sg13g2_dlhq_1/typ | 10.09 (qint, D=1) | - | 850 |
-| enq_dice_1/typ | none up to 150 | 10.55 (x3+x4, D=0) | 338 |
-| enq_tmr_1/typ | none up to 150 | 19.46 (s1+s2, D=1) | 451 |
-| sg13g2_dlhq_1/slow | 8.16 (qint, D=1) | - | 676 |
-| enq_dice_1/slow | none up to 150 | 8.68 (x3+x4, D=0) | 560 |
-| enq_tmr_1/slow | none up to 150 | 15.66 (s1+sb2, D=1) | 455 |
-| enq_ldavpm_1/typ/flip | 14.89 (n21, D=1) | - | 3751 |
-| enq_ldavpm_1/slow/flip | 10.78 (n21, D=1) | - | 3748 |
+| sg13g2_dlhq_1/typ | 10.11 (qint, D=1) | - | 334 |
+| enq_dice_1/typ | none up to 150 | 10.53 (x3+x4, D=0) | 381 |
+| enq_tmr_1/typ | none up to 150 | 19.43 (s1+s2, D=1) | 336 |
+| enq_ldavpm_1/typ/flip | 14.85 (n21, D=1) | - | 568 |
+| sg13g2_dlhq_1/slow | 8.14 (qint, D=1) | - | 120 |
+| enq_dice_1/slow | none up to 150 | 8.68 (x3+x4, D=0) | 407 |
+| enq_tmr_1/slow | none up to 150 | 15.62 (s1+sb2, D=1) | 554 |
+| enq_ldavpm_1/slow/flip | 10.74 (n21, D=1) | - | 506 |
 
 ![Qcrit](seu_qcrit.png)
+
+The bars: the weakest upsetting charge per struck node; for enq_ldavpm_1 the weakest of all kept 5-node sets (typ; at slow the upper bound of the section above where the all-sets ladder did not run there), since no 1-4 node set upsets it.
 
 ### sg13g2_dlhq_1: the issue's 8.6 fC (typ) / 6.8 fC (slow) against this bench
 
@@ -518,22 +591,60 @@ The same search on the kit latch with one thing changed at a time: netlist `pex`
 
 | corner | netlist | criterion | max step (ns) | qint D=1 | qint D=0 | qint_b D=1 | qint_b D=0 |
 |---|---|---|---|---|---|---|---|
-| typ | pex | q | 0.1 | 10.09 | 14.29 | 40.07 | 41.13 |
-| typ | pex | flip | 0.1 | 8.20 | 11.86 | 29.09 | 23.09 |
-| typ | pex | stay | 0.1 | 10.09 | 14.29 | 40.07 | 41.13 |
-| typ | sch | q | 0.1 | 8.58 | 12.46 | 35.67 | 35.34 |
-| typ | sch | flip | 0.1 | 7.27 | 10.72 | 26.35 | 20.50 |
-| typ | pex | q | 0.01 | 10.09 | 14.29 | 40.07 | 41.13 |
-| slow | sch | q | 0.1 | 6.85 | 9.11 | 25.00 (*) | 28.49 |
-| slow | pex | q | 0.1 | 8.16 | 10.69 | 29.32 | 33.76 |
-| slow | pex | flip | 0.1 | 6.13 | 8.24 | 18.65 | 15.91 |
-| slow | sch | flip | 0.1 | 5.34 | 7.31 | 16.34 | 13.70 |
-| slow | pex | stay | 0.1 | 8.16 | 10.69 | 29.32 | 33.76 |
-| slow | pex | q | 0.01 | 8.16 | 10.69 | 29.32 | 33.76 |
+| typ | pex | q | 0.1 | 10.11 | 14.28 | 39.97 | 41.13 |
+| typ | pex | flip | 0.1 | 8.18 | 11.84 | 28.97 | 22.99 |
+| typ | pex | stay | 0.1 | 10.11 | 14.28 | 39.97 | 41.13 |
+| typ | sch | q | 0.1 | 8.60 | 12.42 | 35.59 | 35.28 |
+| typ | sch | flip | 0.1 | 7.25 | 10.69 | 26.23 | 20.43 |
+| typ | pex | q | 0.01 | 10.11 | 14.28 | 39.97 | 41.13 |
+| slow | pex | q | 0.1 | 8.14 | 10.65 | 29.32 | 33.76 |
+| slow | pex | flip | 0.1 | 6.12 | 8.20 | 18.60 | 15.86 |
+| slow | pex | stay | 0.1 | 8.14 | 10.65 | 29.32 | 33.76 |
+| slow | sch | q | 0.1 | 6.83 | 9.09 | 25.15 | 28.51 |
+| slow | sch | flip | 0.1 | 5.34 | 7.29 | 16.26 | 13.64 |
+| slow | pex | q | 0.01 | 8.14 | 10.65 | 29.32 | 33.74 |
 
-Finding (qint at 1, D = 1, charge removed: the weakest node and state in every variant): typ: issue 8.6 fC, kit CDL 8.58 fC, extraction 10.09 fC (extraction with the `flip` criterion 8.20 fC); slow: issue 6.8 fC, kit CDL 6.85 fC, extraction 8.16 fC (extraction with the `flip` criterion 6.13 fC).  The quoted numbers are those of the kit's CDL netlist, which has no wiring capacitance, with the same pulse, node, state and criterion; this bench strikes the Magic C extraction of the kit's GDS, whose wiring capacitance on qint raises the critical charge.  The criterion `stay` gives the `q` values, and a 0.01 ns maximum step changes nothing.
+Finding (qint at 1, D = 1, charge removed: the weakest node and state in every variant): typ: issue 8.6 fC, kit CDL 8.60 fC, extraction 10.11 fC (extraction with the `flip` criterion 8.18 fC); slow: issue 6.8 fC, kit CDL 6.83 fC, extraction 8.14 fC (extraction with the `flip` criterion 6.12 fC).  The quoted numbers are those of the kit's CDL netlist, which has no wiring capacitance, with the same pulse, node, state and criterion; this bench strikes the Magic C extraction of the kit's GDS, whose wiring capacitance on qint raises the critical charge.  The criterion `stay` gives the `q` values, and a 0.01 ns maximum step changes nothing.
+
+## Layout spacing (straight particle tracks through the drain diffusions)
+
+| cell | dangerous sets | closest approach (um) | its set | searched | pruned | searched, no straight track | shortest straight track (um) | its set | lower bound (um) | exact |
+|---|---|---|---|---|---|---|---|---|---|---|
+| enq_dice_1 | 2 | 4.940 | x1 x3 | 2 | 0 | 0 | 4.940 | x1 x3 | 4.940 | True |
+| enq_tmr_1 | 12 | 5.086 | s2 sb3 | 12 | 0 | 0 | 5.086 | s2 sb3 | 5.086 | True |
+| sg13g2_dlhq_1 | 1 | 0.795 | qint qint_b | 1 | 0 | 0 | 0.795 | qint qint_b | 0.795 | True |
+| enq_ldavpm_1 | 1606 | 4.655 | n1 n11 n14 n15 q | 18 | 1588 | 17 | 10.190 | n1 n11 n15 n2 n3 | 10.190 | True |
+
+A straight track must intersect (or touch) the drain diffusion of every node of a set; its shortest length lies between the lower bound (the largest distance between pieces of two nodes that some line through every node meets) and the track found, and is exact when they are within 0.005 um.  A set with no straight track cannot be upset by one straight track without lateral charge diffusion.  The closest approach of a set is the largest distance between the diffusions of two of its nodes, what charge spreading laterally has to bridge; the table gives its minimum over the cell's sets.  Sets of three or more nodes are searched in increasing closest approach, and one whose closest approach is already >= the shortest track found is pruned (pairs are never pruned: their track is their distance).
+
+* enq_ldavpm_1: each of the 1588 pruned sets has a closest approach >= 10.190 um, the shortest straight track, so none has a shorter one.
+
+![layout](seu_layout_ldavpm.png)
+
+enq_ldavpm_1, drain diffusions marked: red: n1 n11 n15 n2 n3 (shortest straight track); blue: n1 n11 n14 n15 q (closest approach among the other sets); n1 n11 n15, in both sets, show in blue.
+
+## Monte Carlo mismatch
+
+The kit's mismatch corners: typ_mm = mos_tt_mismatch 1.20 V 25 C, slow_mm = mos_ss_mismatch 1.08 V 125 C.  The kit draws every device's mismatch parameters per instance, so the K cells of one deck are K samples, and each seed (`setseed N; reset; run`, one deck per seed) draws a new set; a sample is (seed, instance) of the stated plan.  Per sample, for D = 1 and then D = 0: a write and hold slot without strike (every checked node in its band in the 0.4 ns before the strike time and until the end of the slot), then every single storage node struck alone (and for enq_ldavpm_1 a seeded sample of 4-node sets), each in its own slot of a strike train (no new write; for TMR a new write in every slot); a strike must be recovered (every checked node back within 10 % of VDD of its rail for good) within 2.5 ns (typ) / 3.75 ns (slow).  Any failed write, hold or recovery fails the sample; an ngspice failure fails all samples of its seed.  Times are wall clock with at most 4 ngspice at once (ENQ_NGSPICE_SLOTS) on a shared machine.
+
+Mismatch draw check (enq_dice_1, typ_mm, K = 3): the time Q falls through VDD/2 when 0 is written, per instance: seed 1 in a deck with seed 2 7.2458, 7.2451, 7.2506 ns; seed 1 alone 7.2458, 7.2451, 7.2506 ns; seed 2 7.2506, 7.2464, 7.2479 ns: reproduced per seed, different per instance and seed.
+
+Mismatch draw check (enq_dice_1, slow_mm, K = 3): the time Q falls through VDD/2 when 0 is written, per instance: seed 1 in a deck with seed 2 10.8647, 10.8631, 10.8730 ns; seed 1 alone 10.8647, 10.8631, 10.8730 ns; seed 2 10.8755, 10.8666, 10.8695 ns: reproduced per seed, different per instance and seed.
+
+Mismatch draw check (enq_ldavpm_1, slow_mm, K = 3): the time Q falls through VDD/2 when 0 is written, per instance: seed 1 in a deck with seed 2 10.6340, 10.6316, 10.6310 ns; seed 1 alone 10.6340, 10.6316, 10.6310 ns; seed 2 10.6308, 10.6330, 10.6299 ns: reproduced per seed, different per instance and seed.
+
+Survived a strike: `recovered` = every checked node back in its band within the limit and for good (DICE, our latch); `masked` = Q never crosses VDD/2 after the strike and is right at the end of the slot (TMR, which never restores a struck copy: that copy keeps the wrong value until the next write, which every following slot checks).  `unrecovered` counts the strikes after which some checked node was still wrong at the end of the slot, for every cell.
+
+| cell | corner | samples (seeds x K) | charge per node (fC) | strike sets per stored value | criterion | failed samples (seed/instance) | unrecovered / strikes | max recovery (ns) | max Q excursion (V) | time (s) | samples/s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| enq_dice_1 | typ_mm | 100 (seeds 1..100 x 1) | 50.0 | 4 single | recovered | none | 0 / 800 | 0.32 | 1.233 | 80 | 1.250 |
+| enq_dice_1 | slow_mm | 100 (seeds 1..100 x 1) | 50.0 | 4 single | recovered | none | 0 / 800 | 0.45 | 1.114 | 97 | 1.035 |
+| enq_tmr_1 | typ_mm | 100 (seeds 1..100 x 1) | 50.0 | 6 single | masked | none | 1200 / 1200 | - | 0.012 | 466 | 0.215 |
+| enq_tmr_1 | slow_mm | 100 (seeds 1..100 x 1) | 50.0 | 6 single | masked | none | 1200 / 1200 | - | 0.016 | 112 | 0.893 |
+| enq_ldavpm_1 | typ_mm | 200 (seeds 1..200 x 1) | 50.0 | 22 single + 4 4-node (seed 7) | recovered | none | 0 / 10400 | 0.94 | 1.880 | 4752 | 0.042 |
+| enq_ldavpm_1 | slow_mm | 200 (seeds 1..200 x 1) | 50.0 | 22 single + 4 4-node (seed 7) | recovered | none | 0 / 10400 | 1.47 | 1.794 | 2358 | 0.085 |
 
 ## Not run (no results in this report unless a section above shows them)
 
-Nothing: every stage has results in a section above.
+* The weakest of all kept 5-node sets at slow (`make seu-qcrit5-all SEU_Q5_CORNER=slow`).
 
