@@ -77,9 +77,11 @@ bench (docs/latch_comparison.md).
 
 `make seu-test` (in `make test`) strikes a stated sample of 1-4-node sets of the extracted latch
 with double-exponential current pulses (exactly the stated charge per strike, whatever the time
-step: enqlatch/seu/sim.py) and checks every outcome against
-Algorithm 1, plus a wiring mutant that both must catch. The long runs are separate targets:
-`make seu-sweep` (every 1-4-node set, both stored values, typ, and a slow sample; about 90 min on
-8 cores), `make seu-mc SEU_MC_CELLS=enq_ldavpm_1 SEU_MC_SAMPLES=200` (mismatch Monte Carlo, about
-45 min per corner), `make seu-qcrit`, `make seu-qcrit5`, `make seu-qcrit5-all`, `make seu-qcrit5-at`, `make seu-reproduce`, `make seu-spacing`;
+step: enqlatch/seu/sim.py) and checks every outcome against Algorithm 1, plus a wiring mutant that
+both must catch. The long runs are separate targets (times measured on 8 cores, 4 ngspice):
+`make seu-sweep` (every 1-4-node set, both stored values, typ, and a slow sample; 69 min),
+`make seu-mc SEU_MC_CELLS=enq_ldavpm_1 SEU_MC_SAMPLES=200` (mismatch Monte Carlo; 79 min at
+typ_mm and 39 min at slow_mm, sharing the slots with other runs), `make seu-qcrit`, `make seu-qcrit5`, `make seu-qcrit5-all` (the weakest of all
+kept 5-node sets; 70 min at typ shared with other runs), `make seu-qcrit5-at`,
+`make seu-reproduce`, `make seu-spacing`;
 `make seu-full` runs them all and `make seu-report` writes docs/seu.md from build/seu/results.
