@@ -29,7 +29,7 @@ Ratios to sg13g2_dlhq_1 (typ; setup/hold ratios only where both are positive):
 | latch | area um2 | D->Q ps | GATE->Q ps | setup ps | hold ps | power @100 MHz uW | leakage nW | upset hardness |
 |---|---|---|---|---|---|---|---|---|
 | enq_dice_1 | 87.1 | 358.2 | 386.9 | 222.7 | -82.0 | 5.03 | 1.966 | pair x3+x4 (D=0): 8.68 fC |
-| enq_ldavpm_1 | 344.7 | 83.5 | 176.1 | 693.4 | -46.9 | 22.06 | 7.773 | no 1-4 node set stays; 5 nodes n5+n10+n15+n16+n21 (D=1): at most 13.98 fC each (the typ-weakest sets struck here: an upper bound on the weakest) |
+| enq_ldavpm_1 | 344.7 | 83.5 | 176.1 | 693.4 | -46.9 | 22.06 | 7.773 | no 1-4 node set stays; 5 nodes n5+n10+n15+n16+n21 (D=1): 13.97 fC each (weakest of all kept 5-node sets) |
 | enq_tmr_1 | 166.9 | 316.0 | 449.8 | 142.6 | -23.4 | 5.09 | 2.771 | pair s1+sb2 (D=1): 15.62 fC |
 | sg13g2_dlhq_1 | 30.8 | 371.6 | 372.8 | 189.5 | -58.6 | 3.44 | 1.783 | node qint (D=1): 8.14 fC |
 
@@ -38,7 +38,7 @@ Ratios to sg13g2_dlhq_1 (slow; setup/hold ratios only where both are positive):
 | latch | area | D->Q | GATE->Q | setup | hold | power @100 MHz | leakage | upset hardness |
 |---|---|---|---|---|---|---|---|---|
 | enq_dice_1 | 2.82 | 0.96 | 1.04 | 1.18 | n/a (sign) | 1.46 | 1.10 | 1.07 |
-| enq_ldavpm_1 | 11.18 | 0.22 | 0.47 | 3.66 | n/a (sign) | 6.41 | 4.36 | n/a |
+| enq_ldavpm_1 | 11.18 | 0.22 | 0.47 | 3.66 | n/a (sign) | 6.41 | 4.36 | 1.72 |
 | enq_tmr_1 | 5.41 | 0.85 | 1.21 | 0.75 | n/a (sign) | 1.48 | 1.55 | 1.92 |
 | sg13g2_dlhq_1 | 1.00 | 1.00 | 1.00 | 1.00 | n/a (sign) | 1.00 | 1.00 | 1.00 |
 
@@ -64,4 +64,4 @@ Leakage per state (pW):
 - slow enq_tmr_1: !D&GATE 2012.4, D&GATE 2653.3, !D&!GATE&!Q 2676.8, D&!GATE&!Q 3362.7, !D&!GATE&Q 3542.2, D&!GATE&Q 2378.8
 - slow sg13g2_dlhq_1: !D&GATE 1839.8, D&GATE 1972.7, !D&!GATE&!Q 1698.8, D&!GATE&!Q 2184.5, !D&!GATE&Q 1419.8, D&!GATE&Q 1582.8
 
-Figure: `docs/latch_comparison.png` (ratios to sg13g2_dlhq_1 at typ). Bench time: 275 s.
+Figure: `docs/latch_comparison.png` (ratios to sg13g2_dlhq_1 at typ). Bench time: 55 s.

@@ -58,9 +58,9 @@ functional check runs the latch at 1.5x them (`enqlatch.char.funcsim.latch_perio
 - The weakest of all 1,606 kept five-node sets (`make seu-qcrit5-all`: every set, both stored
   values, down a ladder of charges, the last to stay bisected): {N5, N10, N15, N16, N21} holding 1
   stays upset from 16.94 fC on each node at typ (84.7 fC in all; the kit latch is upset by
-  10.11 fC on one node); at slow the same set stays from 13.98 fC per node, an upper bound on
-  the weakest there (`make seu-qcrit5-at`: typ's 34 weakest strikes bisected at slow; the kit
-  latch: 8.14 fC). Its nodes are 25.6 um apart (closest approach). The lowest charge on one
+  10.11 fC on one node); at slow, by the same ladder over all kept sets, the same set is the
+  weakest again, from 13.97 fC per node (the kit latch: 8.14 fC). Its nodes are 25.6 um apart
+  (closest approach). The lowest charge on one
   node that makes any node of our latch cross VDD/2 is 14.85 fC (N21, typ); it recovers.
 - Sensitive-node spacing from the GDS (drain diffusions of each node, nets named through the kit's
   LVS; `make seu-spacing`, docs/seu.md): the closest approach of a kept five-node set (the largest

@@ -294,6 +294,33 @@ The 34 strikes that stay at 20 fC (none stays at 15 fC), bisected to 0.05 fC (`s
 
 (4191 s in all.)
 
+## Weakest of all of Algorithm 1's kept 5-node sets (enq_ldavpm_1, slow)
+
+Every one of the 1606 kept 5-node sets, both stored values, struck with the same charge on each of its five nodes (a new write in every slot); the strikes that stay go on to the next, lower charge:
+
+| charge per node (fC) | strikes | stay | time (s) | strikes/s |
+|---|---|---|---|---|
+| 30 | 3212 | 443 | 1215 | 2.64 |
+| 20 | 443 | 55 | 147 | 3.02 |
+| 15 | 55 | 9 | 17 | 3.31 |
+| 12 | 9 | 0 | 4 | 2.46 |
+
+The 9 strikes that stay at 15 fC (none stays at 12 fC), bisected to 0.05 fC (`stay` criterion).  Assuming one threshold per (set, stored value), as the Qcrit search does, every other strike recovered at a charge above these thresholds, so the weakest of them is the weakest of all kept 5-node sets at this corner.
+
+| set | stored | stays from (fC per node) | total charge (fC) | closest approach (um) |
+|---|---|---|---|---|
+| n5 n10 n15 n16 n21 | 1 | 13.97 | 69.9 | 25.58 |
+| n5 n10 n11 n16 n21 | 1 | 14.04 | 70.2 | 19.85 |
+| n4 n5 n10 n15 n21 | 1 | 14.32 | 71.6 | 25.58 |
+| n5 n11 n16 n21 n22 | 1 | 14.39 | 71.9 | 21.29 |
+| n1 n2 n7 n12 n18 | 0 | 14.39 | 71.9 | 19.82 |
+| n5 n10 n15 n16 n21 | 0 | 14.53 | 72.6 | 25.58 |
+| n5 n10 n11 n16 n21 | 0 | 14.53 | 72.6 | 19.85 |
+| n1 n2 n7 n12 n18 | 1 | 14.60 | 73.0 | 19.82 |
+| n4 n5 n10 n15 n21 | 0 | 14.73 | 73.7 | 25.58 |
+
+(1467 s in all.)
+
 ## The weakest 5-node sets of typ at slow (enq_ldavpm_1)
 
 The 34 (set, stored value) strikes bisected above at typ, bisected at slow (`stay`, 0..40 fC per node, 0.05 fC): the smallest is an upper bound on the weakest of all kept 5-node sets at slow, which were not all struck there (another set may be weaker).
@@ -646,5 +673,5 @@ Survived a strike: `recovered` = every checked node back in its band within the 
 
 ## Not run (no results in this report unless a section above shows them)
 
-* The weakest of all kept 5-node sets at slow (`make seu-qcrit5-all SEU_Q5_CORNER=slow`).
+Nothing: every stage has results in a section above.
 
