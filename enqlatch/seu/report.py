@@ -147,11 +147,11 @@ def settle_section(rows, png):
     held = [r for r in rows if held_in_closure({"wrong_at_end": r["wrong_at_ns"][last],
                                                 "alg1_closure": r["alg1_closure"]})]
     times = ", ".join(f"{r['t_rec']:.2f}" for r in back)
-    L += ["", f"Of these {len(rows)}: {len(back)} recover"
+    L += ["", f"Of these {len(rows)}: {len(back)} {'recovers' if len(back) == 1 else 'recover'}"
           + (f" (at {times} ns after the strike: slow "
              f"recoveries past the stated limit, which the {SETTLE_NS[0]:g} ns slot counts as "
              "staying)" if back else "")
-          + f"; {len(held)} end, at {last} ns, in a state the C-element model holds inside "
+          + f"; {len(held)} {'ends' if len(held) == 1 else 'end'}, at {last} ns, in a state the C-element model holds inside "
           "Algorithm 1's closure (the cell was still moving when the slot ended); "
           f"{len(rows) - len(back) - len(held)} neither."]
     w = rows[0]["wave"]

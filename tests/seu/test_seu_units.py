@@ -416,7 +416,7 @@ def test_report_judges_reproduced_upsets_against_the_states_the_model_holds(tmp_
     text = (tmp_path / "docs/seu.md").read_text()
     assert "in 1 they are a state that the C-element model holds" in text
     assert "| n1 n17 n6 n22 n12 | 1 | True | n11 | n1 n17 n6 n22 n12 | n1 n17 n6 n22 n12 | False | False | False |" in text
-    assert "Of these 1: 1 recover (at 3.50 ns" in text and (tmp_path / "docs/seu_reproduce5_settle.png").exists()
+    assert "Of these 1: 1 recovers (at 3.50 ns" in text and (tmp_path / "docs/seu_reproduce5_settle.png").exists()
 
 
 def test_latch_comparison_takes_our_latch_hardness_from_the_best_5_node_evidence(tmp_path, monkeypatch):

@@ -517,7 +517,7 @@ Struck again, each alone, with 20 ns after the strike instead of 3: the nodes on
 | n5 n9 n16 n17 n21 | 0 | n10 n11 n16 n21 n22 n6 n11b n22b n6b | none | none | none | 3.74 |
 | n1 n2 n10 n14 n22 | 0 | n10 n11 n12 n14 n22 n8 n9 q n22b | none | none | none | 3.75 |
 
-Of these 3: 2 recover (at 3.74, 3.75 ns after the strike: slow recoveries past the stated limit, which the 3 ns slot counts as staying); 1 end, at 20 ns, in a state the C-element model holds inside Algorithm 1's closure (the cell was still moving when the slot ended); 0 neither.
+Of these 3: 2 recover (at 3.74, 3.75 ns after the strike: slow recoveries past the stated limit, which the 3 ns slot counts as staying); 1 ends, at 20 ns, in a state the C-element model holds inside Algorithm 1's closure (the cell was still moving when the slot ended); 0 neither.
 
 ![settle](seu_reproduce5_settle.png)
 
