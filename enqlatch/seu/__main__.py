@@ -175,7 +175,6 @@ def cmd_qcrit5_all(a):
     hold the weakest of all (one threshold per (set, stored value) assumed, as in qcrit: a strike
     that recovered at a charge has its threshold above it).  Results in qcrit5_all_<corner>.json."""
     from . import campaign as C
-    from .qcrit import qcrit
     from .targets import target
     kept, _, _ = C.alg1_kept()
     items = [(s, d) for s in kept if len(s) == 5 for d in (1, 0)]
@@ -195,11 +194,7 @@ def cmd_qcrit5_all(a):
         items, last = stay, charge
     if last is None:
         raise CellError(C.CELL, "qcrit5-all", f"no kept 5-node set stays at {max(a.charges)} fC")
-    tgt = target(C.CELL, corner=a.corner)
-    fine = []
-    for d in (1, 0):
-        sets = [tuple(sorted(s, key=C.LDAVPM_NODES.index)) for s, dd in items if dd == d]
-        fine += [vars(x) for x in qcrit(tgt, a.corner, sets, "stay", hi=last, stored=(d,))]
+    fine = C.bisect_stay(target(C.CELL, corner=a.corner), a.corner, items, last)
     save(f"qcrit5_all_{a.corner}", {"corner": a.corner, "kept_sets": sum(len(s) == 5 for s in kept),
                                     "ladder": ladder, "seconds": time.time() - t0, "fine": fine})
     for x in sorted(fine, key=lambda x: x["qcrit"] if x["qcrit"] is not None else math.inf)[:5]:
@@ -213,16 +208,13 @@ def cmd_qcrit5_at(a):
     a.corner ('stay', 0..a.hi fC per node): the smallest is an upper bound on the weakest of all
     kept 5-node sets at a.corner (another set may be weaker there).  qcrit5_weak_<corner>.json."""
     from . import campaign as C
-    from .qcrit import qcrit
     from .targets import target
     p = os.path.join(OUT, f"qcrit5_all_{a.source}.json")
     if not os.path.exists(p):
         raise CellError(C.CELL, "qcrit5-at", f"no {p}: run qcrit5-all --corner {a.source} first")
-    src = json.load(open(p))["fine"]
-    t0, tgt, fine = time.time(), target(C.CELL, corner=a.corner), []
-    for d in (1, 0):
-        sets = [tuple(x["nodes"]) for x in src if x["stored"] == d]
-        fine += [vars(x) for x in qcrit(tgt, a.corner, sets, "stay", hi=a.hi, stored=(d,))]
+    t0 = time.time()
+    fine = C.bisect_stay(target(C.CELL, corner=a.corner), a.corner,
+                         [(x["nodes"], x["stored"]) for x in json.load(open(p))["fine"]], a.hi)
     save(f"qcrit5_weak_{a.corner}", {"corner": a.corner, "source": a.source, "hi": a.hi,
                                      "seconds": time.time() - t0, "fine": fine})
     return 0

@@ -5,6 +5,7 @@ Magic net names are mapped to the schematic's N1..N22 by the same isomorphism th
 deck's nets.  Every strike set gets the charge STRIKE_FC on each of its nodes at once.
 """
 import concurrent.futures as cf
+import functools
 import itertools
 import json
 import os
@@ -204,17 +205,26 @@ def wrong_nodes(vec, tgt, corner, stored, index, i=0):
             if (vec[_node_key(tgt, n, i)][index] > h) != ((stored == 1) == (sign > 0))]
 
 
+@functools.lru_cache(None)
 def model_latch():
-    """Algorithm 1's model of the latch, from its schematic (nodes N1..N22, Q)."""
+    """Algorithm 1's model of the latch, from its schematic (nodes N1..N22, Q); read once."""
     from ..alg1 import read_netlist
     return read_netlist(open(SCHEMATIC[CELL]).read(), CELL).latch
 
 
-def held_in_closure(row, latch=None):
+def held_in_closure(row):
     """Whether a reproduction row's nodes of N1..N22 wrong at the end of its slot are a state that
     Algorithm 1's model holds (enqlatch.alg1.holds) inside Algorithm 1's closure."""
     wrong = [w for w in row["wrong_at_end"] if w in LDAVPM_NODES]
-    return holds(latch or model_latch(), wrong) and set(wrong) <= set(row["alg1_closure"])
+    return holds(model_latch(), wrong) and set(wrong) <= set(row["alg1_closure"])
+
+
+def bisect_stay(tgt, corner, items, hi):
+    """The 'stay' charge of each (set, stored value) of items, bisected in 0..hi fC per node."""
+    from .qcrit import qcrit
+    return [vars(x) for d in (1, 0)
+            for x in qcrit(tgt, corner, [tuple(sorted(s, key=LDAVPM_NODES.index)) for s, dd in items
+                                         if dd == d], "stay", hi=hi, stored=(d,))]
 
 
 SETTLE_NS = (3.0, 6.0, 10.0, 20.0)   # ns after the strike; the reproduction's window is the first

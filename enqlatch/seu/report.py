@@ -254,8 +254,7 @@ def write_report(out, md, keep_missing=True):
         stay = [x for x in rows if x["stays"]]
         eq = [x for x in stay if x["closure_matches"]]
         sub = [x for x in stay if x["loop_in_wrong_in_closure"]]
-        latch = model_latch()
-        n_held = sum(held_in_closure(x, latch) for x in stay)
+        n_held = sum(held_in_closure(x) for x in stay)
         if rname == "reproduce5":
             L += ["## Reproduction of Algorithm 1's kept 5-node sets: random sample (typical)", "",
                   f"{rp['n_sets']} of Algorithm 1's kept 5-node sets drawn at random (seed {rp['seed']}), "
@@ -285,7 +284,7 @@ def write_report(out, md, keep_missing=True):
                      f"{' '.join(x['alg1_closure'])} | {' '.join(x['alg1_loop'])} | "
                      f"{x['closure_matches'] if x['stays'] else '-'} | "
                      f"{x['loop_in_wrong_in_closure'] if x['stays'] else '-'} | "
-                     f"{held_in_closure(x, latch) if x['stays'] else '-'} |")
+                     f"{held_in_closure(x) if x['stays'] else '-'} |")
         L += [""]
         L += settle_section(_load(out, rname + "_settle"), f"seu_{rname}_settle.png")
     mu = _load(out, "mutant")
